@@ -1,0 +1,36 @@
+LNA normal-mode supply power
+.include ../design/lna.sp
+
+* SUPPLY
+VDD vdd_src 0 pwl(0 0 1u {vdd})
+VIDD vdd_src vdd 0
+
+* CONTROL
+* RST_N low holds normal mode; the 32 MHz clock runs as it does in the system
+VRST rst_drv 0 0
+RRST rst_drv rst_n 1k
+VCLK clk_drv 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+RCLK clk_drv clk 1k
+VTEN ten_drv 0 0
+RTEN ten_drv test_en 1k
+VSEL sel_drv 0 0
+RSEL sel_drv sel 1k
+
+* PORTS
+RS rf_in 0 50
+CL rf_out 0 150f
+RTEST test 0 1meg
+CTEST test 0 2p
+
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+
+.control
+save i(vidd) vdd
+tran 1n 8u 0 5n
+* 2 us after settling, 64 whole clock periods
+let p_vdd = v(vdd) * i(vidd)
+meas tran m_power avg p_vdd from=6u to=8u
+let power = m_power * 1e3
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,45 @@
+LNA test mode: gain inferred from the detector at a -30 dBm tone
+.include ../design/lna.sp
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* CONTROL
+* Reset until 20 ns, TEST_EN up at 40 ns with SEL low; SW_DET closes at about 0.39 us
+VRST rst_drv 0 pwl(0 0 20n 0 21n {vdd})
+RRST rst_drv rst_n 1k
+VCLK clk_drv 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+RCLK clk_drv clk 1k
+VTEN ten_drv 0 pwl(0 0 40n 0 41n {vdd})
+RTEN ten_drv test_en 1k
+VSEL sel_drv 0 0
+RSEL sel_drv sel 1k
+
+* TONE
+* -30 dBm available: EMF amplitude 20 mV, on from 0.65 us
+VS emf 0 sin(0 20m 2.44e9 0.65u)
+RS emf rf_in 50
+CL rf_out 0 150f
+
+* TESTER
+* Voltmeter of 1 MOhm and 2 pF: tau_eff = (R_out || 1 MOhm)(C_f + 2 pF), about 45 ns.
+* The tone-off reading starts 4.7 tau_eff after SW_DET closes and the tone-on reading
+* 4.4 tau_eff after the tone starts; the residue is the same at every corner to within
+* R_out's spread and drops out against the typical calibration. The tone-on reading
+* is also the gain window (50 ns, 122 periods).
+RTEST test 0 1meg
+CTEST test 0 2p
+
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_in) v(rf_out) v(test)
+* trtol=2 holds the step to about 44 points a period of the tone by truncation error
+* alone, so the tone-off part runs with long steps
+option trtol=2
+tran 1n 0.9u 0 1n
+wrdata tm.txt v(rf_in) v(rf_out) v(test)
+.endc
+.end

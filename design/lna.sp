@@ -1,0 +1,41 @@
+.include ind_q10.sp
+.include lna_core.sp
+.include lna_bias.sp
+.include lna_mux.sp
+
+.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N
+
+* INPUT MATCH
+* CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
+XCB RF_IN N1 cap_cmim w=52u l=52u
+* Lg: 1/(w0^2 Ct) - Ls less CB's share, at Q = 10
+XLG N1 G ind_q10 l=11.0n
+* Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
+XLS S VSS ind_q10 l=0.45n
+
+* CORE
+XCORE VDD VSS G S RF_OUT IB_CORE DET_EN VDET lna_core
+
+* LOAD
+* Ld resonates with about 300 fF at RF_OUT (M2, tap, wiring, the 150 fF next stage).
+* Rdq of rsil sets R_p of about 105 ohm and so the gain; rsil tracks the bias R,
+* so gm R_p holds over the resistor corners.
+XLD VDD RF_OUT ind_q10 l=9n
+XRDQ VDD RF_OUT VSS rsil w=6u l=84u
+
+* BIAS AND TEST
+XBIAS VDD VSS IB_CORE REP_EN IREP lna_bias
+XMUX VDD VSS VDET IREP TEST SW_DET SW_REP lna_mux
+XCTRL VDD VSS CLK RST_N TEST_EN SEL DET_EN REP_EN SW_DET SW_REP lna_ctrl
+
+* SUPPLY DECOUPLING
+XCDEC1 VDD VSS cap_cmim w=50u l=50u
+XCDEC2 VDD VSS cap_cmim w=50u l=50u
+
+* WIRE LOADS
+XCPIN RF_IN VSS cparasitic c=30f
+XCPN1 N1 VSS cparasitic c=20f
+XCPO RF_OUT VSS cparasitic c=30f
+XCPT TEST VSS cparasitic c=50f
+
+.ends lna
