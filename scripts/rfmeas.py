@@ -322,7 +322,9 @@ def read_calibration(path):
 def write_calibration(path, gain_tt_db, delta_v_tt):
     if not delta_v_tt > 0:
         raise MeasurementError(f"calibration step dV_tt = {delta_v_tt:g} V is not positive")
-    content = {"gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}")}
+    content = {"generated_by": "make calibrate: scripts/post.py testmode --write-cal on the "
+                               "typical testmode run (tt, 1.2 V, 27 C, schematic)",
+               "gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}")}
     Path(path).write_text(json.dumps(content, indent=2) + "\n")
 
 
