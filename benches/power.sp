@@ -26,10 +26,10 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
 
 .control
 save i(vidd) vdd
-tran 1n 8u 0 5n
-* 2 us after settling, 64 whole clock periods
+tran 1n 4u 0 5n
+* 1 us after the bias has settled (1.2 us after the ramp), 32 whole clock periods
 let p_vdd = v(vdd) * i(vidd)
-meas tran m_power avg p_vdd from=6u to=8u
+meas tran m_power avg p_vdd from=3u to=4u
 let power = m_power * 1e3
 echo "power_mw = $&power"
 .endc

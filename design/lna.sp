@@ -14,17 +14,18 @@ XLG N1 G ind_q10 l=11.0n
 XLS S VSS ind_q10 l=0.45n
 
 * CORE
-XCORE VDD VSS G S RF_OUT IB_CORE DET_EN VDET lna_core
+XCORE VDD VSS G S RF_OUT IB_CORE DET_EN VDET REP_EN IREP lna_core
 
 * LOAD
-* Ld resonates with about 300 fF at RF_OUT (M2, tap, wiring, the 150 fF next stage).
-* Rdq of rsil sets R_p of about 105 ohm and so the gain; rsil tracks the bias R,
-* so gm R_p holds over the resistor corners.
+* Rdq of rsil (about 100 ohm) sets R_p and so the gain, Av = 2 Q_in gm R_p. Ld (9 nH)
+* with about 300 fF at RF_OUT (M2, tap, wiring, the 150 fF next stage) resonates near
+* 3 GHz, but Rdq leaves the tank a Q below 1, so the load is nearly resistive across
+* the band. rsil tracks the bias R, so gm R_p holds over the resistor corners.
 XLD VDD RF_OUT ind_q10 l=9n
 XRDQ VDD RF_OUT VSS rsil w=6u l=84u
 
 * BIAS AND TEST
-XBIAS VDD VSS IB_CORE REP_EN IREP lna_bias
+XBIAS VDD VSS IB_CORE lna_bias
 XMUX VDD VSS VDET IREP TEST SW_DET SW_REP lna_mux
 XCTRL VDD VSS CLK RST_N TEST_EN SEL DET_EN REP_EN SW_DET SW_REP lna_ctrl
 

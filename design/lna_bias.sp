@@ -1,9 +1,11 @@
-.subckt lna_bias VDD VSS IB_CORE REP_EN IREP
+.subckt lna_bias VDD VSS IB_CORE
 
 * CONSTANT-GM CORE
 * Beta-multiplier: gm(MNA) = 2 (1 - 1/sqrt(K)) / R = 1/R with K = 4. MNA is at M1's
-* density (18 uA/um at L = 0.13 um), so M1's gm follows 1/R too and Re Zin = gm Ls/Ct
+* density (15 against 17.6 uA/um, L = 0.13 um), so M1's gm follows 1/R too and Re Zin = gm Ls/Ct
 * keeps the rsil spread (+-14 %) rather than the MOS one.
+* Headroom, ss_cold at 1.08 V: MNA's Vgs is 0.65 V, leaving 0.43 V across MPA against
+* its Vdsat of 0.21 V; MPB's Vsg of 0.68 V leaves 0.34 V for MNB and 0.06 V for R.
 XMNA NA NA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XMNB PB NA NS VSS sg13_lv_nmos w=8u l=0.13u ng=8
 * R: rsil, 2.8 kOhm
@@ -22,15 +24,9 @@ XMS1 SU NA VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMS2 NA SU PB VSS sg13_lv_nmos w=1u l=0.13u
 
 * CORE FEED
-* 165 uA into M3 (1/20 of M1): 5.5 units of MPA
+* About 160 uA into M3 (1/20 of M1): 5.5 units of MPA. Headroom, ss_cold: 0.44 V
+* across MPC against its Vdsat of 0.21 V.
 XMPC IB_CORE PB VDD VDD sg13_lv_pmos w=22u l=0.5u ng=11
-
-* BIAS REPLICA
-* One unit of MPA's width, I_core / 90 at typical, switched on by REP_EN
-XMINV REP_ENB REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMINVP REP_ENB REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMPR RS PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XMPS IREP REP_ENB RS VDD sg13_lv_pmos w=4u l=0.13u
 
 * WIRE LOADS
 XCPW IB_CORE VSS cparasitic c=20f

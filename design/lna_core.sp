@@ -1,16 +1,20 @@
 .include lna_det.sp
 
-.subckt lna_core VDD VSS G S D IB DET_EN VDET
+.subckt lna_core VDD VSS G S D IB DET_EN VDET REP_EN IREP
 
 * INPUT PAIR
-* M1: 60 fingers x 3 um at L = 0.13 um, 18 uA/um (Vgs about 0.58 V, gm/Id about 11).
-* Cgg of about 220 fF with Cext gives Ct of about 360 fF (Q_in about 1.8); 60 fingers
-* keep R_g = R_sh W/(12 n^2 L) well under 2 ohm with gates contacted at both ends.
+* M1: 60 fingers x 3 um at L = 0.13 um, 17.6 uA/um (Vgs 0.58 V, gm 34 mS at tt).
+* With Cext and M1's Miller Cgd, Ct comes to about 410 fF at the input resonance, so
+* Q_in = 1/(2 R_s w0 Ct) is about 1.6, inside the band where the sizing table's total F
+* is within 0.05 dB of its least. 60 fingers keep R_g = R_sh W/(12 n^2 L) at 0.2 ohm
+* with gates contacted at both ends.
+* Headroom, ss_cold at 1.08 V: Vds1 = 0.38 V against Vdsat 0.15 V; Vds2 = 0.67 V
+* against 0.16 V; RF_OUT swings about 0.1 V at the -30 dBm test tone.
 XM1 DM G S VSS sg13_lv_nmos w=180u l=0.13u ng=60
 * M2: cascode, 40 fingers x 3 um; smaller than M1 to keep the DM node light, wide
-* enough for Vds1 of about 0.55 V at 3.3 mA.
+* enough for Vds1 of 0.53 V at tt.
 XM2 D CG DM VSS sg13_lv_nmos w=120u l=0.13u ng=40
-* Cext: 9.5 um x 9.5 um MIM, about 140 fF, sets Ct = Cgs + Cext for the noise match
+* Cext: 9.5 um x 9.5 um MIM, 135 fF, part of Ct for the noise match
 XCEXT G S cap_cmim w=9.5u l=9.5u
 
 * CASCODE GATE
@@ -20,13 +24,31 @@ XRCG VDD CG VSS rsil w=1u l=28u
 XCCG CG VSS cap_cmim w=26u l=26u
 
 * BIAS MIRROR
-* M3: 3 fingers of M1's finger, N = 20; fed with 165 uA by lna_bias. The diode node
-* is held by 2 pF so that M3's noise is filtered before RG.
+* M3: 3 fingers of M1's finger, N = 20; fed with about 160 uA by lna_bias. The diode
+* node is held by 2 pF so that M3's noise is filtered before RG.
+* Headroom, ss_cold: M3's Vgs of 0.64 V leaves 0.44 V across the feeding PMOS.
 XM3 IB IB VSS VSS sg13_lv_nmos w=9u l=0.13u ng=3
 XCB3 IB VSS cap_cmim w=36u l=36u
-* RG: rhigh, about 10 kOhm: 7 squares of 0.5 um plus heads. Its shunt noise at the
-* gate is below 0.03 of F; RG (CB + Ct) settles the bias in about 50 ns.
+* RG: rhigh, 11 kOhm in .noise (7 squares of 0.5 um and the heads). Its shunt noise at
+* the gate is about 0.02 of F; RG (CB + Ct) settles the bias in about 50 ns.
 XRG IB G VSS rhigh w=0.5u l=3.4u
+
+* BIAS REPLICA
+* One finger of M1 under a cascode at M2's density, with the same gate bias and the
+* same cascode gate: it runs at M1's Vgs and Vds, so I_REP = I_core/60 wherever M1's
+* short channel makes the M3 mirror drift (M1's Vds is 0.38 V at ss_cold against
+* M3's 0.64 V). A PMOS mirror turns the current round, so the tester's 0.30 V leaves
+* 0.78 V over MRPO; at 40 um and L = 0.5 um its Vsg stays near 0.5 V, which leaves
+* MRC 0.21 V at ss_cold against its Vdsat of 0.17 V. Off, the gate is held at VSS.
+XMIR REP_ENB REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIRP REP_ENB REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMRSN IB REP_EN RGATE VSS sg13_lv_nmos w=1u l=0.13u
+XMRSP IB REP_ENB RGATE VDD sg13_lv_pmos w=2u l=0.13u
+XMROFF RGATE REP_ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMR RDM RGATE S VSS sg13_lv_nmos w=3u l=0.13u
+XMRC RD CG RDM VSS sg13_lv_nmos w=2u l=0.13u
+XMRPD RD RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMRPO IREP RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 
 * DETECTOR
 XDET VDD VSS D DET_EN VDET lna_det

@@ -138,9 +138,13 @@ def measure_startup(arguments, folder):
                         ("startup_hold.txt", arguments.release)):
         time, (supply,) = transient(folder, name, ["i_vdd"])
         supply = real_column(supply, "i_vdd")
-        seconds, final = rfmeas.settling_time(time, supply, start, arguments.final,
-                                              floor=arguments.floor_ua * 1e-6)
-        note(f"{name}: settled {seconds * 1e6:.4g} us after {start:g} s, {final * 1e3:.4g} mA")
+        seconds, final, settled = rfmeas.settling_time(time, supply, start, arguments.final,
+                                                       floor=arguments.floor_ua * 1e-6)
+        if settled:
+            note(f"{name}: settled {seconds * 1e6:.4g} us after {start:g} s, {final * 1e3:.4g} mA")
+        else:
+            note(f"{name}: not settled by the end of the run, {seconds * 1e6:.4g} us after "
+                 f"{start:g} s; that time is reported")
         settle.append(seconds)
         current.append(final)
     figure("settle_us", max(settle) * 1e6)

@@ -382,8 +382,9 @@ def settling_time(time, values, start, final_window, band=0.02, floor=0.0):
         raise MeasurementError(f"no samples after the start time {start:g} s")
     outside = after & (np.abs(values - final) > limit)
     if outside[-1]:
-        raise MeasurementError("the last sample lies outside the settling band")
+        # not settled by the end: the run's length after the start is a lower bound
+        return time[-1] - start, final, False
     if not outside.any():
-        return 0.0, final
+        return 0.0, final, True
     last = np.nonzero(outside)[0][-1]
-    return time[last + 1] - start, final
+    return time[last + 1] - start, final, True

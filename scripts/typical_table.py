@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def run_folder(bench):
     base = ROOT / "build" / "signoff" / f"lna.sim.{bench}" / "spec" / bench
-    folders = sorted(path for path in base.glob("tt*") if "sample" not in path.name)
+    folders = [path for path in base.glob("tt*") if "sample" not in path.name]
     if not folders:
         raise SystemExit(f"typical_table: no typical run of {bench} under {base}")
-    return folders[0]
+    return max(folders, key=lambda path: path.stat().st_mtime)
 
 
 def figures(folder):

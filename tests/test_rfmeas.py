@@ -448,7 +448,8 @@ def exponential_supply(final, tau, start, stop=20e-6, seed=3):
 
 def test_settling_time_of_exponential():
     time, current = exponential_supply(3e-3, 0.5e-6, start=1e-6)
-    seconds, final = rfmeas.settling_time(time, current, 1e-6, (16e-6, 20e-6))
+    seconds, final, settled = rfmeas.settling_time(time, current, 1e-6, (16e-6, 20e-6))
+    assert settled
     assert final == pytest.approx(3e-3, rel=1e-6)
     # 2 % band: t = tau ln(50) after the start
     assert seconds == pytest.approx(0.5e-6 * math.log(50), abs=40e-9)
@@ -459,16 +460,29 @@ def test_settling_floor_lets_a_dead_supply_settle_at_zero():
     current = 3e-11 * np.ones_like(time)
     with pytest.raises(MeasurementError, match="band"):
         rfmeas.settling_time(time, np.zeros_like(time), 0.0, (16e-6, 20e-6))
-    seconds, final = rfmeas.settling_time(time, current, 2e-6, (16e-6, 20e-6), floor=1e-6)
+    seconds, final, _ = rfmeas.settling_time(time, current, 2e-6, (16e-6, 20e-6), floor=1e-6)
     assert seconds == 0.0
     assert final == pytest.approx(3e-11)
 
 
-def test_settling_fails_when_the_end_is_outside_the_band():
+def test_settling_reports_the_run_length_when_the_end_is_outside_the_band():
     time = np.linspace(0, 20e-6, 2001)
     current = 1e-3 + 1e-4 * (time > 19.99e-6)
-    with pytest.raises(MeasurementError, match="last sample"):
-        rfmeas.settling_time(time, current, 0.0, (10e-6, 19e-6))
+    seconds, _, settled = rfmeas.settling_time(time, current, 2e-6, (10e-6, 19e-6))
+    assert not settled
+    assert seconds == pytest.approx(18e-6)
+
+
+def test_startup_command_reports_a_run_that_never_settles(tmp_path, capsys):
+    time, current = exponential_supply(3e-3, 0.5e-6, 0.0)
+    write_wrdata(tmp_path / "startup_ramp.txt", "time", time, {"i_vdd": current})
+    rising = 1e-3 * time / time[-1]
+    write_wrdata(tmp_path / "startup_hold.txt", "time", time, {"i_vdd": rising})
+    code, figures, error = run_post(["startup", "--dir", str(tmp_path), "--release", "2e-6",
+                                     "--final", "16e-6", "20e-6"], capsys)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(18.0, abs=1e-3)
+    assert "not settled" in error
 
 
 @pytest.mark.parametrize("ramp, hold", [((3.4e-3, 0.3e-6), (2.9e-3, 0.9e-6)),

@@ -1,0 +1,119 @@
+Design notes
+============
+
+Each design failure met while building the amplifier, with its cause and the fix. The
+runs named are hand runs of one block or one bench at the typical corner unless stated.
+
+Detector start-up stayed on
+---------------------------
+
+The first detector reference ran at 8.6 uA in MN1 against 4.0 uA in MN2. The start-up
+pull-up (0.15/4 um PMOS, about 0.9 uA) was stronger than MS1 could sink with its gate at
+the weak-inversion NREF of 0.35 V, so KICK stayed at 0.92 V and MS2 kept injecting
+2.3 uA into NREF. MS1 was widened to 4 um and the pull-up lengthened to 8 um; KICK now
+sits at 0.17 V and MS2 carries 1e-14 A once the reference runs (``lna_det`` operating
+point, tt).
+
+Detector reference out of weak inversion
+----------------------------------------
+
+With L = 0.5 um devices at 20 um the PTAT reference came out at 81 uA instead of about
+30 uA: at that density the devices were in moderate inversion, where I = n V_T ln K / R
+does not hold. The reference now runs 3 uA a branch in L = 0.13 um devices at
+0.25 to 0.3 uA/um (gm/Id of 26 to 28 in MNB), and a x7 PMOS mirror gives I_D of about
+20 uA.
+
+Squaring device drain voltage
+-----------------------------
+
+MSQ's drain sat at VDD less a PMOS Vsg (about 0.6 V) while its bias diode MNB sat at
+0.26 V. In weak inversion the DIBL made I_sq 1.6 times I_D, and the ratio followed VDD
+through the PMOS diode. A cascode MCQ now holds MSQ's drain at a voltage set by a
+two-diode stack (MNC2 at MNB's density, MNC1 below MCQ's), independent of VDD.
+
+A first stack with MNC1 at MCQ's density left MCQ only 20 mV above its Vdsat at
+ss_cold, 1.08 V. MNC1 now runs at 1/8 of MCQ's density, which lowers VC by about 70 mV
+and leaves MCQ 0.18 V against a Vdsat of 0.10 V at ss_cold. MSQ's drain then sits below
+MNB's, and I_sq is 0.87 of I_D at tt (operating points of ``lna_det``, tt and ss_cold).
+
+Control logic mis-latched at the default tolerance
+--------------------------------------------------
+
+With ngspice's default reltol of 1e-3 the kit flip-flops changed state on a falling
+clock edge, or the run stopped with a too-small time step at the clock node; the
+warm-up measured 4 or 10 cycles instead of 8. Every simulation now runs with
+``method=gear reltol=1e-4`` (``[spice] options`` in ``signoff/lna.toml``); the sequence
+then agrees with reltol 1e-5 to within 5 ps.
+
+Transient cost of the logic
+---------------------------
+
+The logic's 562 kit-cell transistors cost about 10 to 14 ms a time point, 13 times the
+analog blocks alone. A fixed 10 ps step over the whole test-mode run (1.8 us) took
+10 minutes. The decks now set ``tstep`` and ``tmax`` to 1 ns and ``trtol=2``, so the
+truncation error alone holds the step to about 44 points a period while the tone is on
+and lets the tone-off parts run with long steps; the tone is on only while it is
+measured, and R_out was lowered to 20 kOhm to shorten the settling that the windows
+must wait for. A testmode run now takes about 6 minutes and a whole run about 8.
+
+Gear damping of the transient gain
+----------------------------------
+
+Gear integration damps a 2.44 GHz tone: at 44 points a period the transient gain reads
+18.05 dB against 18.42 dB from ``.ac`` (core and bias alone: 18.20 dB at 41 points and
+18.24 dB at 55 points a period). The test-mode calibration and the gain it is compared
+with come from the same transient, so the offset cancels there; ``gain_db`` of the
+whole-circuit run is about 0.35 dB pessimistic against the small-signal figure.
+
+Measurement tests
+-----------------
+
+Two slips in test code were met. In ngspice 45 B-sources, ``x^3`` and ``x**3`` compute
+abs(x)^3, which gave a false +15.5 dBm IIP3 on the cubic test amplifier; the case deck
+writes the product out. ``pytest.approx`` has a default absolute tolerance of 1e-12,
+so comparisons of fF and nH values passed whatever their value; the sizing tests use
+``abs=0``.
+
+Miller capacitance in the sizing
+--------------------------------
+
+The kit's Cgd is about 0.46 fF/um, mostly overlap. Taken twice into Ct (cascode gain
+about -1), it pushes r = Ct/Cgs above 2.1, so no exact noise match exists, and the
+least F lands with almost no Cext. The optimum is flat: every design within 0.05 dB of
+it has Q_in of 1.11 to 1.67 and Cext of 0 to 202 fF (``make sizing``). The circuit
+keeps a 140 fF Cext with Q_in of about 1.6 from the input resonance, inside that band.
+
+Bias replica drifted at ss_cold
+-------------------------------
+
+The first replica for the test pin copied the reference branch in ``lna_bias`` through
+a PMOS mirror, 1/110 of the core current by the sizes. In the whole-circuit run at
+ss_cold it read 18.3 % above I_core/110 and failed the 10 % check of ``whole_modes``:
+M1's drain sits at 0.38 V there against M3's 0.64 V, and M1's short channel makes the
+20:1 mirror lose 15 %. The replica is now one finger of M1 under a cascode at M2's
+density, biased from M3's gate and from the cascode gate, so it runs at M1's Vgs and
+Vds; a PMOS mirror turns its current round to the test pin. Operating points give
+I_core/I_REP of 58.5 (tt), 59.2 (ss_cold), 59.8 (ss_hot) and 57.3 (ff_cold) against the
+design ratio of 60.
+
+Start-up measurement failed on a start that never settled
+---------------------------------------------------------
+
+The planted fault (start-up leg left out) was not caught at first: at ss_hot the faulted
+ramp run was still rising at 20 us, the start-up measurement stopped with an error, and
+a crash is no catch. A run that has not settled by its end now reports the time from its
+start to its end as its settling time, a lower bound that the 10 us row rejects, and the
+supply current is reported as before.
+
+
+Detector slope follows the supply
+---------------------------------
+
+Raising the squaring current from 20 to 27 uA raised dV at tt only from 26.0 to
+26.6 mV: MRP's output conductance (L = 0.13 um in weak inversion) sits in parallel with
+R_out and grows with the current. The slope also rises with VDD: at ss_hot, 1.32 V and
+27 C, dV is 41.4 mV against 26.6 mV at tt, 1.2 V, 1.9 dB more for 0.5 dB more gain, and
+the test-mode error there is 1.45 dB against the 1.5 dB limit (testmode bench, hand
+runs of ss_hot at 1.32 V and tt at 1.2 V). The PTAT reference's PMOS mirror and MRP run
+at short channel and see VDD through their Vds; a longer MRP and a cascoded reference
+mirror are the fixes to try when the corners are closed.
