@@ -48,13 +48,17 @@ then agrees with reltol 1e-5 to within 5 ps.
 Transient cost of the logic
 ---------------------------
 
-The logic's 562 kit-cell transistors cost about 10 to 14 ms a time point, 13 times the
-analog blocks alone. A fixed 10 ps step over the whole test-mode run (1.8 us) took
-10 minutes. The decks now set ``tstep`` and ``tmax`` to 1 ns and ``trtol=2``, so the
-truncation error alone holds the step to about 44 points a period while the tone is on
-and lets the tone-off parts run with long steps; the tone is on only while it is
-measured, and R_out was lowered to 20 kOhm to shorten the settling that the windows
-must wait for. A testmode run now takes about 6 minutes and a whole run about 8.
+The logic's 562 kit-cell transistors cost about 10 to 20 ms a time point, about 13 times
+a run of the same bench with the logic left out. The first test-mode deck, with a fixed
+10 ps step over 1.8 us, had not finished after 12 minutes, and a 1.12 us deck at
+``trtol=1`` took 10 minutes for 47,000 points. The decks now set ``tstep`` and ``tmax`` to
+1 ns and ``trtol=2``, so the truncation error alone holds the step to about 44 points a
+period while the tone is on and lets the tone-off parts run with long steps; the tone is
+on only while it is measured, and R_out was lowered to 20 kOhm to shorten the settling
+that the windows must wait for. In the sign-off run of commit 81b2fb5 a testmode run took
+about 9 minutes (at most 10) and a whole run about 13 (at most 17), up to eight runs
+sharing the machine; the whole run needed 241 CPU-minutes, past the plan's 180
+(``README.md``, Run time).
 
 Gear damping of the transient gain
 ----------------------------------

@@ -73,8 +73,9 @@ of the work that brings it.
      - serious (2 cores)
      - Every run is counted, the tone is on only while it is measured, the step follows
        the tone, and the README keeps a CPU table from the CI run.
-     - Covered now: the CPU table in ``README.md``. The measured cost is higher than the
-       plan's estimate (the logic's 562 transistors); see the table.
+     - Covered now: the CPU table in ``README.md``. The whole run took 241 CPU-min and
+       40.6 min on 8 cores, past the 180 CPU-min target, because the logic's 562
+       transistors cost 10 to 20 ms a time point; listed as ``cpu_budget``.
    * - R8
      - With one small M3 finger, core current sigma is 8 to 12 % and one of 8 samples
        exceeds 5.3 mW with probability 0.23 to 0.59.
@@ -102,7 +103,10 @@ of the work that brings it.
      - Test-mode accuracy relies on the resistor and MIM corners cancelling, but the
        locked corners move them together; res bcs with cap wcs can reach about 1.9 dB.
      - serious
-     - The tap is mostly MIM on both sides (about 63 fF over 60 fF of MIM and 50 fF of
-       gate), so its ratio follows the MIM corner less. Runs with the resistor and MIM
-       corners apart need corners of the project's own and are not built yet.
-     - Later, listed in ``signoff/pending`` as ``testmode_res_cap``.
+     - The tap is MIM on both sides (63 fF over 60 fF of MIM and about 50 fF of gate),
+       so its ratio follows the MIM corner less than a MIM over a gate alone. Hand runs
+       of the testmode bench at tt, 1.2 V, 27 C gave 0.36 dB with res bcs and cap wcs
+       and 0.41 dB with res wcs and cap bcs. The case did not fail there.
+     - Hand runs only; the crossings with the process and supply corners are not run
+       and CI has no such corners yet: listed in ``signoff/pending`` as
+       ``testmode_res_cap``.
