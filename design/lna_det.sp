@@ -49,9 +49,10 @@ XCTT D TAP cap_cmim w=6.5u l=6.5u
 XCTB TAP VSS cap_cmim w=6.3u l=6.3u
 
 * SQUARING PAIR
-* MSQ as MNB carries about I_D plus I_D A^2/(4 n^2 V_T^2); MRP, 0.8 of MNB's width,
-* sinks the rest less a pedestal, so VDET sits near 0.17 V with no tone and pair
-* mismatch cannot clip it. Headroom, ss_cold: SQ at 0.55 V leaves 0.18 V over MCQ.
+* MSQ, as wide as MNB, carries I_sq (0.84 I_D at tt, its drain sitting lower) plus
+* I_sq A^2/(4 n^2 V_T^2); MRP, 0.8 of MNB's width, sinks the rest less a pedestal, so
+* VDET sits near 0.19 V with no tone and pair mismatch cannot clip it.
+* Headroom, ss_cold: SQ at about 0.55 V leaves about 0.18 V over MCQ.
 XMSQ SQD TAP VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XMRP VDET NB VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16
 XMCQ SQ VC SQD VSS sg13_lv_nmos w=20u l=0.13u ng=4

@@ -85,6 +85,9 @@ The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.
 `gain_fall_db` = 2.04 in the same run. Hand runs at the typical corner (the main job
 below) give 18.42 dB of small-signal gain and a whole-circuit transient gain of 18.08 dB;
 the transient reads lower because Gear integration damps the tone (`doc/design_notes.rst`).
+At tt M1 sits near its g3 = 0 bias, so the two-tone products at -35 dBm lie about
+100 dB below the tones, close to what the simulation resolves; the IIP3 row is set by
+ss_hot.
 
 ## Tools
 
@@ -98,7 +101,7 @@ pending list `signoff/pending`.
 ## Commands
 
 Main job: every bench once at the typical corner (tt, 1.2 V, 27 C, no mismatch), then the
-table of the figures they printed:
+table of the figures they printed (24 minutes on this machine, one run at a time):
 
     make typical
 
