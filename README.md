@@ -46,9 +46,10 @@ and the behavioural model, the logic's own bench and its flow come later
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
 The table is `spec/table.md` of the whole sign-off run of commit 81b2fb5 (`bash .ci/run`
-in a clean clone, 2026-12-24), copied as signoff wrote it. The design files have not
-changed since. Every figure is from the schematic: no layout is extracted yet, so the
-rows that name the extracted core are met on the schematic only and stay open until the
+in a clean clone, 2026-12-24), copied as signoff wrote it; a second run of commit
+8c19855 gave the same figures, and the design files have changed since only in comments.
+Every figure is from the schematic: no layout is extracted yet, so the rows that name
+the extracted core are met on the schematic only and stay open until the
 core is drawn. The verdict of that run was SIGNOFF OPEN: the model, logic-bench and flow
 rows are not built yet and stand in `signoff/pending`.
 
