@@ -64,8 +64,8 @@ Gear damping of the transient gain
 ----------------------------------
 
 Gear integration damps a 2.44 GHz tone: at 44 points a period the transient gain reads
-18.05 dB against 18.42 dB from ``.ac`` (core and bias alone: 18.20 dB at 41 points and
-18.24 dB at 55 points a period). The test-mode calibration and the gain it is compared
+18.05 dB against 18.42 dB from ``.ac`` (testmode and sparam benches at tt; a hand deck
+of core and bias alone gave 18.20 dB at 41 points and 18.24 dB at 55 points a period). The test-mode calibration and the gain it is compared
 with come from the same transient, so the offset cancels there; ``gain_db`` of the
 whole-circuit run is about 0.35 dB pessimistic against the small-signal figure.
 
