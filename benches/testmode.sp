@@ -16,17 +16,16 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 
 * TONE
-* -30 dBm available: EMF amplitude 20 mV, on from 0.65 us
-VS emf 0 sin(0 20m 2.44e9 0.65u)
+* -30 dBm available: EMF amplitude 20 mV, on from 0.55 us
+VS emf 0 sin(0 20m 2.44e9 0.55u)
 RS emf rf_in 50
 CL rf_out 0 150f
 
 * TESTER
-* Voltmeter of 1 MOhm and 2 pF: tau_eff = (R_out || 1 MOhm)(C_f + 2 pF), about 45 ns.
-* The tone-off reading starts 4.7 tau_eff after SW_DET closes and the tone-on reading
-* 4.4 tau_eff after the tone starts; the residue is the same at every corner to within
-* R_out's spread and drops out against the typical calibration. The tone-on reading
-* is also the gain window (50 ns, 122 periods).
+* Voltmeter of 1 MOhm and 2 pF behind the detector's follower. The follower slews TEST
+* up in about 0.1 us after SW_DET closes; the tone-off reading follows at 0.52 us. The
+* tone-on reading starts 8 filter time constants (40 ns) after the tone, and is also
+* the gain window (30 ns, 73 periods).
 RTEST test 0 1meg
 CTEST test 0 2p
 
@@ -39,7 +38,7 @@ save v(rf_in) v(rf_out) v(test)
 * trtol=2 holds the step to about 44 points a period of the tone by truncation error
 * alone, so the tone-off part runs with long steps
 option trtol=2
-tran 1n 0.9u 0 1n
+tran 1n 0.625u 0 1n
 wrdata tm.txt v(rf_in) v(rf_out) v(test)
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt lna_mux VDD VSS VDET IREP TEST SW_DET SW_REP
 
 * DETECTOR SWITCH
-* VDET stays 0.05-0.4 V, so the NMOS carries it even at ss_cold
+* VDET, the detector's follower, sits at 0.6-0.75 V; the PMOS carries it at ss_cold
 XIND SW_DETB SW_DET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XINDP SW_DETB SW_DET VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMND VDET SW_DET TEST VSS sg13_lv_nmos w=4u l=0.13u

@@ -34,6 +34,9 @@ SPACING_RULES = [
 ]
 SEARCH_FACTOR = 2.0  # least spacing is looked for out to twice the rule
 
+# PORT LABELS: text on any metal layer of the top cell
+METAL_LAYERS = (8, 10, 30, 50, 67, 126, 134)
+
 
 class LayoutError(Exception):
     pass
@@ -134,9 +137,43 @@ def spacing(layout, cell, layer, width, space, run):
     return violations, least
 
 
-def measure(gds, cell_name):
+def netlist_ports(netlist, cell_name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise LayoutError(f"{netlist}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            ports = [word for word in words[2:] if "=" not in word]
+            if ports:
+                return ports
+    raise LayoutError(f"{netlist}: no .subckt {cell_name} with ports")
+
+
+def unlabelled_ports(layout, cell, ports):
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer not in METAL_LAYERS:
+            continue
+        for shape in cell.shapes(index).each(kdb.Shapes.STexts):
+            labels.add(shape.text_string.upper())
+    return [port for port in ports if port.upper() not in labels]
+
+
+def measure(gds, cell_name, netlist=None):
     layout, cell = load_cell(gds, cell_name)
     figures = latchup(layout, cell)
+    if netlist is not None:
+        missing = unlabelled_ports(layout, cell, netlist_ports(netlist, cell_name))
+        figures["ports_unlabelled"] = len(missing)
+        if missing:
+            print(f"layout_rules: ports with no label on metal: {' '.join(missing)}", file=sys.stderr)
     for name, layer, width, space, run in SPACING_RULES:
         violations, least = spacing(layout, cell, layer, width, space, run)
         figures[f"space_{name}_violations"] = violations
@@ -149,9 +186,10 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("cell")
+    parser.add_argument("--netlist", help="netlist whose .subckt gives the ports that must be labelled")
     arguments = parser.parse_args()
     try:
-        figures = measure(arguments.gds, arguments.cell)
+        figures = measure(arguments.gds, arguments.cell, arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

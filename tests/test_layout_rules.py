@@ -261,3 +261,48 @@ def test_bad_input_fails(tmp_path, case):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "layout_rules:" in result.stderr
+
+
+# PORT LABELS
+
+def labelled(path, labels):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, box in tie(0, 0):
+        top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+    for name, layer in labels:
+        top.shapes(layout.layer(*layer)).insert(kdb.DText(name, 0.5, 0.5))
+    layout.write(str(path))
+    return path
+
+
+def netlist(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_ports_all_labelled(tmp_path):
+    gds = labelled(tmp_path / "case.gds", [("A", (8, 25)), ("vss", (10, 25))])
+    spice = netlist(tmp_path / "top.spice", "* cell\n.subckt top A\n+ VSS\nX1 A VSS res\n.ends\n")
+    assert layout_rules.measure(gds, "top", spice)["ports_unlabelled"] == 0
+
+
+def test_ports_label_off_metal_or_missing(tmp_path):
+    # B's text is on Activ, not metal; C has no text at all
+    gds = labelled(tmp_path / "case.gds", [("A", (8, 25)), ("B", (1, 0))])
+    spice = netlist(tmp_path / "top.spice", ".subckt top A B C\n.ends\n")
+    assert layout_rules.measure(gds, "top", spice)["ports_unlabelled"] == 2
+
+
+@pytest.mark.parametrize("text", [None, "* no subcircuit here\n", ".subckt other A\n.ends\n", ".subckt top\n.ends\n"])
+def test_ports_bad_netlist_fails(tmp_path, text):
+    gds = labelled(tmp_path / "case.gds", [("A", (8, 25))])
+    spice = tmp_path / "top.spice"
+    if text is not None:
+        spice.write_text(text)
+    with pytest.raises(LayoutError):
+        layout_rules.measure(gds, "top", spice)
+    result = run_script(str(gds), "top", "--netlist", str(spice))
+    assert result.returncode != 0
+    assert result.stdout == ""
