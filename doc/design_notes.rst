@@ -121,3 +121,46 @@ the test-mode error there is 1.45 dB against the 1.5 dB limit (testmode bench, h
 runs of ss_hot at 1.32 V and tt at 1.2 V). The PTAT reference's PMOS mirror and MRP run
 at short channel and see VDD through their Vds; a longer MRP and a cascoded reference
 mirror are the fixes to try when the corners are closed.
+
+Detector slope followed the MOS corner
+--------------------------------------
+
+With the first detector the step dV at 1.2 V and 27 C was +1.0 dB (ss) and -0.9 dB
+(ff) from typical, and the test-mode error reached 1.45 dB at ss_hot, 1.32 V. Operating
+points of ``lna_det`` alone (hand deck, 80 mV at 2.44 GHz on D, tt, ss and ff with the
+resistor and MIM corners held at typical) gave three causes:
+
+- MRP, the replica sink at L = 0.13 um in weak inversion, had 35 uS of output
+  conductance (26 uS at ss, 42 uS at ff) against R_out's 50 uS, so the load was
+  11.6 kOhm instead of 20 kOhm and followed the corner.
+- The PTAT reference ran 2.98 uA (tt), 2.52 uA (ss) and 3.28 uA (ff): MN2's drain sat
+  0.26 V above MN1's, and DIBL added about 16 mV to n V_T ln K.
+- The squaring device's gm/Id in weak inversion is 27.4, 30.1 and 26.6 1/V at tt, ss
+  and ff for L = 0.13 um and flat with the density: the corner models differ by 10 % in
+  n, and dV goes as n_ref / n_sq^2.
+
+The fixes, one at a time in the same hand deck: a long-channel sink (L = 1 um) fed from
+its own mirror; MK1 and MK2 cascoding the PTAT pair so MN2's drain sits at MN1's, which
+held the reference within 2 % from 1.08 to 1.32 V; PMOS mirrors at L = 2 um; the PTAT pair
+and the squaring pair both at L = 0.5 um, where n tracks between them. The MOS part of
+the slope went from +0.79/-0.31 dB to +0.09/0.00 dB. In the amplifier (testmode bench,
+9 points at 27 C, commit 96b68ea) the worst error is now 0.70 dB (ff_cold, 1.08 V)
+against 1.45 dB before.
+
+The resistor and MIM corners still move the slope: +0.18/-0.32 dB for rhigh wcs/bcs
+(the squaring pair's inversion level follows the reference current) and +0.25/-0.30 dB
+for the MIM corners through the tap ratio. R_out is built from twelve units of the
+reference resistor, so their ratio holds whatever the heads and the width bias do.
+
+Detector start-up too slow once the pair was lengthened
+-------------------------------------------------------
+
+With the reference at L = 0.5 um and 160 um of MN2 the start-up leg could not pull
+KICK low at ss (MS1 at 40 um was strong enough at NREF = 0.26 V to hold KICK at
+0.77 V and inject 2.6 uA), and later, with a smaller MS1, the loop took over 400 ns to
+reach its current at ss_cold, where the reference runs about 1 uA into about 1 pF of
+gates. Three changes brought it within 1 % 250 ns after DET_EN at tt, ss_cold, ss_hot
+and ff_cold (hand deck of ``lna_det`` with DET_EN stepped): MS2 injects into the
+cascode line rather than into NREF, so MK2 conducts from the start; two MIMs couple
+DET_EN's edge into both gate lines; the reference runs 4.5 uA a branch with the
+mirrors scaled down to keep the branch currents.
