@@ -9,7 +9,7 @@
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
 XCB RF_IN N1 cap_cmim w=52u l=52u
 * Lg: 1/(w0^2 Ct) - Ls less CB's share, at Q = 10. Set against the extracted core, whose
-* finger-by-finger devices and wiring add about 25 % to Ct: 11 nH left the input
+* finger-by-finger devices and wiring add about 15 % to Ct: 11 nH left the input
 * resonance low and S11 at -10.7 dB at tt.
 XLG N1 G ind_q10 l=9.5n
 * Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
