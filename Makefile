@@ -3,7 +3,7 @@ PYTHON ?= python3
 BENCHES := sparam noise stability iip3 power startup testmode whole
 TYPICAL := vdd=1.2
 
-.PHONY: all sizing typical calibrate test pytest signoff clean
+.PHONY: all sizing typical calibrate crossings test pytest signoff clean
 
 all: build/lna_ctrl.sp sizing
 
@@ -18,20 +18,31 @@ build/device_table.csv: scripts/device_sweep.py scripts/device_sweep.sp
 sizing: build/device_table.csv
 	$(PYTHON) scripts/lna_size.py build/device_table.csv
 
-# MAIN JOB: every bench once at the typical corner, nominal supply, no mismatch
+# MAIN JOB: every bench once at the typical corner, nominal supply, no mismatch,
+# side by side in its own run folder
+TYPICAL_JOBS ?= $(words $(BENCHES))
+
 typical: build/lna_ctrl.sp
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/lna.toml $$bench --corner tt --samples 0 --at $(TYPICAL) \
-	    > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
-	done
+	rm -rf build/typical
+	$(MAKE) --no-print-directory -j$(TYPICAL_JOBS) $(BENCHES:%=build/typical/%.rc)
 	$(PYTHON) scripts/typical_table.py $(BENCHES)
 
-# TEST-MODE CALIBRATION: the one pair (G_tt, dV_tt), from the typical testmode run
+# A failed run must not stop its neighbours: its exit code is kept for the table
+build/typical/%.rc:
+	@mkdir -p build/typical
+	signoff sim signoff/lna.toml $* --corner tt --samples 0 --at $(TYPICAL) \
+	  --out build/typical/$* > build/typical/$*.log 2>&1; echo $$? > $@
+
+# TEST-MODE CALIBRATION: the one pair (G_tt, dV_tt) from the typical testmode run, with
+# the windows of the testmode bench's post line in signoff/lna.toml
 calibrate: build/lna_ctrl.sp
-	signoff sim signoff/lna.toml testmode --corner tt --samples 0 --at $(TYPICAL) || true
-	$(PYTHON) scripts/post.py testmode --dir build/signoff/lna.sim.testmode/spec/testmode/tt_temp_27_vdd_1.2 \
-	  --off 0.60e-6 0.65e-6 --on 0.85e-6 0.90e-6 --tone 0.85e-6 0.90e-6 --emf-amplitude 0.02 \
-	  --write-cal design/testmode_cal.json
+	$(PYTHON) scripts/calibrate.py
+
+# CROSSINGS: each block's shortest bench outside CI, recorded in doc/crossings.rst
+CROSSINGS_JOBS ?= 2
+
+crossings: build/lna_ctrl.sp
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # TESTS: unit tests, then the whole sign-off run
 test: pytest signoff

@@ -2,7 +2,10 @@ LNA normal-mode supply power
 .include ../design/lna.sp
 
 * SUPPLY
-VDD vdd_src 0 pwl(0 0 1u {vdd})
+* The run starts from the operating point with the supply up. The reference already
+* runs there, because its start-up leg leaves no zero-current solution; the startup
+* bench covers the ramp.
+VDD vdd_src 0 {vdd}
 VIDD vdd_src vdd 0
 
 * CONTROL
@@ -26,11 +29,16 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
 
 .control
 save i(vidd) vdd
-tran 1n 4u 0 5n
-* 1 us after the bias has settled (1.2 us after the ramp), 32 whole clock periods
+tran 1n 0.5u 0 5n
+* 8 whole clock periods between quiet points of the clock, after 3 periods of clocking;
+* the halves agree when the bias has settled
 let p_vdd = v(vdd) * i(vidd)
-meas tran m_power avg p_vdd from=3u to=4u
+meas tran m_power avg p_vdd from=117.75n to=367.75n
+meas tran m_early avg p_vdd from=117.75n to=242.75n
+meas tran m_late avg p_vdd from=242.75n to=367.75n
 let power = m_power * 1e3
+let drift = (m_late - m_early) * 1e6
 echo "power_mw = $&power"
+echo "power_drift_uw = $&drift"
 .endc
 .end

@@ -69,6 +69,31 @@ of core and bias alone gave 18.20 dB at 41 points and 18.24 dB at 55 points a pe
 with come from the same transient, so the offset cancels there; ``gain_db`` of the
 whole-circuit run is about 0.35 dB pessimistic against the small-signal figure.
 
+Detector slow to turn off
+-------------------------
+
+The whole-circuit run now leaves the test mode and compares the supply current, less the
+core's, with the first normal-mode window. At tt it read 3.2 uA more 86 ns after DET_EN
+fell, against 1 uA allowed. A hand run of the same sequence without the tone showed the
+cause. Only the gate lines NREF and PREF are clamped when DET_EN falls. NB, TAP and VC
+discharge through their own diode-connected devices, in weak inversion, so MSQ, MCQ and
+MRP keep conducting and the PMOS mirrors keep drawing from the supply. The excess was
+6.6 uA 25 ns after DET_EN fell, 2.0 uA after 210 ns, 1.0 uA after about 0.65 us and
+0.3 uA after 2 us. KICK is left floating at 0.35 to 0.46 V, where it sat at 0.9 mV
+before the first test mode. The fix belongs in ``lna_det``: clamp NB (or TAP), VC and
+KICK to VSS while DET_EN is low. Until then ``whole.mode_faults`` counts
+``exit_idet`` at tt.
+
+Replica mismatch
+----------------
+
+Over 8 fixed-seed mismatch samples at tt the replica bench read I_REP from -21 % to
++14 % of I_M1/60 (sigma 10.8 %), so 2 of 8 samples miss the 10 % that the whole run
+allows without mismatch. The replica is one 3 um finger of M1 at L = 0.13 um, whose
+threshold mismatch alone is several millivolts against M1's 60 fingers. It is open. A
+replica of k fingers would cut the spread by the square root of k, for k times the
+test-mode current.
+
 Measurement tests
 -----------------
 

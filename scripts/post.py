@@ -116,7 +116,9 @@ def measure_testmode(arguments, folder):
         if not delta_v > 0:
             raise MeasurementError(f"detector step dV = {delta_v:g} V is not positive")
         path = project_path(arguments.write_cal)
-        rfmeas.write_calibration(path, gain, delta_v)
+        if not (arguments.generated_by and arguments.run):
+            raise MeasurementError("--write-cal needs --generated-by and --run")
+        rfmeas.write_calibration(path, gain, delta_v, arguments.generated_by, arguments.run)
         note(f"wrote {path}")
     else:
         gain_tt, delta_v_tt = rfmeas.read_calibration(project_path(arguments.cal))
@@ -150,18 +152,26 @@ def measure_startup(arguments, folder):
     figure("settle_us", max(settle) * 1e6)
     figure("idd_ma", min(current) * 1e3)
 
-WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_det", "i_core", "i_test",
-                 "v(sw_det)", "v(sw_rep)", "v(det_en)", "i_detref"]
+
+WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
+                 "sw_det", "sw_rep", "det_en"]
+WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2, "test_en_rise": 1, "det_off": 2,
+                  "det_on": 2, "sel_rise": 1, "rep": 2, "test_en_fall": 1, "exit": 2,
+                  "exit_tone": 2}
+DETECTOR_WARM_UP = 250e-9
 
 
 def measure_whole(arguments, folder):
     time, columns = transient(folder, "whole.txt", WHOLE_COLUMNS)
     wave = {name: real_column(values, name) for name, values in zip(WHOLE_COLUMNS, columns)}
+    times = rfmeas.read_timeline(folder / "whole_windows.txt", WHOLE_TIMELINE)
+    period, phase = times["clock"]
     temperature = from_environment(arguments.temp, "SIGNOFF_TEMP", "temperature (--temp)")
     vdd = from_environment(arguments.vdd, "SIGNOFF_VDD", "supply (--vdd)")
     gain_tt, delta_v_tt = rfmeas.read_calibration(project_path(arguments.cal))
     if not arguments.n_rep > 0:
         raise MeasurementError("--n-rep must be positive")
+    kelvin = temperature + rfmeas.ZERO_CELSIUS_KELVIN
     failures = []
 
     def check(name, passed, text):
@@ -169,47 +179,66 @@ def measure_whole(arguments, folder):
         if not passed:
             failures.append(name)
 
-    gain = rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"], arguments.f0,
-                                  *arguments.normal)
-    figure("gain_db", gain)
+    def mean(column, window, what):
+        span = times[window] if isinstance(window, str) else window
+        return rfmeas.window_mean(time, wave[column], *span, what=what)
 
-    # normal mode, no tone
-    vtest = rfmeas.window_mean(time, wave["v(test)"], *arguments.normal_idle,
-                               what="normal-idle window")
+    def tone_gain(window):
+        return rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"], arguments.f0,
+                                      *times[window])
+
+    def forced(window):
+        # the tester's force is the bench's: a pin not at it is a bench fault
+        pin = mean("v(test)", window, f"{window} window")
+        if abs(pin - arguments.force_v) > 10e-3:
+            raise MeasurementError(f"TEST is at {pin:.4g} V in the {window} window, not at the "
+                                   f"tester's {arguments.force_v:g} V force")
+
+    # The supply current less the core's (read across Ls) holds the bias, the logic,
+    # the replica and the detector; against the first normal window it is the
+    # detector's while the replica is off.
+    wave["i_rest"] = wave["i_vdd"] - wave["i_ls"]
+
+    def detector_current(window, what):
+        return mean("i_rest", window, what) - base_rest
+
+    # NORMAL MODE
+    gain = tone_gain("normal_tone")
+    figure("gain_db", gain)
+    vtest = mean("v(test)", "base", "normal window")
     figure("normal_vtest_mv", vtest * 1e3)
     check("normal_vtest", abs(vtest) < 10e-3, f"|V(TEST)| = {abs(vtest) * 1e3:.3g} mV, limit 10 mV")
-    idet = rfmeas.window_mean(time, wave["i_det"], *arguments.normal_idle,
-                              what="normal-idle window")
-    figure("normal_idet_ua", idet * 1e6)
-    check("normal_idet", abs(idet) < 1e-6, f"I_det = {idet * 1e6:.3g} uA, limit 1 uA")
+    base_rest = mean("i_rest", "base", "normal window")
 
-    # detector reference start-up
-    final = rfmeas.window_mean(time, wave["i_detref"], *arguments.detref_final,
-                               what="detector reference final window")
-    figure("detref_final_ua", final * 1e6)
-    rise = rfmeas.rising_crossing(time, wave["v(det_en)"], vdd / 2, arguments.det_en_time)
+    # DETECTOR START-UP: the last whole clock period before DET_EN + 250 ns
+    final = detector_current("det_off", "detector tone-off window")
+    figure("det_current_ua", final * 1e6)
+    rise = rfmeas.rising_crossing(time, wave["det_en"], vdd / 2, times["test_en_rise"])
     if rise is None:
-        check("detref_settle", False, f"DET_EN never rises after {arguments.det_en_time:g} s")
-    elif not final > 0:
-        check("detref_settle", False, f"detector reference final current {final:g} A")
+        check("detref_settle", False, f"DET_EN never rises after {times['test_en_rise']:g} s")
+    elif not final > 1e-6:
+        check("detref_settle", False, f"detector current {final * 1e6:.3g} uA in detector mode")
     else:
         figure("det_en_rise_ns", rise * 1e9)
-        settled = rfmeas.value_at(time, wave["i_detref"], rise + 250e-9, "DET_EN + 250 ns")
+        end = rfmeas.quiet_point_before(rise + DETECTOR_WARM_UP, period, phase)
+        settled = detector_current((end - period, end), "detector warm-up period")
         error_pct = 100 * (settled / final - 1)
         figure("detref_settle_pct", error_pct)
         check("detref_settle", abs(error_pct) <= 10,
-              f"reference 250 ns after DET_EN is {error_pct:+.3g} % of final, limit 10 %")
+              f"detector current in the period before DET_EN + 250 ns is {error_pct:+.3g} % "
+              "of its final value, limit 10 %")
 
-    # detector mode
-    v_off, v_on, delta_v = detector_readings(time, wave["v(test)"], arguments.det_off,
-                                             arguments.det_on)
+    # DETECTOR MODE; the step goes as 1/T, so it is judged at 27 C's scale
+    v_off, v_on, delta_v = detector_readings(time, wave["v(test)"], times["det_off"],
+                                             times["det_on"])
+    corrected = delta_v * kelvin / rfmeas.CALIBRATION_KELVIN
     figure("det_vtest_off_v", v_off, decimals=6)
     figure("det_vtest_on_v", v_on, decimals=6)
     figure("det_delta_mv", delta_v * 1e3)
-    check("det_delta", delta_v > 20e-3, f"dV = {delta_v * 1e3:.3g} mV, limit > 20 mV")
-    detector_gain = rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"],
-                                           arguments.f0, *arguments.det_tone)
-    figure("det_gain_db", detector_gain)
+    figure("det_delta_corr_mv", corrected * 1e3)
+    check("det_delta", corrected > 20e-3,
+          f"dV T/300.15 K = {corrected * 1e3:.3g} mV (dV = {delta_v * 1e3:.3g} mV), limit > 20 mV")
+    figure("det_gain_db", tone_gain("det_on"))
     if delta_v > 0:
         inferred = rfmeas.inferred_gain_db(gain_tt, delta_v, delta_v_tt, temperature)
         figure("det_gain_inferred_db", inferred)
@@ -219,10 +248,12 @@ def measure_whole(arguments, folder):
     else:
         check("det_gain", False, "no inferred gain, dV is not positive")
 
-    # replica mode; magnitudes, because the sign of I_TEST is the bench's convention
-    itest = rfmeas.window_mean(time, wave["i_test"], *arguments.rep, what="replica window")
-    icore = rfmeas.window_mean(time, wave["i_core"], *arguments.rep, what="replica window")
-    expected = abs(icore) / arguments.n_rep
+    # REPLICA MODE
+    # Magnitudes, because the sign of I_TEST is the bench's convention. The replica
+    # finger's source is S too, so I_Ls = I_M1 (1 + 1/N_rep) here: I_M1/N_rep = I_Ls/(N_rep + 1).
+    forced("rep")
+    itest = mean("i_test", "rep", "replica window")
+    expected = abs(mean("i_ls", "rep", "replica window")) / (arguments.n_rep + 1)
     figure("rep_itest_ua", abs(itest) * 1e6)
     figure("rep_expected_ua", expected * 1e6)
     if expected > 0:
@@ -233,10 +264,31 @@ def measure_whole(arguments, folder):
     else:
         check("rep_current", False, "core current is zero in the replica window")
 
-    # break-before-make over the whole run
-    overlap = rfmeas.overlap_time(time, wave["v(sw_det)"], wave["v(sw_rep)"], vdd / 2)
+    # BREAK-BEFORE-MAKE over the whole run
+    overlap = rfmeas.overlap_time(time, wave["sw_det"], wave["sw_rep"], vdd / 2)
     figure("sw_overlap_ns", overlap * 1e9)
     check("sw_overlap", overlap == 0, f"SW_DET and SW_REP both high for {overlap * 1e9:.3g} ns")
+
+    # EXIT TO NORMAL MODE, the tester's force still on
+    forced("exit")
+    leak = mean("i_test", "exit", "exit window")
+    figure("exit_itest_na", leak * 1e9)
+    check("exit_itest", abs(leak) < 0.1e-6, f"|I_TEST| = {abs(leak) * 1e9:.3g} nA, limit 100 nA")
+    highest = max(rfmeas.window_extremes(time, wave[name], *times["exit"], what="exit window")[1]
+                  for name in ("sw_det", "sw_rep"))
+    figure("exit_switch_v", highest)
+    check("exit_switches", highest < vdd / 2,
+          f"SW_DET and SW_REP reach {highest:.3g} V, limit VDD/2")
+    left = detector_current("exit", "exit window")
+    figure("exit_idet_ua", left * 1e6)
+    check("exit_idet", abs(left) < 1e-6,
+          f"supply current less the core's is {left * 1e6:+.3g} uA from the first normal "
+          "window, limit 1 uA")
+    exit_gain = tone_gain("exit_tone")
+    figure("exit_gain_db", exit_gain)
+    check("exit_gain", abs(exit_gain - gain) <= arguments.exit_gain_tolerance,
+          f"gain {exit_gain:.4g} dB against {gain:.4g} dB, limit "
+          f"{arguments.exit_gain_tolerance:g} dB")
 
     if failures:
         note("failed: " + ", ".join(failures))
@@ -289,6 +341,8 @@ def parse(argv):
     calibration.add_argument("--cal", help="calibration JSON, relative to the project root")
     calibration.add_argument("--write-cal", metavar="FILE",
                              help="write the calibration JSON from this run instead")
+    testmode.add_argument("--generated-by", help="with --write-cal: what made the file")
+    testmode.add_argument("--run", help="with --write-cal: the run it comes from")
 
 
     startup = command("startup", "supply settling after a ramp and after a held-off start")
@@ -299,20 +353,15 @@ def parse(argv):
     window(startup, "--final", "window of the settled current (s)")
     startup.add_argument("--floor-ua", type=float, default=1.0,
                          help="least half-width of the settling band (uA)")
-    whole = command("whole", "mode checks of the whole-circuit run from whole.txt")
-    window(whole, "--normal", "normal mode, tone on, whole periods of f0")
-    window(whole, "--normal-idle", "normal mode, no tone")
-    whole.add_argument("--det-en-time", type=float, required=True,
-                       help="time from which the rise of DET_EN is searched (s)")
-    window(whole, "--detref-final", "detector reference settled")
-    window(whole, "--det-off", "detector mode, tone off")
-    window(whole, "--det-on", "detector mode, tone on")
-    window(whole, "--det-tone", "detector mode, whole periods of f0")
-    window(whole, "--rep", "replica mode")
+    whole = command("whole", "mode checks of the whole-circuit run from whole.txt and its "
+                             "timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
+    whole.add_argument("--cal", required=True, help="calibration JSON, relative to the project root")
+    whole.add_argument("--exit-gain-tolerance", type=float, default=0.5,
+                       help="gain after the exit against the first normal window (dB)")
+    whole.add_argument("--force-v", type=float, default=0.30, help="tester's force on TEST (V)")
     whole.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
     whole.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
-    whole.add_argument("--cal", required=True, help="calibration JSON, relative to the project root")
     whole.add_argument("--f0", type=float, default=2.44e9)
     return parser.parse_args(argv)
 

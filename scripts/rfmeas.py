@@ -319,13 +319,70 @@ def read_calibration(path):
     return gain, step
 
 
-def write_calibration(path, gain_tt_db, delta_v_tt):
+def write_calibration(path, gain_tt_db, delta_v_tt, generated_by, run):
     if not delta_v_tt > 0:
         raise MeasurementError(f"calibration step dV_tt = {delta_v_tt:g} V is not positive")
-    content = {"generated_by": "make calibrate: scripts/post.py testmode --write-cal on the "
-                               "typical testmode run (tt, 1.2 V, 27 C, schematic)",
+    if not (generated_by.strip() and run.strip()):
+        raise MeasurementError("a calibration must say what made it and from which run")
+    content = {"generated_by": generated_by, "run": run,
                "gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}")}
     Path(path).write_text(json.dumps(content, indent=2) + "\n")
+
+
+# BENCH TIMELINES
+
+def read_timeline(path, expected, unit=1e-9):
+    """Times a bench wrote, one 'name value...' line each, in ns.
+
+    expected maps each name to its count of values; a missing, repeated, unknown or
+    garbled line fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        name = fields[0]
+        if name not in expected:
+            raise MeasurementError(f"{path}:{number}: unknown entry '{name}'")
+        if name in found:
+            raise MeasurementError(f"{path}:{number}: '{name}' repeats")
+        if len(fields) - 1 != expected[name]:
+            raise MeasurementError(
+                f"{path}:{number}: '{name}' has {len(fields) - 1} values, expected {expected[name]}")
+        try:
+            values = [float(field) * unit for field in fields[1:]]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unreadable line '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: '{name}' holds NaN or inf")
+        found[name] = values if len(values) > 1 else values[0]
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no entry for {', '.join(missing)}")
+    return found
+
+
+def quiet_point_before(point, period, phase):
+    """Latest time phase + n period at or before point."""
+    if not period > 0:
+        raise MeasurementError(f"clock period {period:g} s is not positive")
+    return phase + period * math.floor((point - phase) / period + RELATIVE_MATCH)
+
+
+def window_extremes(time, values, start, stop, what="window"):
+    """Least and greatest value over [start, stop], ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    check_time(time)
+    check_window(time, start, stop, what)
+    inside = values[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, values)
+    samples = np.concatenate((inside, ends))
+    return float(samples.min()), float(samples.max())
 
 
 # WAVEFORM EVENTS

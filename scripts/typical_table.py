@@ -1,19 +1,39 @@
 #!/usr/bin/env python3
 """Table of the figures that each bench printed in its typical-corner run."""
+import csv
 import re
 import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "typical"
 
 
 def run_folder(bench):
-    base = ROOT / "build" / "signoff" / f"lna.sim.{bench}" / "spec" / bench
+    base = RUNS / bench / "spec" / bench
     folders = [path for path in base.glob("tt*") if "sample" not in path.name]
-    if not folders:
-        raise SystemExit(f"typical_table: no typical run of {bench} under {base}")
-    return max(folders, key=lambda path: path.stat().st_mtime)
+    if len(folders) != 1:
+        raise SystemExit(f"typical_table: {len(folders)} typical runs of {bench} under {base}")
+    return folders[0]
+
+
+def exit_code(bench):
+    path = RUNS / f"{bench}.rc"
+    try:
+        return int(path.read_text())
+    except (OSError, ValueError):
+        raise SystemExit(f"typical_table: no exit code of {bench} in {path}") from None
+
+
+def netlists(bench):
+    # values.csv says for each row whether the run simulated schematics or extractions
+    path = RUNS / bench / "spec" / "values.csv"
+    if not path.exists():
+        return "netlist not recorded"
+    with path.open() as stream:
+        kinds = sorted({row["netlist"] for row in csv.DictReader(stream) if row.get("netlist")})
+    return ", ".join(kinds) or "netlist not recorded"
 
 
 def figures(folder):
@@ -30,14 +50,25 @@ def figures(folder):
 
 
 def main(benches):
+    failed = [bench for bench in benches if exit_code(bench) != 0]
     print(f"{'figure':<28} {'value':>12}   run")
     for bench in benches:
+        if bench in failed:
+            continue
         folder = run_folder(bench)
         values = figures(folder)
         if not values:
             raise SystemExit(f"typical_table: {bench} printed no figure in {folder}")
+        source = netlists(bench)
         for name, value in values.items():
-            print(f"{bench + '.' + name:<28} {value:>12.5g}   {folder.name}, schematic")
+            print(f"{bench + '.' + name:<28} {value:>12.5g}   {folder.name}, {source}")
+    for bench in failed:
+        log = RUNS / f"{bench}.log"
+        print(f"\n{bench}: signoff sim exited {exit_code(bench)}; {log}:", file=sys.stderr)
+        print(log.read_text(errors="replace") if log.exists() else "(no log)", file=sys.stderr)
+    if failed:
+        print(f"typical_table: failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

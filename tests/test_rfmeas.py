@@ -305,11 +305,24 @@ def test_testmode_gain_inference(tmp_path, capsys):
 def test_testmode_writes_calibration(tmp_path, capsys):
     write_testmode(tmp_path, gain=10.0, step=0.05)
     calibration = tmp_path / "cal.json"
+    provenance = ["--generated-by", "make calibrate", "--run", "tt, schematic, commit 0000000"]
     code, figures, _ = run_post(["testmode", "--dir", str(tmp_path), "--write-cal",
-                                 str(calibration)] + TESTMODE_WINDOWS, capsys)
+                                 str(calibration)] + TESTMODE_WINDOWS + provenance, capsys)
     assert code == 0 and "gain_error_db" not in figures
     assert rfmeas.read_calibration(calibration) == (pytest.approx(20.0, abs=0.01),
                                                     pytest.approx(0.05, rel=1e-4))
+    content = json.loads(calibration.read_text())
+    assert content["generated_by"] == "make calibrate"
+    assert content["run"] == "tt, schematic, commit 0000000"
+
+
+def test_testmode_calibration_without_provenance_fails(tmp_path, capsys):
+    write_testmode(tmp_path, gain=10.0, step=0.05)
+    calibration = tmp_path / "cal.json"
+    code, _, error = run_post(["testmode", "--dir", str(tmp_path), "--write-cal",
+                               str(calibration), "--run", "tt"] + TESTMODE_WINDOWS, capsys)
+    assert code != 0 and "--generated-by" in error
+    assert not calibration.exists()
 
 
 def test_testmode_swapped_windows_fail(tmp_path, capsys):
@@ -332,70 +345,181 @@ def test_garbled_calibration_fails(tmp_path):
 
 # WHOLE-CIRCUIT MODES
 
-def write_whole(folder, plant=None):
-    ns = 1e-9
-    tone_regions = [(190 * ns, 240 * ns), (1140 * ns, 1185 * ns)]
-    time = np.unique(np.concatenate(
-        [jittered_time(0, 2000 * ns, 2 * ns, seed=11)]
-        + [jittered_time(start, stop, 1 / (45 * F0), seed=12 + index)
-           for index, (start, stop) in enumerate(tone_regions)]))
-    tone = np.zeros_like(time)
-    for start, stop in tone_regions:
-        tone[(time > start) & (time < stop)] = 1.0
+# The timeline that benches/whole.sp writes (ns)
+WHOLE_TIMELINE = {"clock": (31.25, 24), "base": (55.25, 117.75), "normal_tone": (124.75, 149.75),
+                  "test_en_rise": (152,), "det_off": (680.25, 742.75), "det_on": (944.75, 969.75),
+                  "sel_rise": (995.75,), "rep": (1211.5, 1274), "test_en_fall": (1277,),
+                  "exit": (1492.75, 1555.25), "exit_tone": (1562.25, 1587.25)}
+TONES_NS = [(119.75, 149.75), (744.75, 969.75), (1557.25, 1587.25)]
+EDGE_NS = 0.5 + 31.25 * np.arange(52)
+DET_EN_NS = (219.25, 1406.75)
+SW_DET_NS = (469.25, 1063.0)
+SW_REP_NS = (1125.5, 1344.25)
+DET_TAU_NS = 40.0
+I_CORE = 3.2e-3
+I_DET = 80e-6
 
-    step = {"det_delta": 0.015, "det_gain": 0.05 * 10 ** 0.4}.get(plant, 0.05)
-    idle_vtest = 0.02 if plant == "normal_vtest" else 0.001
-    idle_idet = 2e-6 if plant == "normal_idet" else 1e-8
-    tau = 200 * ns if plant == "detref_settle" else 40 * ns
-    rep_scale = 1.2 if plant == "rep_current" else 1.0
-    rep_rise = 1400 * ns if plant == "sw_overlap" else 1450 * ns
+
+def ramp(time_ns, start, stop, high=1.2):
+    """0 to high over 1 ns from start, back to 0 over 1 ns from stop."""
+    return high * (np.clip(time_ns - start, 0, 1) - np.clip(time_ns - stop, 0, 1))
+
+
+def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, timeline=None):
+    """A whole run of known answers: 20 dB of gain, an 80 uA detector that settles with
+    tau = 40 ns after DET_EN, a replica of I_M1/60, and 1 mA logic spikes at every clock edge."""
+    tone_grid = [jittered_time(start * 1e-9, stop * 1e-9, 1 / (45 * F0), seed=12 + index) * 1e9
+                 for index, (start, stop) in enumerate(TONES_NS)]
+    corners = [EDGE_NS, EDGE_NS + 0.3, EDGE_NS + 0.6]
+    events = [np.array(edges) + offset for edges in (DET_EN_NS, SW_DET_NS, SW_REP_NS)
+              for offset in (0, 1)]
+    time_ns = np.unique(np.concatenate([jittered_time(0, 1600e-9, 1e-9, seed=11) * 1e9]
+                                       + tone_grid + corners + events))
+    time_ns = time_ns[time_ns <= 1600]
+    tone = np.zeros_like(time_ns)
+    for start, stop in TONES_NS:
+        tone[(time_ns >= start) & (time_ns <= stop)] = 1.0
+    phase = 2 * np.pi * F0 * time_ns * 1e-9
 
     def between(start, stop):
-        return ((time >= start * ns) & (time < stop * ns)).astype(float)
+        return ((time_ns >= start) & (time_ns < stop)).astype(float)
 
-    test = (idle_vtest * between(0, 290) + 0.2 * between(900, 1130)
-            + (0.2 + step) * between(1130, 1420) + 0.3 * between(1450, 2000))
-    enabled = np.clip((time - 300 * ns) / ns, 0, 1) * (time < 1420 * ns)
+    exit_scale = 10 ** (0.6 / 20) if plant == "exit_gain" else 1.0
+    out_amplitude = 0.08 * np.where(time_ns > 1500, exit_scale, 1.0)
+    det_en = ramp(time_ns, *DET_EN_NS)
+    rise = DET_EN_NS[0] + 0.5
+    tau = 200.0 if plant == "detref_settle" else DET_TAU_NS
+    detector = I_DET * (1 - np.exp(-np.clip(time_ns - rise, 0, None) / tau)) * (det_en > 0.6)
+    detector += (2e-6 if plant == "exit_idet" else 0.2e-6) * (time_ns > 1450)
+    replica = I_CORE / 60 * between(SW_DET_NS[1], DET_EN_NS[1])
+    spikes = 1e-3 * np.interp(time_ns, np.column_stack(corners).ravel(),
+                              np.tile([0.0, 1.0, 0.0], len(EDGE_NS)))
+    rep_scale = 1.2 if plant == "rep_current" else 1.0
+    sw_rep_on = 1050.0 if plant == "sw_overlap" else SW_REP_NS[0]
+    sw_rep_off = 1520.0 if plant == "exit_switches" else SW_REP_NS[1]
+    test = ((0.02 if plant == "normal_vtest" else 0.001) * between(0, 300)
+            + 0.2 * between(SW_DET_NS[0], 744.75) + (0.2 + step) * between(744.75, 1094.25)
+            + 0.3 * between(1094.25, 1601))
     columns = {
-        "v(rf_in)": 0.008 * tone * np.cos(2 * np.pi * F0 * time),
-        "v(rf_out)": 1.2 + 0.08 * tone * np.cos(2 * np.pi * F0 * time + 2.5),
+        "v(rf_in)": 0.008 * tone * np.cos(phase),
+        "v(rf_out)": 1.2 + out_amplitude * tone * np.cos(phase + 2.5),
         "v(test)": test,
-        "i_det": idle_idet + 25e-6 * enabled,
-        "i_core": np.full_like(time, 3.3e-3),
-        "i_test": rep_scale * 3.3e-3 / 20 * between(1450, 2000),
-        "v(sw_det)": 1.2 * between(560, 1420),
-        "v(sw_rep)": 1.2 * between(rep_rise / ns, 1900),
-        "v(det_en)": 1.2 * enabled,
-        "i_detref": 20e-6 * (1 - np.exp(-np.clip(time - 300 * ns, 0, None) / tau)),
+        "i_vdd": I_CORE + replica + 0.3e-3 + detector + spikes + 2 * replica,
+        "i_ls": I_CORE + replica,
+        "i_test": (-rep_scale * I_CORE / 60 * between(*SW_REP_NS)
+                   + (0.2e-6 if plant == "exit_itest" else 2e-9) * between(1450, 1601)),
+        "sw_det": ramp(time_ns, *SW_DET_NS),
+        "sw_rep": ramp(time_ns, sw_rep_on, sw_rep_off),
+        "det_en": det_en,
     }
-    write_wrdata(folder / "whole.txt", "time", time, columns)
+    write_wrdata(folder / "whole.txt", "time", time_ns * 1e-9, columns)
+    lines = [" ".join([name] + [f"{value:g}" for value in values])
+             for name, values in (timeline or WHOLE_TIMELINE).items()]
+    (folder / "whole_windows.txt").write_text("\n".join(lines) + "\n")
     calibration = folder / "cal.json"
-    calibration.write_text(json.dumps({"gain_tt_db": 20.0,
-                                       "delta_v_tt": 0.015 if plant == "det_delta" else 0.05}))
-    return ["whole", "--dir", str(folder), "--cal", str(calibration),
-            "--normal", "200e-9", "225e-9", "--normal-idle", "100e-9", "180e-9",
-            "--det-en-time", "290e-9", "--detref-final", "800e-9", "880e-9",
-            "--det-off", "1000e-9", "1100e-9", "--det-on", "1200e-9", "1300e-9",
-            "--det-tone", "1150e-9", "1175e-9", "--rep", "1500e-9", "1800e-9",
-            "--n-rep", "20", "--temp", "27", "--vdd", "1.2"]
+    calibration.write_text(json.dumps({"gain_tt_db": 20.0, "delta_v_tt": delta_v_tt}))
+    return ["whole", "--dir", str(folder), "--cal", str(calibration), "--n-rep", "60",
+            "--temp", str(temperature), "--vdd", "1.2"]
 
 
 def test_whole_all_checks_pass(tmp_path, capsys):
     code, figures, error = run_post(write_whole(tmp_path), capsys)
-    assert code == 0
+    assert code == 0, error
     assert figures["mode_faults"] == 0
-    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
-    assert figures["det_gain_error_db"] == pytest.approx(0.0, abs=0.01)
     assert "FAIL" not in error
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["exit_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["det_gain_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["det_delta_mv"] == pytest.approx(50.0, abs=1e-3)
+    # the logic's spikes cancel over whole clock periods
+    assert figures["det_current_ua"] == pytest.approx(80.0, abs=0.01)
+    assert figures["exit_idet_ua"] == pytest.approx(0.2, abs=0.01)
+    # DET_EN crosses VDD/2 at 219.75 ns; the period before 469.75 ns is 430.25 to 461.5 ns
+    assert figures["det_en_rise_ns"] == pytest.approx(219.75, abs=1e-3)
+    assert figures["detref_settle_pct"] == pytest.approx(-100 * detector_shortfall(430.25, 461.5),
+                                                         abs=1e-3)
+    # I_Ls holds the replica finger: I_M1/60 = I_Ls/61
+    assert figures["rep_expected_ua"] == pytest.approx(I_CORE / 60 * 1e6, rel=1e-6)
+    assert figures["rep_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["exit_itest_na"] == pytest.approx(2.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("plant", ["normal_vtest", "normal_idet", "detref_settle", "det_delta",
-                                   "det_gain", "rep_current", "sw_overlap"])
+@pytest.mark.parametrize("plant", ["normal_vtest", "detref_settle", "det_delta", "det_gain",
+                                   "rep_current", "sw_overlap", "exit_itest", "exit_switches",
+                                   "exit_idet", "exit_gain"])
 def test_whole_counts_one_planted_fault(tmp_path, capsys, plant):
-    code, figures, error = run_post(write_whole(tmp_path, plant), capsys)
+    options = {"det_delta": {"step": 0.015, "delta_v_tt": 0.015},
+               "det_gain": {"step": 0.05 * 10 ** 0.4}}.get(plant, {})
+    code, figures, error = run_post(write_whole(tmp_path, plant, **options), capsys)
     assert code == 0
     assert figures["mode_faults"] == 1
     assert f"check {plant}:" in error and "failed: " + plant in error
+
+
+def test_whole_judges_the_temperature_corrected_step(tmp_path, capsys):
+    # 17 mV at 105 C is 21.42 mV at 27 C's scale: it passes hot and fails at 27 C
+    corrected = 17 * (105 + 273.15) / 300.15
+    argv = write_whole(tmp_path, temperature=105, step=0.017, delta_v_tt=corrected * 1e-3)
+    code, figures, error = run_post(argv, capsys)
+    assert code == 0 and figures["mode_faults"] == 0, error
+    assert figures["det_delta_mv"] == pytest.approx(17.0, abs=1e-3)
+    assert figures["det_delta_corr_mv"] == pytest.approx(corrected, abs=1e-3)
+    assert figures["det_gain_error_db"] == pytest.approx(0.0, abs=0.01)
+    code, figures, error = run_post(write_whole(tmp_path, temperature=27, step=0.017,
+                                                delta_v_tt=corrected * 1e-3), capsys)
+    assert figures["mode_faults"] == 1 and "failed: det_delta" in error
+
+
+def detector_shortfall(start, stop):
+    rise = DET_EN_NS[0] + 0.5
+    return DET_TAU_NS / (stop - start) * (np.exp(-(start - rise) / DET_TAU_NS)
+                                          - np.exp(-(stop - rise) / DET_TAU_NS))
+
+
+def test_whole_warm_up_window_of_partial_periods_reads_the_spikes(tmp_path, capsys):
+    # A 30 ns "period" ends at 444 ns and holds one 0.3 pC spike in 30 ns: 10 uA of
+    # logic current against the 9.6 uA that whole periods give.
+    timeline = dict(WHOLE_TIMELINE, clock=(30.0, 24))
+    code, figures, _ = run_post(write_whole(tmp_path, timeline=timeline), capsys)
+    settled = I_DET * (1 - detector_shortfall(414, 444)) + (10e-6 - 9.6e-6)
+    assert code == 0
+    assert figures["detref_settle_pct"] == pytest.approx(100 * (settled / I_DET - 1), abs=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:-1], "no entry for exit_tone"),
+    (lambda lines: lines + ["rep 1 2"], "'rep' repeats"),
+    (lambda lines: lines + ["tone 1 2"], "unknown entry 'tone'"),
+    (lambda lines: [line.replace("rep 1211.5 1274", "rep 1211.5") for line in lines],
+     "'rep' has 1 values"),
+    (lambda lines: [line.replace("1211.5", "12x1") for line in lines], "unreadable line"),
+])
+def test_whole_garbled_timeline_fails(tmp_path, capsys, damage, message):
+    argv = write_whole(tmp_path)
+    path = tmp_path / "whole_windows.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    code, figures, error = run_post(argv, capsys)
+    assert code != 0 and not figures
+    assert message in error
+
+
+def test_whole_missing_timeline_or_column_fails(tmp_path, capsys):
+    argv = write_whole(tmp_path)
+    (tmp_path / "whole_windows.txt").unlink()
+    code, figures, error = run_post(argv, capsys)
+    assert code != 0 and "whole_windows.txt: file not found" in error
+    argv = write_whole(tmp_path)
+    table = rfmeas.read_wrdata(tmp_path / "whole.txt")
+    columns = {name: table.columns[name] for name in table.names() if name != "i_ls"}
+    write_wrdata(tmp_path / "whole.txt", "time", table.scale, columns)
+    code, figures, error = run_post(argv, capsys)
+    assert code != 0 and "no column 'i_ls'" in error
+
+
+def test_whole_without_the_force_fails(tmp_path, capsys):
+    argv = write_whole(tmp_path)
+    code, figures, error = run_post(argv + ["--force-v", "0.25"], capsys)
+    assert code != 0 and "force" in error
 
 
 def test_whole_without_temperature_fails(tmp_path, capsys, monkeypatch):
@@ -405,6 +529,16 @@ def test_whole_without_temperature_fails(tmp_path, capsys, monkeypatch):
     code, figures, error = run_post(argv, capsys)
     assert code != 0
     assert "SIGNOFF_TEMP" in error
+
+
+def test_quiet_point_and_window_extremes():
+    assert rfmeas.quiet_point_before(469.75e-9, 31.25e-9, 24e-9) == pytest.approx(461.5e-9)
+    assert rfmeas.quiet_point_before(461.5e-9, 31.25e-9, 24e-9) == pytest.approx(461.5e-9)
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 4.0, -2.0, 0.0])
+    assert rfmeas.window_extremes(time, values, 0.5, 1.5) == (pytest.approx(1.0), 4.0)
+    assert rfmeas.window_extremes(time, values, 0.25, 0.75) == (pytest.approx(1.0),
+                                                                pytest.approx(3.0))
 
 
 def test_overlap_time_between_samples():

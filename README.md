@@ -101,10 +101,13 @@ pending list `signoff/pending`.
 
 ## Commands
 
-Main job: every bench once at the typical corner (tt, 1.2 V, 27 C, no mismatch), then the
-table of the figures they printed (24 minutes on this machine, one run at a time):
+Main job: every bench once at the typical corner (tt, 1.2 V, 27 C, no mismatch), side by
+side with a run folder each under `build/typical/`, then the table of the figures they
+printed. It runs one job a bench unless `TYPICAL_JOBS` says fewer, and exits non-zero when
+any run fails:
 
     make typical
+    make typical TYPICAL_JOBS=2
 
 Tests: the unit tests of the sizing, the measurement code and the logic, then the whole
 sign-off run (about 40 minutes on 8 cores):
@@ -113,8 +116,13 @@ sign-off run (about 40 minutes on 8 cores):
 
 Other targets: `make sizing` prints the device sizes with the equations they come from
 (from a short kit sweep), `make calibrate` remakes the test-mode calibration pair
-`design/testmode_cal.json` from the typical testmode run, and `make build/lna_ctrl.sp`
-synthesises the control logic to kit cells.
+`design/testmode_cal.json` from the typical testmode run with the windows of the testmode
+bench's post line in `signoff/lna.toml`, and `make build/lna_ctrl.sp` synthesises the
+control logic to kit cells.
+
+`make crossings` runs each block's shortest bench outside CI at the crossings of the
+specification's ranges (`crossings/lna_crossings.toml`, on `CROSSINGS_JOBS` cores, 2 by
+default) and writes the record `doc/crossings.rst`, misses included.
 
 ## Run time
 
@@ -151,8 +159,9 @@ and the test-mode rows need 17 such runs.
 |---|---|
 | `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp` |
 | `rtl/lna_ctrl.sv` | control logic; `scripts/synth_ctrl.sh` makes `build/lna_ctrl.sp` |
-| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml` |
-| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the typical table |
+| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` and `replica.sp` are block benches of the crossings |
+| `crossings/` | `lna_crossings.toml`, the configuration of the crossings outside CI |
+| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the typical table, `calibrate.py`, `crossings.py` |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs the project wrote), `faults/` (planted faults) |
-| `doc/` | `design_review.rst` (review findings and what covers them), `design_notes.rst` (design failures, causes and fixes) |
+| `doc/` | `design_review.rst` (review findings and what covers them), `design_notes.rst` (design failures, causes and fixes), `crossings.rst` (generated record of the crossings) |
