@@ -15,8 +15,10 @@ LNA whole circuit with its logic: normal, detector and bias replica modes, and t
 .func q(n) {q0 + n*tc}
 .func next_q(t) {q(ceil((t - q0)/tc))}
 .func next_edge(t) {ceil((t + 4.75 - 0.5)/tc)}
-* TEST settles through R_out and the tester's 2 pF, tau_eff about 45 ns: 4.4 tau_eff
-.param tset = 200
+* The detector's follower slews TEST up in about 0.1 us after SW_DET closes; after the
+* tone starts, TEST settles with the detector's 5 ns filter
+.param tset_off = 150
+.param tset_on = 50
 * Gain windows: 61 periods of 2.44 GHz
 .param tg = 25
 
@@ -29,10 +31,10 @@ LNA whole circuit with its logic: normal, detector and bias replica modes, and t
 * Detector mode
 .param n_ten = {next_edge(gain1_b + 1)}
 .param ten_rise = {e(n_ten) - 4.75}
-.param off_a = {next_q(e(n_ten + 10) + tset)}
+.param off_a = {next_q(e(n_ten + 10) + tset_off)}
 .param off_b = {off_a + 2*tc}
 .param tone2 = {off_b + 2}
-.param on_a = {tone2 + tset}
+.param on_a = {tone2 + tset_on}
 .param on_b = {on_a + tg}
 * Replica mode: the tester forces 0.30 V from the edge between SW_DET opening and SW_REP
 * closing, and keeps it after the exit
