@@ -53,11 +53,4 @@ XMRPO IREP RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 * DETECTOR
 XDET VDD VSS D DET_EN VDET lna_det
 
-* WIRE LOADS
-XCPG G VSS cparasitic c=15f
-XCPS S VSS cparasitic c=10f
-XCPD D VSS cparasitic c=20f
-XCPM DM VSS cparasitic c=8f
-XCPB IB VSS cparasitic c=5f
-
 .ends lna_core

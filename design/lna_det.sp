@@ -66,8 +66,4 @@ XCSQ SQ VDD cap_cmim w=8u l=8u
 XROUT VDET VSS VSS rsil w=0.5u l=1420u
 XCF VDET VSS cap_cmim w=13u l=13u
 
-* WIRE LOADS
-XCPT TAP VSS cparasitic c=5f
-XCPV VDET VSS cparasitic c=10f
-
 .ends lna_det

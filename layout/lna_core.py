@@ -1,0 +1,451 @@
+import math
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", KIT)
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# SIZES (design/lna_core.sp, design/lna_det.sp)
+# name: (kind, w um, l um, ng); a device split for matching lists its halves
+MOS = {
+    "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 9, 0.13, 3),
+    "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
+    "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 3, 0.13, 1),
+    "MRC": ("n", 2, 0.13, 1), "MRPD": ("p", 40, 0.5, 8), "MRPO": ("p", 40, 0.5, 8),
+    "MIE": ("n", 0.5, 0.13, 1), "MIEP": ("p", 1, 0.13, 1),
+    "MN1": ("n", 10, 0.13, 2), "MN2a": ("n", 20, 0.13, 4), "MN2b": ("n", 20, 0.13, 4),
+    "MP1": ("p", 2, 1, 1), "MP2": ("p", 2, 1, 1),
+    "MCN": ("n", 0.5, 0.13, 1), "MCP": ("p", 0.5, 0.13, 1),
+    "MSP": ("p", 0.15, 8, 1), "MS1": ("n", 4, 0.13, 1), "MS2": ("n", 1, 0.13, 1),
+    "MP3": ("p", 18, 1, 9), "MNB": ("n", 80, 0.13, 16), "MP4": ("p", 2, 1, 1),
+    "MNC1": ("n", 24, 0.13, 4), "MNC2": ("n", 12, 0.13, 3),
+    "MSQa": ("n", 40, 0.13, 8), "MSQb": ("n", 40, 0.13, 8),
+    "MRPa": ("n", 32, 0.13, 8), "MRPb": ("n", 32, 0.13, 8),
+    "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 16, 1, 8), "MPO": ("p", 16, 1, 8),
+}
+# name: (kind, w um, total l um, segments)
+RES = {
+    "RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 36, 2),
+    "RREF": ("rsil", 0.5, 1500, 40), "ROUT": ("rsil", 0.5, 1420, 40),
+}
+# name: side um
+CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 8, "CF": 13}
+
+# WIRING (drain, gate, source; bulk is VSS or VDD)
+NETS = {
+    "M1": ("DM", "G", "S"), "M2": ("D", "CG", "DM"), "M3": ("IB", "IB", "VSS"),
+    "MIR": ("REP_ENB", "REP_EN", "VSS"), "MIRP": ("REP_ENB", "REP_EN", "VDD"),
+    "MRSN": ("IB", "REP_EN", "RGATE"), "MRSP": ("IB", "REP_ENB", "RGATE"),
+    "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
+    "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"),
+    "MIE": ("DET_ENB", "DET_EN", "VSS"), "MIEP": ("DET_ENB", "DET_EN", "VDD"),
+    "MN1": ("NREF", "NREF", "VSS"), "MN2a": ("PREF", "NREF", "NS"), "MN2b": ("PREF", "NREF", "NS"),
+    "MP1": ("NREF", "PREF", "VDD"), "MP2": ("PREF", "PREF", "VDD"),
+    "MCN": ("NREF", "DET_ENB", "VSS"), "MCP": ("PREF", "DET_EN", "VDD"),
+    "MSP": ("KICK", "VSS", "DET_EN"), "MS1": ("KICK", "NREF", "VSS"), "MS2": ("NREF", "KICK", "PREF"),
+    "MP3": ("NB", "PREF", "VDD"), "MNB": ("NB", "NB", "VSS"), "MP4": ("VC", "PREF", "VDD"),
+    "MNC1": ("VC", "VC", "VC2"), "MNC2": ("VC2", "VC2", "VSS"),
+    "MSQa": ("SQD", "TAP", "VSS"), "MSQb": ("SQD", "TAP", "VSS"),
+    "MRPa": ("VDET", "NB", "VSS"), "MRPb": ("VDET", "NB", "VSS"),
+    "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VDET", "SQ", "VDD"),
+    "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"), "RREF": ("NS", "VSS"), "ROUT": ("VDET", "VSS"),
+    "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
+    "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VDET", "VSS"),
+}
+
+# FLOORPLAN
+# Dummies (shorted to VSS) are ("dummy", finger w um)
+NROW = [("dummy", 3), "M3", "MR", ("dummy", 3), "MRC", "MRSN", "MROFF", "MIR", "tie",
+        "MIE", "MCN", "MS1", "MS2", ("dummy", 5), "MN2a", "MN1", "MN2b", ("dummy", 5), "tie",
+        "MNC2", "MNC1", "MCQ", "MNB", "tie", ("dummy", 5), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", 5), "tie"]
+PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP4", "MP3", "MPD", "MPO"]
+TOP = ["RG", "RCG", "CCG", "CB3", "CTT", "CTB", "CSQ", "CF", "RB"]
+BOTTOM = ["RREF", "ROUT"]
+# channel tracks, bottom up
+# (NS and VDET lowest: the resistors below rise to them under the drops from above)
+TRACKS = ["NS", "VDET", "VSS", "S", "G", "IB", "CG", "RGATE", "RDM", "REP_EN", "REP_ENB", "DET_EN", "DET_ENB",
+          "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP", "D"]
+PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]
+
+# LAYERS
+ACTIV, POLY, CONT, METAL = (1, 0), (5, 0), (6, 0), {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+NWELL, TOPVIA1, TOPMETAL1, EXTBLOCK, SALBLOCK = (31, 0), (125, 0), (126, 0), (111, 0), (28, 0)
+
+PITCH = 1.2  # slot pitch; PMOS slots sit half a pitch over
+RAIL = (-2.2, -1.2)  # row-local tap rail
+TW = 0.3  # track and riser width
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def put(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def vias(layer, x0, y0, x1, y1, size=0.19, pitch=0.48, enc=0.05):
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    nx, ny = (max(1, int((span - 2 * enc - size) / pitch) + 1) for span in (x1 - x0, y1 - y0))
+    cx, cy = (x0 + x1) / 2 - (nx - 1) * pitch / 2, (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(cx + i * pitch - size / 2), snap(cy + j * pitch - size / 2)
+            put(layer, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    for level in range(low, high + 1):
+        put(METAL[level], x0, y0, x1, y1)
+        if level < high:
+            vias(VIA[level], x0, y0, x1, y1)
+
+
+def topvia(x0, y0, x1, y1):
+    """TopVia1 over a Metal5 pad; the caller draws TopMetal1 0.42 um round it."""
+    put(METAL[5], x0, y0, x1, y1)
+    vias(TOPVIA1, x0, y0, x1, y1, 0.42, 0.84, 0.1)
+
+
+def pcell(name, trans, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def boxes(cell, layer):
+    """Merged shapes of one layer of a device, in its own um, left to right."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return sorted((box.to_dtype(layout.dbu) for box in (poly.bbox() for poly in region.merged().each())), key=lambda b: (b.left, b.bottom))
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# CHANNEL
+class Channel:
+    def __init__(self, y0):
+        self.y = {net: y0 + TW / 2 + 0.6 * i for i, net in enumerate(TRACKS)}
+        self.top = y0 + 0.6 * len(TRACKS)
+        self.xs = {net: [] for net in TRACKS}
+        self.lines = []
+
+    def riser(self, net, x, y0, y1, level=3, width=TW):
+        """A vertical from a pin (y0..y1) to its track, on Metal3 or Metal5."""
+        t = self.y[net]
+        y0, y1 = min(y0, y1, t - TW / 2), max(y0, y1, t + TW / 2)
+        for other in self.lines:  # a check, not a router: verticals of two nets must not meet
+            if other[0] == level and other[1] != net and x - width / 2 < other[3] + 0.25 and other[2] < x + width / 2 + 0.25 \
+                    and y0 < other[5] and other[4] < y1:
+                raise SystemExit(f"{net} at x={x:g} meets {other[1]} on Metal{level}")
+        self.lines.append((level, net, x - width / 2, x + width / 2, y0, y1))
+        put(METAL[level], x - width / 2, y0, x + width / 2, y1)
+        vias(VIA[level if level == 3 else 4], x - width / 2, t - TW / 2, x + width / 2, t + TW / 2)
+        self.xs[net] += [x - width / 2, x + width / 2]
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            if xs:
+                put(METAL[4], min(xs) - 0.1, self.y[net] - TW / 2, max(xs) + 0.1, self.y[net] + TW / 2)
+
+
+# ROWS
+class Row:
+    """A row of MOS: gates toward the channel, sources toward the rail. The PMOS row is mirrored."""
+
+    def __init__(self, base, mirror, rail, x0, offset):
+        self.base, self.sign, self.rail, self.slot, self.x0, self.offset = base, -1 if mirror else 1, rail, 0, x0, offset
+        self.trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(0, base))
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def put(self, layer, x0, y0, x1, y1):
+        put(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def vias(self, layer, x0, y0, x1, y1):
+        vias(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def xslot(self, k):
+        return self.x0 + self.offset + PITCH * k
+
+    def span(self, width, pins):
+        n = max(pins, math.ceil((width + 0.7) / PITCH))
+        first, self.slot = self.slot, self.slot + n
+        return [self.xslot(first + i) for i in range(n)]
+
+
+def mos(row, channel, name, finger=None):
+    """One MOS in a row: widened strips, a contacted gate bar, source and drain straps on Metal2, pins on Metal3."""
+    if name == "tie":
+        (x,) = row.span(0, 1)
+        row.vias(VIA[2], x - 0.15, RAIL[0] + 0.3, x + 0.15, RAIL[1] - 0.3)
+        channel.riser("VSS", x, row.y(RAIL[0] + 0.2), row.y(RAIL[1] - 0.2))
+        return
+    if finger:
+        kind, w, l, ng, nets = "n", finger, 0.13, 1, None
+    else:
+        kind, w, l, ng = MOS[name]
+        nets = dict(zip("dgs", NETS[name]))
+    pins = [] if nets is None else [term for term in "gds" if not (term == "s" and nets["s"] == row.rail)]
+    params = dict(w=um(w), l=um(l), ng=ng)
+    probe = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", {k: str(v) for k, v in params.items()})
+    width = probe.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    slots = row.span(width, len(pins))
+    left, right = slots[0] - 0.45, slots[-1] + 0.45
+    x = snap((left + right) / 2 - width / 2)
+    cell = pcell("nmos" if kind == "n" else "pmos", row.trans * db.DTrans(db.DVector(x, 0)), **params)
+    h = cell.dbbox_per_layer(layout.layer(*ACTIV)).height()
+    strips = [b.center().x + x for b in boxes(cell, METAL[1])]
+    fingers = [b.moved(x, 0) for b in boxes(cell, POLY)]
+    bottom = min(0, h - 0.9)  # short fingers: strips run on past the diffusion to fit both straps (M2.e)
+    for cx in strips:
+        row.put(METAL[1], cx - 0.13, bottom, cx + 0.13, h)
+    # GATE BAR
+    for f in fingers:
+        row.put(POLY, f.left, f.top - 0.01, f.right, h + 0.22)
+    centres = [f.center().x for f in fingers]
+    row.put(POLY, centres[0] - 0.15, h + 0.22, centres[-1] + 0.15, h + 0.52)
+    for cx in centres:
+        row.put(CONT, cx - 0.08, h + 0.29, cx + 0.08, h + 0.45)
+    row.put(METAL[1], left, h + 0.22, right, h + 0.52)
+    if nets is None:  # dummy: all on VSS
+        row.put(METAL[2], left, RAIL[1] - 0.1, right, h + 0.52)
+        for cx in strips:
+            row.vias(VIA[1], cx - 0.1, bottom, cx + 0.1, bottom + 0.3)
+        row.vias(VIA[1], left, h + 0.22, right, h + 0.52)
+        return
+    # STRAPS
+    straps = {"s": (bottom, bottom + 0.3), "d": (h - 0.3, h)}
+    for term, (y0, y1) in straps.items():
+        row.put(METAL[2], left, y0, right, y1)
+        for cx in strips[0 if term == "s" else 1::2]:
+            row.vias(VIA[1], cx - 0.1, y0, cx + 0.1, y1)
+    if nets["s"] == row.rail:
+        row.put(METAL[2], left, RAIL[1] - 0.1, right, bottom + 0.3)
+    # PINS
+    for term, sx in zip(pins, slots):
+        y0, y1 = straps.get(term, (h + 0.22, h + 0.52))
+        if term == "g":
+            row.vias(VIA[1], sx - 0.15, y0, sx + 0.15, y1)
+            row.put(METAL[2], sx - 0.25, y0, sx + 0.25, y1)
+        row.vias(VIA[2], sx - 0.15, y0, sx + 0.15, y1)
+        channel.riser(nets[term], sx, min(row.y(y0), row.y(y1)), max(row.y(y0), row.y(y1)))
+    return cell
+
+
+def taps(row, x0, x1, kind):
+    """A tap rail under the row: ptap1 or ntap1 (1 um wide for NBL.a), Metal2 over it."""
+    length = snap(x1 - x0)
+    y0 = min(row.y(RAIL[0]), row.y(RAIL[1]))
+    pcell("ptap1" if kind == "n" else "ntap1", db.DTrans(db.DTrans.R90, db.DVector(x1, y0)), w="1u", l=um(length))
+    put(METAL[1], x0 + 0.2, y0 + 0.08, x1 - 0.2, y0 + 0.92)
+    put(METAL[2], x0, y0, x1, y0 + 1.0)
+    vias(VIA[1], x0 + 0.3, y0 + 0.1, x1 - 0.3, y0 + 0.9)
+
+
+# RESISTORS
+def resistor(name, x, y, mirror, channel, rail=None):
+    """Straight PCell segments in series, joined by Metal1; both ends on the channel side."""
+    kind, w, total, count = RES[name]
+    pitch = {"rsil": 0.5, "rhigh": 0.7}[kind] + w
+    seg = snap(total / count)
+    sign = -1 if mirror else 1
+    heads, blocks = [], {EXTBLOCK: db.DBox(), SALBLOCK: db.DBox()}
+    for i in range(count):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x + i * pitch, y))
+        cell = pcell(kind, trans, w=um(w), l=um(seg))
+        ends = [trans * b for b in boxes(cell, METAL[1])]
+        heads.append(sorted(ends, key=lambda b: sign * b.bottom))
+        for layer in blocks:
+            for b in boxes(cell, layer):
+                blocks[layer] += trans * b
+    # One block layer over the chain: the segments' own would leave gaps under EXTB.b and Sal.b
+    for layer, b in blocks.items():
+        if not b.empty():
+            put(layer, b.left, b.bottom, b.right, b.top)
+    for i in range(count - 1):
+        a, b = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
+        put(METAL[1], a.left, a.bottom, b.right, a.top)
+    pins = []
+    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name]):
+        cx = head.center().x
+        near = head.bottom if sign > 0 else head.top
+        y0, y1 = near - sign * 0.75, near - sign * 0.2
+        put(METAL[1], cx - 0.25, near + sign * 0.05, cx + 0.25, y0)
+        if net == rail:
+            pins.append((net, cx, y0, y1))
+            continue
+        stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+        pins.append((net, cx, y0, y1))
+    return pins, x + count * pitch
+
+
+# CAPACITORS
+def capacitor(name, x, y):
+    """A cmim with its pads below it: top plate through TopMetal1 and TopVia1, bottom plate as Metal5."""
+    side = CAP[name]
+    pcell("cmim", db.DTrans(db.DVector(x + 0.6, y + 2.4)), w=um(side), l=um(side))
+    mim = y + 2.4
+    plate, bottom = NETS[name]
+    px = x + 0.6 + min(1.0, side / 2 - 1.5)
+    put(TOPMETAL1, px, mim + 1.0, px + 1.7, mim - 2.2)
+    topvia(px + 0.54, mim - 1.88, px + 1.16, mim - 1.26)
+    bx = x + 0.6 + side - min(1.0, side / 2 - 1.5) - 0.8
+    put(METAL[5], bx, mim - 0.6, bx + 0.8, mim - 1.26)
+    return [(plate, px + 0.85, mim - 1.88, mim - 1.26, 0.62), (bottom, bx + 0.4, mim - 1.26, mim - 0.6, 0.8)], x + side + 1.2 + 2.0
+
+
+def drop(channel, net, x, y0, y1, width, vdd_rail):
+    """A Metal5 line from a passive's pad to its track, or a stack onto the VDD rail."""
+    if net == "VDD":
+        put(METAL[5], x - width / 2, vdd_rail[0] + 0.2, x + width / 2, y1)
+        stack(x - 0.3, vdd_rail[0] + 0.2, x + 0.3, vdd_rail[1] - 0.2, 2, 5)
+        return
+    channel.riser(net, x, y0, y1, level=5, width=width)
+
+
+def build(path):
+    # RF PAIR AND CEXT: the island at the left
+    channel = Channel(8.6)
+    pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
+    # G: Cext top plate, TopVia1 and a stack down to the gate joins
+    put(TOPMETAL1, 8.0, 1.05, 12.45, 2.75)
+    topvia(11.5, 1.8, 12.12, 2.42)
+    stack(11.5, 1.8, 12.12, 2.42, 1, 5)
+    channel.riser("G", 11.81, 1.8, 2.42)
+    xm1 = 13.5
+    m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
+    w1 = m1.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    s1 = [b.center().x + xm1 for b in boxes(m1, METAL[1])]
+    f1 = [b.moved(xm1, 0) for b in boxes(m1, POLY)]
+    for cx in s1:
+        put(METAL[1], cx - 0.13, 0, cx + 0.13, 3)
+    for f in f1:
+        put(POLY, f.left, -0.23, f.right, 3.23)
+    for y0 in (-0.52, 3.22):
+        put(POLY, f1[0].center().x - 0.15, y0, f1[-1].center().x + 0.15, y0 + 0.3)
+        for f in f1:
+            put(CONT, f.center().x - 0.08, y0 + 0.07, f.center().x + 0.08, y0 + 0.23)
+        put(METAL[1], xm1 - 0.6, y0, xm1 + w1 + 0.6, y0 + 0.3)
+    put(METAL[1], xm1 - 0.6, -0.52, xm1 - 0.3, 3.52)
+    put(METAL[1], xm1 + w1 + 0.3, -0.52, xm1 + w1 + 0.6, 3.52)
+    put(METAL[1], 11.5, 1.8, xm1 - 0.3, 2.42)
+    # S: strap under Cext's bottom plate, riser at the left end
+    put(METAL[2], 3.0, 0.05, xm1 + w1, 1.35)
+    stack(3.0, 0.05, 9.0, 1.35, 2, 5)
+    for cx in s1[0::2]:
+        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 1.35)
+    vias(VIA[2], xm1 + 1.0, 0.05, xm1 + 1.3, 1.35)
+    channel.riser("S", xm1 + 1.15, 0.05, 1.35)
+    # DM: one Metal2 plate from M1's drains to M2's sources
+    for cx in s1[1::2]:
+        vias(VIA[1], cx - 0.1, 1.65, cx + 0.1, 3.0)
+    put(METAL[2], xm1, 1.65, xm1 + w1, 5.65)
+    m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
+    w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    xm2 = snap(xm1 + (w1 - w2) / 2)
+    top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
+    s2 = [b.center().x + xm2 for b in boxes(m2, METAL[1])]
+    f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
+    for cx in s2:
+        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 7.3)
+    for cx in s2[0::2]:
+        vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.65)
+    for cx in s2[1::2]:
+        vias(VIA[1], cx - 0.1, 5.95, cx + 0.1, 7.3)
+    # CG: gate bar on top
+    for f in f2:
+        put(POLY, f.left, f.top - 0.01, f.right, 7.52)
+    put(POLY, f2[0].center().x - 0.15, 7.52, f2[-1].center().x + 0.15, 7.82)
+    for f in f2:
+        put(CONT, f.center().x - 0.08, 7.59, f.center().x + 0.08, 7.75)
+    put(METAL[1], xm2, 7.52, xm2 + w2, 7.82)
+    put(METAL[2], xm2 + 0.2, 7.52, xm2 + 0.7, 7.82)
+    vias(VIA[1], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
+    vias(VIA[2], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
+    channel.riser("CG", xm2 + 0.45, 7.52, 7.82)
+    # D: strap and a wide Metal3 plate up to its track
+    put(METAL[2], xm2, 5.95, xm2 + w2, 7.25)
+    put(METAL[3], xm2 + 1.5, 5.95, xm2 + w2 - 1.5, channel.y["D"] + TW / 2)
+    vias(VIA[2], xm2 + 1.5, 5.95, xm2 + w2 - 1.5, 7.25)
+    vias(VIA[3], xm2 + 1.5, channel.y["D"] - TW / 2, xm2 + w2 - 1.5, channel.y["D"] + TW / 2)
+    channel.xs["D"] += [xm2 + 1.5, xm2 + w2 - 1.5]
+    island = xm1 + w1 + 0.6
+
+    # NMOS ROW
+    nrow = Row(0.0, False, "VSS", island + 1.2, 0.0)
+    for entry in NROW:
+        if isinstance(entry, tuple):
+            mos(nrow, channel, "dummy", entry[1])
+        else:
+            mos(nrow, channel, entry)
+    nend = nrow.xslot(nrow.slot) - 0.45
+    taps(nrow, 0.0, nend, "n")
+
+    # PMOS ROW
+    hp = max(MOS[name][1] / MOS[name][3] for name in PROW)
+    yp = channel.top + 0.8 + 0.52 + hp
+    prow = Row(yp, True, "VDD", island + 1.2, PITCH / 2)
+    for name in PROW:
+        mos(prow, channel, name)
+    pend = prow.xslot(prow.slot)
+    vdd_rail = (yp - RAIL[1], yp - RAIL[0])
+
+    # PASSIVES ABOVE: pads face down
+    x, ytop = island, vdd_rail[1] + 1.5
+    for name in TOP:
+        if name in RES:
+            pins, x2 = resistor(name, x, ytop + 1.5, False, channel)
+            for net, cx, y0, y1 in pins:
+                drop(channel, net, cx, y0, y1, 0.5, vdd_rail)
+            x = x2 + 1.5
+        else:
+            pins, x = capacitor(name, x, ytop)
+            for net, cx, y0, y1, width in pins:
+                drop(channel, net, cx, y0, y1, width, vdd_rail)
+    pend = max(pend, x)
+    taps(prow, island, pend, "p")
+    put(NWELL, island - 1.0, channel.top + 0.5, pend + 1.0, vdd_rail[1] + 0.6)
+    # PASSIVES BELOW: pads face up
+    x = island + 1.0
+    for name in BOTTOM:
+        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, channel, rail="VSS")
+        for net, cx, y0, y1 in pins:
+            if net == "VSS":
+                put(METAL[1], cx - 0.25, y0, cx + 0.25, RAIL[0] + 0.5)
+            else:
+                channel.riser(net, cx, y0, y1, level=5, width=0.5)
+        x = x2 + 2.0
+
+    channel.draw()
+    # PORTS
+    for net in PORTS:
+        xs = channel.xs[net]
+        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(min(xs) + 0.05), channel.y[net]))))
+    top.shapes(layout.layer(10, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(1.0, sum(RAIL) / 2))))
+    top.shapes(layout.layer(10, 25)).insert(db.DText("VDD", db.DTrans(db.DVector(island + 1.0, sum(vdd_rail) / 2))))
+
+    for inst in top.each_inst():
+        inst.convert_to_static()
+    layout.cleanup()
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
+    box = top.dbbox()
+    print(f"{path}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
