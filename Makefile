@@ -5,11 +5,18 @@ TYPICAL := vdd=1.2
 
 .PHONY: all sizing typical calibrate test pytest signoff clean
 
-all: build/lna_ctrl.sp sizing
+all: build/lna_ctrl.sp build/gds/lna_core.gds sizing
 
 # LOGIC
 build/lna_ctrl.sp: rtl/lna_ctrl.sv scripts/synth_ctrl.tcl scripts/synth_ctrl.sh
 	sh scripts/synth_ctrl.sh
+
+# LAYOUT
+build/gds/lna_core.gds: layout/lna_core.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/lna_core.py $@
+
+doc/lna_core_layout.png: build/gds/lna_core.gds scripts/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/gds/lna_core.gds $@
 
 # SIZING
 build/device_table.csv: scripts/device_sweep.py scripts/device_sweep.sp
@@ -39,7 +46,7 @@ test: pytest signoff
 pytest: build/lna_ctrl.sp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: build/lna_ctrl.sp
+signoff: build/lna_ctrl.sp build/gds/lna_core.gds
 	signoff run signoff/lna.toml
 
 clean:

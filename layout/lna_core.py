@@ -63,12 +63,13 @@ NROW = [("dummy", 3), "M3", "MR", ("dummy", 3), "MRC", "MRSN", "MROFF", "MIR", "
         "MIE", "MCN", "MS1", "MS2", ("dummy", 5), "MN2a", "MN1", "MN2b", ("dummy", 5), "tie",
         "MNC2", "MNC1", "MCQ", "MNB", "tie", ("dummy", 5), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", 5), "tie"]
 PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP4", "MP3", "MPD", "MPO"]
-TOP = ["RG", "RCG", "CCG", "CB3", "CTT", "CTB", "CSQ", "CF", "RB"]
+TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CB3", "CSQ", "CF", "RB"]  # RF ends nearest the pair
 BOTTOM = ["RREF", "ROUT"]
 # channel tracks, bottom up
-# (NS and VDET lowest: the resistors below rise to them under the drops from above)
-TRACKS = ["NS", "VDET", "VSS", "S", "G", "IB", "CG", "RGATE", "RDM", "REP_EN", "REP_ENB", "DET_EN", "DET_ENB",
-          "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP", "D"]
+# NS and VDET lowest: the resistors below rise to them under the drops from above.
+# The RF nets next: D, G and S kept apart by quiet nets.
+TRACKS = ["NS", "VDET", "D", "VSS", "G", "IB", "S", "CG", "RGATE", "RDM", "REP_EN", "REP_ENB", "DET_EN",
+          "DET_ENB", "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP"]
 PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]
 
 # LAYERS
@@ -329,8 +330,11 @@ def build(path):
     w1 = m1.dbbox_per_layer(layout.layer(*ACTIV)).width()
     s1 = [b.center().x + xm1 for b in boxes(m1, METAL[1])]
     f1 = [b.moved(xm1, 0) for b in boxes(m1, POLY)]
-    for cx in s1:
-        put(METAL[1], cx - 0.13, 0, cx + 0.13, 3)
+    # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
+    for cx in s1[0::2]:
+        put(METAL[1], cx - 0.13, 0.05, cx + 0.13, 0.85)
+    for cx in s1[1::2]:
+        put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
     for f in f1:
         put(POLY, f.left, -0.23, f.right, 3.23)
     for y0 in (-0.52, 3.22):
@@ -342,28 +346,32 @@ def build(path):
     put(METAL[1], xm1 + w1 + 0.3, -0.52, xm1 + w1 + 0.6, 3.52)
     put(METAL[1], 11.5, 1.8, xm1 - 0.3, 2.42)
     # S: strap under Cext's bottom plate, riser at the left end
-    put(METAL[2], 3.0, 0.05, xm1 + w1, 1.35)
-    stack(3.0, 0.05, 9.0, 1.35, 2, 5)
+    put(METAL[2], 3.0, 0.05, xm1 + w1, 0.85)
+    stack(3.0, 0.05, 9.0, 0.85, 2, 5)
     for cx in s1[0::2]:
-        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 1.35)
-    vias(VIA[2], xm1 + 1.0, 0.05, xm1 + 1.3, 1.35)
-    channel.riser("S", xm1 + 1.15, 0.05, 1.35)
-    # DM: one Metal2 plate from M1's drains to M2's sources
-    for cx in s1[1::2]:
-        vias(VIA[1], cx - 0.1, 1.65, cx + 0.1, 3.0)
-    put(METAL[2], xm1, 1.65, xm1 + w1, 5.65)
+        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 0.85)
+    vias(VIA[2], xm1 + 1.0, 0.05, xm1 + 1.3, 0.85)
+    channel.riser("S", xm1 + 1.15, 0.05, 0.85)
+    # DM: M2 sits on M1's drains, finger on finger; Metal2 bars join the drains under each other,
+    # and a thin strap takes in M1's outer drains. No plate: it doubled DM's capacitance to S and D.
     m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
     w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
-    xm2 = snap(xm1 + (w1 - w2) / 2)
+    s2 = [b.center().x for b in boxes(m2, METAL[1])]
+    first = (len(s1) - len(s2)) // 2 | 1  # an odd strip of M1, a drain
+    xm2 = snap(s1[first] - s2[0])
     top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
-    s2 = [b.center().x + xm2 for b in boxes(m2, METAL[1])]
+    s2 = [cx + xm2 for cx in s2]
     f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
-    for cx in s2:
-        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 7.3)
+    put(METAL[2], xm1, 2.45, xm1 + w1, 2.95)
+    for cx in s1[1::2]:
+        vias(VIA[1], cx - 0.1, 2.45, cx + 0.1, 2.95)
     for cx in s2[0::2]:
-        vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.65)
+        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.35)
+        put(METAL[2], cx - 0.13, 2.45, cx + 0.13, 5.35)
+        vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
     for cx in s2[1::2]:
-        vias(VIA[1], cx - 0.1, 5.95, cx + 0.1, 7.3)
+        put(METAL[1], cx - 0.13, 6.3, cx + 0.13, 7.3)
+        vias(VIA[1], cx - 0.1, 6.3, cx + 0.1, 7.3)
     # CG: gate bar on top
     for f in f2:
         put(POLY, f.left, f.top - 0.01, f.right, 7.52)
@@ -375,12 +383,11 @@ def build(path):
     vias(VIA[1], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
     vias(VIA[2], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
     channel.riser("CG", xm2 + 0.45, 7.52, 7.82)
-    # D: strap and a wide Metal3 plate up to its track
-    put(METAL[2], xm2, 5.95, xm2 + w2, 7.25)
-    put(METAL[3], xm2 + 1.5, 5.95, xm2 + w2 - 1.5, channel.y["D"] + TW / 2)
-    vias(VIA[2], xm2 + 1.5, 5.95, xm2 + w2 - 1.5, 7.25)
-    vias(VIA[3], xm2 + 1.5, channel.y["D"] - TW / 2, xm2 + w2 - 1.5, channel.y["D"] + TW / 2)
-    channel.xs["D"] += [xm2 + 1.5, xm2 + w2 - 1.5]
+    # D: strap and a 2 um Metal3 riser from its middle
+    xd = snap(xm2 + w2 / 2)
+    put(METAL[2], xm2, 6.3, xm2 + w2, 7.25)
+    vias(VIA[2], xd - 1.0, 6.3, xd + 1.0, 7.25)
+    channel.riser("D", xd, 6.3, 7.25, width=2.0)
     island = xm1 + w1 + 0.6
 
     # NMOS ROW
