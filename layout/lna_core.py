@@ -30,7 +30,7 @@ MOS = {
 # name: (kind, w um, total l um, segments)
 RES = {
     "RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 36, 2),
-    "RREF": ("rsil", 0.5, 1500, 40), "ROUT": ("rsil", 0.5, 1420, 40),
+    "RREF": ("rsil", 0.5, 1500, 60), "ROUT": ("rsil", 0.5, 1420, 50),
 }
 # name: side um
 CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 8, "CF": 13}
@@ -63,12 +63,13 @@ NROW = [("dummy", 3), "M3", "MR", ("dummy", 3), "MRC", "MRSN", "MROFF", "MIR", "
         "MIE", "MCN", "MS1", "MS2", ("dummy", 5), "MN2a", "MN1", "MN2b", ("dummy", 5), "tie",
         "MNC2", "MNC1", "MCQ", "MNB", "tie", ("dummy", 5), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", 5), "tie"]
 PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP4", "MP3", "MPD", "MPO"]
-TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CB3", "CSQ", "CF", "RB"]  # RF ends nearest the pair
-BOTTOM = ["RREF", "ROUT"]
+LEFT = ["CB3"]  # over the pair, above the channel
+TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB"]  # RF ends nearest the pair
+BOTTOM = [("RREF", True), ("ROUT", False)]  # flipped: the VSS end under the pair, NS over the NMOS row
 # channel tracks, bottom up
 # NS and VDET lowest: the resistors below rise to them under the drops from above.
-# The RF nets next: D, G and S kept apart by quiet nets.
-TRACKS = ["NS", "VDET", "D", "VSS", "G", "IB", "S", "CG", "RGATE", "RDM", "REP_EN", "REP_ENB", "DET_EN",
+# G between two nets that stop short of the pair, so that its track has no neighbour over it.
+TRACKS = ["NS", "VDET", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
           "DET_ENB", "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP"]
 PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]
 
@@ -256,7 +257,7 @@ def taps(row, x0, x1, kind):
 
 
 # RESISTORS
-def resistor(name, x, y, mirror, channel, rail=None):
+def resistor(name, x, y, mirror, channel, rail=None, flip=False):
     """Straight PCell segments in series, joined by Metal1; both ends on the channel side."""
     kind, w, total, count = RES[name]
     pitch = {"rsil": 0.5, "rhigh": 0.7}[kind] + w
@@ -279,7 +280,7 @@ def resistor(name, x, y, mirror, channel, rail=None):
         a, b = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
         put(METAL[1], a.left, a.bottom, b.right, a.top)
     pins = []
-    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name]):
+    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name][::-1] if flip else NETS[name]):
         cx = head.center().x
         near = head.bottom if sign > 0 else head.top
         y0, y1 = near - sign * 0.75, near - sign * 0.2
@@ -293,16 +294,18 @@ def resistor(name, x, y, mirror, channel, rail=None):
 
 
 # CAPACITORS
-def capacitor(name, x, y):
+def capacitor(name, x, y, flip=False):
     """A cmim with its pads below it: top plate through TopMetal1 and TopVia1, bottom plate as Metal5."""
     side = CAP[name]
     pcell("cmim", db.DTrans(db.DVector(x + 0.6, y + 2.4)), w=um(side), l=um(side))
     mim = y + 2.4
     plate, bottom = NETS[name]
-    px = x + 0.6 + min(1.0, side / 2 - 1.5)
+    inset = min(1.0, side / 2 - 1.5)
+    px, bx = x + 0.6 + inset, x + 0.6 + side - inset - 0.8
+    if flip:  # top plate's pad on the right
+        px, bx = x + 0.6 + side - inset - 1.7, x + 0.6 + inset
     put(TOPMETAL1, px, mim + 1.0, px + 1.7, mim - 2.2)
     topvia(px + 0.54, mim - 1.88, px + 1.16, mim - 1.26)
-    bx = x + 0.6 + side - min(1.0, side / 2 - 1.5) - 0.8
     put(METAL[5], bx, mim - 0.6, bx + 0.8, mim - 1.26)
     return [(plate, px + 0.85, mim - 1.88, mim - 1.26, 0.62), (bottom, bx + 0.4, mim - 1.26, mim - 0.6, 0.8)], x + side + 1.2 + 2.0
 
@@ -321,18 +324,16 @@ def build(path):
     channel = Channel(8.6)
     pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
     # G: Cext top plate, TopVia1 and a stack down to the gate joins
-    put(TOPMETAL1, 8.0, 1.05, 12.45, 2.75)
-    topvia(11.5, 1.8, 12.12, 2.42)
-    stack(11.5, 1.8, 12.12, 2.42, 1, 5)
-    channel.riser("G", 11.81, 1.8, 2.42)
+    put(TOPMETAL1, 8.0, 1.8, 12.45, 3.45)
+    topvia(11.5, 2.5, 12.12, 3.12)
+    stack(11.5, 2.5, 12.12, 3.12, 1, 5)
+    channel.riser("G", 11.81, 2.5, 3.12)
     xm1 = 13.5
     m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
     w1 = m1.dbbox_per_layer(layout.layer(*ACTIV)).width()
     s1 = [b.center().x + xm1 for b in boxes(m1, METAL[1])]
     f1 = [b.moved(xm1, 0) for b in boxes(m1, POLY)]
     # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
-    for cx in s1[0::2]:
-        put(METAL[1], cx - 0.13, 0.05, cx + 0.13, 0.85)
     for cx in s1[1::2]:
         put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
     for f in f1:
@@ -344,14 +345,16 @@ def build(path):
         put(METAL[1], xm1 - 0.6, y0, xm1 + w1 + 0.6, y0 + 0.3)
     put(METAL[1], xm1 - 0.6, -0.52, xm1 - 0.3, 3.52)
     put(METAL[1], xm1 + w1 + 0.3, -0.52, xm1 + w1 + 0.6, 3.52)
-    put(METAL[1], 11.5, 1.8, xm1 - 0.3, 2.42)
-    # S: strap under Cext's bottom plate, riser at the left end
-    put(METAL[2], 3.0, 0.05, xm1 + w1, 0.85)
-    stack(3.0, 0.05, 9.0, 0.85, 2, 5)
+    put(METAL[1], 11.5, 2.5, xm1 - 0.3, 3.12)
+    # S: Metal2 and Metal3 straps, 1.85 um each, to Cext's bottom plate: 3.2 mA leaves at the left end
+    put(METAL[2], 3.0, 0.05, xm1 + w1, 1.9)
+    put(METAL[3], 3.0, 0.05, xm1 + w1, 1.9)
+    stack(3.0, 0.05, 9.0, 1.5, 2, 5)
     for cx in s1[0::2]:
-        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 0.85)
-    vias(VIA[2], xm1 + 1.0, 0.05, xm1 + 1.3, 0.85)
-    channel.riser("S", xm1 + 1.15, 0.05, 0.85)
+        put(METAL[1], cx - 0.13, 0.05, cx + 0.13, 1.9)
+        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 1.9)
+    vias(VIA[2], xm1, 0.05, xm1 + w1, 1.9)
+    channel.riser("S", xm1 + 1.15, 0.05, 1.9)
     # DM: M2 sits on M1's drains, finger on finger; Metal2 bars join the drains under each other,
     # and a thin strap takes in M1's outer drains. No plate: it doubled DM's capacitance to S and D.
     m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
@@ -370,8 +373,8 @@ def build(path):
         put(METAL[2], cx - 0.13, 2.45, cx + 0.13, 5.35)
         vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
     for cx in s2[1::2]:
-        put(METAL[1], cx - 0.13, 6.3, cx + 0.13, 7.3)
-        vias(VIA[1], cx - 0.1, 6.3, cx + 0.1, 7.3)
+        put(METAL[1], cx - 0.13, 5.65, cx + 0.13, 7.3)
+        vias(VIA[1], cx - 0.1, 5.65, cx + 0.1, 7.3)
     # CG: gate bar on top
     for f in f2:
         put(POLY, f.left, f.top - 0.01, f.right, 7.52)
@@ -383,11 +386,12 @@ def build(path):
     vias(VIA[1], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
     vias(VIA[2], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
     channel.riser("CG", xm2 + 0.45, 7.52, 7.82)
-    # D: strap and a 2 um Metal3 riser from its middle
+    # D: Metal2 and Metal3 straps and a 2 um Metal3 riser from their middle
     xd = snap(xm2 + w2 / 2)
-    put(METAL[2], xm2, 6.3, xm2 + w2, 7.25)
-    vias(VIA[2], xd - 1.0, 6.3, xd + 1.0, 7.25)
-    channel.riser("D", xd, 6.3, 7.25, width=2.0)
+    put(METAL[2], xm2, 5.65, xm2 + w2, 7.25)
+    put(METAL[3], xm2, 5.65, xm2 + w2, 7.25)
+    vias(VIA[2], xm2, 5.65, xm2 + w2, 7.25)
+    channel.riser("D", xd, 5.65, 7.25, width=2.0)
     island = xm1 + w1 + 0.6
 
     # NMOS ROW
@@ -424,10 +428,15 @@ def build(path):
     pend = max(pend, x)
     taps(prow, island, pend, "p")
     put(NWELL, island - 1.0, channel.top + 0.5, pend + 1.0, vdd_rail[1] + 0.6)
+    x = 0.0
+    for name in LEFT:
+        pins, x = capacitor(name, x, channel.top + 0.5, flip=True)  # IB's pad nearest its track's far end
+        for net, cx, y0, y1, width in pins:
+            drop(channel, net, cx, y0, y1, width, vdd_rail)
     # PASSIVES BELOW: pads face up
-    x = island + 1.0
-    for name in BOTTOM:
-        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, channel, rail="VSS")
+    x = 12.0
+    for name, flip in BOTTOM:
+        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, channel, rail="VSS", flip=flip)
         for net, cx, y0, y1 in pins:
             if net == "VSS":
                 put(METAL[1], cx - 0.25, y0, cx + 0.25, RAIL[0] + 0.5)
