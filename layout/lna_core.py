@@ -10,23 +10,26 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # SIZES (design/lna_core.sp, design/lna_det.sp)
-# name: (kind, w um, l um, ng); a device split for matching lists its halves
+# name: (kind, w um, l um, ng)
 MOS = {
     "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 9, 0.13, 3),
     "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
     "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 3, 0.13, 1),
     "MRC": ("n", 2, 0.13, 1), "MRPD": ("p", 40, 0.5, 8), "MRPO": ("p", 40, 0.5, 8),
     "MIE": ("n", 0.5, 0.13, 1), "MIEP": ("p", 1, 0.13, 1),
-    "MN1": ("n", 10, 0.13, 2), "MN2a": ("n", 20, 0.13, 4), "MN2b": ("n", 20, 0.13, 4),
+    "MN1": ("n", 10, 0.13, 2), "MN2": ("n", 40, 0.13, 8),
     "MP1": ("p", 2, 1, 1), "MP2": ("p", 2, 1, 1),
     "MCN": ("n", 0.5, 0.13, 1), "MCP": ("p", 0.5, 0.13, 1),
     "MSP": ("p", 0.15, 8, 1), "MS1": ("n", 4, 0.13, 1), "MS2": ("n", 1, 0.13, 1),
     "MP3": ("p", 18, 1, 9), "MNB": ("n", 80, 0.13, 16), "MP4": ("p", 2, 1, 1),
     "MNC1": ("n", 24, 0.13, 4), "MNC2": ("n", 12, 0.13, 3),
-    "MSQa": ("n", 40, 0.13, 8), "MSQb": ("n", 40, 0.13, 8),
-    "MRPa": ("n", 32, 0.13, 8), "MRPb": ("n", 32, 0.13, 8),
+    "MSQ": ("n", 80, 0.13, 16), "MRP": ("n", 64, 0.13, 16),
     "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 16, 1, 8), "MPO": ("p", 16, 1, 8),
 }
+# drawn as two halves, NAMEa and NAMEb, for a common centroid
+for _name in ("MN2", "MSQ", "MRP"):
+    _kind, _w, _l, _ng = MOS.pop(_name)
+    MOS[_name + "a"] = MOS[_name + "b"] = (_kind, _w / 2, _l, _ng // 2)
 # name: (kind, w um, total l um, segments)
 RES = {
     "RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 36, 2),
@@ -43,14 +46,13 @@ NETS = {
     "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
     "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"),
     "MIE": ("DET_ENB", "DET_EN", "VSS"), "MIEP": ("DET_ENB", "DET_EN", "VDD"),
-    "MN1": ("NREF", "NREF", "VSS"), "MN2a": ("PREF", "NREF", "NS"), "MN2b": ("PREF", "NREF", "NS"),
+    "MN1": ("NREF", "NREF", "VSS"), "MN2": ("PREF", "NREF", "NS"),
     "MP1": ("NREF", "PREF", "VDD"), "MP2": ("PREF", "PREF", "VDD"),
     "MCN": ("NREF", "DET_ENB", "VSS"), "MCP": ("PREF", "DET_EN", "VDD"),
     "MSP": ("KICK", "VSS", "DET_EN"), "MS1": ("KICK", "NREF", "VSS"), "MS2": ("NREF", "KICK", "PREF"),
     "MP3": ("NB", "PREF", "VDD"), "MNB": ("NB", "NB", "VSS"), "MP4": ("VC", "PREF", "VDD"),
     "MNC1": ("VC", "VC", "VC2"), "MNC2": ("VC2", "VC2", "VSS"),
-    "MSQa": ("SQD", "TAP", "VSS"), "MSQb": ("SQD", "TAP", "VSS"),
-    "MRPa": ("VDET", "NB", "VSS"), "MRPb": ("VDET", "NB", "VSS"),
+    "MSQ": ("SQD", "TAP", "VSS"), "MRP": ("VDET", "NB", "VSS"),
     "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VDET", "SQ", "VDD"),
     "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"), "RREF": ("NS", "VSS"), "ROUT": ("VDET", "VSS"),
     "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
@@ -58,10 +60,11 @@ NETS = {
 }
 
 # FLOORPLAN
-# Dummies (shorted to VSS) are ("dummy", finger w um)
-NROW = [("dummy", 3), "M3", "MR", ("dummy", 3), "MRC", "MRSN", "MROFF", "MIR", "tie",
-        "MIE", "MCN", "MS1", "MS2", ("dummy", 5), "MN2a", "MN1", "MN2b", ("dummy", 5), "tie",
-        "MNC2", "MNC1", "MCQ", "MNB", "tie", ("dummy", 5), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", 5), "tie"]
+# ("dummy", NAME): one finger of NAME's width, shorted to VSS; "tie": VSS rail up to its track
+NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "MIR", "tie",
+        "MIE", "MCN", "MS1", "MS2", ("dummy", "MN2a"), "MN2a", "MN1", "MN2b", ("dummy", "MN2b"), "tie",
+        "MNC2", "MNC1", "MCQ", "MNB", "tie",
+        ("dummy", "MSQa"), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", "MSQb"), "tie"]
 PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP4", "MP3", "MPD", "MPO"]
 LEFT = ["CB3"]  # over the pair, above the channel
 TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB"]  # RF ends nearest the pair
@@ -71,7 +74,7 @@ BOTTOM = [("RREF", True), ("ROUT", False)]  # flipped: the VSS end under the pai
 # G between two nets that stop short of the pair, so that its track has no neighbour over it.
 TRACKS = ["NS", "VDET", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
           "DET_ENB", "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP"]
-PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]
+PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]  # and VDD, VSS on their rails
 
 # LAYERS
 ACTIV, POLY, CONT, METAL = (1, 0), (5, 0), (6, 0), {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
@@ -198,7 +201,7 @@ def mos(row, channel, name, finger=None):
         kind, w, l, ng, nets = "n", finger, 0.13, 1, None
     else:
         kind, w, l, ng = MOS[name]
-        nets = dict(zip("dgs", NETS[name]))
+        nets = dict(zip("dgs", NETS[name if name in NETS else name[:-1]]))
     pins = [] if nets is None else [term for term in "gds" if not (term == "s" and nets["s"] == row.rail)]
     params = dict(w=um(w), l=um(l), ng=ng)
     probe = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", {k: str(v) for k, v in params.items()})
@@ -257,7 +260,7 @@ def taps(row, x0, x1, kind):
 
 
 # RESISTORS
-def resistor(name, x, y, mirror, channel, rail=None, flip=False):
+def resistor(name, x, y, mirror, rail=None, flip=False):
     """Straight PCell segments in series, joined by Metal1; both ends on the channel side."""
     kind, w, total, count = RES[name]
     pitch = {"rsil": 0.5, "rhigh": 0.7}[kind] + w
@@ -285,10 +288,8 @@ def resistor(name, x, y, mirror, channel, rail=None, flip=False):
         near = head.bottom if sign > 0 else head.top
         y0, y1 = near - sign * 0.75, near - sign * 0.2
         put(METAL[1], cx - 0.25, near + sign * 0.05, cx + 0.25, y0)
-        if net == rail:
-            pins.append((net, cx, y0, y1))
-            continue
-        stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+        if net != rail:
+            stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
         pins.append((net, cx, y0, y1))
     return pins, x + count * pitch
 
@@ -328,14 +329,12 @@ def build(path):
     topvia(11.5, 2.5, 12.12, 3.12)
     stack(11.5, 2.5, 12.12, 3.12, 1, 5)
     channel.riser("G", 11.81, 2.5, 3.12)
+    # M1: gate bars contacted at both ends, joined at both sides
     xm1 = 13.5
     m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
     w1 = m1.dbbox_per_layer(layout.layer(*ACTIV)).width()
     s1 = [b.center().x + xm1 for b in boxes(m1, METAL[1])]
     f1 = [b.moved(xm1, 0) for b in boxes(m1, POLY)]
-    # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
-    for cx in s1[1::2]:
-        put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
     for f in f1:
         put(POLY, f.left, -0.23, f.right, 3.23)
     for y0 in (-0.52, 3.22):
@@ -365,8 +364,10 @@ def build(path):
     top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
     s2 = [cx + xm2 for cx in s2]
     f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
+    # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
     put(METAL[2], xm1, 2.45, xm1 + w1, 2.95)
     for cx in s1[1::2]:
+        put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
         vias(VIA[1], cx - 0.1, 2.45, cx + 0.1, 2.95)
     for cx in s2[0::2]:
         put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.35)
@@ -398,7 +399,7 @@ def build(path):
     nrow = Row(0.0, False, "VSS", island + 1.2, 0.0)
     for entry in NROW:
         if isinstance(entry, tuple):
-            mos(nrow, channel, "dummy", entry[1])
+            mos(nrow, channel, "dummy", MOS[entry[1]][1] / MOS[entry[1]][3])
         else:
             mos(nrow, channel, entry)
     nend = nrow.xslot(nrow.slot) - 0.45
@@ -417,7 +418,7 @@ def build(path):
     x, ytop = island, vdd_rail[1] + 1.5
     for name in TOP:
         if name in RES:
-            pins, x2 = resistor(name, x, ytop + 1.5, False, channel)
+            pins, x2 = resistor(name, x, ytop + 1.5, False)
             for net, cx, y0, y1 in pins:
                 drop(channel, net, cx, y0, y1, 0.5, vdd_rail)
             x = x2 + 1.5
@@ -436,7 +437,7 @@ def build(path):
     # PASSIVES BELOW: pads face up
     x = 12.0
     for name, flip in BOTTOM:
-        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, channel, rail="VSS", flip=flip)
+        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, rail="VSS", flip=flip)
         for net, cx, y0, y1 in pins:
             if net == "VSS":
                 put(METAL[1], cx - 0.25, y0, cx + 0.25, RAIL[0] + 0.5)
@@ -445,12 +446,13 @@ def build(path):
         x = x2 + 2.0
 
     channel.draw()
-    # PORTS
+    # PORTS: the RF ones on their widest metal, the others at their track's left end
+    labels = {"G": (126, 10.5, 2.6), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
+              "VSS": (10, 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail) / 2)}
     for net in PORTS:
-        xs = channel.xs[net]
-        top.shapes(layout.layer(50, 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(min(xs) + 0.05), channel.y[net]))))
-    top.shapes(layout.layer(10, 25)).insert(db.DText("VSS", db.DTrans(db.DVector(1.0, sum(RAIL) / 2))))
-    top.shapes(layout.layer(10, 25)).insert(db.DText("VDD", db.DTrans(db.DVector(island + 1.0, sum(vdd_rail) / 2))))
+        labels.setdefault(net, (50, min(channel.xs[net]) + 0.05, channel.y[net]))
+    for net, (level, x, y) in labels.items():
+        top.shapes(layout.layer(level, 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
 
     for inst in top.each_inst():
         inst.convert_to_static()
