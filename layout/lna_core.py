@@ -17,28 +17,31 @@ MOS = {
     "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 3, 0.13, 1),
     "MRC": ("n", 2, 0.13, 1), "MRPD": ("p", 40, 0.5, 8), "MRPO": ("p", 40, 0.5, 8),
     "MIE": ("n", 0.5, 0.13, 1), "MIEP": ("p", 1, 0.13, 1),
-    "MN1": ("n", 10, 0.13, 2), "MN2": ("n", 40, 0.13, 8),
-    "MP1": ("p", 2, 1, 1), "MP2": ("p", 2, 1, 1),
+    "MN1": ("n", 10, 0.5, 2), "MN2": ("n", 40, 0.5, 8), "MK1": ("n", 5, 0.5, 1), "MK2": ("n", 5, 0.5, 1),
+    "MP1": ("p", 4, 2, 1), "MP2": ("p", 4, 2, 1),
     "MCN": ("n", 0.5, 0.13, 1), "MCP": ("p", 0.5, 0.13, 1),
-    "MSP": ("p", 0.15, 8, 1), "MS1": ("n", 4, 0.13, 1), "MS2": ("n", 1, 0.13, 1),
-    "MP3": ("p", 18, 1, 9), "MNB": ("n", 80, 0.13, 16), "MP4": ("p", 2, 1, 1),
-    "MNC1": ("n", 24, 0.13, 4), "MNC2": ("n", 12, 0.13, 3),
-    "MSQ": ("n", 80, 0.13, 16), "MRP": ("n", 64, 0.13, 16),
-    "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 16, 1, 8), "MPO": ("p", 16, 1, 8),
+    "MSP": ("p", 0.15, 4, 1), "MS1": ("n", 10, 0.5, 2), "MS2": ("n", 8, 0.13, 2),
+    "MP3": ("p", 4, 2, 1), "MNB": ("n", 40, 0.5, 8),
+    "MP4": ("p", 4, 2, 1), "MNC1": ("n", 24, 0.13, 4), "MNC2": ("n", 20, 0.5, 4),
+    "MSQ": ("n", 40, 0.5, 8), "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 8, 1, 4), "MPO": ("p", 8, 1, 4),
+    "MP5": ("p", 4, 2, 1), "MNR": ("n", 20, 1, 5), "MRP": ("n", 12, 1, 3),
+    "MPF": ("p", 16, 1, 4), "MFO": ("p", 20, 0.25, 4),
 }
 # drawn as two halves, NAMEa and NAMEb, for a common centroid
-for _name in ("MN2", "MSQ", "MRP"):
+for _name in ("MN2", "MSQ", "MNB"):
     _kind, _w, _l, _ng = MOS.pop(_name)
     MOS[_name + "a"] = MOS[_name + "b"] = (_kind, _w / 2, _l, _ng // 2)
+# drawn as one device, drains shared out ABBA over its four drain strips
+PAIRS = {"MPD/MPO": ("MPD", "MPO", "ABBA")}
 # name: (kind, w um, total l um, segments)
-RES = {
-    "RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 36, 2),
-    "RREF": ("rsil", 0.5, 1500, 60), "ROUT": ("rsil", 0.5, 1420, 50),
-}
+RES = {"RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 11, 2)}
+# RREF and R_out's twelve: one rhigh unit each, side by side, RREF in the middle
+UNIT = ("rhigh", 0.5, 3)
+UNITS = [f"ROUT{i}" for i in range(1, 7)] + ["RREF"] + [f"ROUT{i}" for i in range(7, 13)]
 # name: side um
-CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 8, "CF": 13}
+CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6}
 
-# WIRING (drain, gate, source; bulk is VSS or VDD)
+# WIRING (drain, gate, source; bulk is the row's well or substrate)
 NETS = {
     "M1": ("DM", "G", "S"), "M2": ("D", "CG", "DM"), "M3": ("IB", "IB", "VSS"),
     "MIR": ("REP_ENB", "REP_EN", "VSS"), "MIRP": ("REP_ENB", "REP_EN", "VDD"),
@@ -46,34 +49,40 @@ NETS = {
     "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
     "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"),
     "MIE": ("DET_ENB", "DET_EN", "VSS"), "MIEP": ("DET_ENB", "DET_EN", "VDD"),
-    "MN1": ("NREF", "NREF", "VSS"), "MN2": ("PREF", "NREF", "NS"),
-    "MP1": ("NREF", "PREF", "VDD"), "MP2": ("PREF", "PREF", "VDD"),
+    "MN1": ("NREF", "NREF", "VSS"), "MN2": ("N2D", "NREF", "NS"),
+    "MK1": ("NCAS", "NCAS", "NREF"), "MK2": ("PREF", "NCAS", "N2D"),
+    "MP1": ("NCAS", "PREF", "VDD"), "MP2": ("PREF", "PREF", "VDD"),
     "MCN": ("NREF", "DET_ENB", "VSS"), "MCP": ("PREF", "DET_EN", "VDD"),
-    "MSP": ("KICK", "VSS", "DET_EN"), "MS1": ("KICK", "NREF", "VSS"), "MS2": ("NREF", "KICK", "PREF"),
+    "MSP": ("KICK", "VSS", "DET_EN"), "MS1": ("KICK", "NREF", "VSS"), "MS2": ("NCAS", "KICK", "PREF"),
     "MP3": ("NB", "PREF", "VDD"), "MNB": ("NB", "NB", "VSS"), "MP4": ("VC", "PREF", "VDD"),
     "MNC1": ("VC", "VC", "VC2"), "MNC2": ("VC2", "VC2", "VSS"),
-    "MSQ": ("SQD", "TAP", "VSS"), "MRP": ("VDET", "NB", "VSS"),
-    "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VDET", "SQ", "VDD"),
-    "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"), "RREF": ("NS", "VSS"), "ROUT": ("VDET", "VSS"),
+    "MSQ": ("SQD", "TAP", "VSS"), "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VRC", "SQ", "VDD"),
+    "MP5": ("NR", "PREF", "VDD"), "MNR": ("NR", "NR", "VSS"), "MRP": ("VRC", "NR", "VSS"),
+    "MPF": ("VDET", "PREF", "VDD"), "MFO": ("VSS", "VRC", "VDET"),
+    "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"),
     "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
-    "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VDET", "VSS"),
+    "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VRC", "VSS"), "CK1": ("PREF", "DET_ENB"),
+    "CK2": ("NCAS", "DET_EN"),
 }
 
 # FLOORPLAN
-# ("dummy", NAME): one finger of NAME's width, shorted to VSS; "tie": VSS rail up to its track
+# ("dummy", NAME): one finger of NAME's, shorted to VSS; "tie": the row's rail up to its track
 NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "MIR", "tie",
-        "MIE", "MCN", "MS1", "MS2", ("dummy", "MN2a"), "MN2a", "MN1", "MN2b", ("dummy", "MN2b"), "tie",
-        "MNC2", "MNC1", "MCQ", "MNB", "tie",
-        ("dummy", "MSQa"), "MSQa", "MRPa", "MRPb", "MSQb", ("dummy", "MSQb"), "tie"]
-PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP4", "MP3", "MPD", "MPO"]
+        "MIE", "MCN", "MS2", "MS1", "MK1", ("dummy", "MN2a"), "MN2a", "MN1", "MN2b", ("dummy", "MN2b"), "MK2", "tie",
+        "MNC2", "MNC1", "MCQ", "tie",
+        ("dummy", "MSQa"), "MSQa", "MNBa", "MNBb", "MSQb", ("dummy", "MSQb"), "tie",
+        ("dummy", "MNR"), "MNR", "MRP", ("dummy", "MRP"), "tie"]
+PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
+FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
+WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
 LEFT = ["CB3"]  # over the pair, above the channel
-TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB"]  # RF ends nearest the pair
-BOTTOM = [("RREF", True), ("ROUT", False)]  # flipped: the VSS end under the pair, NS over the NMOS row
+TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB", "CK2", "CK1"]  # RF ends nearest the pair
 # channel tracks, bottom up
-# NS and VDET lowest: the resistors below rise to them under the drops from above.
+# NS and VRC lowest: the resistors below rise to them under the drops from above.
 # G between two nets that stop short of the pair, so that its track has no neighbour over it.
-TRACKS = ["NS", "VDET", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
-          "DET_ENB", "KICK", "NREF", "VC2", "VC", "SQD", "TAP", "NB", "SQ", "PREF", "RD", "IREP"]
+TRACKS = ["NS", "VRC", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
+          "DET_ENB", "KICK", "NREF", "NCAS", "N2D", "VC2", "VC", "SQD", "TAP", "NB", "NR", "SQ", "PREF", "VDET",
+          "RD", "IREP"]
 PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]  # and VDD, VSS on their rails
 
 # LAYERS
@@ -195,14 +204,22 @@ def mos(row, channel, name, finger=None):
     if name == "tie":
         (x,) = row.span(0, 1)
         row.vias(VIA[2], x - 0.15, RAIL[0] + 0.3, x + 0.15, RAIL[1] - 0.3)
-        channel.riser("VSS", x, row.y(RAIL[0] + 0.2), row.y(RAIL[1] - 0.2))
+        channel.riser(row.rail, x, row.y(RAIL[0] + 0.2), row.y(RAIL[1] - 0.2))
         return
+    drains = None  # drain strips shared out between two devices of one gate and source
     if finger:
-        kind, w, l, ng, nets = "n", finger, 0.13, 1, None
+        (kind, w, l, ng), nets = finger, None
+    elif name in PAIRS:
+        first, second, pattern = PAIRS[name]
+        (kind, w, l, ng), nets = MOS[first], dict(zip("dgs", NETS[first]))
+        w, ng = 2 * w, 2 * ng
+        nets["e"] = NETS[second][0]
+        drains = ["d" if side == "A" else "e" for side in pattern]
+        assert len(drains) == ng // 2 and NETS[first][1:] == NETS[second][1:]
     else:
         kind, w, l, ng = MOS[name]
         nets = dict(zip("dgs", NETS[name if name in NETS else name[:-1]]))
-    pins = [] if nets is None else [term for term in "gds" if not (term == "s" and nets["s"] == row.rail)]
+    pins = [] if nets is None else [term for term in "gdes" if term in nets and not (term == "s" and nets["s"] == row.rail)]
     params = dict(w=um(w), l=um(l), ng=ng)
     probe = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", {k: str(v) for k, v in params.items()})
     width = probe.dbbox_per_layer(layout.layer(*ACTIV)).width()
@@ -232,10 +249,16 @@ def mos(row, channel, name, finger=None):
         return
     # STRAPS
     straps = {"s": (bottom, bottom + 0.3), "d": (h - 0.3, h)}
+    owner = {cx: "s" for cx in strips[0::2]}
+    owner.update(zip(strips[1::2], drains or ["d"] * len(strips[1::2])))
+    if drains:  # the second drain's strap between the other two
+        straps["e"] = (snap((bottom + h) / 2 - 0.15), snap((bottom + h) / 2 + 0.15))
+        assert straps["e"][0] - straps["s"][1] >= 0.21 and straps["d"][0] - straps["e"][1] >= 0.21
     for term, (y0, y1) in straps.items():
         row.put(METAL[2], left, y0, right, y1)
-        for cx in strips[0 if term == "s" else 1::2]:
-            row.vias(VIA[1], cx - 0.1, y0, cx + 0.1, y1)
+        for cx in strips:
+            if owner[cx] == term:
+                row.vias(VIA[1], cx - 0.1, y0, cx + 0.1, y1)
     if nets["s"] == row.rail:
         row.put(METAL[2], left, RAIL[1] - 0.1, right, bottom + 0.3)
     # PINS
@@ -260,7 +283,7 @@ def taps(row, x0, x1, kind):
 
 
 # RESISTORS
-def resistor(name, x, y, mirror, rail=None, flip=False):
+def resistor(name, x, y, mirror):
     """Straight PCell segments in series, joined by Metal1; both ends on the channel side."""
     kind, w, total, count = RES[name]
     pitch = {"rsil": 0.5, "rhigh": 0.7}[kind] + w
@@ -283,15 +306,69 @@ def resistor(name, x, y, mirror, rail=None, flip=False):
         a, b = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
         put(METAL[1], a.left, a.bottom, b.right, a.top)
     pins = []
-    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name][::-1] if flip else NETS[name]):
+    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name]):
         cx = head.center().x
         near = head.bottom if sign > 0 else head.top
         y0, y1 = near - sign * 0.75, near - sign * 0.2
         put(METAL[1], cx - 0.25, near + sign * 0.05, cx + 0.25, y0)
-        if net != rail:
-            stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+        stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
         pins.append((net, cx, y0, y1))
     return pins, x + count * pitch
+
+
+def units(channel, x, y):
+    """RREF among R_out's units, a shorted dummy at each end; heads toward the rail above."""
+    kind, w, l = UNIT
+    names = ["dummy"] + UNITS + ["dummy"]
+    chain = ["VRC"] + [f"RO{i}" for i in range(1, 12)] + ["VSS"]
+    heads, blocks = {}, {EXTBLOCK: db.DBox(), SALBLOCK: db.DBox()}
+    for i, name in enumerate(names):
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x + i * (0.7 + w), y))
+        cell = pcell(kind, trans, w=um(w), l=um(l))
+        near, far = sorted((trans * b for b in boxes(cell, METAL[1])), key=lambda b: -b.bottom)
+        if name == "dummy":
+            nets = ("VSS", "VSS")
+        elif name == "RREF":
+            nets = ("VSS", "NS")
+        else:  # R_out's units in series, turning at alternate ends
+            k = int(name[4:])
+            nets = (chain[k - 1], chain[k]) if k % 2 else (chain[k], chain[k - 1])
+        for head, net in zip((near, far), nets):
+            heads.setdefault(net, []).append((i, head, head is near))
+        for layer in blocks:
+            for b in boxes(cell, layer):
+                blocks[layer] += trans * b
+    for layer, b in blocks.items():
+        put(layer, b.left, b.bottom, b.right, b.top)
+    for net, ends in heads.items():
+        if net == "VSS":
+            for i, head, near in ends:
+                if near:
+                    put(METAL[1], head.left, head.bottom, head.right, RAIL[0] + 0.5)
+                else:  # a dummy's far end: Metal2 over its body to the near end
+                    other = next(h for j, h, n in ends if j == i and n)
+                    put(METAL[2], head.left, head.bottom, head.right, other.top)
+                    vias(VIA[1], head.left, head.bottom, head.right, head.top)
+                    vias(VIA[1], other.left, other.bottom, other.right, other.top)
+        elif net in ("VRC", "NS"):  # a pad beside the head, a stack and a Metal5 riser to the track
+            ((i, head, near),) = ends
+            cx = head.center().x
+            if near:
+                y0, y1 = head.top + 0.2, head.top + 0.75
+                put(METAL[1], cx - 0.25, head.top - 0.05, cx + 0.25, y1)
+            else:
+                y0, y1 = head.bottom - 0.75, head.bottom - 0.2
+                put(METAL[1], cx - 0.25, y0, cx + 0.25, head.bottom + 0.05)
+            stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+            channel.riser(net, cx, y0, y1, level=5, width=0.5)
+        else:
+            (i, a, _), (j, b, _) = sorted(ends, key=lambda e: e[0])
+            if j == i + 1:
+                put(METAL[1], a.left, a.bottom, b.right, a.top)
+            else:  # over RREF's head on Metal2
+                put(METAL[2], a.left, a.bottom, b.right, a.top)
+                vias(VIA[1], a.left, a.bottom, a.right, a.top)
+                vias(VIA[1], b.left, b.bottom, b.right, b.top)
 
 
 # CAPACITORS
@@ -314,8 +391,11 @@ def capacitor(name, x, y, flip=False):
 def drop(channel, net, x, y0, y1, width, vdd_rail):
     """A Metal5 line from a passive's pad to its track, or a stack onto the VDD rail."""
     if net == "VDD":
-        put(METAL[5], x - width / 2, vdd_rail[0] + 0.2, x + width / 2, y1)
-        stack(x - 0.3, vdd_rail[0] + 0.2, x + 0.3, vdd_rail[1] - 0.2, 2, 5)
+        bottom, top_, left, right = vdd_rail
+        if not left + 0.3 <= x <= right - 0.3:
+            raise SystemExit(f"VDD pad at x={x:g} is off the VDD rail ({left:g} to {right:g})")
+        put(METAL[5], x - width / 2, bottom + 0.2, x + width / 2, y1)
+        stack(x - 0.3, bottom + 0.2, x + 0.3, top_ - 0.2, 2, 5)
         return
     channel.riser(net, x, y0, y1, level=5, width=width)
 
@@ -397,22 +477,35 @@ def build(path):
 
     # NMOS ROW
     nrow = Row(0.0, False, "VSS", island + 1.2, 0.0)
+    at = {}
     for entry in NROW:
+        at.setdefault(entry, nrow.xslot(nrow.slot))
         if isinstance(entry, tuple):
-            mos(nrow, channel, "dummy", MOS[entry[1]][1] / MOS[entry[1]][3])
+            kind, w, l, ng = MOS[entry[1]]
+            mos(nrow, channel, "dummy", (kind, w / ng, l, 1))
         else:
             mos(nrow, channel, entry)
     nend = nrow.xslot(nrow.slot) - 0.45
     taps(nrow, 0.0, nend, "n")
 
-    # PMOS ROW
-    hp = max(MOS[name][1] / MOS[name][3] for name in PROW)
+    # PMOS ROW: the VDD well, then the follower's well on VDET
+    hp = max(MOS[name][1] / MOS[name][3] for name in MOS if MOS[name][0] == "p")
     yp = channel.top + 0.8 + 0.52 + hp
     prow = Row(yp, True, "VDD", island + 1.2, PITCH / 2)
     for name in PROW:
         mos(prow, channel, name)
+    vdd_end = prow.xslot(prow.slot)
+    prow.slot += WELL_GAP
+    prow.rail = "VDET"
+    follower = prow.xslot(prow.slot) - 0.75
+    for name in FOLLOWER:
+        mos(prow, channel, name)
     pend = prow.xslot(prow.slot)
-    vdd_rail = (yp - RAIL[1], yp - RAIL[0])
+    vdd_rail = (yp - RAIL[1], yp - RAIL[0], island, vdd_end)
+    taps(prow, island, vdd_end, "p")
+    taps(prow, follower, pend, "p")
+    for x0, x1 in ((island, vdd_end), (follower, pend)):
+        put(NWELL, x0 - 1.0, channel.top + 0.5, x1 + 1.0, vdd_rail[1] + 0.6)
 
     # PASSIVES ABOVE: pads face down
     x, ytop = island, vdd_rail[1] + 1.5
@@ -426,29 +519,19 @@ def build(path):
             pins, x = capacitor(name, x, ytop)
             for net, cx, y0, y1, width in pins:
                 drop(channel, net, cx, y0, y1, width, vdd_rail)
-    pend = max(pend, x)
-    taps(prow, island, pend, "p")
-    put(NWELL, island - 1.0, channel.top + 0.5, pend + 1.0, vdd_rail[1] + 0.6)
     x = 0.0
     for name in LEFT:
         pins, x = capacitor(name, x, channel.top + 0.5, flip=True)  # IB's pad nearest its track's far end
         for net, cx, y0, y1, width in pins:
             drop(channel, net, cx, y0, y1, width, vdd_rail)
-    # PASSIVES BELOW: pads face up
-    x = 12.0
-    for name, flip in BOTTOM:
-        pins, x2 = resistor(name, x, RAIL[0] - 1.5, True, rail="VSS", flip=flip)
-        for net, cx, y0, y1 in pins:
-            if net == "VSS":
-                put(METAL[1], cx - 0.25, y0, cx + 0.25, RAIL[0] + 0.5)
-            else:
-                channel.riser(net, cx, y0, y1, level=5, width=0.5)
-        x = x2 + 2.0
+    # RESISTOR UNITS BELOW: under the reference pair, pads face up
+    width = (len(UNITS) + 2) * (0.7 + UNIT[1])
+    units(channel, snap(at["MN1"] - width / 2), RAIL[0] - 1.5)
 
     channel.draw()
     # PORTS: the RF ones on their widest metal, the others at their track's left end
     labels = {"G": (126, 10.5, 2.6), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
-              "VSS": (10, 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail) / 2)}
+              "VSS": (10, 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail[:2]) / 2)}
     for net in PORTS:
         labels.setdefault(net, (50, min(channel.xs[net]) + 0.05, channel.y[net]))
     for net, (level, x, y) in labels.items():
