@@ -96,8 +96,4 @@ XCF VRC VSS cap_cmim w=5.8u l=5.8u
 XMPF VDET PREF VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 XMFO VSS VRC VDET VDET sg13_lv_pmos w=20u l=0.25u ng=4
 
-* WIRE LOADS
-XCPT TAP VSS cparasitic c=5f
-XCPV VRC VSS cparasitic c=10f
-
 .ends lna_det

@@ -1,0 +1,552 @@
+import math
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ.setdefault("KLAYOUT_PATH", KIT)
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# SIZES (design/lna_core.sp, design/lna_det.sp)
+# name: (kind, w um, l um, ng)
+MOS = {
+    "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 9, 0.13, 3),
+    "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
+    "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 3, 0.13, 1),
+    "MRC": ("n", 2, 0.13, 1), "MRPD": ("p", 40, 0.5, 8), "MRPO": ("p", 40, 0.5, 8),
+    "MIE": ("n", 0.5, 0.13, 1), "MIEP": ("p", 1, 0.13, 1),
+    "MN1": ("n", 10, 0.5, 2), "MN2": ("n", 40, 0.5, 8), "MK1": ("n", 5, 0.5, 1), "MK2": ("n", 5, 0.5, 1),
+    "MP1": ("p", 4, 2, 1), "MP2": ("p", 4, 2, 1),
+    "MCN": ("n", 0.5, 0.13, 1), "MCP": ("p", 0.5, 0.13, 1),
+    "MSP": ("p", 0.15, 4, 1), "MS1": ("n", 10, 0.5, 2), "MS2": ("n", 8, 0.13, 2),
+    "MP3": ("p", 4, 2, 1), "MNB": ("n", 40, 0.5, 8),
+    "MP4": ("p", 4, 2, 1), "MNC1": ("n", 24, 0.13, 4), "MNC2": ("n", 20, 0.5, 4),
+    "MSQ": ("n", 40, 0.5, 8), "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 8, 1, 4), "MPO": ("p", 8, 1, 4),
+    "MP5": ("p", 4, 2, 1), "MNR": ("n", 20, 1, 5), "MRP": ("n", 12, 1, 3),
+    "MPF": ("p", 16, 1, 4), "MFO": ("p", 20, 0.25, 4),
+}
+# drawn as two halves, NAMEa and NAMEb, for a common centroid
+for _name in ("MN2", "MSQ", "MNB"):
+    _kind, _w, _l, _ng = MOS.pop(_name)
+    MOS[_name + "a"] = MOS[_name + "b"] = (_kind, _w / 2, _l, _ng // 2)
+# drawn as one device, drains shared out ABBA over its four drain strips
+PAIRS = {"MPD/MPO": ("MPD", "MPO", "ABBA")}
+# name: (kind, w um, total l um, segments)
+RES = {"RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 0.5, 11, 2)}
+# RREF and R_out's twelve: one rhigh unit each, side by side, RREF in the middle
+UNIT = ("rhigh", 0.5, 3)
+UNITS = [f"ROUT{i}" for i in range(1, 7)] + ["RREF"] + [f"ROUT{i}" for i in range(7, 13)]
+# name: side um
+CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6}
+
+# WIRING (drain, gate, source; bulk is the row's well or substrate)
+NETS = {
+    "M1": ("DM", "G", "S"), "M2": ("D", "CG", "DM"), "M3": ("IB", "IB", "VSS"),
+    "MIR": ("REP_ENB", "REP_EN", "VSS"), "MIRP": ("REP_ENB", "REP_EN", "VDD"),
+    "MRSN": ("IB", "REP_EN", "RGATE"), "MRSP": ("IB", "REP_ENB", "RGATE"),
+    "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
+    "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"),
+    "MIE": ("DET_ENB", "DET_EN", "VSS"), "MIEP": ("DET_ENB", "DET_EN", "VDD"),
+    "MN1": ("NREF", "NREF", "VSS"), "MN2": ("N2D", "NREF", "NS"),
+    "MK1": ("NCAS", "NCAS", "NREF"), "MK2": ("PREF", "NCAS", "N2D"),
+    "MP1": ("NCAS", "PREF", "VDD"), "MP2": ("PREF", "PREF", "VDD"),
+    "MCN": ("NREF", "DET_ENB", "VSS"), "MCP": ("PREF", "DET_EN", "VDD"),
+    "MSP": ("KICK", "VSS", "DET_EN"), "MS1": ("KICK", "NREF", "VSS"), "MS2": ("NCAS", "KICK", "PREF"),
+    "MP3": ("NB", "PREF", "VDD"), "MNB": ("NB", "NB", "VSS"), "MP4": ("VC", "PREF", "VDD"),
+    "MNC1": ("VC", "VC", "VC2"), "MNC2": ("VC2", "VC2", "VSS"),
+    "MSQ": ("SQD", "TAP", "VSS"), "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VRC", "SQ", "VDD"),
+    "MP5": ("NR", "PREF", "VDD"), "MNR": ("NR", "NR", "VSS"), "MRP": ("VRC", "NR", "VSS"),
+    "MPF": ("VDET", "PREF", "VDD"), "MFO": ("VSS", "VRC", "VDET"),
+    "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"),
+    "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
+    "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VRC", "VSS"), "CK1": ("PREF", "DET_ENB"),
+    "CK2": ("NCAS", "DET_EN"),
+}
+
+# FLOORPLAN
+# ("dummy", NAME): one finger of NAME's, shorted to VSS; "tie": the row's rail up to its track
+NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "MIR", "tie",
+        "MIE", "MCN", "MS2", "MS1", "MK1", ("dummy", "MN2a"), "MN2a", "MN1", "MN2b", ("dummy", "MN2b"), "MK2", "tie",
+        "MNC2", "MNC1", "MCQ", "tie",
+        ("dummy", "MSQa"), "MSQa", "MNBa", "MNBb", "MSQb", ("dummy", "MSQb"), "tie",
+        ("dummy", "MNR"), "MNR", "MRP", ("dummy", "MRP"), "tie"]
+PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
+FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
+WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
+LEFT = ["CB3"]  # over the pair, above the channel
+TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB", "CK2", "CK1"]  # RF ends nearest the pair
+# channel tracks, bottom up
+# NS and VRC lowest: the resistors below rise to them under the drops from above.
+# G between two nets that stop short of the pair, so that its track has no neighbour over it.
+TRACKS = ["NS", "VRC", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
+          "DET_ENB", "KICK", "NREF", "NCAS", "N2D", "VC2", "VC", "SQD", "TAP", "NB", "NR", "SQ", "PREF", "VDET",
+          "RD", "IREP"]
+PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]  # and VDD, VSS on their rails
+
+# LAYERS
+ACTIV, POLY, CONT, METAL = (1, 0), (5, 0), (6, 0), {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+NWELL, TOPVIA1, TOPMETAL1, EXTBLOCK, SALBLOCK = (31, 0), (125, 0), (126, 0), (111, 0), (28, 0)
+
+PITCH = 1.2  # slot pitch; PMOS slots sit half a pitch over
+RAIL = (-2.2, -1.2)  # row-local tap rail
+TW = 0.3  # track and riser width
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def put(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*layer)).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def vias(layer, x0, y0, x1, y1, size=0.19, pitch=0.48, enc=0.05):
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    nx, ny = (max(1, int((span - 2 * enc - size) / pitch) + 1) for span in (x1 - x0, y1 - y0))
+    cx, cy = (x0 + x1) / 2 - (nx - 1) * pitch / 2, (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(cx + i * pitch - size / 2), snap(cy + j * pitch - size / 2)
+            put(layer, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, low, high):
+    for level in range(low, high + 1):
+        put(METAL[level], x0, y0, x1, y1)
+        if level < high:
+            vias(VIA[level], x0, y0, x1, y1)
+
+
+def topvia(x0, y0, x1, y1):
+    """TopVia1 over a Metal5 pad; the caller draws TopMetal1 0.42 um round it."""
+    put(METAL[5], x0, y0, x1, y1)
+    vias(TOPVIA1, x0, y0, x1, y1, 0.42, 0.84, 0.1)
+
+
+def pcell(name, trans, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def boxes(cell, layer):
+    """Merged shapes of one layer of a device, in its own um, left to right."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return sorted((box.to_dtype(layout.dbu) for box in (poly.bbox() for poly in region.merged().each())), key=lambda b: (b.left, b.bottom))
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# CHANNEL
+class Channel:
+    def __init__(self, y0):
+        self.y = {net: y0 + TW / 2 + 0.6 * i for i, net in enumerate(TRACKS)}
+        self.top = y0 + 0.6 * len(TRACKS)
+        self.xs = {net: [] for net in TRACKS}
+        self.lines = []
+
+    def riser(self, net, x, y0, y1, level=3, width=TW):
+        """A vertical from a pin (y0..y1) to its track, on Metal3 or Metal5."""
+        t = self.y[net]
+        y0, y1 = min(y0, y1, t - TW / 2), max(y0, y1, t + TW / 2)
+        for other in self.lines:  # a check, not a router: verticals of two nets must not meet
+            if other[0] == level and other[1] != net and x - width / 2 < other[3] + 0.25 and other[2] < x + width / 2 + 0.25 \
+                    and y0 < other[5] and other[4] < y1:
+                raise SystemExit(f"{net} at x={x:g} meets {other[1]} on Metal{level}")
+        self.lines.append((level, net, x - width / 2, x + width / 2, y0, y1))
+        put(METAL[level], x - width / 2, y0, x + width / 2, y1)
+        vias(VIA[level if level == 3 else 4], x - width / 2, t - TW / 2, x + width / 2, t + TW / 2)
+        self.xs[net] += [x - width / 2, x + width / 2]
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            if xs:
+                put(METAL[4], min(xs) - 0.1, self.y[net] - TW / 2, max(xs) + 0.1, self.y[net] + TW / 2)
+
+
+# ROWS
+class Row:
+    """A row of MOS: gates toward the channel, sources toward the rail. The PMOS row is mirrored."""
+
+    def __init__(self, base, mirror, rail, x0, offset):
+        self.base, self.sign, self.rail, self.slot, self.x0, self.offset = base, -1 if mirror else 1, rail, 0, x0, offset
+        self.trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(0, base))
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def put(self, layer, x0, y0, x1, y1):
+        put(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def vias(self, layer, x0, y0, x1, y1):
+        vias(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def xslot(self, k):
+        return self.x0 + self.offset + PITCH * k
+
+    def span(self, width, pins):
+        n = max(pins, math.ceil((width + 0.7) / PITCH))
+        first, self.slot = self.slot, self.slot + n
+        return [self.xslot(first + i) for i in range(n)]
+
+
+def mos(row, channel, name, finger=None):
+    """One MOS in a row: widened strips, a contacted gate bar, source and drain straps on Metal2, pins on Metal3."""
+    if name == "tie":
+        (x,) = row.span(0, 1)
+        row.vias(VIA[2], x - 0.15, RAIL[0] + 0.3, x + 0.15, RAIL[1] - 0.3)
+        channel.riser(row.rail, x, row.y(RAIL[0] + 0.2), row.y(RAIL[1] - 0.2))
+        return
+    drains = None  # drain strips shared out between two devices of one gate and source
+    if finger:
+        (kind, w, l, ng), nets = finger, None
+    elif name in PAIRS:
+        first, second, pattern = PAIRS[name]
+        (kind, w, l, ng), nets = MOS[first], dict(zip("dgs", NETS[first]))
+        w, ng = 2 * w, 2 * ng
+        nets["e"] = NETS[second][0]
+        drains = ["d" if side == "A" else "e" for side in pattern]
+        assert len(drains) == ng // 2 and NETS[first][1:] == NETS[second][1:]
+    else:
+        kind, w, l, ng = MOS[name]
+        nets = dict(zip("dgs", NETS[name if name in NETS else name[:-1]]))
+    pins = [] if nets is None else [term for term in "gdes" if term in nets and not (term == "s" and nets["s"] == row.rail)]
+    params = dict(w=um(w), l=um(l), ng=ng)
+    probe = layout.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", {k: str(v) for k, v in params.items()})
+    width = probe.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    slots = row.span(width, len(pins))
+    left, right = slots[0] - 0.45, slots[-1] + 0.45
+    x = snap((left + right) / 2 - width / 2)
+    cell = pcell("nmos" if kind == "n" else "pmos", row.trans * db.DTrans(db.DVector(x, 0)), **params)
+    h = cell.dbbox_per_layer(layout.layer(*ACTIV)).height()
+    strips = [b.center().x + x for b in boxes(cell, METAL[1])]
+    fingers = [b.moved(x, 0) for b in boxes(cell, POLY)]
+    bottom = min(0, h - 0.9)  # short fingers: strips run on past the diffusion to fit both straps (M2.e)
+    for cx in strips:
+        row.put(METAL[1], cx - 0.13, bottom, cx + 0.13, h)
+    # GATE BAR
+    for f in fingers:
+        row.put(POLY, f.left, f.top - 0.01, f.right, h + 0.22)
+    centres = [f.center().x for f in fingers]
+    row.put(POLY, centres[0] - 0.15, h + 0.22, centres[-1] + 0.15, h + 0.52)
+    for cx in centres:
+        row.put(CONT, cx - 0.08, h + 0.29, cx + 0.08, h + 0.45)
+    row.put(METAL[1], left, h + 0.22, right, h + 0.52)
+    if nets is None:  # dummy: all on VSS
+        row.put(METAL[2], left, RAIL[1] - 0.1, right, h + 0.52)
+        for cx in strips:
+            row.vias(VIA[1], cx - 0.1, bottom, cx + 0.1, bottom + 0.3)
+        row.vias(VIA[1], left, h + 0.22, right, h + 0.52)
+        return
+    # STRAPS
+    straps = {"s": (bottom, bottom + 0.3), "d": (h - 0.3, h)}
+    owner = {cx: "s" for cx in strips[0::2]}
+    owner.update(zip(strips[1::2], drains or ["d"] * len(strips[1::2])))
+    if drains:  # the second drain's strap between the other two
+        straps["e"] = (snap((bottom + h) / 2 - 0.15), snap((bottom + h) / 2 + 0.15))
+        assert straps["e"][0] - straps["s"][1] >= 0.21 and straps["d"][0] - straps["e"][1] >= 0.21
+    for term, (y0, y1) in straps.items():
+        row.put(METAL[2], left, y0, right, y1)
+        for cx in strips:
+            if owner[cx] == term:
+                row.vias(VIA[1], cx - 0.1, y0, cx + 0.1, y1)
+    if nets["s"] == row.rail:
+        row.put(METAL[2], left, RAIL[1] - 0.1, right, bottom + 0.3)
+    # PINS
+    for term, sx in zip(pins, slots):
+        y0, y1 = straps.get(term, (h + 0.22, h + 0.52))
+        if term == "g":
+            row.vias(VIA[1], sx - 0.15, y0, sx + 0.15, y1)
+            row.put(METAL[2], sx - 0.25, y0, sx + 0.25, y1)
+        row.vias(VIA[2], sx - 0.15, y0, sx + 0.15, y1)
+        channel.riser(nets[term], sx, min(row.y(y0), row.y(y1)), max(row.y(y0), row.y(y1)))
+    return cell
+
+
+def taps(row, x0, x1, kind):
+    """A tap rail under the row: ptap1 or ntap1 (1 um wide for NBL.a), Metal2 over it."""
+    length = snap(x1 - x0)
+    y0 = min(row.y(RAIL[0]), row.y(RAIL[1]))
+    pcell("ptap1" if kind == "n" else "ntap1", db.DTrans(db.DTrans.R90, db.DVector(x1, y0)), w="1u", l=um(length))
+    put(METAL[1], x0 + 0.2, y0 + 0.08, x1 - 0.2, y0 + 0.92)
+    put(METAL[2], x0, y0, x1, y0 + 1.0)
+    vias(VIA[1], x0 + 0.3, y0 + 0.1, x1 - 0.3, y0 + 0.9)
+
+
+# RESISTORS
+def resistor(name, x, y, mirror):
+    """Straight PCell segments in series, joined by Metal1; both ends on the channel side."""
+    kind, w, total, count = RES[name]
+    pitch = {"rsil": 0.5, "rhigh": 0.7}[kind] + w
+    seg = snap(total / count)
+    sign = -1 if mirror else 1
+    heads, blocks = [], {EXTBLOCK: db.DBox(), SALBLOCK: db.DBox()}
+    for i in range(count):
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x + i * pitch, y))
+        cell = pcell(kind, trans, w=um(w), l=um(seg))
+        ends = [trans * b for b in boxes(cell, METAL[1])]
+        heads.append(sorted(ends, key=lambda b: sign * b.bottom))
+        for layer in blocks:
+            for b in boxes(cell, layer):
+                blocks[layer] += trans * b
+    # One block layer over the chain: the segments' own would leave gaps under EXTB.b and Sal.b
+    for layer, b in blocks.items():
+        if not b.empty():
+            put(layer, b.left, b.bottom, b.right, b.top)
+    for i in range(count - 1):
+        a, b = heads[i][1 if i % 2 == 0 else 0], heads[i + 1][1 if i % 2 == 0 else 0]
+        put(METAL[1], a.left, a.bottom, b.right, a.top)
+    pins = []
+    for head, net in zip((heads[0][0], heads[-1][0]), NETS[name]):
+        cx = head.center().x
+        near = head.bottom if sign > 0 else head.top
+        y0, y1 = near - sign * 0.75, near - sign * 0.2
+        put(METAL[1], cx - 0.25, near + sign * 0.05, cx + 0.25, y0)
+        stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+        pins.append((net, cx, y0, y1))
+    return pins, x + count * pitch
+
+
+def units(channel, x, y):
+    """RREF among R_out's units, a shorted dummy at each end; heads toward the rail above."""
+    kind, w, l = UNIT
+    names = ["dummy"] + UNITS + ["dummy"]
+    chain = ["VRC"] + [f"RO{i}" for i in range(1, 12)] + ["VSS"]
+    heads, blocks = {}, {EXTBLOCK: db.DBox(), SALBLOCK: db.DBox()}
+    for i, name in enumerate(names):
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x + i * (0.7 + w), y))
+        cell = pcell(kind, trans, w=um(w), l=um(l))
+        near, far = sorted((trans * b for b in boxes(cell, METAL[1])), key=lambda b: -b.bottom)
+        if name == "dummy":
+            nets = ("VSS", "VSS")
+        elif name == "RREF":
+            nets = ("VSS", "NS")
+        else:  # R_out's units in series, turning at alternate ends
+            k = int(name[4:])
+            nets = (chain[k - 1], chain[k]) if k % 2 else (chain[k], chain[k - 1])
+        for head, net in zip((near, far), nets):
+            heads.setdefault(net, []).append((i, head, head is near))
+        for layer in blocks:
+            for b in boxes(cell, layer):
+                blocks[layer] += trans * b
+    for layer, b in blocks.items():
+        put(layer, b.left, b.bottom, b.right, b.top)
+    for net, ends in heads.items():
+        if net == "VSS":
+            for i, head, near in ends:
+                if near:
+                    put(METAL[1], head.left, head.bottom, head.right, RAIL[0] + 0.5)
+                else:  # a dummy's far end: Metal2 over its body to the near end
+                    other = next(h for j, h, n in ends if j == i and n)
+                    put(METAL[2], head.left, head.bottom, head.right, other.top)
+                    vias(VIA[1], head.left, head.bottom, head.right, head.top)
+                    vias(VIA[1], other.left, other.bottom, other.right, other.top)
+        elif net in ("VRC", "NS"):  # a pad beside the head, a stack and a Metal5 riser to the track
+            ((i, head, near),) = ends
+            cx = head.center().x
+            if near:
+                y0, y1 = head.top + 0.2, head.top + 0.75
+                put(METAL[1], cx - 0.25, head.top - 0.05, cx + 0.25, y1)
+            else:
+                y0, y1 = head.bottom - 0.75, head.bottom - 0.2
+                put(METAL[1], cx - 0.25, y0, cx + 0.25, head.bottom + 0.05)
+            stack(cx - 0.25, y0, cx + 0.25, y1, 1, 5)
+            channel.riser(net, cx, y0, y1, level=5, width=0.5)
+        else:
+            (i, a, _), (j, b, _) = sorted(ends, key=lambda e: e[0])
+            if j == i + 1:
+                put(METAL[1], a.left, a.bottom, b.right, a.top)
+            else:  # over RREF's head on Metal2
+                put(METAL[2], a.left, a.bottom, b.right, a.top)
+                vias(VIA[1], a.left, a.bottom, a.right, a.top)
+                vias(VIA[1], b.left, b.bottom, b.right, b.top)
+
+
+# CAPACITORS
+def capacitor(name, x, y, flip=False):
+    """A cmim with its pads below it: top plate through TopMetal1 and TopVia1, bottom plate as Metal5."""
+    side = CAP[name]
+    pcell("cmim", db.DTrans(db.DVector(x + 0.6, y + 2.4)), w=um(side), l=um(side))
+    mim = y + 2.4
+    plate, bottom = NETS[name]
+    inset = min(1.0, side / 2 - 1.5)
+    px, bx = x + 0.6 + inset, x + 0.6 + side - inset - 0.8
+    if flip:  # top plate's pad on the right
+        px, bx = x + 0.6 + side - inset - 1.7, x + 0.6 + inset
+    put(TOPMETAL1, px, mim + 1.0, px + 1.7, mim - 2.2)
+    topvia(px + 0.54, mim - 1.88, px + 1.16, mim - 1.26)
+    put(METAL[5], bx, mim - 0.6, bx + 0.8, mim - 1.26)
+    return [(plate, px + 0.85, mim - 1.88, mim - 1.26, 0.62), (bottom, bx + 0.4, mim - 1.26, mim - 0.6, 0.8)], x + side + 1.2 + 2.0
+
+
+def drop(channel, net, x, y0, y1, width, vdd_rail):
+    """A Metal5 line from a passive's pad to its track, or a stack onto the VDD rail."""
+    if net == "VDD":
+        bottom, top_, left, right = vdd_rail
+        if not left + 0.3 <= x <= right - 0.3:
+            raise SystemExit(f"VDD pad at x={x:g} is off the VDD rail ({left:g} to {right:g})")
+        put(METAL[5], x - width / 2, bottom + 0.2, x + width / 2, y1)
+        stack(x - 0.3, bottom + 0.2, x + 0.3, top_ - 0.2, 2, 5)
+        return
+    channel.riser(net, x, y0, y1, level=5, width=width)
+
+
+def build(path):
+    # RF PAIR AND CEXT: the island at the left
+    channel = Channel(8.6)
+    pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
+    # G: Cext top plate, TopVia1 and a stack down to the gate joins
+    put(TOPMETAL1, 8.0, 1.8, 12.45, 3.45)
+    topvia(11.5, 2.5, 12.12, 3.12)
+    stack(11.5, 2.5, 12.12, 3.12, 1, 5)
+    channel.riser("G", 11.81, 2.5, 3.12)
+    # M1: gate bars contacted at both ends, joined at both sides
+    xm1 = 13.5
+    m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
+    w1 = m1.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    s1 = [b.center().x + xm1 for b in boxes(m1, METAL[1])]
+    f1 = [b.moved(xm1, 0) for b in boxes(m1, POLY)]
+    for f in f1:
+        put(POLY, f.left, -0.23, f.right, 3.23)
+    for y0 in (-0.52, 3.22):
+        put(POLY, f1[0].center().x - 0.15, y0, f1[-1].center().x + 0.15, y0 + 0.3)
+        for f in f1:
+            put(CONT, f.center().x - 0.08, y0 + 0.07, f.center().x + 0.08, y0 + 0.23)
+        put(METAL[1], xm1 - 0.6, y0, xm1 + w1 + 0.6, y0 + 0.3)
+    put(METAL[1], xm1 - 0.6, -0.52, xm1 - 0.3, 3.52)
+    put(METAL[1], xm1 + w1 + 0.3, -0.52, xm1 + w1 + 0.6, 3.52)
+    put(METAL[1], 11.5, 2.5, xm1 - 0.3, 3.12)
+    # S: Metal2 and Metal3 straps, 1.85 um each, to Cext's bottom plate: 3.2 mA leaves at the left end
+    put(METAL[2], 3.0, 0.05, xm1 + w1, 1.9)
+    put(METAL[3], 3.0, 0.05, xm1 + w1, 1.9)
+    stack(3.0, 0.05, 9.0, 1.5, 2, 5)
+    for cx in s1[0::2]:
+        put(METAL[1], cx - 0.13, 0.05, cx + 0.13, 1.9)
+        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 1.9)
+    vias(VIA[2], xm1, 0.05, xm1 + w1, 1.9)
+    channel.riser("S", xm1 + 1.15, 0.05, 1.9)
+    # DM: M2 sits on M1's drains, finger on finger; Metal2 bars join the drains under each other,
+    # and a thin strap takes in M1's outer drains. No plate: it doubled DM's capacitance to S and D.
+    m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
+    w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    s2 = [b.center().x for b in boxes(m2, METAL[1])]
+    first = (len(s1) - len(s2)) // 2 | 1  # an odd strip of M1, a drain
+    xm2 = snap(s1[first] - s2[0])
+    top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
+    s2 = [cx + xm2 for cx in s2]
+    f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
+    # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
+    put(METAL[2], xm1, 2.45, xm1 + w1, 2.95)
+    for cx in s1[1::2]:
+        put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
+        vias(VIA[1], cx - 0.1, 2.45, cx + 0.1, 2.95)
+    for cx in s2[0::2]:
+        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.35)
+        put(METAL[2], cx - 0.13, 2.45, cx + 0.13, 5.35)
+        vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
+    for cx in s2[1::2]:
+        put(METAL[1], cx - 0.13, 5.65, cx + 0.13, 7.3)
+        vias(VIA[1], cx - 0.1, 5.65, cx + 0.1, 7.3)
+    # CG: gate bar on top
+    for f in f2:
+        put(POLY, f.left, f.top - 0.01, f.right, 7.52)
+    put(POLY, f2[0].center().x - 0.15, 7.52, f2[-1].center().x + 0.15, 7.82)
+    for f in f2:
+        put(CONT, f.center().x - 0.08, 7.59, f.center().x + 0.08, 7.75)
+    put(METAL[1], xm2, 7.52, xm2 + w2, 7.82)
+    put(METAL[2], xm2 + 0.2, 7.52, xm2 + 0.7, 7.82)
+    vias(VIA[1], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
+    vias(VIA[2], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
+    channel.riser("CG", xm2 + 0.45, 7.52, 7.82)
+    # D: Metal2 and Metal3 straps and a 2 um Metal3 riser from their middle
+    xd = snap(xm2 + w2 / 2)
+    put(METAL[2], xm2, 5.65, xm2 + w2, 7.25)
+    put(METAL[3], xm2, 5.65, xm2 + w2, 7.25)
+    vias(VIA[2], xm2, 5.65, xm2 + w2, 7.25)
+    channel.riser("D", xd, 5.65, 7.25, width=2.0)
+    island = xm1 + w1 + 0.6
+
+    # NMOS ROW
+    nrow = Row(0.0, False, "VSS", island + 1.2, 0.0)
+    at = {}
+    for entry in NROW:
+        at.setdefault(entry, nrow.xslot(nrow.slot))
+        if isinstance(entry, tuple):
+            kind, w, l, ng = MOS[entry[1]]
+            mos(nrow, channel, "dummy", (kind, w / ng, l, 1))
+        else:
+            mos(nrow, channel, entry)
+    nend = nrow.xslot(nrow.slot) - 0.45
+    taps(nrow, 0.0, nend, "n")
+
+    # PMOS ROW: the VDD well, then the follower's well on VDET
+    hp = max(MOS[name][1] / MOS[name][3] for name in MOS if MOS[name][0] == "p")
+    yp = channel.top + 0.8 + 0.52 + hp
+    prow = Row(yp, True, "VDD", island + 1.2, PITCH / 2)
+    for name in PROW:
+        mos(prow, channel, name)
+    vdd_end = prow.xslot(prow.slot)
+    prow.slot += WELL_GAP
+    prow.rail = "VDET"
+    follower = prow.xslot(prow.slot) - 0.75
+    for name in FOLLOWER:
+        mos(prow, channel, name)
+    pend = prow.xslot(prow.slot)
+    vdd_rail = (yp - RAIL[1], yp - RAIL[0], island, vdd_end)
+    taps(prow, island, vdd_end, "p")
+    taps(prow, follower, pend, "p")
+    for x0, x1 in ((island, vdd_end), (follower, pend)):
+        put(NWELL, x0 - 1.0, channel.top + 0.5, x1 + 1.0, vdd_rail[1] + 0.6)
+
+    # PASSIVES ABOVE: pads face down
+    x, ytop = island, vdd_rail[1] + 1.5
+    for name in TOP:
+        if name in RES:
+            pins, x2 = resistor(name, x, ytop + 1.5, False)
+            for net, cx, y0, y1 in pins:
+                drop(channel, net, cx, y0, y1, 0.5, vdd_rail)
+            x = x2 + 1.5
+        else:
+            pins, x = capacitor(name, x, ytop)
+            for net, cx, y0, y1, width in pins:
+                drop(channel, net, cx, y0, y1, width, vdd_rail)
+    x = 0.0
+    for name in LEFT:
+        pins, x = capacitor(name, x, channel.top + 0.5, flip=True)  # IB's pad nearest its track's far end
+        for net, cx, y0, y1, width in pins:
+            drop(channel, net, cx, y0, y1, width, vdd_rail)
+    # RESISTOR UNITS BELOW: under the reference pair, pads face up
+    width = (len(UNITS) + 2) * (0.7 + UNIT[1])
+    units(channel, snap(at["MN1"] - width / 2), RAIL[0] - 1.5)
+
+    channel.draw()
+    # PORTS: the RF ones on their widest metal, the others at their track's left end
+    labels = {"G": (126, 10.5, 2.6), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
+              "VSS": (10, 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail[:2]) / 2)}
+    for net in PORTS:
+        labels.setdefault(net, (50, min(channel.xs[net]) + 0.05, channel.y[net]))
+    for net, (level, x, y) in labels.items():
+        top.shapes(layout.layer(level, 25)).insert(db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    for inst in top.each_inst():
+        inst.convert_to_static()
+    layout.cleanup()
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(path, options)
+    box = top.dbbox()
+    print(f"{path}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
