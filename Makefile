@@ -51,13 +51,14 @@ CROSSINGS_JOBS ?= 2
 crossings: build/lna_ctrl.sp
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
-# TESTS: unit tests, then the whole sign-off run
+# TESTS: unit tests, then the whole sign-off run of both configurations
 test: pytest signoff
 
 pytest: build/lna_ctrl.sp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: build/lna_ctrl.sp build/gds/lna_core.gds
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
 clean:
