@@ -29,7 +29,7 @@ sizing: build/device_table.csv
 # side by side in its own run folder
 TYPICAL_JOBS ?= $(words $(BENCHES))
 
-typical: build/lna_ctrl.sp
+typical: build/lna_ctrl.sp build/gds/lna_core.gds
 	rm -rf build/typical
 	$(MAKE) --no-print-directory -j$(TYPICAL_JOBS) $(BENCHES:%=build/typical/%.rc)
 	$(PYTHON) scripts/typical_table.py $(BENCHES)
@@ -42,13 +42,13 @@ build/typical/%.rc:
 
 # TEST-MODE CALIBRATION: the one pair (G_tt, dV_tt) from the typical testmode run, with
 # the windows of the testmode bench's post line in signoff/lna.toml
-calibrate: build/lna_ctrl.sp
+calibrate: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/calibrate.py
 
 # CROSSINGS: each block's shortest bench outside CI, recorded in doc/crossings.rst
 CROSSINGS_JOBS ?= 2
 
-crossings: build/lna_ctrl.sp
+crossings: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # TESTS: unit tests, then the whole sign-off run of both configurations
