@@ -189,3 +189,50 @@ and ff_cold (hand deck of ``lna_det`` with DET_EN stepped): MS2 injects into the
 cascode line rather than into NREF, so MK2 conducts from the start; two MIMs couple
 DET_EN's edge into both gate lines; the reference runs 4.5 uA a branch with the
 mirrors scaled down to keep the branch currents.
+
+Drawing the core
+----------------
+
+The core is drawn by ``layout/lna_core.py``. These failures were met on the way to a
+clean DRC and LVS (kit decks through ``signoff run signoff/lna_core.toml --only
+drc,lvs,pex``):
+
+- EXTB.b and Sal.b: resistor segments at 1.0 and 1.2 um pitch left 0.14 and 0.30 um gaps
+  between their own EXTBlock and SalBlock shapes. One block is now drawn over each chain.
+- M2.e: on short fingers the source and drain straps were 0.21 um apart over a run
+  longer than 1 um, against 0.24 um. The strips now run on to 0.9 um.
+- TM1.a: Cext's gate strap was 1.3 um wide against a 1.64 um minimum; widened.
+- LVS opens on VDD: the Metal5 of the upper passives started above their via stacks and
+  the rail was shorter than the row above it. The Metal5 now starts on the stack and the
+  rail spans the row.
+- DM drawn as one Metal2 plate came to 69 fF (35 fF to S, 23 fF to D). M2 now sits on M1
+  finger on finger with Metal2 bars on the shared drains, and M1's strips are widened
+  only where a via lands; with the Metal3 straps of S and D doubled, the core bench went
+  from 16.85 to 17.23 dB at tt.
+
+Gain and match on the extracted core
+------------------------------------
+
+With the drawn core the gain at tt fell from 18.42 to 17.23 dB and S11 from -15.9 to
+-10.7 dB (sparam bench, Lg 11 nH). Extracted capacitance alone was not the cause:
+adding the extracted net capacitances to the schematic one at a time cost at most
+0.22 dB each. The extracted devices are simulated finger by finger, with more gate
+capacitance than the multi-finger schematic device; the schematic with M1 and M2 split
+into single 3 um fingers gave 14.98 dB and -7.66 dB. The larger Ct put the input
+resonance low. Lg was swept with Ls on the extracted core (sparam at tt: Lg 9.5 to
+11 nH, Ls 0.45 to 0.65 nH); Lg = 9.5 nH with Ls unchanged gives 18.86 dB and -20.1 dB
+at tt, 18.87, 17.10 and 17.73 dB at ss_hot, ss_cold and ff_cold with S11 at most
+-16.0 dB, NF 2.07 dB (tt) and 2.88 dB (ss_hot), and mu 1.65.
+
+Gain against supply
+-------------------
+
+The gain rises by 1.1 dB from 1.08 to 1.32 V at tt (testmode bench: 17.43, 18.07 and
+18.55 dB). Operating points of the amplifier at tt show the cause: the bias reference's
+current rises from 26.8 to 34.1 uA (MNB's drain follows VDD through the PMOS diode, and
+its DIBL shifts the beta-multiplier's 75 to 93 mV across R), and M1's drain follows the
+cascode gate at VDD (0.44 to 0.62 V against M3's 0.57 to 0.59 V). M1's current goes
+from 2.62 to 3.71 mA. A cascode that held MNB's drain would need about 0.25 V more
+headroom than ss_cold at 1.08 V leaves, so the reference is kept. The margin was checked
+on the extracted core instead: the worst fall from typical is 1.76 dB at ss_cold (1.08 V,
+-40 C), against 3 dB, and the worst rise 0.01 dB (sparam bench, Lg 9.5 nH).

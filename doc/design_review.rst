@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below came with a failing case; the table keeps the case, its severity, the fix
 and the test or run that covers it. Findings R1 to R9 are from the first review of the
-plan, T1 and T2 from a second review of the plan and the specification. "Covered now"
-means the test or run exists in this repository and runs in CI; "later" names the step
-of the work that brings it.
+plan, T1 and T2 from a second review of the plan and the specification, C1 to C7 from a
+review of the first cut (its netlists and the waveforms of its clean-clone CI run), and
+D1 to D4 from the review of the plan for the corners, layout and model steps. "Covered
+now" means the test or run exists in this repository and runs in CI; "later" names the
+step of the work that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ of the work that brings it.
      - ngspice adds 27 K to a resistor's instance temperature in its noise, so a source
        resistor at 16.85 C reads 317 K and a 4.75 dB design reads 4.50 dB.
      - serious
-     - The source resistor is ``noisy=0`` and F = 1 + onoise^2 / (4 k T0 R_s |H|^2).
+     - The source resistor is ``noisy=0`` and ``F = 1 + onoise^2 / (4 k T0 R_s |H|^2)``.
      - Covered now: ``tests/test_rfmeas.py`` (series pad of known NF, typed-in and from an
        ngspice run) and ``benches/noise.sp``.
    * - R3
@@ -110,3 +112,95 @@ of the work that brings it.
      - Hand runs only; the crossings with the process and supply corners are not run
        and CI has no such corners yet: listed in ``signoff/pending`` as
        ``testmode_res_cap``.
+   * - C1
+     - The detector's conversion gain followed the MOS corner: at 1.2 V and 27 C its step
+       was +1.0 dB (ss) and -0.9 dB (ff) from typical while the gain moved by -0.1 and
+       -0.2 dB, and the supply added about 0.35 dB, so the testmode row read 1.446 dB
+       at ss_hot, 1.32 V.
+     - serious
+     - Operating points named three causes (``doc/design_notes.rst``, Detector slope
+       followed the MOS corner): the replica sink's output conductance at L = 0.13 um,
+       DIBL in the PTAT pair, and the corner models' 10 % spread of n at L = 0.13 um.
+       The sink is now long-channel, the PTAT pair is cascoded, and both the PTAT pair
+       and the squaring pair are at L = 0.5 um; R_out is twelve units of the reference
+       resistor.
+     - Covered now: ``testmode`` (9 points) and ``testmode_mismatch`` rows; the
+       crossings record ``doc/crossings.rst``.
+   * - C2
+     - The gain follows the supply: from 1.08 to 1.32 V it rises by 1.1 to 1.4 dB at
+       every process corner, because the bias reference and M1's drain both follow VDD.
+     - moderate
+     - No circuit change: a cascode that fixed the reference's DIBL needs about 0.25 V
+       more than ss_cold at 1.08 V leaves. The extracted core was checked instead: the
+       worst fall from typical is 1.76 dB (ss_cold) against 3 dB (``doc/design_notes.rst``,
+       Gain against supply).
+     - Covered now: the gain rows on the extracted core and the goals ``gain_rise_db``
+       and ``gain_fall_db``.
+   * - C3
+     - The whole CI run took 241 CPU-min and 40.6 min on 8 cores, past 120 CPU-min and
+       30 min; about 91 % of a testmode run's points fell while the tone was on, waiting
+       for TEST to settle through R_out and the tester's 2 pF.
+     - serious
+     - A PMOS follower (body at its source) now drives the mux from the detector's RC,
+       so TEST settles with the 5 ns filter; the tone is on for 75 ns in a testmode run
+       instead of 250 ns. The whole run's windows follow, the power run is shorter, and
+       the main job runs its benches side by side.
+     - Covered now: the CPU table in ``README.md`` from the CI run.
+   * - C4
+     - The whole run never left test mode, so the return to normal mode was never
+       simulated.
+     - moderate
+     - The whole run lowers TEST_EN after the replica window and checks, with the
+       tester's 0.30 V force still on, ``|I_TEST| < 0.1 uA`` with both switches low, the
+       detector's supply current back under 1 uA and the gain back.
+     - Covered now: ``whole_modes`` at every corner.
+   * - C5
+     - The calibration's windows were written twice, in the Makefile and in
+       ``signoff/lna.toml``.
+     - moderate
+     - ``make calibrate`` (``scripts/calibrate.py``) reads the testmode bench's post line
+       from ``signoff/lna.toml``; the calibration pair was remade from the typical run of
+       the extracted core and says so.
+     - Covered now: the testmode row at typical (error 0 at the calibration point) and
+       ``tests/test_calibrate.py``.
+   * - C6
+     - The tester knows the available power, not V(RF_IN): the input match enters the
+       error directly (pin_ratio_db from -0.16 to +0.60 dB in the CI run against +0.17 dB
+       at the calibration point).
+     - serious
+     - Budgeted with C1: the MIM tap's ratio moves against the match term with the MIM
+       corner; the nine test points and the crossings with resistor and MIM corners
+       apart print ``pin_ratio_db`` beside the error.
+     - Covered now: the ``testmode`` row and the crossings record.
+   * - C7
+     - The whole run asked for a detector step above 20 mV at every corner, but the step
+       goes as 1/T by design and lands near 20 mV at ss_hot once C1 is fixed.
+     - serious
+     - The check judges dV x T/300.15 K against 20 mV and prints ``det_delta_mv`` and
+       ``det_delta_corr_mv`` at each corner.
+     - Covered now: ``whole_modes`` at every corner.
+   * - D1
+     - Shorter windows and fewer points alone leave about 167 CPU-min against 120.
+     - serious
+     - As C3: the follower takes the settling out of the tone-on span.
+     - Covered now: the CPU table in ``README.md``.
+   * - D2
+     - The whole run's 20 mV floor fails at the hot corner once the detector is fixed.
+     - serious
+     - As C7.
+     - Covered now: ``whole_modes``.
+   * - D3
+     - The whole bench's device probes (@n.xdut.xcore...) vanish in the flat extracted
+       core, so every whole run would stop with an ngspice error.
+     - serious
+     - The whole bench reads the core current across Ls's series loss, the detector's
+       current from the supply with the detector on and off (averaged over whole clock
+       periods), and the test pin's current from the tester's source.
+     - Covered now: ``whole`` rows on the extracted core at every corner.
+   * - D4
+     - Released, the TEST pin takes about 7 us to fall through 1 MOhm and 2 pF, so a
+       voltage check of high impedance after the exit would need a long run.
+     - serious (budget)
+     - The tester's 0.30 V force stays on after the exit, and high impedance is judged by
+       ``|I_TEST| < 0.1 uA`` with both switches low.
+     - Covered now: ``whole_modes``.
