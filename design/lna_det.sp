@@ -26,8 +26,10 @@ XMCN NREF DET_ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMCP PREF DET_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * START-UP
-* DET_EN's edge kicks both gate lines through CK1 and CK2, so the reference is
-* within 1 % of its current 250 ns after DET_EN even at ss_cold (about 2 uA a branch).
+* DET_EN's edge kicks the gate lines through CK1, CK2 and CK3, so the reference is
+* within 3 % of its current 250 ns after DET_EN even at ss_cold, where it runs about
+* 2 uA a branch into the drawn core's wiring. CK3 on NREF was added after the extracted
+* core read 23 % low there.
 * The static leg stays for a slow DET_EN: the weak pull-up drives KICK high, MS2 pulls
 * PREF into the cascode line, and MS1, a copy of MN1, pulls KICK low once it runs.
 XMSP KICK VSS DET_EN VDD sg13_lv_pmos w=0.15u l=4u
@@ -35,6 +37,7 @@ XMS1 KICK NREF VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XMS2 NCAS KICK PREF VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XCK1 PREF DET_ENB cap_cmim w=10u l=10u
 XCK2 NCAS DET_EN cap_cmim w=6u l=6u
+XCK3 NREF DET_EN cap_cmim w=13u l=13u
 
 * SQUARING PAIR BIAS
 XMP3 NB PREF VDD VDD sg13_lv_pmos w=4u l=2u

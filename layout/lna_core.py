@@ -39,7 +39,7 @@ RES = {"RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 
 UNIT = ("rhigh", 0.5, 3)
 UNITS = [f"ROUT{i}" for i in range(1, 7)] + ["RREF"] + [f"ROUT{i}" for i in range(7, 13)]
 # name: side um
-CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6}
+CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6, "CK3": 13}
 
 # WIRING (drain, gate, source; bulk is the row's well or substrate)
 NETS = {
@@ -62,7 +62,7 @@ NETS = {
     "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"),
     "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
     "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VRC", "VSS"), "CK1": ("PREF", "DET_ENB"),
-    "CK2": ("NCAS", "DET_EN"),
+    "CK2": ("NCAS", "DET_EN"), "CK3": ("NREF", "DET_EN"),
 }
 
 # FLOORPLAN
@@ -76,7 +76,7 @@ PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3
 FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
 WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
 LEFT = ["CB3"]  # over the pair, above the channel
-TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB", "CK2", "CK1"]  # RF ends nearest the pair
+TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB", "CK2", "CK1", "CK3"]  # RF ends nearest the pair
 # channel tracks, bottom up
 # NS and VRC lowest: the resistors below rise to them under the drops from above.
 # G between two nets that stop short of the pair, so that its track has no neighbour over it.
