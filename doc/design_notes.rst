@@ -80,9 +80,10 @@ discharge through their own diode-connected devices, in weak inversion, so MSQ, 
 MRP keep conducting and the PMOS mirrors keep drawing from the supply. The excess was
 6.6 uA 25 ns after DET_EN fell, 2.0 uA after 210 ns, 1.0 uA after about 0.65 us and
 0.3 uA after 2 us. KICK is left floating at 0.35 to 0.46 V, where it sat at 0.9 mV
-before the first test mode. The fix belongs in ``lna_det``: clamp NB (or TAP), VC and
-KICK to VSS while DET_EN is low. Until then ``whole.mode_faults`` counts
-``exit_idet`` at tt.
+before the first test mode. That was the first detector. The detector that replaced it
+for the corners (long-channel sink, cascoded PTAT pair, follower) reads 0.25 uA (tt),
+0.34 uA (ss_hot), 0.24 uA (ss_cold) and 0.25 uA (ff_cold) after the exit, on the
+extracted core, in the clean-clone CI run of commit 95b0279; no clamp was added.
 
 Replica mismatch
 ----------------
@@ -92,7 +93,8 @@ Over 8 fixed-seed mismatch samples at tt the replica bench read I_REP from -21 %
 allows without mismatch. The replica is one 3 um finger of M1 at L = 0.13 um, whose
 threshold mismatch alone is several millivolts against M1's 60 fingers. It is open. A
 replica of k fingers would cut the spread by the square root of k, for k times the
-test-mode current.
+test-mode current. It stays open and is listed in ``signoff/pending`` as
+``replica_mismatch``.
 
 Measurement tests
 -----------------
