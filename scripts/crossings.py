@@ -103,9 +103,17 @@ def table(header, lines):
     return "\n".join([rule, line(header), rule] + [line(items) for items in lines] + [rule])
 
 
-def write_record(path, lines, commit, benches, seconds, exit_code, jobs):
+def core_netlist(crossings):
+    """What the runs simulate for the core: its extraction once the configuration gives a layout."""
+    for cell in crossings.get("cell", []):
+        if cell.get("name") == "lna_core" and cell.get("layout"):
+            return f"lna_core extracted from {cell['layout'].replace('{cell}', 'lna_core')}"
+    return "lna_core schematic"
+
+
+def write_record(path, lines, commit, benches, seconds, exit_code, jobs, core="lna_core schematic"):
     misses = sum(1 for line in lines if line[5] != "pass")
-    netlists = sorted({line[6] for line in lines if line[6]}) or ["not recorded"]
+    labels = sorted({line[6] for line in lines if line[6]}) or ["not recorded"]
     text = [
         "Crossings",
         "=========",
@@ -117,7 +125,8 @@ def write_record(path, lines, commit, benches, seconds, exit_code, jobs):
         "",
         f"- commit: {commit}",
         f"- benches: {', '.join(benches)}",
-        f"- netlists: {', '.join(netlists)}",
+        f"- netlists: {core}, the other blocks from their SPICE netlists"
+        f" (signoff's label for the runs: {', '.join(labels)})",
         f"- signoff sim exit code {exit_code}, {seconds / 60:.1f} min on {jobs} cores",
         f"- {len(lines)} values, {misses} missed",
         "",
@@ -159,7 +168,7 @@ def main(argv=None):
         values = read_values(ROOT / OUT / "spec" / "values.csv")
         lines = record_rows(crossings, values, benches)
         write_record(ROOT / RECORD, lines, revision, benches, seconds, simulation.returncode,
-                     arguments.jobs)
+                     arguments.jobs, core_netlist(crossings))
     except (CrossingsError, subprocess.CalledProcessError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1

@@ -67,3 +67,10 @@ def test_benches_must_match_the_signoff_configuration():
 def test_project_configurations_agree():
     crossings.check_benches(crossings.load(crossings.CONFIG),
                             crossings.load(crossings.SIGNOFF_CONFIG))
+
+
+def test_core_netlist_follows_the_layout_key():
+    assert crossings.core_netlist({"cell": [{"name": "lna_core", "layout": "build/gds/{cell}.gds"}]}) \
+        == "lna_core extracted from build/gds/lna_core.gds"
+    assert crossings.core_netlist({"cell": [{"name": "lna_ctrl", "layout": "x.gds"}]}) == "lna_core schematic"
+    assert crossings.core_netlist({}) == "lna_core schematic"
