@@ -9,10 +9,15 @@ MOS squaring detector and a bias replica can be routed to one pin, so that a tes
 check the gain with one CW tone and a DC meter. A small synchronous block sequences the
 test mode.
 
-This is the first cut: every block works on transistors at the typical corner, and the
-whole sign-off run covers all locked corners on the schematic. The core is not drawn yet,
-and the behavioural model, the logic's own bench and its flow come later
-(`signoff/pending` lists every open item).
+The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
+`layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
+C-only extraction. The corners are closed on the extracted core. The behavioural model,
+the logic's own bench and its flow come later (`signoff/pending` lists every open item).
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The drawn core is 168.2 um x 73.4 um (`lna_core.area_um2` = 12340); the inductors Lg,
+Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside it.
 
 ## Block diagram
 
@@ -93,9 +98,11 @@ ss_hot.
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Yosys (with
-read_slang), Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, and the
-sign-off command `signoff`. `signoff run signoff/lna.toml` judges every locked row of
-the specification at every corner; its last line is the verdict, and only
+read_slang), Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy,
+pytest, matplotlib and the klayout module, and the sign-off command `signoff`.
+`signoff run signoff/lna.toml` judges every locked row of the specification at every
+corner, and `signoff run signoff/lna_core.toml` the drawn core (DRC, LVS, extraction,
+its gain and the project's layout rules); the last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list `signoff/pending`.
 
@@ -109,8 +116,9 @@ any run fails:
     make typical
     make typical TYPICAL_JOBS=2
 
-Tests: the unit tests of the sizing, the measurement code and the logic, then the whole
-sign-off run (about 40 minutes on 8 cores):
+Tests: the unit tests of the sizing, the measurement code, the layout rules and the
+logic, then the sign-off runs of `signoff/lna_core.toml` and `signoff/lna.toml` (about
+30 minutes on 8 cores):
 
     make test
 
