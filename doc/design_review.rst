@@ -75,9 +75,9 @@ step of the work that brings it.
      - serious (2 cores)
      - Every run is counted, the tone is on only while it is measured, the step follows
        the tone, and the README keeps a CPU table from the CI run.
-     - Covered now: the CPU table in ``README.md``. The whole run took 241 CPU-min and
-       40.6 min on 8 cores, past the 180 CPU-min target, because the logic's 562
-       transistors cost 10 to 20 ms a time point; listed as ``cpu_budget``.
+     - Covered now: the CPU table in ``README.md``. The clean-clone run of commit 3fd498a
+       took 127.4 CPU-min and 25.4 min on 8 cores, past the 120 CPU-min target of C3;
+       listed as ``cpu_budget``.
    * - R8
      - With one small M3 finger, core current sigma is 8 to 12 % and one of 8 samples
        exceeds 5.3 mW with probability 0.23 to 0.59.
@@ -145,7 +145,9 @@ step of the work that brings it.
        so TEST settles with the 5 ns filter; the tone is on for 75 ns in a testmode run
        instead of 250 ns. The whole run's windows follow, the power run is shorter, and
        the main job runs its benches side by side.
-     - Covered now: the CPU table in ``README.md`` from the CI run.
+     - Covered now: the CPU table in ``README.md`` from the CI run of commit 3fd498a:
+       testmode 66 CPU-min (was 148), the whole CI 127.4 CPU-min and 25.4 min on
+       8 cores. The 30-minute wall time is met; 120 CPU-min is not (``cpu_budget``).
    * - C4
      - The whole run never left test mode, so the return to normal mode was never
        simulated.
@@ -183,7 +185,8 @@ step of the work that brings it.
      - Shorter windows and fewer points alone leave about 167 CPU-min against 120.
      - serious
      - As C3: the follower takes the settling out of the tone-on span.
-     - Covered now: the CPU table in ``README.md``.
+     - Covered now: the CPU table in ``README.md`` (127.4 CPU-min for the whole CI run
+       of commit 3fd498a, ``cpu_budget`` open).
    * - D2
      - The whole run's 20 mV floor fails at the hot corner once the detector is fixed.
      - serious

@@ -50,33 +50,34 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
-The table is `spec/table.md` of the whole sign-off run of commit 81b2fb5 (`bash .ci/run`
-in a clean clone, 2026-12-24), copied as signoff wrote it; a second run of commit
-8c19855 gave the same figures, and the design files have changed since only in comments.
-Every figure is from the schematic: no layout is extracted yet, so the rows that name
-the extracted core are met on the schematic only and stay open until the
-core is drawn. The verdict of that run was SIGNOFF OPEN: the model, logic-bench and flow
-rows are not built yet and stand in `signoff/pending`.
+The table is `spec/table.md` of the whole sign-off run of commit 3fd498a (`bash .ci/run`
+in a clean clone, 2026-12-24), copied as signoff wrote it. In every run lna_core is its
+C-only extraction from the drawn layout; lna_bias, lna_mux and the logic are simulated
+from their netlists, which is why signoff's status column reads "met on the schematic".
+The same run gave SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain
+row at 17.098 dB worst, at ss_cold, and the layout-rule rows) and SIGNOFF OPEN for
+`signoff/lna.toml`: the model, logic-bench and flow rows are not built yet and stand in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 16.373 | dB | ss_cold | 16.373 | 18.598 | met on the schematic |
-| Voltage gain at 2.44 GHz at typical | at least 12 | 18.416 | dB | tt | 18.416 | 18.416 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 18.598 | dB | ss_hot | 18.598 | 18.598 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 16.373 | dB | ss_cold | 16.373 | 16.373 | met on the schematic |
-| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.269 | dB | ff_cold | 17.269 | 17.269 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.8877 | dB | ss_hot | 1.6492 | 2.8877 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -12.774 | dB | ss_cold | -16.327 | -12.774 | met on the schematic |
-| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | -0.9849 | dBm | ss_hot | -0.9849 | 15.635 | met on the schematic |
-| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 1.4458 | dB | ss_hot temp=27 vdd=1.32 | 0 | 1.4458 | met on the schematic |
-| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.1648 | dB | tt sample 5 | 0.0173 | 0.1648 | met on the schematic |
-| Normal-mode supply power, from a transient | at most 5.3 | 4.0943 | mW | tt | 4.0943 | 4.0943 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.4298 | mW | tt sample 5 | 3.2819 | 4.4298 | met on the schematic |
-| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.866 | us | ss_cold | 1.0412 | 1.866 | met on the schematic |
+| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 17.098 | dB | ss_cold | 17.098 | 18.869 | met on the schematic |
+| Voltage gain at 2.44 GHz at typical | at least 12 | 18.859 | dB | tt | 18.859 | 18.859 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 18.869 | dB | ss_hot | 18.869 | 18.869 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 17.098 | dB | ss_cold | 17.098 | 17.098 | met on the schematic |
+| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.727 | dB | ff_cold | 17.727 | 17.727 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.8794 | dB | ss_hot | 1.5378 | 2.8794 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -15.972 | dB | ss_hot | -21.808 | -15.972 | met on the schematic |
+| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | -0.1375 | dBm | ss_hot | -0.1375 | 7.3499 | met on the schematic |
+| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.6269 | dB | ss_hot temp=27 vdd=1.32 | 0 | 0.6269 | met on the schematic |
+| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.2901 | dB | tt sample 4 | 0.0123 | 0.2901 | met on the schematic |
+| Normal-mode supply power, from a transient | at most 5.3 | 4.0944 | mW | tt | 4.0944 | 4.0944 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.4891 | mW | tt sample 5 | 3.6074 | 4.4891 | met on the schematic |
+| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.8708 | us | ss_cold | 1.0604 | 1.8708 | met on the schematic |
 | Supply current after start-up: the reference left its zero-current state | at least 1 | 2.0203 | mA | ss_hot | 2.0203 | 5.8851 | met on the schematic |
-| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.6066 |  | ff_cold | 1.6066 | 1.6742 | met on the schematic |
-| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.076 | dB | tt | 18.076 | 18.076 | met on the schematic |
-| Whole circuit with its logic, transient: gain at every corner | at least 12 | 15.998 | dB | ss_cold | 15.998 | 18.248 | met on the schematic |
+| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.6059 |  | ff_cold | 1.6059 | 1.6739 | met on the schematic |
+| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.573 | dB | tt | 18.573 | 18.573 | met on the schematic |
+| Whole circuit with its logic, transient: gain at every corner | at least 12 | 16.758 | dB | ss_cold | 16.758 | 18.573 | met on the schematic |
 | Whole circuit: mode checks that failed (reset, normal, detector, bias replica) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 |  | dB |  |  |  | not measured |
 | Self-checking bench of the test-mode logic: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -84,15 +85,14 @@ rows are not built yet and stand in `signoff/pending`.
 | Routed logic: worst setup slack at slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routed logic: worst hold slack at slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routed logic: detailed-route violations | at most 0 |  |  |  |  |  | not measured |
-| Stretch: noise figure at typical | at most 3 | 2.1552 | dB | tt | 2.1552 | 2.1552 | met on the schematic (stretch) |
-| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -12.774 | dB | ss_cold | -16.327 | -12.774 | met on the schematic (stretch) |
+| Stretch: noise figure at typical | at most 3 | 2.0717 | dB | tt | 2.0717 | 2.0717 | met on the schematic (stretch) |
+| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -15.972 | dB | ss_hot | -21.808 | -15.972 | met on the schematic (stretch) |
 
-The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.18 and
-`gain_fall_db` = 2.04 in the same run. Hand runs at the typical corner (the main job
-below) give 18.42 dB of small-signal gain and a whole-circuit transient gain of 18.08 dB;
-the transient reads lower because Gear integration damps the tone (`doc/design_notes.rst`).
-At tt M1 sits near its g3 = 0 bias, so the two-tone products at -35 dBm lie about
-100 dB below the tones, close to what the simulation resolves; the IIP3 row is set by
+The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.0105 and
+`gain_fall_db` = 1.7604 in the same run. The whole-circuit transient gain at tt (18.573 dB)
+reads lower than the small-signal gain (18.859 dB) because Gear integration damps the
+tone (`doc/design_notes.rst`). At tt M1 sits near its g3 = 0 bias, so the two-tone
+products at -35 dBm lie close to what the simulation resolves; the IIP3 row is set by
 ss_hot.
 
 ## Tools
@@ -136,30 +136,31 @@ default) and writes the record `doc/crossings.rst`, misses included.
 
 From the run folders of the same sign-off run (`python3 scripts/cpu_table.py
 build/signoff/lna`): wall time of each ngspice run, one thread each, up to eight at once
-on this 8-core machine, and the time points it took. Two extra ngspice runs of a review
-case shared the machine during the whole-circuit runs. For the `.ac` and `.noise` benches
+on this 8-core machine, and the time points it took. Three other simulation jobs of one
+core each shared the machine during most of the run. For the `.ac` and `.noise` benches
 the points are frequency points.
 
 | bench | runs | s a run (mean, max) | time points a run | ms a time point | CPU-min |
 |---|---|---|---|---|---|
-| iip3 | 4 | 175, 250 | 12080 | 14 | 11.7 |
-| noise | 4 | 4, 5 | 2 | 2.1e+03 | 0.3 |
-| power | 9 | 172, 188 | 7547 | 23 | 25.8 |
-| sparam | 4 | 3, 4 | 81 | 34 | 0.2 |
-| stability | 4 | 4, 5 | 162 | 28 | 0.3 |
-| startup | 4 | 32, 43 | 2218 | 14 | 2.1 |
-| testmode | 17 | 522, 598 | 29441 | 18 | 147.8 |
-| whole | 4 | 770, 1013 | 39779 | 19 | 51.3 |
-| fault bias_no_startup (startup) | 4 | 23, 28 | 2120 | 11 | 1.6 |
-| all | 54 | | | | 241 |
+| iip3 | 4 | 230, 354 | 12081 | 19 | 15.3 |
+| noise | 4 | 6, 8 | 2 | 2.8e+03 | 0.4 |
+| power | 9 | 29, 34 | 1002 | 29 | 4.4 |
+| sparam | 4 | 4, 6 | 81 | 46 | 0.2 |
+| stability | 4 | 6, 12 | 162 | 40 | 0.4 |
+| startup | 4 | 47, 61 | 2218 | 21 | 3.1 |
+| testmode | 17 | 234, 258 | 10447 | 22 | 66.3 |
+| whole | 4 | 514, 764 | 20592 | 25 | 34.2 |
+| fault bias_no_startup (startup) | 4 | 28, 36 | 2116 | 13 | 1.9 |
+| all | 54 | | | | 126 |
 
-The whole CI run (`bash .ci/run`, pytest and `signoff run`) took 40.6 minutes of wall time
-and 241 CPU-minutes on 8 cores. This is past the plan's target of 180 CPU-minutes, and on
-a 2-core machine the run would need about two hours, past CI's 120 minutes; it stands in
-`signoff/pending` as `cpu_budget`. The logic's 562 kit-cell transistors set the cost of a
-transient time point (about 10 to 20 ms, against under 1 ms in a hand run of the same
-bench with the logic left out),
-and the test-mode rows need 17 such runs.
+The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) took
+25.4 minutes of wall time and 127.4 CPU-minutes (`/usr/bin/time -v`, user time) on
+8 cores. That is inside 30 minutes on 8 cores but past the 120 CPU-minute target for the
+two configurations, so `cpu_budget` stays in `signoff/pending`. At the same CPU time a
+2-core machine would need a little over an hour. The logic's kit-cell transistors set
+the cost of a transient time point (about 20 ms), and the test-mode rows need 17 such
+runs; the detector's follower and shorter tone windows cut testmode from 148 to 66
+CPU-minutes against the run of commit 81b2fb5.
 
 ## Files
 
