@@ -1,0 +1,45 @@
+LNA detector transfer: test pin against tone power
+.include ../design/lna.sp
+.param emf=20m
+
+* SUPPLY
+VDD vdd 0 {vdd}
+
+* CONTROL
+* Reset until 20 ns, TEST_EN up at 40 ns with SEL low; SW_DET closes at about 0.39 us
+VRST rst_drv 0 pwl(0 0 20n 0 21n {vdd})
+RRST rst_drv rst_n 1k
+VCLK clk_drv 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+RCLK clk_drv clk 1k
+VTEN ten_drv 0 pwl(0 0 40n 0 41n {vdd})
+RTEN ten_drv test_en 1k
+VSEL sel_drv 0 0
+RSEL sel_drv sel 1k
+
+* TONE
+* EMF amplitude emf = sqrt(8 R_s P) for an available power P, on from 0.55 us
+VS emf 0 sin(0 {emf} 2.44e9 0.55u)
+RS emf rf_in 50
+CL rf_out 0 150f
+
+* TESTER
+* Voltmeter of 1 MOhm and 2 pF behind the detector's follower. The follower slews TEST
+* up in about 0.1 us after SW_DET closes; the tone-off reading follows at 0.52 us. The
+* tone-on reading starts 8 filter time constants (40 ns) after the tone, and is also
+* the gain window (30 ns, 73 periods).
+RTEST test 0 1meg
+CTEST test 0 2p
+
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_in) v(rf_out) v(test)
+* trtol=2 holds the step to about 44 points a period of the tone by truncation error
+* alone, so the tone-off part runs with long steps
+option trtol=2
+tran 1n 0.625u 0 1n
+wrdata tm.txt v(rf_in) v(rf_out) v(test)
+.endc
+.end
