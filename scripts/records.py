@@ -111,6 +111,16 @@ def waveforms(path, names):
     return table.scale, [np.real_if_close(table.column(name)) for name in names]
 
 
+def report(folder, bench, figures):
+    """Print the figures of one run and keep them in the run folder for the record."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    with (folder / f"{bench}_point.csv").open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(list(figures))
+        writer.writerow([f"{value:.6g}" for value in figures.values()])
+
+
 def detector_post(arguments):
     folder = run_folder(arguments)
     time, (v_in, v_out, v_test) = waveforms(folder / "tm.txt", ["v(rf_in)", "v(rf_out)", "v(test)"])
@@ -118,21 +128,18 @@ def detector_post(arguments):
     v_on = rfmeas.window_mean(time, v_test, *DETECTOR_ON, what="tone-on window")
     gain = rfmeas.voltage_gain_db(time, v_in, v_out, F0, *DETECTOR_ON)
     gain_tt, delta_v_tt = rfmeas.read_calibration(ROOT / "design" / "testmode_cal.json")
-    print(f"pin_dbm = {available_dbm(emf_amplitude()):.4f}")
-    print(f"gain_db = {gain:.4f}")
-    print(f"vtest_off_v = {v_off:.6f}")
-    print(f"vtest_on_v = {v_on:.6f}")
-    print(f"delta_v = {v_on - v_off:.6f}")
+    figures = {"pin_dbm": available_dbm(emf_amplitude()), "gain_db": gain,
+               "vtest_off_v": v_off, "vtest_on_v": v_on, "delta_v": v_on - v_off}
     if v_on - v_off > 0:
-        inferred = rfmeas.inferred_gain_db(gain_tt, v_on - v_off, delta_v_tt)
-        print(f"gain_inferred_db = {inferred:.4f}")
+        figures["gain_inferred_db"] = rfmeas.inferred_gain_db(gain_tt, v_on - v_off, delta_v_tt)
+    report(folder, "detector", figures)
 
 
 def tone_post(arguments):
     folder = run_folder(arguments)
     time, (v_in, v_out) = waveforms(folder / "tone.txt", ["v(rf_in)", "v(rf_out)"])
-    print(f"pin_dbm = {available_dbm(emf_amplitude()):.4f}")
-    print(f"gain_db = {rfmeas.voltage_gain_db(time, v_in, v_out, F0, *TONE_WINDOW):.4f}")
+    gain = rfmeas.voltage_gain_db(time, v_in, v_out, F0, *TONE_WINDOW)
+    report(folder, "tone", {"pin_dbm": available_dbm(emf_amplitude()), "gain_db": gain})
 
 
 def twotone_post(arguments):
@@ -144,11 +151,12 @@ def twotone_post(arguments):
                                   stop - TWO_TONE_WINDOW, stop)
     pin = available_dbm(emf_amplitude())
     iip3, low_dbc, high_dbc = rfmeas.iip3_dbm(pin, *phasors)
-    print(f"pin_dbm = {pin:.4f}")
-    print(f"fundamental_dbv = {rfmeas.amplitude_db(np.mean(np.abs(phasors[:2])), 'fundamental'):.4f}")
-    print(f"im3_dbv = {rfmeas.amplitude_db(np.max(np.abs(phasors[2:])), 'IM3'):.4f}")
-    print(f"im3_dbc = {max(low_dbc, high_dbc):.4f}")
-    print(f"iip3_dbm = {iip3:.4f}")
+    report(folder, "twotone", {
+        "pin_dbm": pin,
+        "fundamental_dbv": rfmeas.amplitude_db(np.mean(np.abs(phasors[:2])), "fundamental"),
+        "im3_dbv": rfmeas.amplitude_db(np.max(np.abs(phasors[2:])), "IM3"),
+        "im3_dbc": max(low_dbc, high_dbc),
+        "iip3_dbm": iip3})
 
 
 # WHOLE RECORD
@@ -201,10 +209,20 @@ def power_levels(arguments):
     (ROOT / OUT / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasurementError(f"signoff sim exited {result.returncode}; see {OUT}/{name}.log")
-    values = ROOT / out / "spec" / "values.csv"
-    if not values.is_file():
-        raise MeasurementError(f"{values} missing")
-    (ROOT / OUT / f"{name}_values.csv").write_text(values.read_text())
+    points = sorted((ROOT / out / "spec" / name).glob(f"*/{name}_point.csv"))
+    if len(points) != len(levels):
+        raise MeasurementError(f"{len(points)} of {len(levels)} {name} runs left their figures")
+    rows = []
+    for point in points:
+        with point.open() as stream:
+            header, values = list(csv.reader(stream))
+        rows.append(dict(zip(header, values)))
+    rows.sort(key=lambda row: float(row["pin_dbm"]))
+    with (ROOT / OUT / f"{name}_points.csv").open("w", newline="") as stream:
+        fields = list(dict.fromkeys(key for row in rows for key in row))
+        writer = csv.DictWriter(stream, fieldnames=fields, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
     run = (f"{' '.join(command)} at commit {commit()}, "
            f"{time.strftime('%Y-%m-%d', time.gmtime())}, {(time.time() - started) / 60:.1f} min")
     (ROOT / OUT / f"{name}_run.txt").write_text(run + "\n")
