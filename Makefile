@@ -63,3 +63,16 @@ signoff: build/lna_ctrl.sp build/gds/lna_core.gds
 
 clean:
 	rm -rf build
+
+# ROUTED CONTROL LOGIC: the stock OpenROAD flow in build/ctrl_flow, timing at slow and fast
+CTRL_GDS := build/ctrl_flow/orfs/results/ihp-sg13g2/lna_ctrl/base/6_final.gds
+
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/ctrl_flow sh flow/run.sh
+
+$(CTRL_GDS): rtl/lna_ctrl.sv $(wildcard flow/*) scripts/flow_report.py
+	SIGNOFF_DIR=build/ctrl_flow sh flow/run.sh
+
+doc/lna_ctrl_layout.png: $(CTRL_GDS) scripts/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $(CTRL_GDS) $@

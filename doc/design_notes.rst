@@ -238,3 +238,12 @@ from 2.62 to 3.71 mA. A cascode that held MNB's drain would need about 0.25 V mo
 headroom than ss_cold at 1.08 V leaves, so the reference is kept. The margin was checked
 on the extracted core instead: the worst fall from typical is 1.76 dB at ss_cold (1.08 V,
 -40 C), against 3 dB, and the worst rise 0.01 dB (sparam bench, Lg 9.5 nH).
+
+Control logic too small for the stock grid
+------------------------------------------
+
+The first floorplan of ``lna_ctrl`` had a 55 um core (38 cells, 865 um2 after
+synthesis). The kit's stock power grid stopped at PDN-0185: the 52.92 um left after
+snapping was too narrow for its TopMetal2 straps (40 um of strap width from an offset of
+13.6 um, as the tool reported it). The core is now 65 um square inside a 100 um outline,
+the rings in the 17.5 um margin; the flow then routes with no violation (``flow`` bench).
