@@ -238,3 +238,30 @@ from 2.62 to 3.71 mA. A cascode that held MNB's drain would need about 0.25 V mo
 headroom than ss_cold at 1.08 V leaves, so the reference is kept. The margin was checked
 on the extracted core instead: the worst fall from typical is 1.76 dB at ss_cold (1.08 V,
 -40 C), against 3 dB, and the worst rise 0.01 dB (sparam bench, Lg 9.5 nH).
+
+Logic bench: unknowns counted on known outputs
+----------------------------------------------
+
+The first reset test counted every sample as unknown, with the outputs printing 0000.
+Icarus 13.0 returns 1 from ``$isunknown`` on a concatenation of nets that are all known
+(seen on a two-net case as well). The reset bench now tests the reduction XOR of the
+outputs against ``1'bx``, which is x for any x or z bit; both clock cases then read
+0 unknowns in about 1700 samples each.
+
+Logic bench: a switch closing before its partner opens
+------------------------------------------------------
+
+The first break-before-make check took the switches' crossings in time order and
+measured each gap from the last opening. A switch that closed a moment before the other
+opened came first in that order and was never measured. Each closing now also looks
+at the other switch's level at that instant, and fails if it is still closed. A
+synthetic run with SW_REP closing on the edge that opens SW_DET covers it.
+
+Logic bench: the pin passing through the detector's band
+--------------------------------------------------------
+
+TEST is classed by its current into the tester's 0.30 V force: open below 0.1 uA,
+replica above 20 uA, detector between 0.5 and 20 uA of either sign. On the replica's
+rising edge the current passes the detector's band for a fraction of a nanosecond,
+which the first pin check read as a direct change from detector to replica. Spans of
+one state shorter than 1 ns are now taken as passages between states.

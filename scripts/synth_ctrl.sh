@@ -8,11 +8,15 @@ cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 export TMPDIR=/tmp
 case "${TERM:-dumb}" in dumb) export TERM=xterm ;; esac
 
-mkdir -p build
-yosys -q -l build/lna_ctrl.synth.log -c scripts/synth_ctrl.tcl
+# output folder: build unless given
+out="${1:-build}"
+export LNA_CTRL_OUT="$out"
+
+mkdir -p "$out"
+yosys -q -l "$out/lna_ctrl.synth.log" -c scripts/synth_ctrl.tcl
 
 # JSON TO SPICE: kit port order, supplies as ports
-python3 - build/lna_ctrl.json "$cells" build/lna_ctrl.sp <<'PYTHON'
+python3 - "$out/lna_ctrl.json" "$cells" "$out/lna_ctrl.sp" <<'PYTHON'
 import json
 import re
 import sys

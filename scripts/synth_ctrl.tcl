@@ -1,6 +1,7 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set out $::env(LNA_CTRL_OUT)
 
 # ELABORATE
 read_slang rtl/lna_ctrl.sv
@@ -17,5 +18,6 @@ opt_clean -purge
 check -assert
 
 # REPORT AND WRITE
-tee -o build/lna_ctrl.stat.txt stat -liberty $liberty
-write_json build/lna_ctrl.json
+tee -o $out/lna_ctrl.stat.txt stat -liberty $liberty
+write_json $out/lna_ctrl.json
+write_verilog -noattr $out/lna_ctrl.v
