@@ -253,7 +253,7 @@ def check_entry(trace, checks, period, name, times, stop):
     for output in OUTPUTS:
         if output in scenario.free:
             continue
-        moves = trace.crossings(output, crossings[0], stop)
+        moves = trace.crossings(output, times[0], stop)
         expected = scenario.moves.get(output, [])
         got = [(level, point) for point, level in moves]
         if len(got) != len(expected):
