@@ -106,8 +106,8 @@ NLNA vdd 0 rf_in rf_out test det_en rep_en sw_det sw_rep lna_va
 
 * TESTER
 * Forces 0.30 V on TEST through the whole run and reads the pin's current: below 0.1 uA
-* the pin is open, from 0.5 to 20 uA either way it shows VDET, above 20 uA out of the
-* pin the replica
+* the pin is open, from 30 to 80 uA out of the pin it carries the replica's current,
+* and above 0.5 uA either way otherwise it shows VDET
 VFORCE force 0 0.3
 RFORCE force tst 100
 CTEST tst 0 2p

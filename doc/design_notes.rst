@@ -261,7 +261,12 @@ Logic bench: the pin passing through the detector's band
 --------------------------------------------------------
 
 TEST is classed by its current into the tester's 0.30 V force: open below 0.1 uA,
-replica above 20 uA, detector between 0.5 and 20 uA of either sign. On the replica's
-rising edge the current passes the detector's band for a fraction of a nanosecond,
-which the first pin check read as a direct change from detector to replica. Spans of
-one state shorter than 1 ns are now taken as passages between states.
+replica from 30 to 80 uA out of the pin, detector above 0.5 uA of either sign outside
+that band. On the replica's rising edge the current passes the detector's band for a
+fraction of a nanosecond, which the first pin check read as a direct change from
+detector to replica. Spans of one state shorter than 1 ns are now taken as passages
+between states.
+
+The first bands put everything above 20 uA out of the pin down as the replica. The
+model's detector output with VDET at 0.65 V sources 350 uA into the force, and detector
+mode read as the replica. The replica now has a band of its own around I_core/60.

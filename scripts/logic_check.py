@@ -12,11 +12,11 @@ OUTPUTS = ["det_en", "rep_en", "sw_det", "sw_rep"]
 COLUMNS = [f"v({name})" for name in INPUTS + OUTPUTS] + ["i_test"]
 
 # Pin current, positive out of TEST into the tester's 0.30 V force. The replica sources
-# about 55 uA. The detector's current, (VDET - 0.30 V) over its output resistance, is
-# negative for VDET below the force and must stay under the replica's limit above it.
+# I_core/60, about 55 uA. The detector's current, (VDET - 0.30 V) over its output
+# resistance, takes either sign and any size outside the replica's band.
 OPEN_LIMIT = 0.1e-6
 DETECTOR_LIMIT = 0.5e-6
-REPLICA_LIMIT = 20e-6
+REPLICA_BAND = (30e-6, 80e-6)
 
 # An output edge belongs to the clock edge before it if it follows within this time
 LAUNCH_LIMIT = 5e-9
@@ -179,7 +179,7 @@ class Trace:
         current = rfmeas.value_at(self.time, self.wave["i_test"], point, "i_test")
         if abs(current) < OPEN_LIMIT:
             return "open"
-        if current >= REPLICA_LIMIT:
+        if REPLICA_BAND[0] <= current <= REPLICA_BAND[1]:
             return "replica"
         if abs(current) >= DETECTOR_LIMIT:
             return "detector"
@@ -343,17 +343,25 @@ def check_whole_run(trace, checks, period, stop, resets):
            "every output move follows a clock edge" if not loose else "; ".join(loose))
 
     # PIN FOLLOWS THE SWITCHES
-    wrong = []
-    for state, first, last in trace.pin_spans(0, stop):
-        if state == "between" or last - first < 2 * PIN_SETTLE:
-            continue
-        for point in (first + PIN_SETTLE, (first + last) / 2, last - PIN_SETTLE):
-            want = {"10": "detector", "01": "replica", "00": "open"}.get(
-                f"{trace.level('sw_det', point)}{trace.level('sw_rep', point)}", "both")
-            if want != state:
-                wrong.append(f"{state} at {point * 1e9:.1f} ns with switches {want}")
-                break
-    checks("pin_follows_switches", not wrong, "; ".join(wrong) if wrong else "TEST follows the switches")
+    # every sample at least PIN_SETTLE from a move of either switch
+    time = trace.time
+    closed = {name: trace.wave[name] > trace.vdd / 2 for name in ("sw_det", "sw_rep")}
+    steady = time <= stop
+    for name in closed:
+        for point, _ in trace.crossings(name):
+            steady &= np.abs(time - point) >= PIN_SETTLE
+    want = np.where(closed["sw_det"] & closed["sw_rep"], "both",
+                    np.where(closed["sw_det"], "detector",
+                             np.where(closed["sw_rep"], "replica", "open")))
+    got = np.array([trace.pin(point) for point in time])
+    wrong = np.flatnonzero(steady & (got != want))
+    if len(wrong):
+        first = wrong[0]
+        checks("pin_follows_switches", False,
+               f"TEST reads {got[first]} at {time[first] * 1e9:.1f} ns with switches "
+               f"{want[first]}, {len(wrong)} samples in all")
+    else:
+        checks("pin_follows_switches", True, "TEST follows the switches")
 
 
 def check_run(trace_path, events_path, vdd):

@@ -142,6 +142,25 @@ def test_pin_without_gap_fails(tmp_path):
     assert not any(name.startswith("gap@") for name in names)
 
 
+def test_detector_above_the_force_passes(tmp_path):
+    # VDET above 0.30 V through a low resistance: large and positive, outside the replica's band
+    pins, outputs = good_moves()
+    time = np.arange(0, edge(44) + STEP, STEP)
+    detector = level_wave(time, outputs["sw_det"])
+    replica = level_wave(time, outputs["sw_rep"])
+    current = 1e-6 * (350.0 * detector + REPLICA_UA * replica)
+    assert failed(logic_check.check_run(*write_run(tmp_path, pins, outputs, current), VDD)) == []
+
+
+def test_detector_missing_at_the_pin_fails(tmp_path):
+    pins, outputs = good_moves()
+    time = np.arange(0, edge(44) + STEP, STEP)
+    current = 1e-6 * REPLICA_UA * level_wave(time, outputs["sw_rep"])
+    names = failed(logic_check.check_run(*write_run(tmp_path, pins, outputs, current), VDD))
+    assert any(name.startswith("detector_on") and name.endswith("final_pin") for name in names)
+    assert "pin_follows_switches" in names
+
+
 def test_output_off_the_clock_fails(tmp_path):
     pins, outputs = good_moves()
     outputs["rep_en"][1] = (edge(39) + 12e-9, 0)
