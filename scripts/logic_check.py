@@ -297,25 +297,26 @@ def check_whole_run(trace, checks, period, stop, resets):
            f"SW_DET and SW_REP both high for {overlap * 1e9:.3g} ns")
 
     # GAP BETWEEN THE SWITCHES
-    moves = sorted([(point, name, level) for name in ("sw_det", "sw_rep")
-                    for point, level in trace.crossings(name, 0, stop)])
-    other = {"sw_det": "sw_rep", "sw_rep": "sw_det"}
-    opened = {}
-    last_closed = None
-    for point, name, level in moves:
-        if level == 0:
-            opened[name] = point
-            continue
-        partner = other[name]
-        if trace.level(partner, point):
-            checks(f"gap@{point * 1e9:.0f}ns", False,
-                   f"{name.upper()} closes while {partner.upper()} is still closed")
-        elif last_closed == partner:
-            gap = point - opened[partner]
-            checks(f"gap@{point * 1e9:.0f}ns", gap >= period - GAP_TOLERANCE,
+    # Each closing is measured from the end of the other switch's last closed span
+    # that began at or before it; a span still running gives a negative gap.
+    spans = {}
+    for name in ("sw_det", "sw_rep"):
+        spans[name] = []
+        for point, level in trace.crossings(name, 0, stop):
+            if level == 1:
+                spans[name].append([point, math.inf])
+            elif spans[name]:
+                spans[name][-1][1] = point
+    for name, partner in (("sw_det", "sw_rep"), ("sw_rep", "sw_det")):
+        for closing, _ in spans[name]:
+            before = [span for span in spans[partner] if span[0] <= closing]
+            if not before:
+                continue
+            gap = closing - before[-1][1]
+            checks(f"gap@{closing * 1e9:.0f}ns", gap >= period - GAP_TOLERANCE,
                    f"{name.upper()} closes {gap * 1e9:.3g} ns after {partner.upper()} opened, "
-                   f"at least one clock period")
-        last_closed = name
+                   "at least one clock period" if math.isfinite(gap) else
+                   f"{name.upper()} closes while {partner.upper()} is still closed")
 
     # GAP AT THE PIN
     spans = [span for span in trace.pin_spans(0, stop) if span[0] != "between"]
