@@ -215,10 +215,6 @@ class Checks:
     def __call__(self, name, passed, text):
         self.results.append((name, bool(passed), text))
 
-    @property
-    def failures(self):
-        return [result for result in self.results if not result[1]]
-
 
 def pin_crossing(trace, pin, nominal, period):
     """The pin's crossing that follows its source's nominal change time."""
@@ -228,8 +224,11 @@ def pin_crossing(trace, pin, nominal, period):
     return found[0][0]
 
 
-def check_reset(trace, checks, reset, stop):
+def check_reset(trace, checks, reset, stop, period):
     ten_a, sel_a, both_b, release = reset
+    for pin, nominal in (("test_en", ten_a), ("sel", sel_a), ("test_en", both_b), ("sel", both_b)):
+        pin_crossing(trace, pin, nominal, period)
+    release = pin_crossing(trace, "rst_n", release, period)
     window = (trace.time >= 1e-9) & (trace.time <= release)
     highest = max(float(np.max(trace.wave[name][window])) for name in OUTPUTS)
     checks("reset_outputs_low", highest < 0.1 * trace.vdd,
@@ -375,7 +374,7 @@ def check_run(trace_path, events_path, vdd):
     if abs(np.median(np.diff(trace.edges)) - period) > 0.01 * period:
         raise MeasurementError("the clock period in the trace is not the timeline's")
     checks = Checks()
-    check_reset(trace, checks, reset, entries[0][1][0])
+    check_reset(trace, checks, reset, entries[0][1][0], period)
     resets = []
     for index, (name, times) in enumerate(entries):
         stop = entries[index + 1][1][0] if index + 1 < len(entries) else end
