@@ -247,3 +247,35 @@ synthesis). The kit's stock power grid stopped at PDN-0185: the 52.92 um left af
 snapping was too narrow for its TopMetal2 straps (40 um of strap width from an offset of
 13.6 um, as the tool reported it). The core is now 65 um square inside a 100 um outline,
 the rings in the 17.5 um margin; the flow then routes with no violation (``flow`` bench).
+
+Logic bench: unknowns counted on known outputs
+----------------------------------------------
+
+The first reset test counted every sample as unknown, with the outputs printing 0000.
+Icarus 13.0 returns 1 from ``$isunknown`` on a concatenation of nets that are all known
+(seen on a two-net case as well). The reset bench now tests the reduction XOR of the
+outputs against ``1'bx``, which is x for any x or z bit; both clock cases then read
+0 unknowns in about 1700 samples each.
+
+Logic bench: a switch closing before its partner opens
+------------------------------------------------------
+
+The first break-before-make check took the switches' crossings in time order and
+measured each gap from the last opening. A switch that closed a moment before the other
+opened came first in that order and was never measured. Each closing now also looks
+at the other switch's level at that instant, and fails if it is still closed. A
+synthetic run with SW_REP closing on the edge that opens SW_DET covers it.
+
+Logic bench: the pin passing through the detector's band
+--------------------------------------------------------
+
+TEST is classed by its current into the tester's 0.30 V force: open below 0.1 uA,
+replica from 30 to 80 uA out of the pin, detector above 0.5 uA of either sign outside
+that band. On the replica's rising edge the current passes the detector's band for a
+fraction of a nanosecond, which the first pin check read as a direct change from
+detector to replica. Spans of one state shorter than 1 ns are now taken as passages
+between states.
+
+The first bands put everything above 20 uA out of the pin down as the replica. The
+model's detector output with VDET at 0.65 V sources 350 uA into the force, and detector
+mode read as the replica. The replica now has a band of its own around I_core/60.
