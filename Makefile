@@ -63,3 +63,11 @@ signoff: build/lna_ctrl.sp build/gds/lna_core.gds
 
 clean:
 	rm -rf build
+
+# BEHAVIOURAL MODEL
+# The model bench compiles its own copy in each run folder; this one is for hand runs
+all: build/lna.osdi
+
+build/lna.osdi: model/lna.va
+	@mkdir -p build
+	openvaf model/lna.va -o $@

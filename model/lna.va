@@ -1,0 +1,120 @@
+// Behavioural model of the caddis-lna amplifier: input match, cascode into the tank, noise, compression and test mode.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
+    inout VDD, VSS, RF_IN, RF_OUT, TEST;
+    input DET_EN, REP_EN, SW_DET, SW_REP;
+    electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP;
+    electrical n1, nb, lgm, g, s, lsm, ldm, tap, vrc;
+
+    // DEFAULTS
+    // The typical fit: written by hand from scripts/model_bench.py at tt, 1.2 V, 27 C
+    // (lna_core extracted), commit 3fd498a; the model bench passes every value again
+    // from the corner it judges.
+
+    // INPUT NETWORK
+    parameter real c_pin = 30.4e-15;         // RF_IN pin wiring
+    parameter real c_b = 4.08e-12;           // CB, DC block
+    parameter real r_b = 0.05 from [1e-6:inf);  // CB series loss
+    parameter real c_n1 = 20.4e-15;          // wiring between CB and Lg
+    parameter real l_g = 9.5e-9 from (0:inf);    // Lg
+    parameter real r_lg = 14.57 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
+    parameter real l_s = 0.45e-9 from (0:inf);   // Ls
+    parameter real r_ls = 0.69 from (0:inf);     // Ls loss
+
+    // CORE: M1 UNDER THE CASCODE, FROM ITS PORT ADMITTANCES
+    parameter real i_core = 3.245e-3;        // DC current of the core, from lna_bias
+    parameter real gm = 32.10e-3;            // transconductance, G-S to D
+    parameter real c_m = 0.342e-15;          // transcapacitance of gm (its phase)
+    parameter real g2 = 0.0;                 // square coefficient of the drain current
+    parameter real g3 = 0.0;                 // cubic coefficient of the drain current
+    parameter real gmb = 5.6e-3;             // body transconductance, S to D
+    parameter real c_mb = 0.0;               // transcapacitance of gmb
+    parameter real c_t = 382.6e-15;          // Ct = Cgs + Cext + Miller Cgd
+    parameter real g_gs = 0.178e-3;          // input loss across Ct (gate R, channel)
+    parameter real c_gd = 9.5e-15;           // G to D through the cascode
+    parameter real c_g = 91.8e-15;           // G to VSS: Cext bottom, wiring
+    parameter real g_g = 0.153e-3;           // G to VSS: RG to the mirror
+    parameter real c_s = 0.0;                // S to VSS
+    parameter real g_s = 0.0;
+    parameter real c_ds = 4.8e-15;           // D to S
+    parameter real g_ds = 0.191e-3;
+    parameter real v_ds0 = 1.159;            // DC D-S voltage of the fit, for g_ds
+    parameter real c_out = 140.0e-15;        // D: M2 drain, detector tap, wiring
+    parameter real g_out = 0.016e-3;
+
+    // TANK
+    parameter real l_d = 9.0e-9 from (0:inf);    // Ld
+    parameter real r_ld = 13.80 from (0:inf);    // Ld loss, Q = 10 at 2.44 GHz
+    parameter real r_dq = 100.0 from (0:inf);    // Rdq, de-Q rsil
+
+    // NOISE: SHORT-CIRCUIT CURRENTS OF THE CORE
+    parameter real i_nd2 = 4.2e-22 from [0:inf);  // channel, D to S (A^2/Hz)
+    parameter real i_ng2 = 0.0 from [0:inf);      // gate, G to VSS (A^2/Hz)
+
+    // TEST MODE
+    parameter real k_det = 1.0;              // detector step against A_out^2 (1/V)
+    parameter real v_off = 0.65;             // VDET with no tone
+    parameter real r_out = 100e3 from (0:inf);   // detector output filter
+    parameter real c_f = 50e-15 from (0:inf);
+    parameter real tau_tap = 6.4e-9 from (0:inf);    // tap high-pass, 25 MHz
+    parameter real r_sw = 1e3 from (0:inf);      // mux transmission gate
+    parameter real i_rep = 54e-6;            // bias replica, I_core/60
+    parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
+
+    real vgs, vsb, vdd, en_det, en_rep, sw_det, sw_rep, kt4;
+
+    analog begin
+        kt4 = 4 * `P_K * $temperature;
+        vdd = V(VDD, VSS);
+
+        // INPUT NETWORK
+        I(RF_IN, VSS) <+ c_pin * ddt(V(RF_IN, VSS));
+        I(RF_IN, nb) <+ V(RF_IN, nb) / r_b + white_noise(kt4 / r_b, "cb");
+        I(nb, n1) <+ c_b * ddt(V(nb, n1));
+        I(n1, VSS) <+ c_n1 * ddt(V(n1, VSS));
+        V(n1, lgm) <+ l_g * ddt(I(n1, lgm));
+        I(lgm, g) <+ V(lgm, g) / r_lg + white_noise(kt4 / r_lg, "lg");
+        V(s, lsm) <+ l_s * ddt(I(s, lsm));
+        I(lsm, VSS) <+ V(lsm, VSS) / r_ls + white_noise(kt4 / r_ls, "ls");
+
+        // CORE
+        // Linear about its operating point, with the cubic term of M1 on top;
+        // vgs and vsb are deviations, since the gate's bias is inside the block.
+        vgs = V(g, s);
+        vsb = V(s, VSS);
+        I(g, s) <+ g_gs * vgs + c_t * ddt(vgs);
+        I(g, RF_OUT) <+ c_gd * ddt(V(g, RF_OUT));
+        I(g, VSS) <+ g_g * V(g, VSS) + c_g * ddt(V(g, VSS));
+        I(s, VSS) <+ g_s * vsb + c_s * ddt(vsb);
+        I(RF_OUT, s) <+ i_core + gm * vgs + c_m * ddt(vgs) + g2 * vgs * vgs + g3 * vgs * vgs * vgs
+                        + gmb * vsb + c_mb * ddt(vsb)
+                        + g_ds * (V(RF_OUT, s) - v_ds0) + c_ds * ddt(V(RF_OUT, s));
+        I(RF_OUT, VDD) <+ g_out * V(RF_OUT, VDD) + c_out * ddt(V(RF_OUT, VDD));
+        I(RF_OUT, s) <+ white_noise(i_nd2, "channel");
+        I(g, VSS) <+ white_noise(i_ng2, "gate");
+
+        // TANK
+        V(VDD, ldm) <+ l_d * ddt(I(VDD, ldm));
+        I(ldm, RF_OUT) <+ V(ldm, RF_OUT) / r_ld + white_noise(kt4 / r_ld, "ld");
+        I(VDD, RF_OUT) <+ V(VDD, RF_OUT) / r_dq + white_noise(kt4 / r_dq, "rdq");
+
+        // CONTROLS
+        en_det = 0.5 * (1 + tanh((V(DET_EN, VSS) - 0.5 * vdd) / v_ctl));
+        en_rep = 0.5 * (1 + tanh((V(REP_EN, VSS) - 0.5 * vdd) / v_ctl));
+        sw_det = 0.5 * (1 + tanh((V(SW_DET, VSS) - 0.5 * vdd) / v_ctl));
+        sw_rep = 0.5 * (1 + tanh((V(SW_REP, VSS) - 0.5 * vdd) / v_ctl));
+
+        // DETECTOR
+        // The tap passes the output swing above 25 MHz; its square, filtered by
+        // R_out C_f, gives dV = k_det A_out^2 on top of V_off
+        I(tap, VSS) <+ ddt(V(tap, VSS) - V(RF_OUT, VDD)) + V(tap, VSS) / tau_tap;
+        I(vrc, VSS) <+ (V(vrc, VSS) - en_det * (v_off + 2 * k_det * V(tap, VSS) * V(tap, VSS))) / r_out
+                       + c_f * ddt(V(vrc, VSS));
+
+        // TEST PIN
+        // VDET through the detector switch; the replica sources its current into the pin
+        I(TEST, VSS) <+ sw_det * V(TEST, vrc) / r_sw - en_rep * sw_rep * i_rep + 1e-12 * V(TEST, VSS);
+    end
+endmodule

@@ -1,0 +1,515 @@
+#!/usr/bin/env python3
+"""Command bench `model`: fit the behavioural model from block runs at one corner, run it,
+and compare its gain with the transistor amplifier's."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+import rfmeas
+from model_fit import FitError
+from rfmeas import MeasurementError
+
+PROJECT_ROOT = Path(__file__).resolve().parents[1]
+F0 = 2.44e9
+OMEGA = 2 * math.pi * F0
+BAND = (2.40e9, 2.48e9)
+R_SOURCE = 50.0
+R_TERMINATION = 0.1
+TONE_DBM = -35.0
+TWO_TONES = (2.43e9, 2.45e9)
+IM3 = (2 * TWO_TONES[0] - TWO_TONES[1], 2 * TWO_TONES[1] - TWO_TONES[0])
+IIP3_WINDOW = (20e-9, 120e-9)
+SWEEP_SPAN = 0.05      # V either side of M1's gate bias for the cubic
+SWEEP_STEP = 0.0025
+DETECTOR_AMPLITUDE = 0.08  # V at RF_OUT, about the -30 dBm test tone at 18 dB
+DETECTOR_TONE = 30e-9
+DETECTOR_OFF = (20e-9, 30e-9)
+DETECTOR_ON = (70e-9, 70e-9 + 49 / F0)
+SWITCH_VOLTAGE = 0.65  # VDET with no tone, for the transmission gate's resistance
+SWITCH_CURRENT = 10e-6
+REPLICA_FORCE = 0.30
+DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic")
+# A failed operating point falls back to a transient one, which can leave a reference
+# in its zero-current state: that is a failed run here
+ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*source stepping failed"
+                        r"|.*no convergence)", re.IGNORECASE)
+
+# Passives of the top level and the node each is driven from; the others go to ground
+PASSIVES = {"XCB": "RF_IN", "XLG": "N1", "XLS": "S", "XLD": "RF_OUT", "XRDQ": "RF_OUT",
+            "XCPIN": "RF_IN", "XCPN1": "N1", "XCPO": "RF_OUT"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    print(f"{name} = {round(value, 4) + 0.0:.10g}", flush=True)
+
+
+# DESIGN TEXT
+
+def subckt_text(path, name):
+    lines = Path(path).read_text().splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if start is None:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    for stop in range(start, len(lines)):
+        if lines[stop].lower().startswith(".ends"):
+            return lines[start:stop + 1]
+    raise BenchError(f"{path}: subcircuit {name} has no .ends")
+
+
+def instance(lines, name):
+    found = [line for line in lines if line.split() and line.split()[0].upper() == name.upper()]
+    if len(found) != 1:
+        raise BenchError(f"instance {name}: found {len(found)} times in the design")
+    return found[0]
+
+
+def renamed(line, name, nodes):
+    """The instance line with a new name and its nodes mapped; unmapped nodes go to 0."""
+    fields = line.split()
+    model = next((i for i, field in enumerate(fields) if field.lower() in DEVICE_MODELS), None)
+    if model is None:
+        raise BenchError(f"'{line}': no known device model")
+    mapped = [nodes.get(node.upper(), "0") for node in fields[1:model]]
+    return " ".join([name] + mapped + fields[model:])
+
+
+# SIMULATION
+
+def run_ngspice(folder, deck_name, text, seconds=150):
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    started = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=seconds)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_name}: ngspice ran past {seconds} s") from None
+    log.write_text(result.stdout + result.stderr)
+    note(f"{deck_name}: {time.monotonic() - started:.1f} s")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{deck_name}: ngspice failed (exit {result.returncode}): "
+                         + "; ".join(errors[:3]) + f" (see {log})")
+    return log
+
+
+def header_lines(environment):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment.get(variable):
+            raise BenchError(f"{variable} is not set: run through signoff")
+        if not Path(environment[variable]).is_file():
+            raise BenchError(f"{variable}: {environment[variable]} not found")
+    ind = "\n".join(subckt_text(PROJECT_ROOT / "design/ind_q10.sp", "ind_q10"))
+    return (f".include {environment['SIGNOFF_HEADER']}\n"
+            f".include {environment['SIGNOFF_NETLIST']}\n{ind}\n")
+
+
+# (a) BLOCK RUNS
+
+def feeds(top, suffix):
+    """Copies of Ls and the tank that carry the core's DC, with its current meter."""
+    return "\n".join([
+        renamed(instance(top, "XLS"), f"XFLS{suffix}", {"S": f"sfeed{suffix}"}),
+        renamed(instance(top, "XLD"), f"XFLD{suffix}", {"VDD": "vdd", "RF_OUT": f"dfeed{suffix}"}),
+        renamed(instance(top, "XRDQ"), f"XFRDQ{suffix}", {"VDD": "vdd", "RF_OUT": f"dfeed{suffix}"}),
+        f"VID{suffix} dfeed{suffix} dchoke{suffix} 0",
+    ])
+
+
+def blocks_deck(head, top, detector):
+    passives = []
+    for name, driven in PASSIVES.items():
+        node = f"p_{name.lower()}"
+        passives.append(renamed(instance(top, name), name, {driven: node, "VDD": "0"}))
+        passives.append(f"VP_{name} {node} 0 dc 0 ac 1")
+    rout = []
+    for line in detector:
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XROUT"):
+            nodes = {"VRC": "rtop", "VSS": "0"}
+            nodes.update({node.upper(): f"r_{node.lower()}" for node in fields[1:3]
+                          if node.upper() not in nodes})
+            rout.append(renamed(line, fields[0], nodes))
+    if not rout:
+        raise BenchError("lna_det: no R_out resistors (XROUT*) found")
+    drives = []
+    for port in model_fit.PORTS:
+        drives += [f"alter v{port} ac=1", f"ac lin 1 {F0:g} {F0:g}",
+                   f"wrdata y_{port}.txt v(g) v(s) v(d) i(vg) i(vs) i(vd)", f"alter v{port} ac=0"]
+    noise = []
+    for port in model_fit.PORTS:
+        noise += [f"noise v({port}) vg lin 1 {F0:g} {F0:g}",
+                  f"wrdata noise_{port}.txt onoise_spectrum"]
+    passive_columns = " ".join(f"i(vp_{name.lower()})" for name in PASSIVES)
+    return f"""model blocks: core admittances and noise, switch, R_out, passives
+{head}
+VDD vdd 0 {{vdd}}
+VON on 0 {{vdd}}
+
+* CORE WITH ITS BIAS
+* Ports end in 0.1 ohm, noiseless, behind a 1 F block; 1 H chokes carry the DC
+* through copies of Ls and the tank, so the core sits at its amplifier bias
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g s d ib 0 vdet 0 irep lna_core
+RTG g gx {R_TERMINATION} noisy=0
+CTG gx gy 1
+VG gy 0 dc 0 ac 0
+RTS s sx {R_TERMINATION} noisy=0
+CTS sx sy 1
+VS sy 0 dc 0 ac 0
+LCS s sfeed 1
+RTD d dx {R_TERMINATION} noisy=0
+CTD dx dy 1
+VD dy 0 dc 0 ac 0
+LCD dchoke d 1
+{feeds(top, "")}
+
+* DETECTOR SWITCH: VDET forced, 10 uA drawn from TEST
+XMUX vdd 0 vdet4 0 test4 on 0 lna_mux
+VV4 vdet4 0 {SWITCH_VOLTAGE}
+IT4 test4 0 {SWITCH_CURRENT}
+
+* R_OUT of the detector
+VR rtop 0 1
+{chr(10).join(rout)}
+
+* PASSIVES OF THE TOP LEVEL
+{chr(10).join(passives)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vds0 = v(d) - v(s)
+let icore = i(vid)
+let rsw = ({SWITCH_VOLTAGE} - v(test4)) / {SWITCH_CURRENT}
+let rout = -1 / i(vr)
+echo "vg0 = $&v(g)"
+echo "vds0 = $&vds0"
+echo "vd0 = $&v(d)"
+echo "icore = $&icore"
+echo "rsw = $&rsw"
+echo "rout = $&rout"
+ac lin 1 {F0:g} {F0:g}
+wrdata passives.txt {passive_columns}
+{chr(10).join(drives)}
+{chr(10).join(noise)}
+.endc
+.end
+"""
+
+
+def sweep_deck(head, top, vg0):
+    return f"""model blocks: drain current against M1's gate voltage
+{head}
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep lna_core
+VG g 0 {vg0:.6g}
+{feeds(top, "")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vg {vg0 - SWEEP_SPAN - SWEEP_STEP:.6g} {vg0 + SWEEP_SPAN + SWEEP_STEP:.6g} {SWEEP_STEP:g}
+wrdata sweep.txt i(vid)
+.endc
+.end
+"""
+
+
+def replica_deck(head, top):
+    return f"""model blocks: bias replica through the mux into the tester's 0.30 V
+{head}
+VDD vdd 0 {{vdd}}
+VON on 0 {{vdd}}
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g sfeed dchoke ib 0 vdet on irep lna_core
+XMUX vdd 0 vdet irep test 0 on lna_mux
+VT test 0 {REPLICA_FORCE}
+{feeds(top, "")}
+
+.control
+op
+let irep = i(vt)
+echo "irep = $&irep"
+.endc
+.end
+"""
+
+
+def fit_blocks(folder):
+    values = model_fit.read_values(folder / "blocks.log",
+                                   ["vg0", "vds0", "vd0", "icore", "rsw", "rout"])
+    values.update(model_fit.read_values(folder / "replica.log", ["irep"]))
+    voltages = np.zeros((3, 3), dtype=complex)
+    currents = np.zeros((3, 3), dtype=complex)
+    for column, port in enumerate(model_fit.PORTS):
+        phasors = model_fit.complex_at(folder / f"y_{port}.txt",
+                                       ["v(g)", "v(s)", "v(d)", "i(vg)", "i(vs)", "i(vd)"], F0)
+        voltages[:, column] = [phasors[f"v({p})"] for p in model_fit.PORTS]
+        # ngspice's source current flows into its + node; the port takes the opposite
+        currents[:, column] = [-phasors[f"i(v{p})"] for p in model_fit.PORTS]
+    admittance = model_fit.admittance_matrix(voltages, currents)
+    core, residual = model_fit.core_parameters(admittance, OMEGA)
+    noise_voltage = []
+    for port in model_fit.PORTS:
+        table = rfmeas.read_wrdata(folder / f"noise_{port}.txt")
+        noise_voltage.append(float(abs(rfmeas.value_at(
+            table.scale, table.column("onoise_spectrum"), F0, f"noise_{port}.txt"))))
+    noise = model_fit.short_circuit_noise(admittance, R_TERMINATION, noise_voltage)
+
+    sweep = rfmeas.read_wrdata(folder / "sweep.txt", min_points=9)
+    cubic = model_fit.cubic_coefficients(sweep.scale, sweep.column("i(vid)"),
+                                         values["vg0"], SWEEP_SPAN)
+
+    phasors = model_fit.complex_at(folder / "passives.txt",
+                                   [f"i(vp_{name.lower()})" for name in PASSIVES], F0)
+    # each passive is driven with 1 V: its admittance is minus the source current
+    admittances = {name: -phasors[f"i(vp_{name.lower()})"] for name in PASSIVES}
+    passives = {}
+    passives["r_b"], passives["c_b"] = model_fit.series_element(1 / admittances["XCB"], OMEGA)
+    passives["r_lg"], passives["l_g"] = model_fit.series_element(1 / admittances["XLG"], OMEGA)
+    passives["r_ls"], passives["l_s"] = model_fit.series_element(1 / admittances["XLS"], OMEGA)
+    passives["r_ld"], passives["l_d"] = model_fit.series_element(1 / admittances["XLD"], OMEGA)
+    rdq = admittances["XRDQ"]
+    if not rdq.real > 0:
+        raise FitError("Rdq: no positive conductance")
+    passives["r_dq"] = 1 / rdq.real
+    passives["c_pin"] = model_fit.shunt_capacitance(admittances["XCPIN"], OMEGA)
+    passives["c_n1"] = model_fit.shunt_capacitance(admittances["XCPN1"], OMEGA)
+    passives["c_out_extra"] = (model_fit.shunt_capacitance(admittances["XCPO"], OMEGA)
+                               + max(rdq.imag, 0) / OMEGA)
+    bias = {"i_core": values["icore"], "v_ds0": values["vds0"], "i_rep": values["irep"],
+            "r_sw": values["rsw"]}
+    for name in ("i_core", "i_rep", "r_sw"):
+        if not bias[name] > 0:
+            raise FitError(f"{name} = {bias[name]:g} is not positive")
+    if not values["rout"] > 0:
+        raise FitError(f"R_out = {values['rout']:g} is not positive")
+    note(f"core: one-gm structure leaves {100 * residual:.1f} % of gm in Y_SG; "
+         f"cubic g1 {cubic[0] * 1e3:.2f} mS, g3/g1 {cubic[2] / cubic[0]:.3g} 1/V^2")
+    return core, noise, passives, bias, cubic, values
+
+
+def detector_deck(head, vd0):
+    period = 1 / F0
+    end = DETECTOR_ON[1]
+    return f"""model blocks: detector step at RF_OUT
+{head}
+VDD vdd 0 {{vdd}}
+VON on 0 {{vdd}}
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g 0 d ib on vdet 0 irep lna_core
+* RF_OUT held at its bias; the tone starts at {DETECTOR_TONE * 1e9:g} ns
+VDRV d 0 sin({vd0:.6g} {DETECTOR_AMPLITUDE} {F0:g} {DETECTOR_TONE:g})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdet)
+tran {period / 40:.4g} {end:.6g} 0 {period / 40:.4g}
+wrdata detector.txt v(vdet)
+.endc
+.end
+"""
+
+
+def fit_detector(folder, rout):
+    table = rfmeas.read_wrdata(folder / "detector.txt", min_points=100)
+    if table.scale_name != "time":
+        raise FitError("detector.txt: scale is not time")
+    detector = model_fit.detector_parameters(table.scale, table.column("v(vdet)"),
+                                             DETECTOR_AMPLITUDE, F0, DETECTOR_TONE,
+                                             DETECTOR_OFF, DETECTOR_ON)
+    detector["r_out"] = rout
+    return detector
+
+
+# (c) THE MODEL
+
+def model_deck(osdi, parameters, vdd, temperature):
+    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    amplitude = math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (TONE_DBM / 10))
+    return f"""model run: gain, match, noise and two tones
+.param vdd={vdd:g}
+.temp {temperature:g}
+.model lna_fit lna_model {values}
+VDD vdd 0 {{vdd}}
+VS src 0 dc 0 ac 1
+RS src rf_in {R_SOURCE:g} noisy=0
+CL rf_out 0 150f
+RTEST test 0 1meg
+CTEST test 0 2p
+N1 vdd 0 rf_in rf_out test 0 0 0 0 lna_fit
+
+* TWO TONES, a copy of the amplifier
+VT1 emf1 0 sin(0 {amplitude:.6g} {TWO_TONES[0]:g})
+VT2 emf2 emf1 sin(0 {amplitude:.6g} {TWO_TONES[1]:g})
+RS2 emf2 rf_in2 {R_SOURCE:g}
+CL2 rf_out2 0 150f
+RTEST2 test2 0 1meg
+N2 vdd 0 rf_in2 rf_out2 test2 0 0 0 0 lna_fit
+
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+ac lin 81 2.36e9 2.52e9
+wrdata model_ac.txt v(rf_in) v(rf_out)
+noise v(rf_out) vs lin 1 {F0:g} {F0:g}
+wrdata model_noise.txt onoise_spectrum
+tran 5p {IIP3_WINDOW[1]:g} 0 5p
+wrdata model_tran.txt v(rf_out2)
+.endc
+.end
+"""
+
+
+def model_figures(folder):
+    ac = rfmeas.read_wrdata(folder / "model_ac.txt", min_points=3)
+    rf_in, rf_out = ac.column("v(rf_in)"), ac.column("v(rf_out)")
+    gain = 20 * math.log10(abs(rfmeas.value_at(ac.scale, rf_out / rf_in, F0, "model gain")))
+    s11_db = 20 * np.log10(np.abs(2 * rf_in - 1))
+    s11 = -rfmeas.minimum_in_band(ac.scale, -s11_db, *BAND)[0]
+    noise = rfmeas.read_wrdata(folder / "model_noise.txt")
+    onoise = abs(rfmeas.value_at(noise.scale, noise.column("onoise_spectrum"), F0, "model noise"))
+    response = abs(rfmeas.value_at(ac.scale, rf_out, F0, "model response"))
+    nf = rfmeas.noise_figure_db(onoise, response, R_SOURCE)
+    tran = rfmeas.read_wrdata(folder / "model_tran.txt", min_points=100)
+    tones = rfmeas.tone_phasors(tran.scale, tran.column("v(rf_out2)"),
+                                list(TWO_TONES) + list(IM3), *IIP3_WINDOW)
+    iip3 = rfmeas.iip3_dbm(TONE_DBM, *tones)[0]
+    return gain, nf, s11, iip3
+
+
+# (d) THE TRANSISTOR AMPLIFIER
+
+def amplifier_deck(head, top):
+    lna = "\n".join(top)
+    return f"""transistor amplifier: gain at 2.44 GHz, as the sparam bench
+{head}
+{lna}
+VDD vdd 0 {{vdd}}
+VRST rst_drv 0 0
+RRST rst_drv rst_n 1k
+VCLK clk_drv 0 0
+RCLK clk_drv clk 1k
+VTEN ten_drv 0 0
+RTEN ten_drv test_en 1k
+VSEL sel_drv 0 0
+RSEL sel_drv sel 1k
+VS src 0 dc 0 ac 1
+RS src rf_in 50
+CL rf_out 0 150f
+RTEST test 0 1meg
+CTEST test 0 2p
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 81 2.36e9 2.52e9
+wrdata amp_ac.txt v(rf_in) v(rf_out)
+.endc
+.end
+"""
+
+
+def amplifier_figures(folder):
+    ac = rfmeas.read_wrdata(folder / "amp_ac.txt", min_points=3)
+    rf_in, rf_out = ac.column("v(rf_in)"), ac.column("v(rf_out)")
+    gain = 20 * math.log10(abs(rfmeas.value_at(ac.scale, rf_out / rf_in, F0, "amplifier gain")))
+    s11_db = 20 * np.log10(np.abs(2 * rf_in - 1))
+    s11 = -rfmeas.minimum_in_band(ac.scale, -s11_db, *BAND)[0]
+    return gain, s11
+
+
+def compile_model(folder):
+    source = PROJECT_ROOT / "model/lna.va"
+    osdi = folder / "lna.osdi"
+    result = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True,
+                            text=True, timeout=120)
+    if result.returncode != 0 or not osdi.is_file():
+        raise BenchError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
+    return osdi
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args()
+    started = time.monotonic()
+    environment = os.environ
+    folder = Path(arguments.dir or environment.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise BenchError("no run folder: set SIGNOFF_DIR or give --dir")
+    folder = folder.resolve()
+    for variable in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        if environment.get(variable) is None:
+            raise BenchError(f"{variable} is not set: run through signoff")
+    head = header_lines(environment)
+    top = subckt_text(PROJECT_ROOT / "design/lna.sp", "lna")
+    detector_text = subckt_text(PROJECT_ROOT / "design/lna_det.sp", "lna_det")
+
+    # (a) blocks, (b) the fit
+    log = run_ngspice(folder, "blocks.sp", blocks_deck(head, top, detector_text))
+    vg0 = model_fit.read_values(log, ["vg0"])["vg0"]
+    run_ngspice(folder, "sweep.sp", sweep_deck(head, top, vg0))
+    run_ngspice(folder, "replica.sp", replica_deck(head, top))
+    core, noise, passives, bias, cubic, values = fit_blocks(folder)
+    run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
+    detector = fit_detector(folder, values["rout"])
+    parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic)
+    (folder / "model_parameters.txt").write_text(
+        "".join(f"{name} = {value:.6g}\n" for name, value in sorted(parameters.items())))
+
+    # (c) the model at the same corner
+    osdi = compile_model(folder)
+    deck = model_deck(osdi, parameters, float(environment["SIGNOFF_VDD"]),
+                      float(environment["SIGNOFF_TEMP"]))
+    run_ngspice(folder, "model.sp", deck)
+    gain, nf, s11, iip3 = model_figures(folder)
+
+    # (d) the transistors
+    run_ngspice(folder, "amplifier.sp", amplifier_deck(head, top))
+    gain_transistor, s11_transistor = amplifier_figures(folder)
+    note(f"transistors: gain {gain_transistor:.3f} dB, S11 {s11_transistor:.2f} dB; "
+         f"model: gain {gain:.3f} dB, S11 {s11:.2f} dB, NF {nf:.2f} dB, IIP3 {iip3:.1f} dBm "
+         "(two-tone model transient)")
+    note(f"run time {time.monotonic() - started:.0f} s")
+
+    figure("gain_error_db", abs(gain - gain_transistor))
+    figure("gain_db", gain)
+    figure("nf_db", nf)
+    figure("s11_db", s11)
+    figure("iip3_dbm", iip3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,228 @@
+"""Parameters of the behavioural model (model/lna.va) from port quantities of the blocks."""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+import rfmeas
+from rfmeas import MeasurementError
+
+PORTS = ("g", "s", "d")
+G, S, D = range(3)
+RESIDUAL_WARNING = 0.1  # relative residual of the one-gm structure that is reported
+VALUE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class FitError(MeasurementError):
+    pass
+
+
+# SIMULATION OUTPUT
+
+def read_values(path, names):
+    """Values a deck echoed as 'name = number', each exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: file not found")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = VALUE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise FitError(f"{path}: '{name}' printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise FitError(f"{path}: '{name}' reads '{text}', not a number") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}: '{name}' is {value}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def complex_at(path, columns, frequency):
+    """Complex values of the named columns of an AC wrdata file at one frequency."""
+    table = rfmeas.read_wrdata(path)
+    if table.scale_name != "frequency":
+        raise FitError(f"{table.path}: scale is '{table.scale_name}', expected frequency")
+    values = {}
+    for name in columns:
+        column = table.column(name)
+        if column.dtype.kind != "c":
+            raise FitError(f"{table.path}: column '{name}' is real, expected an AC phasor")
+        values[name] = complex(rfmeas.value_at(table.scale, column, frequency, f"{table.path}"))
+    return values
+
+
+# CORE
+
+def admittance_matrix(voltages, currents):
+    """Y from three drives: column k of each matrix is the port vector of drive k."""
+    voltages = np.asarray(voltages, dtype=complex)
+    currents = np.asarray(currents, dtype=complex)
+    if voltages.shape != (3, 3) or currents.shape != (3, 3):
+        raise FitError("three drives of three ports are needed")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(currents))):
+        raise FitError("port voltages or currents hold NaN or inf")
+    if np.linalg.cond(voltages) > 1e6:
+        raise FitError("the three drives do not span the ports (singular voltage matrix)")
+    return currents @ np.linalg.inv(voltages)
+
+
+def core_parameters(admittance, omega):
+    """Branches of the core between G, S, D and ground from its Y matrix (G, S, D).
+
+    One transconductance gm (G-S to D) and one body transconductance gmb (S to D)
+    carry the non-reciprocal part; each is a conductance and a transcapacitance.
+    The remaining residual, Y_SG against -(y_gs + gm), is returned relative to gm.
+    """
+    y = np.asarray(admittance, dtype=complex)
+    if y.shape != (3, 3) or not np.all(np.isfinite(y)):
+        raise FitError("the core's Y matrix is not a finite 3 x 3 matrix")
+    if not omega > 0:
+        raise FitError("frequency must be positive")
+    y_gd = -y[G, D]
+    y_gs = -y[G, S]
+    y_g0 = y[G].sum()
+    y_ds = -y[S, D]
+    gm = y[D, G] - y[G, D]
+    gmb = -y[D, S] - gm - y_ds
+    y_d0 = y[D, D] - y_ds - y_gd
+    y_s0 = y[S, S] - (y_gs + y_ds + gm + gmb)
+    if not gm.real > 0:
+        raise FitError(f"transconductance {gm.real:g} S is not positive: the core is not biased")
+    residual = abs(y[S, G] + y_gs + gm) / abs(gm)
+    parameters = {
+        "gm": gm.real, "c_m": gm.imag / omega,
+        "gmb": gmb.real, "c_mb": gmb.imag / omega,
+        "g_gs": y_gs.real, "c_t": y_gs.imag / omega,
+        "c_gd": y_gd.imag / omega,
+        "g_g": y_g0.real, "c_g": y_g0.imag / omega,
+        "g_s": y_s0.real, "c_s": y_s0.imag / omega,
+        "g_ds": y_ds.real, "c_ds": y_ds.imag / omega,
+        "g_out": y_d0.real, "c_out": y_d0.imag / omega,
+    }
+    return parameters, residual
+
+
+def short_circuit_noise(admittance, termination, voltage_noise):
+    """Noise current densities (A^2/Hz) at the ports from the noise voltages (V/rtHz)
+    that .noise reads with each port ended in a small noiseless termination (ohm)."""
+    y = np.asarray(admittance, dtype=complex)
+    voltage_noise = np.asarray(voltage_noise, dtype=float)
+    if not termination > 0:
+        raise FitError("termination must be positive")
+    if voltage_noise.shape != (3,) or not np.all(np.isfinite(voltage_noise)):
+        raise FitError("three finite noise voltages are needed")
+    if np.any(voltage_noise < 0):
+        raise FitError("negative noise voltage")
+    impedance = np.linalg.inv(y + np.eye(3) / termination)
+    return (voltage_noise / np.abs(np.diag(impedance))) ** 2
+
+
+def cubic_coefficients(voltage, current, centre, span):
+    """g1, g2, g3 of I(v) = I0 + g1 x + g2 x^2 + g3 x^3, x = v - centre, over +-span."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape or voltage.ndim != 1:
+        raise FitError("sweep voltage and current differ in shape")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise FitError("sweep holds NaN or inf")
+    inside = np.abs(voltage - centre) <= span * (1 + 1e-9)
+    if np.count_nonzero(inside) < 9:
+        raise FitError(f"{np.count_nonzero(inside)} sweep points within +-{span:g} V, need 9")
+    x = voltage[inside] - centre
+    if x.min() > -0.9 * span or x.max() < 0.9 * span:
+        raise FitError("the sweep does not cover the fit span on both sides")
+    g3, g2, g1, _ = np.polyfit(x, current[inside], 3)
+    if not g1 > 0:
+        raise FitError(f"slope {g1:g} A/V of the swept current is not positive")
+    return g1, g2, g3
+
+
+# PASSIVES
+
+def series_element(impedance, omega):
+    """R and L (positive reactance) or R and C (negative) of a series element."""
+    if not omega > 0:
+        raise FitError("frequency must be positive")
+    if not math.isfinite(abs(impedance)) or impedance.real <= 0:
+        raise FitError(f"impedance {impedance:g} has no positive series resistance")
+    if impedance.imag > 0:
+        return impedance.real, impedance.imag / omega
+    if impedance.imag < 0:
+        return impedance.real, -1 / (omega * impedance.imag)
+    raise FitError(f"impedance {impedance:g} has no reactance")
+
+
+def shunt_capacitance(admittance, omega):
+    if not admittance.imag > 0:
+        raise FitError(f"admittance {admittance:g} is not capacitive")
+    return admittance.imag / omega
+
+
+# DETECTOR
+
+def period_means(time, values, frequency, start, stop):
+    """Mean over each whole period of the tone from start to stop, with the period's centre."""
+    period = 1 / frequency
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise FitError("window shorter than one period")
+    centres, means = [], []
+    for index in range(count):
+        left = start + index * period
+        means.append(rfmeas.window_mean(time, values, left, left + period, "detector period"))
+        centres.append(left + period / 2)
+    return np.array(centres), np.array(means)
+
+
+def detector_parameters(time, vdet, amplitude, frequency, tone_start, off_window, on_window):
+    """V_off, k_det = dV / A^2 and the output time constant from one tone step.
+
+    The time constant is where the period-averaged step first reaches 1 - 1/e of dV.
+    """
+    if not amplitude > 0:
+        raise FitError("tone amplitude must be positive")
+    v_off = rfmeas.window_mean(time, vdet, *off_window, what="detector tone-off window")
+    v_on = rfmeas.window_mean(time, vdet, *on_window, what="detector tone-on window")
+    step = v_on - v_off
+    if not step > 0:
+        raise FitError(f"detector step {step:g} V is not positive")
+    centres, means = period_means(time, vdet, frequency, tone_start, on_window[0])
+    risen = np.flatnonzero(means - v_off >= (1 - math.exp(-1)) * step)
+    if len(risen) == 0:
+        raise FitError("the detector step does not reach 63 % before the tone-on window")
+    tau = centres[risen[0]] - tone_start
+    return {"v_off": v_off, "k_det": step / amplitude ** 2, "tau_det": tau}
+
+
+# MODEL PARAMETERS
+
+def model_parameters(core, noise, passives, bias, detector, cubic):
+    """The .va parameters from the fitted pieces; core and passives in SI units."""
+    parameters = dict(core)
+    parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
+    parameters.update({
+        "c_pin": passives["c_pin"], "c_b": passives["c_b"], "r_b": passives["r_b"],
+        "c_n1": passives["c_n1"], "l_g": passives["l_g"], "r_lg": passives["r_lg"],
+        "l_s": passives["l_s"], "r_ls": passives["r_ls"],
+        "l_d": passives["l_d"], "r_ld": passives["r_ld"], "r_dq": passives["r_dq"],
+        "i_core": bias["i_core"], "v_ds0": bias["v_ds0"], "i_rep": bias["i_rep"],
+        "r_sw": bias["r_sw"],
+        "i_nd2": noise[D], "i_ng2": noise[G],
+        "g2": core["gm"] * cubic[1] / cubic[0],
+        "g3": core["gm"] * cubic[2] / cubic[0],
+        "k_det": detector["k_det"], "v_off": detector["v_off"],
+        "r_out": detector["r_out"], "c_f": detector["tau_det"] / detector["r_out"],
+    })
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise FitError(f"model parameter {name} is {value}")
+    return parameters

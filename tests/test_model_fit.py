@@ -1,0 +1,233 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+OMEGA = 2 * math.pi * 2.44e9
+
+# A core with typed-in branches, in the structure of model/lna.va
+CORE = {"gm": 32e-3, "c_m": -340e-15, "gmb": 5.7e-3, "c_mb": 50e-15,
+        "g_gs": 0.18e-3, "c_t": 380e-15, "c_gd": 9.5e-15, "g_g": 0.15e-3, "c_g": 90e-15,
+        "g_s": 0.3e-3, "c_s": 230e-15, "g_ds": 0.19e-3, "c_ds": 4.8e-15,
+        "g_out": 16e-6, "c_out": 140e-15}
+
+
+def branch(conductance, capacitance):
+    return conductance + 1j * OMEGA * capacitance
+
+
+def core_matrix(core):
+    """Y of the model's core (ports G, S, D against ground), by nodal stamps."""
+    y = np.zeros((3, 3), dtype=complex)
+    g, s, d = range(3)
+
+    def stamp(a, b, value):
+        y[a, a] += value
+        y[b, b] += value
+        y[a, b] -= value
+        y[b, a] -= value
+
+    stamp(g, s, branch(core["g_gs"], core["c_t"]))
+    stamp(g, d, branch(0, core["c_gd"]))
+    stamp(d, s, branch(core["g_ds"], core["c_ds"]))
+    y[g, g] += branch(core["g_g"], core["c_g"])
+    y[s, s] += branch(core["g_s"], core["c_s"])
+    y[d, d] += branch(core["g_out"], core["c_out"])
+    # drain current gm vgs + gmb vsb flows from D to S inside the core
+    gm = branch(core["gm"], core["c_m"])
+    gmb = branch(core["gmb"], core["c_mb"])
+    y[d, g] += gm
+    y[d, s] -= gm + gmb
+    y[s, g] -= gm
+    y[s, s] += gm + gmb
+    return y
+
+
+# CORE
+
+def test_core_parameters_come_back():
+    parameters, residual = model_fit.core_parameters(core_matrix(CORE), OMEGA)
+    assert residual < 1e-12
+    for name, value in CORE.items():
+        assert parameters[name] == pytest.approx(value, rel=1e-9, abs=0), name
+
+
+def test_core_parameters_see_a_factor_of_two_and_a_sign():
+    doubled = dict(CORE, gm=2 * CORE["gm"], c_gd=2 * CORE["c_gd"], c_m=-CORE["c_m"])
+    parameters, _ = model_fit.core_parameters(core_matrix(doubled), OMEGA)
+    assert parameters["gm"] == pytest.approx(64e-3, rel=1e-9, abs=0)
+    assert parameters["c_gd"] == pytest.approx(19e-15, rel=1e-9, abs=0)
+    assert parameters["c_m"] == pytest.approx(340e-15, rel=1e-9, abs=0)
+
+
+def test_admittance_matrix_from_three_drives():
+    y = core_matrix(CORE)
+    generator = np.random.default_rng(3)
+    voltages = np.eye(3) + 0.01 * (generator.normal(size=(3, 3)) + 1j * generator.normal(size=(3, 3)))
+    found = model_fit.admittance_matrix(voltages, y @ voltages)
+    assert np.allclose(found, y, rtol=1e-10, atol=0)
+
+
+def test_unbiased_core_fails():
+    with pytest.raises(FitError, match="not biased"):
+        model_fit.core_parameters(core_matrix(dict(CORE, gm=-1e-4)), OMEGA)
+
+
+def test_singular_drives_fail():
+    with pytest.raises(FitError, match="singular"):
+        model_fit.admittance_matrix(np.ones((3, 3)), np.ones((3, 3)))
+
+
+def test_garbled_matrix_fails():
+    y = core_matrix(CORE)
+    y[1, 2] = np.nan
+    with pytest.raises(FitError):
+        model_fit.core_parameters(y, OMEGA)
+    with pytest.raises(FitError):
+        model_fit.admittance_matrix(np.eye(2), np.eye(2))
+
+
+# NOISE
+
+def test_short_circuit_noise_comes_back():
+    y = core_matrix(CORE)
+    termination = 0.1
+    currents = np.array([3.7e-24, 1e-22, 4.2e-22])
+    impedance = np.linalg.inv(y + np.eye(3) / termination)
+    voltages = np.sqrt(currents) * np.abs(np.diag(impedance))
+    found = model_fit.short_circuit_noise(y, termination, voltages)
+    assert np.allclose(found, currents, rtol=1e-12, atol=0)
+
+
+def test_noise_with_a_missing_port_fails():
+    with pytest.raises(FitError):
+        model_fit.short_circuit_noise(core_matrix(CORE), 0.1, [1e-12, 1e-12])
+    with pytest.raises(FitError):
+        model_fit.short_circuit_noise(core_matrix(CORE), 0.1, [1e-12, float("nan"), 1e-12])
+
+
+# CUBIC
+
+def test_cubic_coefficients_come_back():
+    centre = 0.58
+    voltage = centre + np.arange(-0.0525, 0.0526, 0.0025)
+    x = voltage - centre
+    current = 3.2e-3 + 31.5e-3 * x + 0.104 * x ** 2 - 0.065 * x ** 3
+    g1, g2, g3 = model_fit.cubic_coefficients(voltage, current, centre, 0.05)
+    assert g1 == pytest.approx(31.5e-3, rel=1e-9, abs=0)
+    assert g2 == pytest.approx(0.104, rel=1e-7, abs=0)
+    assert g3 == pytest.approx(-0.065, rel=1e-6, abs=0)
+
+
+def test_short_or_one_sided_sweep_fails():
+    voltage = np.linspace(0.58, 0.63, 21)
+    with pytest.raises(FitError, match="both sides"):
+        model_fit.cubic_coefficients(voltage, 1e-3 * voltage, 0.6, 0.03)
+    with pytest.raises(FitError, match="need 9"):
+        model_fit.cubic_coefficients(voltage[:5], voltage[:5], 0.6, 0.05)
+    with pytest.raises(FitError, match="not positive"):
+        model_fit.cubic_coefficients(voltage, -voltage, 0.605, 0.02)
+
+
+# PASSIVES
+
+def test_series_elements():
+    r, inductance = model_fit.series_element(14.6 + 1j * OMEGA * 9.5e-9, OMEGA)
+    assert (r, inductance) == (pytest.approx(14.6, rel=1e-12, abs=0),
+                               pytest.approx(9.5e-9, rel=1e-12, abs=0))
+    r, capacitance = model_fit.series_element(0.055 - 1j / (OMEGA * 4.06e-12), OMEGA)
+    assert capacitance == pytest.approx(4.06e-12, rel=1e-12, abs=0)
+    with pytest.raises(FitError):
+        model_fit.series_element(-1 + 1j, OMEGA)
+    with pytest.raises(FitError):
+        model_fit.series_element(50 + 0j, OMEGA)
+    with pytest.raises(FitError):
+        model_fit.shunt_capacitance(1e-3 - 1e-3j, OMEGA)
+
+
+# DETECTOR
+
+def detector_waveform(v_off, step, tau, start, stop, frequency=2.44e9):
+    time = np.arange(0, stop, 1 / (40 * frequency))
+    after = np.clip(time - start, 0, None)
+    ripple = 0.002 * np.sin(2 * math.pi * 2 * frequency * time) * (time > start)
+    return time, v_off + step * (1 - np.exp(-after / tau)) + ripple
+
+
+def test_detector_parameters_come_back():
+    on = (70e-9, 70e-9 + 49 / 2.44e9)
+    time, vdet = detector_waveform(0.70, 0.044, 6e-9, 30e-9, on[1] + 1e-10)
+    found = model_fit.detector_parameters(time, vdet, 0.08, 2.44e9, 30e-9, (20e-9, 30e-9), on)
+    assert found["v_off"] == pytest.approx(0.70, rel=1e-6, abs=0)
+    assert found["k_det"] == pytest.approx(0.044 / 0.08 ** 2, rel=1e-3, abs=0)
+    # the step is read at period centres, so tau comes back within one period
+    assert abs(found["tau_det"] - 6e-9) < 1 / 2.44e9
+
+
+def test_detector_without_a_step_fails():
+    on = (70e-9, 70e-9 + 49 / 2.44e9)
+    time, vdet = detector_waveform(0.70, -0.01, 6e-9, 30e-9, on[1] + 1e-10)
+    with pytest.raises(FitError, match="not positive"):
+        model_fit.detector_parameters(time, vdet, 0.08, 2.44e9, 30e-9, (20e-9, 30e-9), on)
+    with pytest.raises(MeasurementError, match="not covered"):
+        model_fit.detector_parameters(time[:100], vdet[:100], 0.08, 2.44e9, 30e-9,
+                                      (20e-9, 30e-9), on)
+
+
+# SIMULATION OUTPUT
+
+def test_read_values(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nvg0 = 0.58\nicore = 3.2E-03\nother text = here\n")
+    assert model_fit.read_values(log, ["vg0", "icore"]) == {"vg0": 0.58, "icore": 3.2e-3}
+    with pytest.raises(FitError, match="no value for rsw"):
+        model_fit.read_values(log, ["vg0", "rsw"])
+    log.write_text("vg0 = 0.58\nvg0 = 0.59\n")
+    with pytest.raises(FitError, match="twice"):
+        model_fit.read_values(log, ["vg0"])
+    log.write_text("vg0 = nan\n")
+    with pytest.raises(FitError):
+        model_fit.read_values(log, ["vg0"])
+    with pytest.raises(FitError, match="not found"):
+        model_fit.read_values(tmp_path / "missing.log", ["vg0"])
+
+
+def test_complex_columns(tmp_path):
+    path = tmp_path / "y.txt"
+    path.write_text("frequency v(g) v(g) i(vg) i(vg)\n2.44e9 1 0.5 -1e-3 2e-3\n")
+    values = model_fit.complex_at(path, ["v(g)", "i(vg)"], 2.44e9)
+    assert values == {"v(g)": 1 + 0.5j, "i(vg)": -1e-3 + 2e-3j}
+    path.write_text("frequency v(g)\n2.44e9 1\n")
+    with pytest.raises(FitError, match="real"):
+        model_fit.complex_at(path, ["v(g)"], 2.44e9)
+    path.write_text("frequency v(g) v(g)\n2.44e9 1\n")
+    with pytest.raises(MeasurementError):
+        model_fit.complex_at(path, ["v(g)"], 2.44e9)
+    path.write_text("time v(g) v(g)\n0 1 0\n")
+    with pytest.raises(FitError, match="frequency"):
+        model_fit.complex_at(path, ["v(g)"], 2.44e9)
+
+
+def test_model_parameters_scale_the_cubic_to_the_rf_gm():
+    passives = {"c_out_extra": 30e-15, "c_pin": 30e-15, "c_b": 4e-12, "r_b": 0.05,
+                "c_n1": 20e-15, "l_g": 9.5e-9, "r_lg": 14.6, "l_s": 0.45e-9, "r_ls": 0.69,
+                "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0}
+    bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "i_rep": 54e-6, "r_sw": 1e3}
+    detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
+    parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
+                                            detector, (30e-3, 0.1, -0.06))
+    assert parameters["g3"] == pytest.approx(-0.064, rel=1e-12, abs=0)
+    assert parameters["g2"] == pytest.approx(32e-3 * 0.1 / 30e-3, rel=1e-12, abs=0)
+    assert parameters["c_out"] == pytest.approx(170e-15, rel=1e-12, abs=0)
+    assert parameters["c_f"] == pytest.approx(14e-9 / 120e3, rel=1e-12, abs=0)
+    assert parameters["i_nd2"] == 4e-22 and parameters["i_ng2"] == 1e-24
+    with pytest.raises(FitError):
+        model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
+                                   detector, (30e-3, 0.1, -0.06))
