@@ -6,7 +6,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
     input DET_EN, REP_EN, SW_DET, SW_REP;
     electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP;
-    electrical n1, nb, lgm, g, s, lsm, ldm, tap, vrc;
+    electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc;
 
     // DEFAULTS
     // The typical fit: written by hand from scripts/model_bench.py at tt, 1.2 V, 27 C
@@ -29,15 +29,20 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     parameter real c_m = 0.342e-15;          // transcapacitance of gm (its phase)
     parameter real g2 = 0.0;                 // square coefficient of the drain current
     parameter real g3 = 0.0;                 // cubic coefficient of the drain current
-    parameter real gmb = 5.6e-3;             // body transconductance, S to D
+    parameter real tau_nl = 1e-6 from (0:inf);   // the square and cube act above 160 kHz
+    parameter real gmb = 5.6e-3;             // body transconductance: i_D falls by gmb vsb
     parameter real c_mb = 0.0;               // transcapacitance of gmb
     parameter real c_t = 382.6e-15;          // Ct = Cgs + Cext + Miller Cgd
     parameter real g_gs = 0.178e-3;          // input loss across Ct (gate R, channel)
     parameter real c_gd = 9.5e-15;           // G to D through the cascode
+    parameter real g_gd = 0.0;
+    parameter real v_d0 = 1.16;              // DC voltage of RF_OUT at the fit, for g_gd
     parameter real c_g = 91.8e-15;           // G to VSS: Cext bottom, wiring
     parameter real g_g = 0.153e-3;           // G to VSS: RG to the mirror
     parameter real c_s = 0.0;                // S to VSS
     parameter real g_s = 0.0;
+    parameter real c_sg = 0.0;               // source charge against the gate, beyond Ct
+    parameter real g_sg = 0.0;
     parameter real c_ds = 4.8e-15;           // D to S
     parameter real g_ds = 0.191e-3;
     parameter real v_ds0 = 1.159;            // DC D-S voltage of the fit, for g_ds
@@ -59,6 +64,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     parameter real r_out = 100e3 from (0:inf);   // detector output filter
     parameter real c_f = 50e-15 from (0:inf);
     parameter real tau_tap = 6.4e-9 from (0:inf);    // tap high-pass, 25 MHz
+    parameter real c_norm = 1e-12;           // scale of the two internal high-pass nodes
     parameter real r_sw = 1e3 from (0:inf);      // mux transmission gate
     parameter real i_rep = 54e-6;            // bias replica, I_core/60
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
@@ -70,33 +76,48 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         vdd = V(VDD, VSS);
 
         // INPUT NETWORK
-        I(RF_IN, VSS) <+ c_pin * ddt(V(RF_IN, VSS));
+        I(RF_IN, VSS) <+ ddt(c_pin * V(RF_IN, VSS));
         I(RF_IN, nb) <+ V(RF_IN, nb) / r_b + white_noise(kt4 / r_b, "cb");
-        I(nb, n1) <+ c_b * ddt(V(nb, n1));
-        I(n1, VSS) <+ c_n1 * ddt(V(n1, VSS));
-        V(n1, lgm) <+ l_g * ddt(I(n1, lgm));
+        I(nb, n1) <+ ddt(c_b * V(nb, n1));
+        I(n1, VSS) <+ ddt(c_n1 * V(n1, VSS));
+        V(n1, lgm) <+ ddt(l_g * I(n1, lgm));
         I(lgm, g) <+ V(lgm, g) / r_lg + white_noise(kt4 / r_lg, "lg");
-        V(s, lsm) <+ l_s * ddt(I(s, lsm));
+        V(s, lsm) <+ ddt(l_s * I(s, lsm));
         I(lsm, VSS) <+ V(lsm, VSS) / r_ls + white_noise(kt4 / r_ls, "ls");
 
         // CORE
-        // Linear about its operating point, with the cubic term of M1 on top;
-        // vgs and vsb are deviations, since the gate's bias is inside the block.
+        // Linear about its operating point, with M1's square and cube on top; vgs and
+        // vsb are deviations, since the gate's bias is inside the block. I_core across
+        // r_ls leaves vgs a few mV off zero, which the square would turn into a gm
+        // error of about 1 %, so the square and cube see vgs high-passed (vac).
+        // Each charge term is a statement of its own: OpenVAF dropped a second ddt()
+        // of the same node in one statement (see the design notes).
         vgs = V(g, s);
         vsb = V(s, VSS);
-        I(g, s) <+ g_gs * vgs + c_t * ddt(vgs);
-        I(g, RF_OUT) <+ c_gd * ddt(V(g, RF_OUT));
-        I(g, VSS) <+ g_g * V(g, VSS) + c_g * ddt(V(g, VSS));
-        I(s, VSS) <+ g_s * vsb + c_s * ddt(vsb);
-        I(RF_OUT, s) <+ i_core + gm * vgs + c_m * ddt(vgs) + g2 * vgs * vgs + g3 * vgs * vgs * vgs
-                        + gmb * vsb + c_mb * ddt(vsb)
-                        + g_ds * (V(RF_OUT, s) - v_ds0) + c_ds * ddt(V(RF_OUT, s));
-        I(RF_OUT, VDD) <+ g_out * V(RF_OUT, VDD) + c_out * ddt(V(RF_OUT, VDD));
+        I(vac, VSS) <+ ddt(c_norm * (V(vac, VSS) - vgs));
+        I(vac, VSS) <+ c_norm * V(vac, VSS) / tau_nl;
+        I(g, s) <+ g_gs * vgs;
+        I(g, s) <+ ddt(c_t * vgs);
+        I(g, RF_OUT) <+ g_gd * (V(g, RF_OUT) + v_d0);
+        I(g, RF_OUT) <+ ddt(c_gd * V(g, RF_OUT));
+        I(g, VSS) <+ g_g * V(g, VSS);
+        I(g, VSS) <+ ddt(c_g * V(g, VSS));
+        I(s, VSS) <+ g_s * vsb;
+        I(s, VSS) <+ ddt(c_s * vsb);
+        I(s, VSS) <+ g_sg * V(g, VSS);
+        I(s, VSS) <+ ddt(c_sg * V(g, VSS));
+        I(RF_OUT, s) <+ i_core + gm * vgs - gmb * vsb + g_ds * (V(RF_OUT, s) - v_ds0);
+        I(RF_OUT, s) <+ g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS);
+        I(RF_OUT, s) <+ ddt(c_m * vgs);
+        I(RF_OUT, s) <+ -ddt(c_mb * vsb);
+        I(RF_OUT, s) <+ ddt(c_ds * V(RF_OUT, s));
+        I(RF_OUT, VDD) <+ g_out * V(RF_OUT, VDD);
+        I(RF_OUT, VDD) <+ ddt(c_out * V(RF_OUT, VDD));
         I(RF_OUT, s) <+ white_noise(i_nd2, "channel");
         I(g, VSS) <+ white_noise(i_ng2, "gate");
 
         // TANK
-        V(VDD, ldm) <+ l_d * ddt(I(VDD, ldm));
+        V(VDD, ldm) <+ ddt(l_d * I(VDD, ldm));
         I(ldm, RF_OUT) <+ V(ldm, RF_OUT) / r_ld + white_noise(kt4 / r_ld, "ld");
         I(VDD, RF_OUT) <+ V(VDD, RF_OUT) / r_dq + white_noise(kt4 / r_dq, "rdq");
 
@@ -109,9 +130,10 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         // DETECTOR
         // The tap passes the output swing above 25 MHz; its square, filtered by
         // R_out C_f, gives dV = k_det A_out^2 on top of V_off
-        I(tap, VSS) <+ ddt(V(tap, VSS) - V(RF_OUT, VDD)) + V(tap, VSS) / tau_tap;
+        I(tap, VSS) <+ ddt(c_norm * (V(tap, VSS) - V(RF_OUT, VDD)));
+        I(tap, VSS) <+ c_norm * V(tap, VSS) / tau_tap;
         I(vrc, VSS) <+ (V(vrc, VSS) - en_det * (v_off + 2 * k_det * V(tap, VSS) * V(tap, VSS))) / r_out
-                       + c_f * ddt(V(vrc, VSS));
+                       + ddt(c_f * V(vrc, VSS));
 
         // TEST PIN
         // VDET through the detector switch; the replica sources its current into the pin

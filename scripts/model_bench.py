@@ -36,6 +36,7 @@ DETECTOR_ON = (70e-9, 70e-9 + 49 / F0)
 SWITCH_VOLTAGE = 0.65  # VDET with no tone, for the transmission gate's resistance
 SWITCH_CURRENT = 10e-6
 REPLICA_FORCE = 0.30
+EQUATION_TOLERANCE = 0.02  # dB between the compiled model and model_fit.linear_gain
 DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic")
 # A failed operating point falls back to a transient one, which can leave a reference
 # in its zero-current state: that is a failed run here
@@ -301,14 +302,14 @@ def fit_blocks(folder):
     passives["c_n1"] = model_fit.shunt_capacitance(admittances["XCPN1"], OMEGA)
     passives["c_out_extra"] = (model_fit.shunt_capacitance(admittances["XCPO"], OMEGA)
                                + max(rdq.imag, 0) / OMEGA)
-    bias = {"i_core": values["icore"], "v_ds0": values["vds0"], "i_rep": values["irep"],
-            "r_sw": values["rsw"]}
+    bias = {"i_core": values["icore"], "v_ds0": values["vds0"], "v_d0": values["vd0"],
+            "i_rep": values["irep"], "r_sw": values["rsw"]}
     for name in ("i_core", "i_rep", "r_sw"):
         if not bias[name] > 0:
             raise FitError(f"{name} = {bias[name]:g} is not positive")
     if not values["rout"] > 0:
         raise FitError(f"R_out = {values['rout']:g} is not positive")
-    note(f"core: one-gm structure leaves {100 * residual:.1f} % of gm in Y_SG; "
+    note(f"core: the source charge's response to the gate is {100 * residual:.1f} % of gm; "
          f"cubic g1 {cubic[0] * 1e3:.2f} mS, g3/g1 {cubic[2] / cubic[0]:.3g} 1/V^2")
     return core, noise, passives, bias, cubic, values
 
@@ -491,6 +492,10 @@ def main():
                       float(environment["SIGNOFF_TEMP"]))
     run_ngspice(folder, "model.sp", deck)
     gain, nf, s11, iip3 = model_figures(folder)
+    equations = 20 * math.log10(abs(model_fit.linear_gain(parameters, F0)[0]))
+    if abs(gain - equations) > EQUATION_TOLERANCE:
+        raise BenchError(f"the compiled model gives {gain:.3f} dB where its equations give "
+                         f"{equations:.3f} dB: OpenVAF or ngspice lost a term")
 
     # (d) the transistors
     run_ngspice(folder, "amplifier.sp", amplifier_deck(head, top))

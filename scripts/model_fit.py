@@ -78,9 +78,11 @@ def admittance_matrix(voltages, currents):
 def core_parameters(admittance, omega):
     """Branches of the core between G, S, D and ground from its Y matrix (G, S, D).
 
-    One transconductance gm (G-S to D) and one body transconductance gmb (S to D)
-    carry the non-reciprocal part; each is a conductance and a transcapacitance.
-    The remaining residual, Y_SG against -(y_gs + gm), is returned relative to gm.
+    The non-reciprocal part is carried by the transconductance gm (G-S to D), the
+    body transconductance gmb (S to D, i_D falls by gmb vsb) and the source charge's
+    own response to the gate (y_sg, S to ground, driven by G); each is a conductance
+    and a transcapacitance. y_sg is also returned relative to gm, the share of Y_SG
+    that a model with gm alone would miss.
     """
     y = np.asarray(admittance, dtype=complex)
     if y.shape != (3, 3) or not np.all(np.isfinite(y)):
@@ -97,14 +99,16 @@ def core_parameters(admittance, omega):
     y_s0 = y[S, S] - (y_gs + y_ds + gm + gmb)
     if not gm.real > 0:
         raise FitError(f"transconductance {gm.real:g} S is not positive: the core is not biased")
-    residual = abs(y[S, G] + y_gs + gm) / abs(gm)
+    y_sg = y[S, G] + y_gs + gm
+    residual = abs(y_sg) / abs(gm)
     parameters = {
         "gm": gm.real, "c_m": gm.imag / omega,
         "gmb": gmb.real, "c_mb": gmb.imag / omega,
         "g_gs": y_gs.real, "c_t": y_gs.imag / omega,
-        "c_gd": y_gd.imag / omega,
+        "g_gd": y_gd.real, "c_gd": y_gd.imag / omega,
         "g_g": y_g0.real, "c_g": y_g0.imag / omega,
         "g_s": y_s0.real, "c_s": y_s0.imag / omega,
+        "g_sg": y_sg.real, "c_sg": y_sg.imag / omega,
         "g_ds": y_ds.real, "c_ds": y_ds.imag / omega,
         "g_out": y_d0.real, "c_out": y_d0.imag / omega,
     }
@@ -203,6 +207,52 @@ def detector_parameters(time, vdet, amplitude, frequency, tone_start, off_window
     return {"v_off": v_off, "k_det": step / amplitude ** 2, "tau_det": tau}
 
 
+# MODEL EQUATIONS
+
+def linear_gain(parameters, frequency, load=150e-15, source=50.0):
+    """V(RF_OUT)/V(RF_IN) and V(RF_IN) per volt of source EMF, from the model's
+    small-signal equations (nodal analysis); a check on the compiled model."""
+    p = parameters
+    omega = 2 * math.pi * frequency
+    rf_in, nb, n1, lgm, g, s, d = range(7)
+    matrix = np.zeros((7, 7), dtype=complex)
+
+    def branch(a, b, admittance):
+        matrix[a, a] += admittance
+        if b is not None:
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+
+    def jw(capacitance):
+        return 1j * omega * capacitance
+
+    branch(rf_in, None, 1 / source + jw(p["c_pin"]))
+    branch(rf_in, nb, 1 / p["r_b"])
+    branch(nb, n1, jw(p["c_b"]))
+    branch(n1, None, jw(p["c_n1"]))
+    branch(n1, lgm, 1 / (1j * omega * p["l_g"]))
+    branch(lgm, g, 1 / p["r_lg"])
+    branch(s, None, 1 / (1j * omega * p["l_s"] + p["r_ls"]))
+    branch(d, None, 1 / (1j * omega * p["l_d"] + p["r_ld"]) + 1 / p["r_dq"] + jw(load))
+    branch(g, s, p["g_gs"] + jw(p["c_t"]))
+    branch(g, d, p["g_gd"] + jw(p["c_gd"]))
+    branch(d, s, p["g_ds"] + jw(p["c_ds"]))
+    branch(g, None, p["g_g"] + jw(p["c_g"]))
+    branch(s, None, p["g_s"] + jw(p["c_s"]))
+    branch(d, None, p["g_out"] + jw(p["c_out"]))
+    gm = p["gm"] + jw(p["c_m"])
+    gmb = p["gmb"] + jw(p["c_mb"])
+    matrix[d, g] += gm
+    matrix[d, s] -= gm + gmb
+    matrix[s, g] -= gm - p["g_sg"] - jw(p["c_sg"])
+    matrix[s, s] += gm + gmb
+    excitation = np.zeros(7, dtype=complex)
+    excitation[rf_in] = 1 / source
+    voltages = np.linalg.solve(matrix, excitation)
+    return voltages[d] / voltages[rf_in], voltages[rf_in]
+
+
 # MODEL PARAMETERS
 
 def model_parameters(core, noise, passives, bias, detector, cubic):
@@ -214,7 +264,8 @@ def model_parameters(core, noise, passives, bias, detector, cubic):
         "c_n1": passives["c_n1"], "l_g": passives["l_g"], "r_lg": passives["r_lg"],
         "l_s": passives["l_s"], "r_ls": passives["r_ls"],
         "l_d": passives["l_d"], "r_ld": passives["r_ld"], "r_dq": passives["r_dq"],
-        "i_core": bias["i_core"], "v_ds0": bias["v_ds0"], "i_rep": bias["i_rep"],
+        "i_core": bias["i_core"], "v_ds0": bias["v_ds0"], "v_d0": bias["v_d0"],
+        "i_rep": bias["i_rep"],
         "r_sw": bias["r_sw"],
         "i_nd2": noise[D], "i_ng2": noise[G],
         "g2": core["gm"] * cubic[1] / cubic[0],

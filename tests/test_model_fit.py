@@ -1,21 +1,24 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
+import rfmeas  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
 OMEGA = 2 * math.pi * 2.44e9
 
 # A core with typed-in branches, in the structure of model/lna.va
 CORE = {"gm": 32e-3, "c_m": -340e-15, "gmb": 5.7e-3, "c_mb": 50e-15,
-        "g_gs": 0.18e-3, "c_t": 380e-15, "c_gd": 9.5e-15, "g_g": 0.15e-3, "c_g": 90e-15,
-        "g_s": 0.3e-3, "c_s": 230e-15, "g_ds": 0.19e-3, "c_ds": 4.8e-15,
+        "g_gs": 0.18e-3, "c_t": 380e-15, "g_gd": -15e-6, "c_gd": 9.5e-15, "g_g": 0.15e-3, "c_g": 90e-15,
+        "g_s": 0.3e-3, "c_s": 230e-15, "g_sg": -0.4e-3, "c_sg": -200e-15, "g_ds": 0.19e-3, "c_ds": 4.8e-15,
         "g_out": 16e-6, "c_out": 140e-15}
 
 
@@ -35,7 +38,7 @@ def core_matrix(core):
         y[b, a] -= value
 
     stamp(g, s, branch(core["g_gs"], core["c_t"]))
-    stamp(g, d, branch(0, core["c_gd"]))
+    stamp(g, d, branch(core["g_gd"], core["c_gd"]))
     stamp(d, s, branch(core["g_ds"], core["c_ds"]))
     y[g, g] += branch(core["g_g"], core["c_g"])
     y[s, s] += branch(core["g_s"], core["c_s"])
@@ -47,6 +50,7 @@ def core_matrix(core):
     y[d, s] -= gm + gmb
     y[s, g] -= gm
     y[s, s] += gm + gmb
+    y[s, g] += branch(core["g_sg"], core["c_sg"])
     return y
 
 
@@ -54,7 +58,8 @@ def core_matrix(core):
 
 def test_core_parameters_come_back():
     parameters, residual = model_fit.core_parameters(core_matrix(CORE), OMEGA)
-    assert residual < 1e-12
+    expected = abs(branch(-0.4e-3, -200e-15)) / abs(branch(32e-3, -340e-15))
+    assert residual == pytest.approx(expected, rel=1e-9, abs=0)
     for name, value in CORE.items():
         assert parameters[name] == pytest.approx(value, rel=1e-9, abs=0), name
 
@@ -219,7 +224,7 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     passives = {"c_out_extra": 30e-15, "c_pin": 30e-15, "c_b": 4e-12, "r_b": 0.05,
                 "c_n1": 20e-15, "l_g": 9.5e-9, "r_lg": 14.6, "l_s": 0.45e-9, "r_ls": 0.69,
                 "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0}
-    bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "i_rep": 54e-6, "r_sw": 1e3}
+    bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3}
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
                                             detector, (30e-3, 0.1, -0.06))
@@ -231,3 +236,62 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     with pytest.raises(FitError):
         model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
                                    detector, (30e-3, 0.1, -0.06))
+
+
+# MODEL EQUATIONS
+
+MATCHED = {"c_pin": 0.0, "c_b": 1e-6, "r_b": 1e-6, "c_n1": 0.0, "l_g": 9.0e-9, "r_lg": 1e-6,
+           "l_s": 0.5e-9, "r_ls": 1e-6, "l_d": 1e-3, "r_ld": 1e6, "r_dq": 100.0,
+           "gm": 40e-3, "c_m": 0.0, "gmb": 0.0, "c_mb": 0.0, "g_gs": 0.0, "c_t": 400e-15,
+           "g_gd": 0.0, "c_gd": 0.0, "g_g": 0.0, "c_g": 0.0, "g_s": 0.0, "c_s": 0.0,
+           "g_sg": 0.0, "c_sg": 0.0, "g_ds": 0.0, "c_ds": 0.0, "g_out": 0.0, "c_out": 0.0}
+
+
+def test_linear_gain_of_a_matched_stage():
+    # Re Zin = gm Ls / Ct = 50 ohm at the input resonance, an ideal resistive load
+    resonance = 1 / (2 * math.pi * math.sqrt((9.0e-9 + 0.5e-9) * 400e-15))
+    gain, pin = model_fit.linear_gain(MATCHED, resonance, load=0.0)
+    assert abs(pin) == pytest.approx(0.5, rel=1e-4, abs=0)
+    omega = 2 * math.pi * resonance
+    expected = 40e-3 * 100.0 * (0.01 / (omega * 400e-15)) / 0.5
+    assert abs(gain) == pytest.approx(expected, rel=1e-4, abs=0)
+    halved, _ = model_fit.linear_gain(dict(MATCHED, r_dq=50.0), resonance, load=0.0)
+    assert abs(halved) == pytest.approx(expected / 2, rel=1e-4, abs=0)
+
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    # OpenVAF once dropped a second ddt() of a node within one statement; every
+    # term of the compiled model is checked here against linear_gain
+    parameters = dict(CORE, c_pin=30e-15, c_b=4e-12, r_b=0.05, c_n1=20e-15, l_g=9.5e-9,
+                      r_lg=14.6, l_s=0.45e-9, r_ls=0.69, l_d=9e-9, r_ld=13.8, r_dq=99.0,
+                      i_core=3.2e-3, v_ds0=1.16, v_d0=1.16)
+    osdi = tmp_path / "lna.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/lna.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    values = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+    (tmp_path / "check.sp").write_text(f"""compiled model against its equations
+.model fit lna_model {values}
+VDD vdd 0 1.2
+VS src 0 dc 0 ac 1
+RS src rf_in 50
+CL rf_out 0 150f
+RT test 0 1meg
+N1 vdd 0 rf_in rf_out test 0 0 0 0 fit
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+ac lin 3 2.40e9 2.48e9
+wrdata check.txt v(rf_in) v(rf_out)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = rfmeas.read_wrdata(tmp_path / "check.txt", min_points=3)
+    for frequency, pin, out in zip(table.scale, table.column("v(rf_in)"),
+                                   table.column("v(rf_out)")):
+        gain, expected_pin = model_fit.linear_gain(parameters, frequency)
+        assert out / pin == pytest.approx(gain, rel=1e-4)
+        assert pin == pytest.approx(expected_pin, rel=1e-4)
