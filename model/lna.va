@@ -9,64 +9,66 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc;
 
     // DEFAULTS
-    // The typical fit: written by hand from scripts/model_bench.py at tt, 1.2 V, 27 C
-    // (lna_core extracted), commit 3fd498a; the model bench passes every value again
-    // from the corner it judges.
+    // The typical fit, written in by hand from the model bench's model_parameters.txt
+    // (signoff sim signoff/lna.toml model --corner tt, 1.2 V, 27 C, lna_core extracted,
+    // commit 96bb055); the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
-    parameter real c_pin = 30.4e-15;         // RF_IN pin wiring
-    parameter real c_b = 4.08e-12;           // CB, DC block
-    parameter real r_b = 0.05 from [1e-6:inf);  // CB series loss
-    parameter real c_n1 = 20.4e-15;          // wiring between CB and Lg
+    parameter real c_pin = 30.0e-15;         // RF_IN pin wiring
+    parameter real c_b = 4.064e-12;          // CB, DC block
+    parameter real r_b = 0.055 from (0:inf);     // CB series loss
+    parameter real c_n1 = 20.0e-15;          // wiring between CB and Lg
     parameter real l_g = 9.5e-9 from (0:inf);    // Lg
-    parameter real r_lg = 14.57 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
+    parameter real r_lg = 14.56 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
     parameter real l_s = 0.45e-9 from (0:inf);   // Ls
-    parameter real r_ls = 0.69 from (0:inf);     // Ls loss
+    parameter real r_ls = 0.690 from (0:inf);    // Ls loss
 
-    // CORE: M1 UNDER THE CASCODE, FROM ITS PORT ADMITTANCES
-    parameter real i_core = 3.245e-3;        // DC current of the core, from lna_bias
-    parameter real gm = 32.10e-3;            // transconductance, G-S to D
-    parameter real c_m = 0.342e-15;          // transcapacitance of gm (its phase)
-    parameter real g2 = 0.0;                 // square coefficient of the drain current
-    parameter real g3 = 0.0;                 // cubic coefficient of the drain current
+    // CORE: M1 UNDER THE CASCODE, FROM ITS PORT ADMITTANCES AT 2.44 GHZ
+    // Each branch is a conductance g_ and a capacitance c_; a transcapacitance c_m
+    // gives a transconductance its phase
+    parameter real i_core = 3.174e-3;        // DC current of the core, fed by lna_bias
+    parameter real gm = 31.59e-3;            // G-S to D
+    parameter real c_m = -340.9e-15;
+    parameter real gmb = 5.694e-3;           // body: i_D falls by gmb vsb
+    parameter real c_mb = 52.1e-15;
+    parameter real g2 = 0.1039;              // square of the drain current (A/V^2)
+    parameter real g3 = 0.06487;             // cube of the drain current (A/V^3)
     parameter real tau_nl = 1e-6 from (0:inf);   // the square and cube act above 160 kHz
-    parameter real gmb = 5.6e-3;             // body transconductance: i_D falls by gmb vsb
-    parameter real c_mb = 0.0;               // transcapacitance of gmb
-    parameter real c_t = 382.6e-15;          // Ct = Cgs + Cext + Miller Cgd
-    parameter real g_gs = 0.178e-3;          // input loss across Ct (gate R, channel)
-    parameter real c_gd = 9.5e-15;           // G to D through the cascode
-    parameter real g_gd = 0.0;
-    parameter real v_d0 = 1.16;              // DC voltage of RF_OUT at the fit, for g_gd
-    parameter real c_g = 91.8e-15;           // G to VSS: Cext bottom, wiring
-    parameter real g_g = 0.153e-3;           // G to VSS: RG to the mirror
-    parameter real c_s = 0.0;                // S to VSS
-    parameter real g_s = 0.0;
-    parameter real c_sg = 0.0;               // source charge against the gate, beyond Ct
-    parameter real g_sg = 0.0;
-    parameter real c_ds = 4.8e-15;           // D to S
-    parameter real g_ds = 0.191e-3;
-    parameter real v_ds0 = 1.159;            // DC D-S voltage of the fit, for g_ds
-    parameter real c_out = 140.0e-15;        // D: M2 drain, detector tap, wiring
-    parameter real g_out = 0.016e-3;
+    parameter real c_t = 382.3e-15;          // Ct = Cgs + Cext + Miller Cgd
+    parameter real g_gs = 0.1809e-3;         // input loss across Ct
+    parameter real c_gd = 9.53e-15;          // G to D through the cascode
+    parameter real g_gd = -15.1e-6;
+    parameter real v_d0 = 1.1616;            // DC voltage of RF_OUT at the fit, for g_gd
+    parameter real c_g = 91.8e-15;           // G to VSS: RG, the mirror, wiring
+    parameter real g_g = 0.1533e-3;
+    parameter real c_s = 232.3e-15;          // S to VSS
+    parameter real g_s = 0.3194e-3;
+    parameter real c_sg = -203.8e-15;        // source charge against the gate, beyond Ct
+    parameter real g_sg = -0.4485e-3;
+    parameter real c_ds = 4.77e-15;          // D to S
+    parameter real g_ds = 0.1886e-3;
+    parameter real v_ds0 = 1.1594;           // DC D-S voltage at the fit, for g_ds
+    parameter real c_out = 195.5e-15;        // D: M2, detector tap, wiring, Rdq's own
+    parameter real g_out = 15.6e-6;
 
     // TANK
     parameter real l_d = 9.0e-9 from (0:inf);    // Ld
     parameter real r_ld = 13.80 from (0:inf);    // Ld loss, Q = 10 at 2.44 GHz
-    parameter real r_dq = 100.0 from (0:inf);    // Rdq, de-Q rsil
+    parameter real r_dq = 99.17 from (0:inf);    // Rdq, de-Q rsil
 
-    // NOISE: SHORT-CIRCUIT CURRENTS OF THE CORE
-    parameter real i_nd2 = 4.2e-22 from [0:inf);  // channel, D to S (A^2/Hz)
-    parameter real i_ng2 = 0.0 from [0:inf);      // gate, G to VSS (A^2/Hz)
+    // NOISE: SHORT-CIRCUIT CURRENTS OF THE CORE (A^2/Hz)
+    parameter real i_nd2 = 4.159e-22 from [0:inf);  // channel and cascode, D to S
+    parameter real i_ng2 = 3.66e-24 from [0:inf);   // gate, RG and mirror, G to VSS
 
     // TEST MODE
-    parameter real k_det = 1.0;              // detector step against A_out^2 (1/V)
-    parameter real v_off = 0.65;             // VDET with no tone
-    parameter real r_out = 100e3 from (0:inf);   // detector output filter
-    parameter real c_f = 50e-15 from (0:inf);
+    parameter real k_det = 6.913;            // VDET step against A_out^2 (1/V)
+    parameter real v_off = 0.7010;           // VDET with no tone
+    parameter real r_out = 120.4e3 from (0:inf);     // detector output filter
+    parameter real c_f = 117.4e-15 from (0:inf);     // from the step's time constant
     parameter real tau_tap = 6.4e-9 from (0:inf);    // tap high-pass, 25 MHz
-    parameter real c_norm = 1e-12;           // scale of the two internal high-pass nodes
-    parameter real r_sw = 1e3 from (0:inf);      // mux transmission gate
-    parameter real i_rep = 54e-6;            // bias replica, I_core/60
+    parameter real c_norm = 1e-12 from (0:inf);      // scale of the internal high-pass nodes
+    parameter real r_sw = 1079 from (0:inf);     // mux transmission gate
+    parameter real i_rep = 54.13e-6;         // bias replica, about I_core/60
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
     real vgs, vsb, vdd, en_det, en_rep, sw_det, sw_rep, kt4;
@@ -90,8 +92,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         // vsb are deviations, since the gate's bias is inside the block. I_core across
         // r_ls leaves vgs a few mV off zero, which the square would turn into a gm
         // error of about 1 %, so the square and cube see vgs high-passed (vac).
-        // Each charge term is a statement of its own: OpenVAF dropped a second ddt()
-        // of the same node in one statement (see the design notes).
+        // Each charge term is ddt(C V) in a statement of its own: written as C ddt(V)
+        // next to other terms, some of node s were lost in the compiled model.
         vgs = V(g, s);
         vsb = V(s, VSS);
         I(vac, VSS) <+ ddt(c_norm * (V(vac, VSS) - vgs));
@@ -132,8 +134,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         // R_out C_f, gives dV = k_det A_out^2 on top of V_off
         I(tap, VSS) <+ ddt(c_norm * (V(tap, VSS) - V(RF_OUT, VDD)));
         I(tap, VSS) <+ c_norm * V(tap, VSS) / tau_tap;
-        I(vrc, VSS) <+ (V(vrc, VSS) - en_det * (v_off + 2 * k_det * V(tap, VSS) * V(tap, VSS))) / r_out
-                       + ddt(c_f * V(vrc, VSS));
+        I(vrc, VSS) <+ (V(vrc, VSS) - en_det * (v_off + 2 * k_det * V(tap, VSS) * V(tap, VSS))) / r_out;
+        I(vrc, VSS) <+ ddt(c_f * V(vrc, VSS));
 
         // TEST PIN
         // VDET through the detector switch; the replica sources its current into the pin
