@@ -71,3 +71,9 @@ all: build/lna.osdi
 build/lna.osdi: model/lna.va
 	@mkdir -p build
 	openvaf model/lna.va -o $@
+
+# MODEL RECORDS: the model at its typical defaults, CSVs and a short result in
+# build/records (gain, S11 and NF against frequency, compression, two tones, detector)
+.PHONY: model-records
+model-records:
+	$(PYTHON) scripts/model_records.py --out build/records
