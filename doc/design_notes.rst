@@ -238,3 +238,53 @@ from 2.62 to 3.71 mA. A cascode that held MNB's drain would need about 0.25 V mo
 headroom than ss_cold at 1.08 V leaves, so the reference is kept. The margin was checked
 on the extracted core instead: the worst fall from typical is 1.76 dB at ss_cold (1.08 V,
 -40 C), against 3 dB, and the worst rise 0.01 dB (sparam bench, Lg 9.5 nH).
+
+Model block runs fell to a zero-current bias
+--------------------------------------------
+
+The first block deck of the model bench held three copies of lna_core and lna_bias (for
+the admittances, the DC sweep and the replica). At ss_cold its operating point failed
+through gmin and source stepping, and ngspice's transient fallback left the copies'
+references in their zero-current state: I_core read 10.7 uA. Each copy now has a deck of
+its own, whose operating point converges directly, and the bench fails a run whose log
+shows failed source stepping or no convergence rather than trusting the fallback.
+
+Model terms lost in the compiled model
+--------------------------------------
+
+The first model read 0.14 to 0.32 dB below the transistors. A nodal analysis of the
+model's own equations (``linear_gain`` in ``scripts/model_fit.py``) disagreed with the
+compiled model by up to 0.14 dB, and varying one parameter at a time showed the cause:
+terms written as ``c * ddt(V(s, VSS))`` beside other terms had no effect at all in the
+compiled model (c_s and the body transcapacitance), while the same charge written as
+``ddt(c * V(s, VSS))`` in a statement of its own did. Every charge term is now written so,
+and a test compiles model/lna.va and compares its AC response with ``linear_gain``; it
+fails with the old form. Comparing the two also showed the body transconductance with the
+wrong sign in the model (i_D rose with the source voltage).
+
+Model structure against the core's admittances
+-----------------------------------------------
+
+With those fixed, one transconductance (gm, G-S to D) and one body transconductance
+left the source current's response to the gate short by 7 to 15 % of gm, and the small
+G-D conductance (-15 to -29 uS) was dropped because it carried DC; the model read
+0.44 dB low at ff_cold. The model now takes every entry of the core's 3 x 3 admittance
+matrix: a source-charge term y_sg (S to ground, driven by the gate) and g_gd about the DC
+voltage of the fit. Its gain is within 0.001 dB of the transistors' at the four corners
+(model bench). The square of the drain current acts on a high-passed vgs, since I_core
+across Ls's loss leaves vgs 1 to 4 mV off zero, which the square turned into a 0.1 dB
+gain error.
+
+Model IIP3 below the transistors'
+---------------------------------
+
+Open. The model's two-tone IIP3 at tt is 3.1 dBm against 7.35 dBm of the iip3 bench
+(-35 dBm tones). The cubic comes from a DC sweep of M1's gate with the source held
+(g3/g1 = 2.05 /V^2, g2/g1 = 3.31 /V); a hand two-tone run of the core with the gate
+driven and the source grounded gave 2.55 /V^2 and 3.45 /V, so the core's own
+nonlinearity agrees with the sweep. Adding g2 moved the model from 0.8 to 3.1 dBm.
+A sweep of gate and source together (a cubic in vgs and vsb with cross terms) moved it to
+1.1 dBm and was not kept. What cancels part of the third order in the amplifier (the
+output node, Rdq, the cascode, the impedances at 2f0) is not in the model; its IIP3 is
+pessimistic by about 4 dB, and it has no 1 dB compression up to 0 dBm, since M1's cube
+is expansive at its bias (``make model-records``).

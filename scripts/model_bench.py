@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench `model`: fit the behavioural model from block runs at one corner, run it,
-and compare its gain with the transistor amplifier's."""
 import argparse
 import math
 import os
@@ -458,15 +456,17 @@ def compile_model(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="fit the model from block runs at one corner, run it, and compare its "
+                    "gain with the transistor amplifier's")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
     started = time.monotonic()
     environment = os.environ
-    folder = Path(arguments.dir or environment.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    named = arguments.dir or environment.get("SIGNOFF_DIR")
+    if not named or not Path(named).is_dir():
         raise BenchError("no run folder: set SIGNOFF_DIR or give --dir")
-    folder = folder.resolve()
+    folder = Path(named).resolve()
     for variable in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if environment.get(variable) is None:
             raise BenchError(f"{variable} is not set: run through signoff")

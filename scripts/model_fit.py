@@ -1,4 +1,3 @@
-"""Parameters of the behavioural model (model/lna.va) from port quantities of the blocks."""
 import math
 import re
 from pathlib import Path

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Records of the behavioural model at its typical defaults: gain, S11 and NF against
-frequency, compression and intercept against tone power, and the detector transfer."""
 import argparse
 import csv
 import math
@@ -179,7 +177,8 @@ wrdata detector.txt {' '.join(saves)}"""
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="records of the behavioural model at its typical defaults")
     parser.add_argument("--out", default="build/records", help="folder for the CSVs")
     arguments = parser.parse_args()
     folder = (PROJECT_ROOT / arguments.out).resolve()
