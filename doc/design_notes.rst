@@ -279,7 +279,9 @@ Model IIP3 below the transistors'
 ---------------------------------
 
 Open. The model's two-tone IIP3 at tt is 3.1 dBm against 7.35 dBm of the iip3 bench
-(-35 dBm tones). The cubic comes from a DC sweep of M1's gate with the source held
+(-35 dBm tones). A hand run of a copy of the iip3 deck with -25 dBm tones read 7.13 dBm
+(IM3 at -64 dBc, well clear of the transient's accuracy) against the model's 2.7 dBm at
+that power, so the difference is not a numerical floor. The cubic comes from a DC sweep of M1's gate with the source held
 (g3/g1 = 2.05 /V^2, g2/g1 = 3.31 /V); a hand two-tone run of the core with the gate
 driven and the source grounded gave 2.55 /V^2 and 3.45 /V, so the core's own
 nonlinearity agrees with the sweep. Adding g2 moved the model from 0.8 to 3.1 dBm.
