@@ -286,7 +286,10 @@ that power, so the difference is not a numerical floor. The cubic comes from a D
 driven and the source grounded gave 2.55 /V^2 and 3.45 /V, so the core's own
 nonlinearity agrees with the sweep. Adding g2 moved the model from 0.8 to 3.1 dBm.
 A sweep of gate and source together (a cubic in vgs and vsb with cross terms) moved it to
-1.1 dBm and was not kept. What cancels part of the third order in the amplifier (the
+1.1 dBm and was not kept. Hand two-tone runs of the core (20 mV a tone at the gate,
+tt) put its IM3 current at -62.3 dBc with source and drain held, -64.7 dBc with the tank
+on the drain and -61.3 dBc with Ls on the source: neither termination alone gives the
+8 dB less IM3 that the amplifier shows. What cancels part of the third order in the amplifier (the
 output node, Rdq, the cascode, the impedances at 2f0) is not in the model; its IIP3 is
 pessimistic by about 4 dB, and it has no 1 dB compression up to 0 dBm, since M1's cube
 is expansive at its bias (``make model-records``).
