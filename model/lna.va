@@ -1,4 +1,4 @@
-// Behavioural model of the caddis-lna amplifier: input match, cascode into the tank, noise, compression and test mode.
+// Behavioural model of the caddis-lna amplifier, fitted to block runs of the design.
 `include "constants.vams"
 `include "disciplines.vams"
 
