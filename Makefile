@@ -76,3 +76,17 @@ $(CTRL_GDS): rtl/lna_ctrl.sv $(wildcard flow/*) scripts/flow_report.py
 
 doc/lna_ctrl_layout.png: $(CTRL_GDS) scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $(CTRL_GDS) $@
+
+# BEHAVIOURAL MODEL
+# The model bench compiles its own copy in each run folder; this one is for hand runs
+all: build/lna.osdi
+
+build/lna.osdi: model/lna.va
+	@mkdir -p build
+	openvaf model/lna.va -o $@
+
+# MODEL RECORDS: the model at its typical defaults, CSVs and a short result in
+# build/records (gain, S11 and NF against frequency, compression, two tones, detector)
+.PHONY: model-records
+model-records:
+	$(PYTHON) scripts/model_records.py --out build/records
