@@ -57,7 +57,7 @@ test: pytest signoff
 pytest: build/lna_ctrl.sp
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: build/lna_ctrl.sp build/gds/lna_core.gds
+signoff: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
@@ -90,3 +90,22 @@ build/lna.osdi: model/lna.va
 .PHONY: model-records
 model-records:
 	$(PYTHON) scripts/model_records.py --out build/records
+	echo "make model-records (model/lna.va at its typical defaults) at commit $$(git rev-parse --short HEAD)" > build/records/model_run.txt
+
+# RECORDS AND DATASHEET
+# Transistor records outside CI (frequency sweep at the four corners, tone-level points
+# at typical) and the model's, then the datasheet's plots. The datasheet's tables need a
+# sign-off run: make datasheet SIGNOFF_RUN="words naming the run"
+RECORDS_JOBS ?= 2
+SIGNOFF_DIR ?= build/signoff/lna
+
+.PHONY: records datasheet
+records: build/lna_ctrl.sp build/gds/lna_core.gds model-records
+	$(PYTHON) scripts/records.py sweep --jobs $(RECORDS_JOBS)
+	$(PYTHON) scripts/records.py levels tone --jobs $(RECORDS_JOBS)
+	$(PYTHON) scripts/records.py levels twotone --jobs $(RECORDS_JOBS)
+	$(PYTHON) scripts/records.py levels detector --jobs $(RECORDS_JOBS)
+
+datasheet: build/gds/lna_core.gds
+	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_DIR) --run "$(SIGNOFF_RUN)"

@@ -2,6 +2,7 @@
 """Datasheet curves from the records in build/records (make records first)."""
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
@@ -66,7 +67,64 @@ def frequency_plot():
     return figure, run_line("sweep")
 
 
-PLOTS_BY_NAME = {"frequency": frequency_plot}
+# COMPRESSION AND TWO TONES AGAINST INPUT POWER
+
+def power_plot():
+    compression = read_csv(RECORDS / "model_compression.csv", ["pin_dbm", "gain_change_db"])
+    model_ac = read_csv(RECORDS / "model_ac.csv", ["frequency_hz", "gain_db"])
+    two_tone = read_csv(RECORDS / "model_two_tone.csv", ["pin_dbm_each", "fundamental_dbv", "im3_dbv"])
+    tone = read_csv(RECORDS / "tone_points.csv", ["pin_dbm", "gain_db"])
+    twotone = read_csv(RECORDS / "twotone_points.csv", ["pin_dbm", "fundamental_dbv", "im3_dbv"])
+    small = model_ac["gain_db"][min(range(len(model_ac["frequency_hz"])),
+                                    key=lambda index: abs(model_ac["frequency_hz"][index] - 2.44e9))]
+
+    figure, (gain_axis, tone_axis) = plt.subplots(2, 1, figsize=(5.5, 6.0))
+    gain_axis.plot(compression["pin_dbm"], [small + change for change in compression["gain_change_db"]],
+                   "k-", label="model")
+    gain_axis.plot(tone["pin_dbm"], tone["gain_db"], "ro", label="transistors")
+    gain_axis.set_ylabel("Gain of one tone (dB)")
+    gain_axis.set_xlabel("Available input power (dBm)")
+    gain_axis.legend(fontsize=8)
+    gain_axis.grid(True, color="0.8")
+
+    tone_axis.plot(two_tone["pin_dbm_each"], two_tone["fundamental_dbv"], "k-", label="model, tone")
+    tone_axis.plot(two_tone["pin_dbm_each"], two_tone["im3_dbv"], "k--", label="model, IM3")
+    tone_axis.plot(twotone["pin_dbm"], twotone["fundamental_dbv"], "ro", label="transistors, tone")
+    tone_axis.plot(twotone["pin_dbm"], twotone["im3_dbv"], "bs", label="transistors, IM3")
+    tone_axis.set_ylabel("Output at RF_OUT (dBV)")
+    tone_axis.set_xlabel("Available power a tone, 2.43 and 2.45 GHz (dBm)")
+    tone_axis.legend(fontsize=8)
+    tone_axis.grid(True, color="0.8")
+    gain_axis.set_title("tt, 1.2 V, 27 C; transistors with the core extracted", fontsize=9)
+    figure.tight_layout()
+    return figure, "; ".join([run_line("model"), run_line("tone"), run_line("twotone")])
+
+
+# DETECTOR TRANSFER
+
+def detector_plot():
+    model = read_csv(RECORDS / "model_detector.csv", ["pin_dbm", "test_step_v"])
+    points = read_csv(RECORDS / "detector_points.csv", ["pin_dbm", "delta_v"])
+    calibration = json.loads((ROOT / "design" / "testmode_cal.json").read_text())
+    step_tt = float(calibration["delta_v_tt"])
+    power = [-42 + index for index in range(26)]
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    axis.semilogy(power, [1e3 * step_tt * 10 ** ((level + 30) / 10) for level in power], "0.6",
+                  lw=3, label="square law through the calibration")
+    axis.semilogy(model["pin_dbm"], [1e3 * value for value in model["test_step_v"]], "k-",
+                  label="model")
+    axis.semilogy(points["pin_dbm"] + [-30], [1e3 * value for value in points["delta_v"]]
+                  + [1e3 * step_tt], "ro", label="transistors")
+    axis.set_xlabel("Available tone power at RF_IN, 2.44 GHz (dBm)")
+    axis.set_ylabel("Step at TEST, V_on - V_off (mV)")
+    axis.set_title("Test mode, tt, 1.2 V, 27 C", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", color="0.85")
+    figure.tight_layout()
+    return figure, "; ".join([run_line("model"), run_line("detector"), calibration["run"]])
+
+
+PLOTS_BY_NAME = {"frequency": frequency_plot, "power": power_plot, "detector": detector_plot}
 
 
 def main():

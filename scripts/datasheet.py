@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""Fill the generated sections of doc/datasheet.rst from a sign-off run and the records."""
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+RECORDS = ROOT / "build" / "records"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+# Row of the sign-off run, parameter, condition, unit, source
+CHARACTERISTICS = [
+    ("gain", "Voltage gain at 2.44 GHz, RF_OUT over RF_IN", ".ac", "dB", "extracted"),
+    ("nf", "Noise figure at 2.44 GHz", ".noise", "dB", "extracted"),
+    ("s11", "S11, worst from 2.40 to 2.48 GHz", ".ac", "dB", "extracted"),
+    ("iip3", "Input third-order intercept", "two -35 dBm tones, 2.43 and 2.45 GHz", "dBm",
+     "extracted"),
+    ("stability", "Least Edwards-Sinsky mu, 0.1 to 10 GHz", ".ac, two-port", "", "extracted"),
+    ("whole", "Gain of a -30 dBm tone, whole circuit", "transient, logic as kit cells", "dB",
+     "extracted"),
+    ("power", "Supply power, normal mode", "tt only, transient", "mW", "extracted"),
+    ("power_mismatch", "Supply power, normal mode", "8 mismatch samples at tt", "mW",
+     "extracted"),
+    ("startup", "Start-up, supply ramp to current within 2 %", "1 us ramp", "us", "extracted"),
+    ("startup_current", "Supply current after start-up", "", "mA", "extracted"),
+    ("testmode", "Test-mode gain error at a -30 dBm tone",
+     "27 C; tt, ss_hot, ff_cold at 1.08, 1.2, 1.32 V", "dB", "extracted"),
+    ("testmode_mismatch", "Test-mode gain error at a -30 dBm tone", "8 mismatch samples at tt",
+     "dB", "extracted"),
+    ("model", "Model gain against transistors at 2.44 GHz", "model fitted at each corner", "dB",
+     "model"),
+    ("logic", "Logic bench: failed checks", "RTL around the model", "", "RTL"),
+    ("logic_reset", "Reset test: unknown outputs after reset", "kit-cell netlist", "", "netlist"),
+    ("flow_setup", "Routed logic: worst setup slack", "slow and fast, 5 % derate", "ns",
+     "routed"),
+    ("flow_hold", "Routed logic: worst hold slack", "slow and fast, 5 % derate", "ns", "routed"),
+    ("flow_route", "Routed logic: detailed-route violations", "", "", "routed"),
+]
+
+# Model figures that the model bench prints at each corner, besides its error
+MODEL_FIGURES = [("gain_db", "Gain at 2.44 GHz", "dB"), ("s11_db", "S11, worst in band", "dB"),
+                 ("nf_db", "Noise figure at 2.44 GHz", "dB"), ("iip3_dbm", "IIP3", "dBm")]
+
+# Inductors for the area estimate: turns, width and spacing of a square spiral on
+# TopMetal2, and its keep-out on each side. Outer size from the modified Wheeler
+# expression of "Simple accurate expressions for planar spiral inductances" (IEEE JSSC,
+# 1999), square spiral: L = 2.34 mu0 n^2 d_avg / (1 + 2.75 rho).
+INDUCTORS = [("Lg", 9.5e-9, 5.5), ("Ld", 9.0e-9, 5.5), ("Ls", 0.45e-9, 1.5)]
+SPIRAL_WIDTH = 10e-6
+SPIRAL_SPACE = 3e-6
+KEEP_OUT = 25e-6
+# Blocks outside the core, drawn as MIMs of design/lna.sp: CB 52 um and two 50 um
+# decoupling squares
+OTHER_MIM_UM2 = 52 * 52 + 2 * 50 * 50
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found")
+    rows = {}
+    with path.open() as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: no row, where and value columns")
+        for line in reader:
+            text = line["value"].strip()
+            if not text:
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}: value '{text}' of {line['row']} is not a number") \
+                    from None
+            rows.setdefault(line["row"], []).append((line["where"], value))
+    if not rows:
+        raise DatasheetError(f"{path}: no values")
+    return rows
+
+
+def read_points(name):
+    path = RECORDS / f"{name}_points.csv"
+    run = RECORDS / f"{name}_run.txt"
+    if not path.is_file() or not run.is_file():
+        raise DatasheetError(f"{path} or its run line is missing: run make records first")
+    with path.open() as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise DatasheetError(f"{path}: no points")
+    return rows, run.read_text().strip()
+
+
+def number(text):
+    return "" if text is None else f"{text:.4g}"
+
+
+def typical(entries):
+    exact = [value for where, value in entries if where == "tt" or where == "tt temp=27 vdd=1.2"]
+    return exact[0] if len(exact) == 1 else None
+
+
+# SECTIONS
+
+def table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    widths = [max(width, 2) for width in widths]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(),
+             rule]
+    for row in rows:
+        lines.append("  ".join((str(item) if str(item) else "\\-").ljust(width)
+                               for item, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines
+
+
+def characteristics(values, run, model_runs):
+    rows = []
+    missing = []
+    for name, parameter, condition, unit, source in CHARACTERISTICS:
+        entries = values.get(name)
+        if not entries:
+            missing.append(name)
+            continue
+        numbers = [value for _, value in entries]
+        rows.append([parameter, condition, number(min(numbers)), number(typical(entries)),
+                     number(max(numbers)), unit, source])
+    for key, parameter, unit in MODEL_FIGURES:
+        figures = [model_runs[corner][key] for corner in model_runs if key in model_runs[corner]]
+        if len(figures) != len(model_runs) or not figures:
+            missing.append(f"model {key}")
+            continue
+        rows.append([parameter, "model fitted at each corner", number(min(figures)),
+                     number(model_runs.get("tt", {}).get(key)), number(max(figures)), unit,
+                     "model"])
+    lines = [f"From {run}.", ""]
+    lines += table(["Parameter", "Condition", "Least", "Typical", "Greatest", "Unit", "Source"],
+                   rows)
+    if missing:
+        lines += ["", "Not in that run, so not listed: " + ", ".join(missing) + "."]
+    return lines
+
+
+CALIBRATION = ROOT / "design" / "testmode_cal.json"
+CALIBRATION_DBM = -30
+
+
+def read_calibration():
+    content = json.loads(CALIBRATION.read_text())
+    return float(content["gain_tt_db"]), float(content["delta_v_tt"])
+
+
+def calibration():
+    content = json.loads(CALIBRATION.read_text())
+    return [f"G_tt = {content['gain_tt_db']} dB and dV_tt = {content['delta_v_tt'] * 1e3:.4g} mV,"
+            f" from the {content['run']}."]
+
+
+def spiral_outer(inductance, turns):
+    mu0 = 4e-7 * math.pi
+    outer = 20e-6
+    while outer < 2e-3:
+        inner = outer - 2 * turns * SPIRAL_WIDTH - 2 * (turns - 1) * SPIRAL_SPACE
+        if inner > 0:
+            average = (outer + inner) / 2
+            fill = (outer - inner) / (outer + inner)
+            if 2.34 * mu0 * turns ** 2 * average / (1 + 2.75 * fill) >= inductance:
+                return outer
+        outer += 1e-6
+    raise DatasheetError(f"no spiral of {turns} turns reaches {inductance:g} H")
+
+
+def core_box():
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise DatasheetError("the klayout module is needed to read the core's GDS") from None
+    path = ROOT / "build" / "gds" / "lna_core.gds"
+    if not path.is_file():
+        raise DatasheetError(f"{path} missing: run make first")
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+def logic_area():
+    path = ROOT / "build" / "lna_ctrl.stat.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} missing: run make first")
+    match = re.search(r"Chip area for module '\\?lna_ctrl':\s*([0-9.]+)", path.read_text())
+    if not match:
+        raise DatasheetError(f"{path}: no chip area line")
+    return float(match.group(1))
+
+
+def area():
+    width, height = core_box()
+    core = width * height
+    logic = logic_area()
+    lines = [f"The drawn core is {width:.1f} um x {height:.1f} um ({core:.0f} um2), from"
+             " ``build/gds/lna_core.gds`` as ``layout/lna_core.py`` draws it. The rest of the"
+             " macro is not drawn; an estimate:", ""]
+    rows = [["lna_core (drawn)", f"{core:.0f}", "layout"],
+            ["lna_ctrl cells", f"{logic:.0f}", "yosys, kit Liberty, before placement"],
+            ["CB and decoupling MIMs", f"{OTHER_MIM_UM2:.0f}", "design/lna.sp"]]
+    total = core + logic + OTHER_MIM_UM2
+    for name, inductance, turns in INDUCTORS:
+        outer = spiral_outer(inductance, turns)
+        side = outer + 2 * KEEP_OUT
+        rows.append([f"{name} {inductance * 1e9:g} nH", f"{side * side * 1e12:.0f}",
+                     f"{turns:g} turns, {outer * 1e6:.0f} um outer, {KEEP_OUT * 1e6:.0f} um keep-out"])
+        total += side * side * 1e12
+    rows.append(["Total, before bias, mux and wiring", f"{total:.0f}", "estimate"])
+    lines += table(["Part", "Area (um2)", "Basis"], rows)
+    lines += ["", f"The whole macro comes to about {total / 1e6 * 1.15:.2f} mm2 with 15 % for the"
+              " bias reference, the mux and wiring, set by the three inductors. Their size"
+              f" assumes square spirals of {SPIRAL_WIDTH * 1e6:.0f} um TopMetal2 at"
+              f" {SPIRAL_SPACE * 1e6:.0f} um spacing (modified Wheeler expression); a drawn"
+              " inductor with its Q of 10 must be checked by the integrator."]
+    return lines
+
+
+def records():
+    lines = []
+    tone, tone_run = read_points("tone")
+    gains = [(float(row["pin_dbm"]), float(row["gain_db"])) for row in tone]
+    small = gains[0][1]
+    p1db = None
+    for (p0, g0), (p1, g1) in zip(gains, gains[1:]):
+        if g0 > small - 1 >= g1:
+            p1db = p0 + (p1 - p0) * (g0 - (small - 1)) / (g0 - g1)
+            break
+    lines += [f"One tone at 2.44 GHz, transistors with the core extracted, tt ({tone_run}):", ""]
+    lines += table(["Available power (dBm)", "Gain (dB)"],
+                   [[f"{p:.1f}", f"{g:.3f}"] for p, g in gains])
+    lines += ["", "Input 1 dB compression point: " +
+              (f"{p1db:.1f} dBm." if p1db is not None else
+               f"not reached up to {gains[-1][0]:.1f} dBm."), ""]
+
+    twotone, twotone_run = read_points("twotone")
+    lines += [f"Two tones at 2.43 and 2.45 GHz, same netlist, tt ({twotone_run}):", ""]
+    lines += table(["Power a tone (dBm)", "Fundamental (dBV)", "IM3 (dBV)", "IM3 (dBc)",
+                    "IIP3 (dBm)"],
+                   [[f"{float(row['pin_dbm']):.1f}", f"{float(row['fundamental_dbv']):.2f}",
+                     f"{float(row['im3_dbv']):.2f}", f"{float(row['im3_dbc']):.2f}",
+                     f"{float(row['iip3_dbm']):.2f}"] for row in twotone])
+
+    detector, detector_run = read_points("detector")
+    gain_tt, delta_v_tt = read_calibration()
+    lines += ["", f"Detector step against tone power, test mode, tt ({detector_run}). The"
+              " inferred gain is G_tt + 10 log10(dV/dV_tt) less the tone's power above the"
+              f" calibration's {CALIBRATION_DBM} dBm:", ""]
+    rows = []
+    for row in detector:
+        power = float(row["pin_dbm"])
+        step = float(row["delta_v"])
+        inferred = (gain_tt + 10 * math.log10(step / delta_v_tt) - (power - CALIBRATION_DBM)
+                    if step > 0 else None)
+        rows.append([f"{power:.1f}", f"{step * 1e3:.3f}", f"{float(row['gain_db']):.3f}",
+                     f"{inferred:.3f}" if inferred is not None else "no step"])
+    lines += table(["Available power (dBm)", "dV (mV)", "Gain (dB)", "Inferred gain (dB)"], rows)
+    return lines
+
+
+def model_runs(folder):
+    """The figures that the model bench printed at each corner of the sign-off run."""
+    runs = {}
+    if folder is None:
+        return runs
+    for corner in CORNERS:
+        log = folder / "spec" / "model" / corner / "run.log"
+        if not log.is_file():
+            continue
+        figures = {}
+        for line in log.read_text().splitlines():
+            match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*", line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        runs[corner] = figures
+    return runs
+
+
+# WRITING
+
+def replace_section(text, name, lines):
+    begin = f".. BEGIN GENERATED {name}"
+    end = f".. END GENERATED {name}"
+    if begin not in text or end not in text:
+        raise DatasheetError(f"doc/datasheet.rst has no {name} section")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    body = [begin, "", f".. Generated by scripts/datasheet.py; do not edit.", ""] + lines + [""]
+    return head + "\n".join(body) + "\n" + end + tail
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", type=Path, required=True,
+                        help="run folder of signoff run signoff/lna.toml (build/signoff/lna)")
+    parser.add_argument("--run", required=True, help="words that name the sign-off run")
+    arguments = parser.parse_args()
+    try:
+        values = read_values(arguments.signoff / "spec" / "values.csv")
+        text = DATASHEET.read_text()
+        text = replace_section(text, "CHARACTERISTICS",
+                               characteristics(values, arguments.run, model_runs(arguments.signoff)))
+        text = replace_section(text, "CALIBRATION", calibration())
+        text = replace_section(text, "AREA", area())
+        text = replace_section(text, "RECORDS", records())
+        DATASHEET.write_text(text)
+    except (DatasheetError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"wrote {DATASHEET.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
