@@ -171,12 +171,29 @@ Area
 Behavioural model
 -----------------
 
+``model/lna.va`` is a Verilog-A model of the macro for system simulation, compiled by
+OpenVAF (``make build/lna.osdi``) and loaded in ngspice with ``pre_osdi``. Its module is
+``lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP)``: the
+amplifier and the test pin, with the four controls of ``lna_ctrl`` as inputs, so that a
+system bench runs the logic (as RTL) beside it. It holds the input network (CB, Lg and Ls
+with their losses), M1 under the cascode as its port admittances with a square and cube
+of the drain current, the tank (Ld, Rdq, the output capacitance), the noise currents of
+the core and the resistors, the detector (its step against the output amplitude, its
+offset, the RC filter), the mux's switch resistance and the bias replica current. Its
+defaults are the typical fit. The ``model`` bench of the sign-off run fits every
+parameter from block runs of the extracted core and its neighbours at each corner, never
+from the amplifier's gain, and compares the model's gain at 2.44 GHz with the transistor
+amplifier's ``.ac`` gain.
+
 .. BEGIN GENERATED MODEL
 
 .. END GENERATED MODEL
 
 Records
 -------
+
+Transistor runs outside CI (``make records``), with the core extracted, at typical. They
+are the points the model's curves are checked against in the plots above.
 
 .. BEGIN GENERATED RECORDS
 

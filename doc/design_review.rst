@@ -109,9 +109,10 @@ step of the work that brings it.
        so its ratio follows the MIM corner less than a MIM over a gate alone. Hand runs
        of the testmode bench at tt, 1.2 V, 27 C gave 0.36 dB with res bcs and cap wcs
        and 0.41 dB with res wcs and cap bcs. The case did not fail there.
-     - Hand runs only; the crossings with the process and supply corners are not run
-       and CI has no such corners yet: listed in ``signoff/pending`` as
-       ``testmode_res_cap``.
+     - Covered outside CI by ``make crossings`` (``doc/crossings.rst``, commit ca15777):
+       the testmode bench at the ss and ff MOS corners, each with res bcs and cap wcs and
+       with res wcs and cap bcs, at 1.08 and 1.32 V and 27 C; worst error 0.81 dB
+       (ff_cold_rb_cw, 1.32 V).
    * - C1
      - The detector's conversion gain followed the MOS corner: at 1.2 V and 27 C its step
        was +1.0 dB (ss) and -0.9 dB (ff) from typical while the gain moved by -0.1 and
@@ -199,7 +200,9 @@ step of the work that brings it.
      - The whole bench reads the core current across Ls's series loss, the detector's
        current from the supply with the detector on and off (averaged over whole clock
        periods), and the test pin's current from the tester's source.
-     - Covered now: ``whole`` rows on the extracted core at every corner.
+     - Covered now: ``whole`` rows on the extracted core at every corner, and the
+       ``model`` row, whose bench fits the model from port quantities of the extracted
+       core (``scripts/model_bench.py``).
    * - D4
      - Released, the TEST pin takes about 7 us to fall through 1 MOhm and 2 pF, so a
        voltage check of high impedance after the exit would need a long run.

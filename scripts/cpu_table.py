@@ -22,6 +22,10 @@ def bench_runs(spec):
     for log in sorted(spec.glob("*/*/run.log")):
         rows = [int(count) for count in ROWS.findall(log.read_text(errors="replace"))]
         benches.setdefault(log.parent.parent.name, []).append((run_seconds(log), sum(rows)))
+    # A command bench (model, logic, flow) runs its own tools one after another on one
+    # core; its command.log spans the whole run, and its time points are not counted
+    for log in sorted(spec.glob("*/*/command.log")):
+        benches.setdefault(log.parent.parent.name, []).append((run_seconds(log), None))
     return benches
 
 
@@ -40,12 +44,16 @@ def main(argv):
     total = 0.0
     for bench, runs in benches.items():
         seconds = [run[0] for run in runs]
-        points = [run[1] for run in runs]
         cpu = sum(seconds) / 60
         total += cpu
-        per_point = 1e3 * sum(seconds) / sum(points) if sum(points) else float("nan")
+        if any(run[1] is None for run in runs):
+            points_text, per_point_text = "command", ""
+        else:
+            points = [run[1] for run in runs]
+            per_point = 1e3 * sum(seconds) / sum(points) if sum(points) else float("nan")
+            points_text, per_point_text = f"{sum(points) / len(runs):.0f}", f"{per_point:.2g}"
         print(f"| {bench} | {len(runs)} | {sum(seconds) / len(runs):.0f}, {max(seconds)} | "
-              f"{sum(points) / len(runs):.0f} | {per_point:.2g} | {cpu:.1f} |")
+              f"{points_text} | {per_point_text} | {cpu:.1f} |")
     print(f"| all | {sum(len(runs) for runs in benches.values())} | | | | {total:.0f} |")
     return 0
 

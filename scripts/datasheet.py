@@ -273,22 +273,58 @@ def records():
     return lines
 
 
+def read_figures(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
 def model_runs(folder):
-    """The figures that the model bench printed at each corner of the sign-off run."""
+    """What the model bench printed, and the parameters it fitted, at each corner."""
     runs = {}
-    if folder is None:
-        return runs
     for corner in CORNERS:
-        log = folder / "spec" / "model" / corner / "run.log"
+        run = folder / "spec" / "model" / corner
+        log = run / "command.log"
         if not log.is_file():
             continue
-        figures = {}
-        for line in log.read_text().splitlines():
-            match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*", line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        runs[corner] = figures
+        runs[corner] = read_figures(log)
+        parameters = run / "model_parameters.txt"
+        if parameters.is_file():
+            runs[corner]["parameters"] = read_figures(parameters)
     return runs
+
+
+# Fitted parameters shown in the datasheet, with their unit and scale
+MODEL_PARAMETERS = [("i_core", "I_core (mA)", 1e3), ("gm", "gm (mS)", 1e3),
+                    ("c_t", "Ct (fF)", 1e15), ("r_dq", "Rdq (ohm)", 1),
+                    ("c_out", "C_out (fF)", 1e15), ("k_det", "k_det (1/V)", 1),
+                    ("v_off", "V_off (V)", 1), ("i_rep", "I_rep (uA)", 1e6)]
+
+
+def model(runs, run):
+    corners = [corner for corner in CORNERS if corner in runs]
+    if not corners:
+        return ["The sign-off run holds no model runs."]
+    lines = [f"Fitted at each corner by the ``model`` bench in {run}:", ""]
+    rows = []
+    for key, label, scale in MODEL_PARAMETERS:
+        values = [runs[corner].get("parameters", {}).get(key) for corner in corners]
+        if any(value is None for value in values):
+            continue
+        rows.append([label] + [f"{value * scale:.4g}" for value in values])
+    for key, label, unit in MODEL_FIGURES:
+        values = [runs[corner].get(key) for corner in corners]
+        if any(value is None for value in values):
+            continue
+        rows.append([f"model {label} ({unit})"] + [f"{value:.4g}" for value in values])
+    values = [runs[corner].get("gain_error_db") for corner in corners]
+    if all(value is not None for value in values):
+        rows.append(["error against transistors (dB)"] + [f"{value:.4g}" for value in values])
+    lines += table(["Parameter"] + corners, rows)
+    return lines
 
 
 # WRITING
@@ -313,8 +349,9 @@ def main():
     try:
         values = read_values(arguments.signoff / "spec" / "values.csv")
         text = DATASHEET.read_text()
-        text = replace_section(text, "CHARACTERISTICS",
-                               characteristics(values, arguments.run, model_runs(arguments.signoff)))
+        runs = model_runs(arguments.signoff)
+        text = replace_section(text, "CHARACTERISTICS", characteristics(values, arguments.run, runs))
+        text = replace_section(text, "MODEL", model(runs, arguments.run))
         text = replace_section(text, "CALIBRATION", calibration())
         text = replace_section(text, "AREA", area())
         text = replace_section(text, "RECORDS", records())

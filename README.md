@@ -11,8 +11,12 @@ test mode.
 
 The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
 `layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
-C-only extraction. The corners are closed on the extracted core. The behavioural model,
-the logic's own bench and its flow come later (`signoff/pending` lists every open item).
+C-only extraction. The corners are closed on the extracted core. A Verilog-A model
+(`model/lna.va`, compiled by OpenVAF) takes its parameters from block runs at each
+corner and follows the transistors' gain; the control logic has its own self-checking
+bench around that model, a reset test on its kit-cell netlist, and a run through the
+kit's stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rst);
+`signoff/pending` lists every item still open.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -97,9 +101,11 @@ ss_hot.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Yosys (with
-read_slang), Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy,
-pytest, matplotlib and the klayout module, and the sign-off command `signoff`.
+The project needs ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, OpenVAF, Yosys
+(with read_slang), Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with
+the kit's PCells, Python 3 with numpy, scipy, pytest, matplotlib and the klayout module,
+and the sign-off command `signoff`. The flow's SDC sources signoff's own
+`/opt/signoff/sdc.tcl` for port budgets that follow the clock tree.
 `signoff run signoff/lna.toml` judges every locked row of the specification at every
 corner, and `signoff run signoff/lna_core.toml` the drawn core (DRC, LVS, extraction,
 its gain and the project's layout rules); the last line is the verdict, and only
@@ -131,6 +137,14 @@ control logic to kit cells.
 `make crossings` runs each block's shortest bench outside CI at the crossings of the
 specification's ranges (`crossings/lna_crossings.toml`, on `CROSSINGS_JOBS` cores, 2 by
 default) and writes the record `doc/crossings.rst`, misses included.
+
+Records outside CI: `make records` runs the transistor amplifier's frequency sweep at the
+four corners and its tone-level points at typical (`records/lna_records.toml`, on
+`RECORDS_JOBS` cores), and `make model-records` the same curves on the model, into
+`build/records/`. `make datasheet SIGNOFF_RUN="..."` then draws `doc/plots/` and fills
+the generated tables of `doc/datasheet.rst` from the sign-off run in `build/signoff/lna`.
+`make flow` runs the control logic through the stock OpenROAD flow in `build/ctrl_flow`
+and prints its slack and the router's count.
 
 ## Run time
 
@@ -168,9 +182,12 @@ CPU-minutes against the run of commit 81b2fb5.
 |---|---|
 | `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp` |
 | `rtl/lna_ctrl.sv` | control logic; `scripts/synth_ctrl.sh` makes `build/lna_ctrl.sp` |
-| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` and `replica.sp` are block benches of the crossings |
+| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` and `replica.sp` are block benches of the crossings; `logic.sp`, `logic_cosim.sv` and `logic_reset.sv` serve the logic bench |
+| `model/lna.va` | behavioural model (Verilog-A); `scripts/model_bench.py` fits it and compares it, `scripts/model_fit.py` holds the fits |
+| `flow/` | the control logic through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, `run.sh` and its Tcl hooks |
 | `crossings/` | `lna_crossings.toml`, the configuration of the crossings outside CI |
-| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the typical table, `calibrate.py`, `crossings.py` |
+| `records/` | `lna_records.toml` and decks of the records outside CI (frequency sweep, tone levels) |
+| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the typical table, `calibrate.py`, `crossings.py`, the model's bench and records, the logic bench (`logic_bench.py`, `logic_check.py`), the flow's report reader, records and datasheet (`records.py`, `datasheet.py`, `datasheet_plots.py`) |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs the project wrote), `faults/` (planted faults) |
-| `doc/` | `design_review.rst` (review findings and what covers them), `design_notes.rst` (design failures, causes and fixes), `crossings.rst` (generated record of the crossings) |
+| `doc/` | `datasheet.rst` (with `plots/`), `design_review.rst` (review findings and what covers them), `design_notes.rst` (design failures, causes and fixes), `crossings.rst` (generated record of the crossings) |
