@@ -11,7 +11,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     // DEFAULTS
     // The typical fit, written in by hand from the model bench's model_parameters.txt
     // (signoff sim signoff/lna.toml model --corner tt, 1.2 V, 27 C, lna_core extracted,
-    // commit 96bb055); the bench passes every value again from the corner it judges.
+    // commit 96bb055; v_knee and n_knee from the same run on the knee's commit); the bench
+    // passes every value again from the corner it judges.
 
     // INPUT NETWORK
     parameter real c_pin = 30.0e-15;         // RF_IN pin wiring
@@ -34,6 +35,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     parameter real g2 = 0.1039;              // square of the drain current (A/V^2)
     parameter real g3 = 0.06487;             // cube of the drain current (A/V^3)
     parameter real tau_nl = 1e-6 from (0:inf);   // the square and cube act above 160 kHz
+    parameter real v_knee = 0.1209 from (0:inf);     // cascode knee: M2, then M1, leave saturation
+    parameter real n_knee = 1.121 from [1:inf);      // sharpness of the knee
     parameter real c_t = 382.3e-15;          // Ct = Cgs + Cext + Miller Cgd
     parameter real g_gs = 0.1809e-3;         // input loss across Ct
     parameter real c_gd = 9.53e-15;          // G to D through the cascode
@@ -72,6 +75,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
     real vgs, vsb, vdd, en_det, en_rep, sw_det, sw_rep, kt4;
+    real x, x0, f0, knee;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
@@ -96,6 +100,16 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         // next to other terms, some of node s were lost in the compiled model.
         vgs = V(g, s);
         vsb = V(s, VSS);
+
+        // KNEE
+        // The drain current scales with f(x) = x / (1 + |x|^n)^(1/n), x = V(D, S)/v_knee,
+        // from a DC sweep of the core's drain. Taken relative to the bias point and less
+        // its slope there, since g_ds already carries the small-signal output conductance.
+        x = V(RF_OUT, s) / v_knee;
+        x0 = v_ds0 / v_knee;
+        f0 = x0 / pow(1 + pow(x0, n_knee), 1 / n_knee);
+        knee = (x / pow(1 + pow(abs(x), n_knee), 1 / n_knee)
+                - pow(1 + pow(x0, n_knee), -1 / n_knee - 1) * (x - x0)) / f0;
         I(vac, VSS) <+ ddt(c_norm * (V(vac, VSS) - vgs));
         I(vac, VSS) <+ c_norm * V(vac, VSS) / tau_nl;
         I(g, s) <+ g_gs * vgs;
@@ -108,8 +122,9 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
         I(s, VSS) <+ ddt(c_s * vsb);
         I(s, VSS) <+ g_sg * V(g, VSS);
         I(s, VSS) <+ ddt(c_sg * V(g, VSS));
-        I(RF_OUT, s) <+ i_core + gm * vgs - gmb * vsb + g_ds * (V(RF_OUT, s) - v_ds0);
-        I(RF_OUT, s) <+ g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS);
+        I(RF_OUT, s) <+ knee * (i_core + gm * vgs - gmb * vsb);
+        I(RF_OUT, s) <+ knee * (g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS));
+        I(RF_OUT, s) <+ g_ds * (V(RF_OUT, s) - v_ds0);
         I(RF_OUT, s) <+ ddt(c_m * vgs);
         I(RF_OUT, s) <+ -ddt(c_mb * vsb);
         I(RF_OUT, s) <+ ddt(c_ds * V(RF_OUT, s));

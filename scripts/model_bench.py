@@ -27,6 +27,8 @@ IM3 = (2 * TWO_TONES[0] - TWO_TONES[1], 2 * TWO_TONES[1] - TWO_TONES[0])
 IIP3_WINDOW = (20e-9, 120e-9)
 SWEEP_SPAN = 0.05      # V either side of M1's gate bias for the cubic
 SWEEP_STEP = 0.0025
+KNEE_ABOVE = 0.4       # V of the drain sweep above the bias; it starts at 0
+KNEE_STEP = 0.01
 DETECTOR_AMPLITUDE = 0.08  # V at RF_OUT, about the -30 dBm test tone at 18 dB
 DETECTOR_TONE = 30e-9
 DETECTOR_OFF = (20e-9, 30e-9)
@@ -238,6 +240,28 @@ wrdata sweep.txt i(vid)
 """
 
 
+def knee_deck(head, top, vg0, vd0):
+    return f"""model blocks: drain current against the drain voltage at M1's gate bias
+{head}
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g sfeed d ib 0 vdet 0 irep lna_core
+VG g 0 {vg0:.6g}
+VD d 0 {vd0:.6g}
+{renamed(instance(top, "XLS"), "XFLS", {"S": "sfeed"})}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vd 0 {vd0 + KNEE_ABOVE:.6g} {KNEE_STEP:g}
+let vds = v(d) - v(sfeed)
+let id = -i(vd)
+wrdata knee.txt vds id
+.endc
+.end
+"""
+
+
 def replica_deck(head, top):
     return f"""model blocks: bias replica through the mux into the tester's 0.30 V
 {head}
@@ -282,6 +306,9 @@ def fit_blocks(folder):
     sweep = rfmeas.read_wrdata(folder / "sweep.txt", min_points=9)
     cubic = model_fit.cubic_coefficients(sweep.scale, sweep.column("i(vid)"),
                                          values["vg0"], SWEEP_SPAN)
+    drain = rfmeas.read_wrdata(folder / "knee.txt", min_points=20)
+    knee = model_fit.knee_parameters(drain.column("vds"), drain.column("id"), values["vds0"],
+                                     KNEE_ABOVE)
 
     phasors = model_fit.complex_at(folder / "passives.txt",
                                    [f"i(vp_{name.lower()})" for name in PASSIVES], F0)
@@ -308,8 +335,9 @@ def fit_blocks(folder):
     if not values["rout"] > 0:
         raise FitError(f"R_out = {values['rout']:g} is not positive")
     note(f"core: the source charge's response to the gate is {100 * residual:.1f} % of gm; "
-         f"cubic g1 {cubic[0] * 1e3:.2f} mS, g3/g1 {cubic[2] / cubic[0]:.3g} 1/V^2")
-    return core, noise, passives, bias, cubic, values
+         f"cubic g1 {cubic[0] * 1e3:.2f} mS, g3/g1 {cubic[2] / cubic[0]:.3g} 1/V^2; "
+         f"knee {knee[0] * 1e3:.1f} mV, n {knee[1]:.3f}, rms misfit {100 * knee[2]:.2f} % of I_D")
+    return core, noise, passives, bias, cubic, knee, values
 
 
 def detector_deck(head, vd0):
@@ -478,11 +506,14 @@ def main():
     log = run_ngspice(folder, "blocks.sp", blocks_deck(head, top, detector_text))
     vg0 = model_fit.read_values(log, ["vg0"])["vg0"]
     run_ngspice(folder, "sweep.sp", sweep_deck(head, top, vg0))
+    vd0 = model_fit.read_values(log, ["vd0"])["vd0"]
+    run_ngspice(folder, "knee.sp", knee_deck(head, top, vg0, vd0))
     run_ngspice(folder, "replica.sp", replica_deck(head, top))
-    core, noise, passives, bias, cubic, values = fit_blocks(folder)
+    core, noise, passives, bias, cubic, knee, values = fit_blocks(folder)
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])
-    parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic)
+    parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic,
+                                            knee)
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in sorted(parameters.items())))
 

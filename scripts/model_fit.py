@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 import rfmeas
 from rfmeas import MeasurementError
@@ -149,6 +150,65 @@ def cubic_coefficients(voltage, current, centre, span):
     return g1, g2, g3
 
 
+# KNEE
+
+KNEE_TOLERANCE = 0.05  # rms misfit of the current's ratio that still passes
+
+
+def knee_shape(vds, v_knee, n_knee):
+    """f(x) = x / (1 + |x|^n)^(1/n), x = vds / v_knee."""
+    x = np.asarray(vds, dtype=float) / v_knee
+    return x / (1 + np.abs(x) ** n_knee) ** (1 / n_knee)
+
+
+def knee_factor(vds, v_knee, n_knee, v_ds0):
+    """The model's scale of the drain current: f relative to the bias point, less its
+    slope there, as written in model/lna.va."""
+    x0 = v_ds0 / v_knee
+    f0 = x0 / (1 + x0 ** n_knee) ** (1 / n_knee)
+    slope = (1 + x0 ** n_knee) ** (-1 / n_knee - 1)
+    x = np.asarray(vds, dtype=float) / v_knee
+    return (knee_shape(vds, v_knee, n_knee) - slope * (x - x0)) / f0
+
+
+def knee_parameters(vds, current, v_ds0, above=0.3):
+    """v_knee and n_knee from the drain current against V(D, S) at the gate's bias.
+
+    The ratio I / I(v_ds0) is fitted from 0 to v_ds0 + above with the knee factor and
+    a straight line through the bias point, which the model's g_ds carries. Returns
+    v_knee, n_knee and the rms misfit of the ratio.
+    """
+    vds = np.asarray(vds, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vds.shape != current.shape or vds.ndim != 1:
+        raise FitError("knee sweep voltage and current differ in shape")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
+        raise FitError("knee sweep holds NaN or inf")
+    if not v_ds0 > 0:
+        raise FitError(f"bias V(D, S) = {v_ds0:g} V is not positive")
+    if np.any(np.diff(vds) <= 0):
+        raise FitError("knee sweep voltage does not rise")
+    inside = (vds > 0) & (vds <= v_ds0 + above)
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"{np.count_nonzero(inside)} knee sweep points, need 20")
+    if vds[inside].min() > 0.1 * v_ds0 or vds[inside].max() < v_ds0 + 0.5 * above:
+        raise FitError("the knee sweep does not reach from the knee to above the bias")
+    i0 = float(np.interp(v_ds0, vds, current))
+    if not i0 > 0:
+        raise FitError(f"drain current {i0:g} A at the bias is not positive")
+    x, ratio = vds[inside], current[inside] / i0
+
+    def misfit(p):
+        return knee_factor(x, p[0], p[1], v_ds0) + p[2] * (x - v_ds0) - ratio
+
+    fit = least_squares(misfit, [0.2 * v_ds0, 1.5, 0.0],
+                        bounds=([1e-3 * v_ds0, 1.0, -1.0], [2 * v_ds0, 10.0, 1.0]))
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not fit.success or not rms <= KNEE_TOLERANCE:
+        raise FitError(f"the knee does not fit the drain current (rms {rms:.3g} of I at the bias)")
+    return float(fit.x[0]), float(fit.x[1]), rms
+
+
 # PASSIVES
 
 def series_element(impedance, omega):
@@ -254,7 +314,7 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0):
 
 # MODEL PARAMETERS
 
-def model_parameters(core, noise, passives, bias, detector, cubic):
+def model_parameters(core, noise, passives, bias, detector, cubic, knee):
     """The .va parameters from the fitted pieces; core and passives in SI units."""
     parameters = dict(core)
     parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
@@ -269,6 +329,7 @@ def model_parameters(core, noise, passives, bias, detector, cubic):
         "i_nd2": noise[D], "i_ng2": noise[G],
         "g2": core["gm"] * cubic[1] / cubic[0],
         "g3": core["gm"] * cubic[2] / cubic[0],
+        "v_knee": knee[0], "n_knee": knee[1],
         "k_det": detector["k_det"], "v_off": detector["v_off"],
         "r_out": detector["r_out"], "c_f": detector["tau_det"] / detector["r_out"],
     })

@@ -141,6 +141,48 @@ def test_short_or_one_sided_sweep_fails():
         model_fit.cubic_coefficients(voltage, -voltage, 0.605, 0.02)
 
 
+# KNEE
+
+def test_knee_factor_is_flat_at_the_bias():
+    v_ds0 = 1.16
+    assert model_fit.knee_factor(v_ds0, 0.12, 1.1, v_ds0) == pytest.approx(1, rel=1e-12)
+    step = 1e-5
+    slope = (model_fit.knee_factor(v_ds0 + step, 0.12, 1.1, v_ds0)
+             - model_fit.knee_factor(v_ds0 - step, 0.12, 1.1, v_ds0)) / (2 * step)
+    assert abs(slope) < 1e-6
+    assert model_fit.knee_factor(0.3, 0.12, 1.1, v_ds0) < 0.9
+
+
+def test_knee_parameters_come_back():
+    v_ds0 = 1.1594
+    vds = np.arange(0.0, v_ds0 + 0.4, 0.01)
+    current = 3.17e-3 * (model_fit.knee_factor(vds, 0.121, 1.12, v_ds0)
+                         + 0.03 * (vds - v_ds0))
+    v_knee, n_knee, rms = model_fit.knee_parameters(vds, current, v_ds0, 0.4)
+    assert v_knee == pytest.approx(0.121, rel=1e-5, abs=0)
+    assert n_knee == pytest.approx(1.12, rel=1e-5, abs=0)
+    assert rms < 1e-6
+
+
+def test_garbled_or_short_knee_sweep_fails():
+    v_ds0 = 1.16
+    vds = np.arange(0.0, v_ds0 + 0.4, 0.01)
+    current = 3.2e-3 * model_fit.knee_factor(vds, 0.12, 1.1, v_ds0)
+    with pytest.raises(FitError, match="NaN"):
+        model_fit.knee_parameters(vds, np.where(vds > 0.5, np.nan, current), v_ds0)
+    with pytest.raises(FitError, match="does not reach"):
+        model_fit.knee_parameters(vds[vds > 0.6], current[vds > 0.6], v_ds0)
+    with pytest.raises(FitError, match="does not reach"):
+        model_fit.knee_parameters(vds[vds < 1.2], current[vds < 1.2], v_ds0)
+    with pytest.raises(FitError, match="not positive"):
+        model_fit.knee_parameters(vds, -current, v_ds0)
+    with pytest.raises(FitError, match="does not fit"):
+        noise = np.random.default_rng(5).normal(size=vds.shape)
+        model_fit.knee_parameters(vds, current * (1 + 0.3 * noise), v_ds0)
+    with pytest.raises(FitError, match="shape"):
+        model_fit.knee_parameters(vds, current[:-1], v_ds0)
+
+
 # PASSIVES
 
 def test_series_elements():
@@ -227,15 +269,17 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3}
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
-                                            detector, (30e-3, 0.1, -0.06))
+                                            detector, (30e-3, 0.1, -0.06),
+                                            (0.12, 1.1, 0.01))
     assert parameters["g3"] == pytest.approx(-0.064, rel=1e-12, abs=0)
     assert parameters["g2"] == pytest.approx(32e-3 * 0.1 / 30e-3, rel=1e-12, abs=0)
     assert parameters["c_out"] == pytest.approx(170e-15, rel=1e-12, abs=0)
     assert parameters["c_f"] == pytest.approx(14e-9 / 120e3, rel=1e-12, abs=0)
     assert parameters["i_nd2"] == 4e-22 and parameters["i_ng2"] == 1e-24
+    assert parameters["v_knee"] == 0.12 and parameters["n_knee"] == 1.1
     with pytest.raises(FitError):
         model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
-                                   detector, (30e-3, 0.1, -0.06))
+                                   detector, (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01))
 
 
 # MODEL EQUATIONS
