@@ -334,3 +334,59 @@ on the drain and -61.3 dBc with Ls on the source: neither termination alone give
 output node, Rdq, the cascode, the impedances at 2f0) is not in the model; its IIP3 is
 pessimistic by about 4 dB, and it has no 1 dB compression up to 0 dBm, since M1's cube
 is expansive at its bias (``make model-records``).
+
+Model without compression
+-------------------------
+
+The model's only nonlinearity was M1's square and cube from the gate sweep, whose cube
+is expansive at M1's bias: its one-tone gain rose by 2.9 dB at 0 dBm and it had no 1 dB
+compression point, where the transistor amplifier (tone records, tt, commit ceaee80)
+falls by 0.69 dB at -10 dBm and 2.84 dB at -5 dBm (P1dB about -9.3 dBm).
+
+Cause: RF_OUT swings about 0.85 V around VDD at -10 dBm, down into the cascode's knee.
+A DC sweep of the extracted core's drain at M1's gate bias (tt) puts the drain current
+at 0.97 of its bias value at V(D, S) = 0.6 V, 0.89 at 0.4 V, 0.82 at 0.3 V and 0.57 at
+0.1 V: M2 leaves saturation below about 0.7 V, then M1's drain follows V(D) down. The
+knee is soft, and nearly the same in ratio for gate voltages 50 mV either side of the bias.
+
+Fix: the model's drain current (bias, gm, gmb, square and cube) is scaled by
+f(x) = x / (1 + |x|^n)^(1/n), x = V(D, S)/v_knee, taken relative to the bias point and less
+its slope there, so that the small-signal equations stay as they were (g_ds carries the
+output conductance). The model bench fits v_knee and n_knee from the same drain sweep
+at the corner it judges (``knee.sp``); the ratio fits within 0.6 to 1.0 % of the bias
+current rms. With ``signoff sim signoff/lna.toml model --corner C --samples 0``
+(commit e203f1d):
+
+=========  ===========  =======  ===========  ==============  =========
+corner     v_knee (mV)  n_knee   rms misfit   gain error (dB)  IIP3 (dBm)
+=========  ===========  =======  ===========  ==============  =========
+tt         120.9        1.121    0.97 %       0.0001          6.2
+ss_hot     120.1        1.141    0.92 %       0.0002          -0.4
+ss_cold    86.9         1.344    0.61 %       0.0003          2.5
+ff_cold    123.8        1.227    0.86 %       0.0009          5.7
+=========  ===========  =======  ===========  ==============  =========
+
+Gain change from -30 dBm, model at its typical defaults (``make model-records``) against
+the transistors:
+
+=========  ===========  ============
+Pin (dBm)  model (dB)   transistors
+=========  ===========  ============
+-20        +0.02        -0.05
+-15        +0.04        -0.17
+-10        -0.36        -0.69
+-5         -3.35        -2.84
+P1dB       -8.5 dBm     -9.3 dBm
+=========  ===========  ============
+
+The square and cube still expand the gain by up to 0.05 dB below -14 dBm, where the
+transistors already compress by 0.1 to 0.2 dB.
+
+The knee also moved the model's two-tone IIP3 at tt from 3.1 to 6.2 dBm (-35 dBm tones,
+model bench) and, in the model records, to 5.7 dBm at -25 dBm tones against the
+transistors' 7.13 dBm. The cause is the knee's curvature at the bias, which couples
+the drain swing into the drain current's third order. That curvature comes from the
+knee's shape as a whole: at tt it is about 4.5 times the curvature of the DC sweep
+within 0.15 V of the bias. So this agreement does not show that the IIP3 gap is mended.
+The model's IIP3 at -40 to -31 dBm tones (records) sits 1 to 1.5 dB under its value at
+-25 dBm, with IM3 near -90 dBc. There it may be limited by the transient's accuracy.

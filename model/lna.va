@@ -11,7 +11,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     // DEFAULTS
     // The typical fit, written in by hand from the model bench's model_parameters.txt
     // (signoff sim signoff/lna.toml model --corner tt, 1.2 V, 27 C, lna_core extracted,
-    // commit 96bb055; v_knee and n_knee from the same run on the knee's commit); the bench
+    // commit 96bb055; v_knee and n_knee from the same command at commit e203f1d); the bench
     // passes every value again from the corner it judges.
 
     // INPUT NETWORK
