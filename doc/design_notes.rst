@@ -387,6 +387,27 @@ model bench) and, in the model records, to 5.7 dBm at -25 dBm tones against the
 transistors' 7.13 dBm. The cause is the knee's curvature at the bias, which couples
 the drain swing into the drain current's third order. That curvature comes from the
 knee's shape as a whole: at tt it is about 4.5 times the curvature of the DC sweep
-within 0.15 V of the bias. So this agreement does not show that the IIP3 gap is mended.
+within 0.15 V of the bias, so this agreement does not show that the IIP3 gap is
+mended. A hand run of the model records' two-tone deck with the knee's deviation from 1
+scaled by 0.22, which gives the DC sweep's curvature at the bias, read 3.26 dBm at
+-25 dBm tones (2.70 dBm without the knee, 5.75 dBm with it). So most of the knee's effect on IIP3 rests on a curvature
+the DC sweep does not show near the bias. The one-knee shape cannot follow both the
+soft triode region of M1 and the sharper bend near 0.7 V where M2 leaves saturation:
+near the bias it falls 1.3 % by V(D, S) = 0.76 V, where the sweep falls 0.3 %. A knee
+for each device would need three more parameters and was not tried.
+
 The model's IIP3 at -40 to -31 dBm tones (records) sits 1 to 1.5 dB under its value at
 -25 dBm, with IM3 near -90 dBc. There it may be limited by the transient's accuracy.
+
+Test pin's follower inside the replica band
+-------------------------------------------
+
+Open. The model drives TEST from VDET as an ideal buffer, so into the tester's 0.30 V
+force it sources about 340 uA in detector mode. The real follower (XMPF, XMFO of
+lna_det) sources at most XMPF's bias: a block run of the extracted core with DET_EN on,
+RF_OUT held at its bias and TEST forced at 0.30 V through lna_mux reads 33.1 uA at tt,
+39.1 uA at ss_hot, 16.3 uA at ss_cold and 30.6 uA at ff_cold, flat within 2 % from 0 to
+0.42 V on TEST at tt. Three of the four corners fall inside the replica's band of 30 to
+80 uA. A smooth limit of the model's sourced current at 33.1 uA made the logic bench
+(tt) read the replica in all six detector-mode checks (failures = 7), so the limit is not
+in the model: the tester's classes, or the follower's bias, have to change first.
