@@ -46,6 +46,7 @@ def deck(osdi, body, control):
 VDD vdd 0 1.2
 {body}
 .control
+set num_threads=1
 pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
