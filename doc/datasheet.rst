@@ -95,8 +95,25 @@ nearly resistive across the band.
 .. image:: plots/power.png
    :alt: output tone and third-order products against input power
 
+One tone and two tones against input power at typical: the model's curves
+(``make model-records``) and transistor points with the core extracted (``make
+records``). The transistor amplifier's input 1 dB compression point is about -9 dBm,
+where RF_OUT swings about 0.85 V around VDD and the cascode leaves saturation; the model's
+cascode knee gives -8.5 dBm. The transistors' third-order products follow the 3:1 slope
+from -30 to -25 dBm a tone (IIP3 7.3 and 7.1 dBm) and steepen at -20 dBm. The model's IIP3
+reads about 1.4 dB lower at -25 dBm a tone, and its agreement there rests on the shape of
+its knee rather than on the measured curvature (``doc/design_notes.rst``, Model without
+compression), so use the transistor figures for linearity.
+
 .. image:: plots/detector.png
    :alt: detector step at TEST against tone power
+
+The detector's step at TEST against the tone's available power at typical. The
+transistor points follow the square law through the calibration point within 0.6 dB
+from -40 to -20 dBm: 0.58 dB above it at -40 dBm, where the step is 5 mV, and 0.35 dB
+under it at -20 dBm, where the detector starts to compress. The model's step stays 0.1
+to 0.2 dB above the square law over the whole range, so it does not show that
+compression.
 
 Test mode and production test
 -----------------------------
@@ -184,6 +201,14 @@ defaults are the typical fit. The ``model`` bench of the sign-off run fits every
 parameter from block runs of the extracted core and its neighbours at each corner, never
 from the amplifier's gain, and compares the model's gain at 2.44 GHz with the transistor
 amplifier's ``.ac`` gain.
+
+Its limits, from the comparisons below and in ``doc/design_notes.rst``: the IIP3 follows
+the transistors only roughly (see the power curves); its noise figure reads about 0.1 dB
+above the transistors' because the gate noise's correlation with the channel noise is
+left out; the detector has no ceiling; the model draws no supply current for the bias
+and detector; and in detector mode it drives TEST as an ideal follower, so into a low
+forced voltage it sources about 340 uA where the real follower sources only its bias
+(16 to 39 uA over the corners).
 
 .. BEGIN GENERATED MODEL
 

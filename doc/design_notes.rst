@@ -278,7 +278,9 @@ between states.
 
 The first bands put everything above 20 uA out of the pin down as the replica. The
 model's detector output with VDET at 0.65 V sources 350 uA into the force, and detector
-mode read as the replica. The replica now has a band of its own around I_core/60.
+mode read as the replica. The replica now has a band of its own around I_core/60. The
+real follower sources far less, inside that band (Test pin's follower inside the
+replica band, below).
 
 Model block runs fell to a zero-current bias
 --------------------------------------------
@@ -331,9 +333,10 @@ A sweep of gate and source together (a cubic in vgs and vsb with cross terms) mo
 tt) put its IM3 current at -62.3 dBc with source and drain held, -64.7 dBc with the tank
 on the drain and -61.3 dBc with Ls on the source: neither termination alone gives the
 8 dB less IM3 that the amplifier shows. What cancels part of the third order in the amplifier (the
-output node, Rdq, the cascode, the impedances at 2f0) is not in the model; its IIP3 is
-pessimistic by about 4 dB, and it has no 1 dB compression up to 0 dBm, since M1's cube
-is expansive at its bias (``make model-records``).
+output node, Rdq, the cascode, the impedances at 2f0) is not in the model. Without the
+cascode knee of the next note the model's IIP3 was pessimistic by about 4 dB; with it the
+figure moved to 6.2 dBm at tt, for a reason that does not show the gap mended (next
+note).
 
 Model without compression
 -------------------------

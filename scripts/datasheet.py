@@ -88,6 +88,13 @@ def read_values(path):
     return rows
 
 
+def run_line(name):
+    path = RECORDS / f"{name}_run.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} missing: the record names no run")
+    return path.read_text().strip()
+
+
 def read_points(name):
     path = RECORDS / f"{name}_points.csv"
     run = RECORDS / f"{name}_run.txt"
@@ -270,6 +277,12 @@ def records():
         rows.append([f"{power:.1f}", f"{step * 1e3:.3f}", f"{float(row['gain_db']):.3f}",
                      f"{inferred:.3f}" if inferred is not None else "no step"])
     lines += table(["Available power (dBm)", "dV (mV)", "Gain (dB)", "Inferred gain (dB)"], rows)
+
+    summary = RECORDS / "model_records.txt"
+    if not summary.is_file():
+        raise DatasheetError(f"{summary} missing: run make model-records first")
+    lines += ["", f"The model at its typical defaults ({run_line('model')}):", ""]
+    lines += [f"- {line.strip()}" for line in summary.read_text().splitlines()[1:] if line.strip()]
     return lines
 
 
