@@ -7,8 +7,10 @@ and the test or run that covers it. Findings R1 to R9 are from the first review 
 plan, T1 and T2 from a second review of the plan and the specification, C1 to C7 from a
 review of the first cut (its netlists and the waveforms of its clean-clone CI run), and
 D1 to D4 from the review of the plan for the corners, layout and model steps. "Covered
-now" means the test or run exists in this repository and runs in CI; "later" names the
-step of the work that brings it.
+now" means the test or run exists in this repository and runs in CI; every row, bench
+and fault named so ran in the clean-clone CI run of commit 2e51802 (2026-12-24, SIGNOFF
+PASS for both configurations, figures in ``README.md``). Runs outside CI are named with
+their own commit.
 
 .. list-table::
    :header-rows: 1

@@ -54,14 +54,17 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
-The table is `spec/table.md` of the whole sign-off run of commit 3fd498a (`bash .ci/run`
+The table is `spec/table.md` of the whole sign-off run of commit 2e51802 (`bash .ci/run`
 in a clean clone, 2026-12-24), copied as signoff wrote it. In every run lna_core is its
 C-only extraction from the drawn layout; lna_bias, lna_mux and the logic are simulated
 from their netlists, which is why signoff's status column reads "met on the schematic".
-The same run gave SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain
-row at 17.098 dB worst, at ss_cold, and the layout-rule rows) and SIGNOFF OPEN for
-`signoff/lna.toml`: the model, logic-bench and flow rows are not built yet and stand in
-`signoff/pending`.
+The model rows are the Verilog-A model's, fitted at each corner; the logic and flow rows
+come from the RTL, the kit-cell netlist and the routed block. The same run gave
+SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 17.098 dB
+worst, at ss_cold, and the layout-rule rows, with its layout fault caught) and
+SIGNOFF PASS for `signoff/lna.toml`, with its three planted faults caught (bias start-up
+leg, bias feed width, break-before-make). The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,21 +86,41 @@ row at 17.098 dB worst, at ss_cold, and the layout-rule rows) and SIGNOFF OPEN f
 | Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.573 | dB | tt | 18.573 | 18.573 | met on the schematic |
 | Whole circuit with its logic, transient: gain at every corner | at least 12 | 16.758 | dB | ss_cold | 16.758 | 18.573 | met on the schematic |
 | Whole circuit: mode checks that failed (reset, normal, detector, bias replica) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 |  | dB |  |  |  | not measured |
-| Self-checking bench of the test-mode logic: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routed logic: worst setup slack at slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routed logic: worst hold slack at slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routed logic: detailed-route violations | at most 0 |  |  |  |  |  | not measured |
+| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.0009 | dB | ff_cold | 0.0001 | 0.0009 | met on the schematic |
+| Self-checking bench of the test-mode logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routed logic: worst setup slack at slow and fast corners | at least 0 | 23.829 | ns | tt | 23.829 | 23.829 | met |
+| Routed logic: worst hold slack at slow and fast corners | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
+| Routed logic: detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stretch: noise figure at typical | at most 3 | 2.0717 | dB | tt | 2.0717 | 2.0717 | met on the schematic (stretch) |
 | Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -15.972 | dB | ss_hot | -21.808 | -15.972 | met on the schematic (stretch) |
+| Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -15.827 | dB | ss_hot | -21.876 | -15.827 | met on the schematic |
+| Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 17.098 | dB | ss_cold | 17.098 | 18.869 | met on the schematic |
 
 The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.0105 and
 `gain_fall_db` = 1.7604 in the same run. The whole-circuit transient gain at tt (18.573 dB)
 reads lower than the small-signal gain (18.859 dB) because Gear integration damps the
-tone (`doc/design_notes.rst`). At tt M1 sits near its g3 = 0 bias, so the two-tone
-products at -35 dBm lie close to what the simulation resolves; the IIP3 row is set by
-ss_hot.
+tone (`doc/design_notes.rst`). The two-tone products at tt follow the 3:1 slope from -35
+to -25 dBm a tone (records in the datasheet), so the tt IIP3 is a figure of the circuit
+and not of the simulator's floor; the IIP3 row is set by ss_hot.
+
+## Model, logic bench and flow
+
+The `model` bench fits `model/lna.va` at each corner from block runs of the extracted
+core, lna_bias, lna_mux and the passives of `design/lna.sp` (port admittances, noise
+currents, a drain sweep for the cascode knee, the detector's step and the replica
+current), never from the amplifier's gain, and compares the model's gain at 2.44 GHz with
+the transistor amplifier's `.ac` gain. The `logic` bench runs lna_ctrl's RTL in Icarus
+through ngspice's d_cosim around that model, with the tester holding TEST at 0.30 V and
+reading its current, and checks every mode change, short input pulse, reset and
+break-before-make gap against the sequence; the same bench synthesises lna_ctrl and runs
+the reset test on the kit's Verilog cell models with the clock stopped and running. The
+`flow` bench runs lna_ctrl through OpenROAD-flow-scripts (ihp-sg13g2, slow and fast
+Liberty, 5 % derate) and reads the routed block's slack and the router's count. The flow
+synthesises with its own Yosys script, so the routed block (58 cells after repair) is not
+the 38-cell netlist that the analog benches simulate; both come from `rtl/lna_ctrl.sv`.
+
+![lna_ctrl layout](doc/lna_ctrl_layout.png)
 
 ## Tools
 
@@ -122,9 +145,9 @@ any run fails:
     make typical
     make typical TYPICAL_JOBS=2
 
-Tests: the unit tests of the sizing, the measurement code, the layout rules and the
-logic, then the sign-off runs of `signoff/lna_core.toml` and `signoff/lna.toml` (about
-30 minutes on 8 cores):
+Tests: the unit tests of the sizing, the measurement code, the layout rules, the logic,
+the model's fits and the flow's report reader, then the sign-off runs of
+`signoff/lna_core.toml` and `signoff/lna.toml` (about 30 minutes on 8 cores):
 
     make test
 
@@ -149,32 +172,37 @@ and prints its slack and the router's count.
 ## Run time
 
 From the run folders of the same sign-off run (`python3 scripts/cpu_table.py
-build/signoff/lna`): wall time of each ngspice run, one thread each, up to eight at once
-on this 8-core machine, and the time points it took. Three other simulation jobs of one
-core each shared the machine during most of the run. For the `.ac` and `.noise` benches
-the points are frequency points.
+build/signoff/lna`): wall time of each run, one thread each, up to eight at once on this
+8-core machine, and for ngspice decks the time points it took. A command bench (model,
+logic, flow) runs its tools one after another on one core. For the `.ac` and `.noise`
+benches the points are frequency points.
 
 | bench | runs | s a run (mean, max) | time points a run | ms a time point | CPU-min |
 |---|---|---|---|---|---|
-| iip3 | 4 | 230, 354 | 12081 | 19 | 15.3 |
-| noise | 4 | 6, 8 | 2 | 2.8e+03 | 0.4 |
-| power | 9 | 29, 34 | 1002 | 29 | 4.4 |
-| sparam | 4 | 4, 6 | 81 | 46 | 0.2 |
-| stability | 4 | 6, 12 | 162 | 40 | 0.4 |
-| startup | 4 | 47, 61 | 2218 | 21 | 3.1 |
-| testmode | 17 | 234, 258 | 10447 | 22 | 66.3 |
-| whole | 4 | 514, 764 | 20592 | 25 | 34.2 |
-| fault bias_no_startup (startup) | 4 | 28, 36 | 2116 | 13 | 1.9 |
-| all | 54 | | | | 126 |
+| iip3 | 4 | 248, 368 | 12081 | 20 | 16.5 |
+| noise | 4 | 6, 10 | 2 | 3e+03 | 0.4 |
+| power | 9 | 31, 39 | 1002 | 31 | 4.7 |
+| sparam | 4 | 5, 7 | 81 | 59 | 0.3 |
+| stability | 4 | 5, 8 | 162 | 29 | 0.3 |
+| startup | 4 | 34, 47 | 2218 | 15 | 2.3 |
+| testmode | 17 | 240, 261 | 10447 | 23 | 67.9 |
+| whole | 4 | 506, 763 | 20592 | 25 | 33.8 |
+| flow | 1 | 55, 55 | command |  | 0.9 |
+| logic | 1 | 8, 8 | command |  | 0.1 |
+| model | 4 | 38, 47 | command |  | 2.5 |
+| fault bias_feed_width (model) | 4 | 44, 51 | command |  | 2.9 |
+| fault bias_no_startup (startup) | 4 | 36, 44 | 2116 | 17 | 2.4 |
+| fault logic_no_break_before_make (logic) | 1 | 9, 9 | command |  | 0.1 |
+| all | 65 | | | | 135 |
 
 The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) took
-25.4 minutes of wall time and 127.4 CPU-minutes (`/usr/bin/time -v`, user time) on
-8 cores. That is inside 30 minutes on 8 cores but past the 120 CPU-minute target for the
-two configurations, so `cpu_budget` stays in `signoff/pending`. At the same CPU time a
-2-core machine would need a little over an hour. The logic's kit-cell transistors set
-the cost of a transient time point (about 20 ms), and the test-mode rows need 17 such
-runs; the detector's follower and shorter tone windows cut testmode from 148 to 66
-CPU-minutes against the run of commit 81b2fb5.
+26.6 minutes of wall time and 136.3 CPU-minutes (`/usr/bin/time -v`, user time) on
+8 cores, with nothing else running. That is inside 30 minutes on 8 cores but past the
+120 CPU-minute target for the two configurations, so `cpu_budget` stays in
+`signoff/pending`. At the same CPU time a 2-core machine would need a little over an
+hour. The logic's kit-cell transistors set the cost of a transient time point (about
+20 ms), and the test-mode rows need 17 such runs; the detector's follower and shorter
+tone windows cut testmode from 148 to 68 CPU-minutes against the run of commit 81b2fb5.
 
 ## Files
 
