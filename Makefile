@@ -1,6 +1,6 @@
 # caddis-lna build, typical-corner run and tests
 PYTHON ?= python3
-BENCHES := sparam noise stability iip3 power startup testmode whole
+BENCHES := sparam noise stability iip3 power startup testmode whole model logic flow
 TYPICAL := vdd=1.2
 
 .PHONY: all sizing typical calibrate crossings test pytest signoff clean
@@ -27,9 +27,9 @@ sizing: build/device_table.csv
 
 # MAIN JOB: every bench once at the typical corner, nominal supply, no mismatch,
 # side by side in its own run folder
-TYPICAL_JOBS ?= $(words $(BENCHES))
+TYPICAL_JOBS ?= 8
 
-typical: build/lna_ctrl.sp build/gds/lna_core.gds
+typical: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
 	rm -rf build/typical
 	$(MAKE) --no-print-directory -j$(TYPICAL_JOBS) $(BENCHES:%=build/typical/%.rc)
 	$(PYTHON) scripts/typical_table.py $(BENCHES)

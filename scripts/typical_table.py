@@ -38,7 +38,7 @@ def netlists(bench):
 
 def figures(folder):
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.exists():
             continue

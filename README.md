@@ -139,8 +139,8 @@ pending list `signoff/pending`.
 
 Main job: every bench once at the typical corner (tt, 1.2 V, 27 C, no mismatch), side by
 side with a run folder each under `build/typical/`, then the table of the figures they
-printed. It runs one job a bench unless `TYPICAL_JOBS` says fewer, and exits non-zero when
-any run fails:
+printed, the model, logic and flow benches included. It runs up to eight benches at once
+unless `TYPICAL_JOBS` says otherwise, and exits non-zero when any run fails:
 
     make typical
     make typical TYPICAL_JOBS=2
