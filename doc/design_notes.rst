@@ -414,3 +414,14 @@ RF_OUT held at its bias and TEST forced at 0.30 V through lna_mux reads 33.1 uA 
 80 uA. A smooth limit of the model's sourced current at 33.1 uA made the logic bench
 (tt) read the replica in all six detector-mode checks (failures = 7), so the limit is not
 in the model: the tester's classes, or the follower's bias, have to change first.
+
+Flow under a parallel make
+--------------------------
+
+The flow bench passed in the sign-off run but failed in the main job (``make typical``,
+clean clone of commit 97c797f): the flow's own make stopped with "No rule to make target
+2_1_floorplan.sdc". The main job starts its benches from ``make -j8``, and the jobserver
+in MAKEFLAGS reached OpenROAD-flow-scripts' make through the bench, which then ran its
+floorplan steps in parallel. ``flow/run.sh`` now drops MAKEFLAGS, MFLAGS and MAKELEVEL
+before it calls the flow; ``make typical BENCHES="flow logic" TYPICAL_JOBS=2`` then gave
+the sign-off run's slack and counts.

@@ -9,6 +9,10 @@ run=$(realpath -m "${SIGNOFF_DIR:-build/flow}")/orfs
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 cores=${FLOW_CORES:-1}
 
+# The flow runs one job at a time. A parent make's jobserver (make -j typical) reaching
+# the flow's own make raced its floorplan steps, so its flags are dropped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # abc hangs with a long TMPDIR or a dumb terminal
 export TMPDIR=/tmp
 case "${TERM:-dumb}" in dumb) export TERM=xterm ;; esac
