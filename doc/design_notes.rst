@@ -405,15 +405,21 @@ The model's IIP3 at -40 to -31 dBm tones (records) sits 1 to 1.5 dB under its va
 Test pin's follower inside the replica band
 -------------------------------------------
 
-Open. The model drives TEST from VDET as an ideal buffer, so into the tester's 0.30 V
-force it sources about 340 uA in detector mode. The real follower (XMPF, XMFO of
-lna_det) sources at most XMPF's bias: a block run of the extracted core with DET_EN on,
-RF_OUT held at its bias and TEST forced at 0.30 V through lna_mux reads 33.1 uA at tt,
-39.1 uA at ss_hot, 16.3 uA at ss_cold and 30.6 uA at ff_cold, flat within 2 % from 0 to
-0.42 V on TEST at tt. Three of the four corners fall inside the replica's band of 30 to
-80 uA. A smooth limit of the model's sourced current at 33.1 uA made the logic bench
-(tt) read the replica in all six detector-mode checks (failures = 7), so the limit is not
-in the model: the tester's classes, or the follower's bias, have to change first.
+The model drove TEST from VDET as an ideal buffer, so into the tester's 0.30 V force it
+sourced about 340 uA in detector mode. The real follower (XMPF, XMFO of lna_det) sources
+at most XMPF's bias: a block run of the extracted core with DET_EN on, RF_OUT held at its
+bias and TEST forced at 0.30 V through lna_mux reads 33.1 uA at tt, 39.1 uA at ss_hot,
+16.3 uA at ss_cold and 30.6 uA at ff_cold, flat within 2 % from 0 to 0.42 V on TEST at
+tt. Three of the four corners fell inside the logic bench's replica band of 30 to
+80 uA, and with that limit in the model the bench read the replica in all six
+detector-mode checks (failures = 7 at tt).
+
+Fix: the model limits the current it sources into TEST to i_fol with a smooth minimum
+(it still sinks freely), and the model bench fits i_fol at each corner from the same
+block run (``follower.sp``: 33.1 uA at tt, 16.3 uA at ss_cold). The logic bench runs the
+model at its typical fit, where the follower gives 33 uA and the replica 54 uA, so the
+replica band now starts at 44 uA. The logic bench then read failures = 0 of 132 checks,
+and the break-before-make fault 19 failures (hand runs at tt).
 
 Flow under a parallel make
 --------------------------

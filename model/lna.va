@@ -72,10 +72,11 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
     parameter real c_norm = 1e-12 from (0:inf);      // scale of the internal high-pass nodes
     parameter real r_sw = 1079 from (0:inf);     // mux transmission gate
     parameter real i_rep = 54.13e-6;         // bias replica, about I_core/60
+    parameter real i_fol = 33.14e-6 from (0:inf);   // follower's bias, the most it sources
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
     real vgs, vsb, vdd, en_det, en_rep, sw_det, sw_rep, kt4;
-    real x, x0, f0, knee;
+    real x, x0, f0, knee, i_det, w_fol;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
@@ -154,6 +155,12 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
 
         // TEST PIN
         // VDET through the detector switch; the replica sources its current into the pin
-        I(TEST, VSS) <+ sw_det * V(TEST, vrc) / r_sw - en_rep * sw_rep * i_rep + 1e-12 * V(TEST, VSS);
+        // The follower sinks freely but sources at most its bias: a smooth minimum of
+        // 0.1 i_fol width, less its value at zero current
+        i_det = sw_det * V(vrc, TEST) / r_sw;
+        w_fol = 0.1 * i_fol;
+        I(TEST, VSS) <+ -0.5 * (i_det - sqrt((i_det - i_fol) * (i_det - i_fol) + w_fol * w_fol)
+                                + sqrt(i_fol * i_fol + w_fol * w_fol));
+        I(TEST, VSS) <+ -en_rep * sw_rep * i_rep + 1e-12 * V(TEST, VSS);
     end
 endmodule

@@ -12,11 +12,12 @@ OUTPUTS = ["det_en", "rep_en", "sw_det", "sw_rep"]
 COLUMNS = [f"v({name})" for name in INPUTS + OUTPUTS] + ["i_test"]
 
 # Pin current, positive out of TEST into the tester's 0.30 V force. The replica sources
-# I_core/60, about 55 uA. The detector's current, (VDET - 0.30 V) over its output
-# resistance, takes either sign and any size outside the replica's band.
+# I_core/60, 54 uA at the model's typical fit. The detector's follower sources at most
+# its bias there, 33 uA at that fit, and sinks any current above VDET. The band's lower
+# edge lies between the two.
 OPEN_LIMIT = 0.1e-6
 DETECTOR_LIMIT = 0.5e-6
-REPLICA_BAND = (30e-6, 80e-6)
+REPLICA_BAND = (44e-6, 80e-6)
 
 # An output edge belongs to the clock edge before it if it follows within this time
 LAUNCH_LIMIT = 5e-9

@@ -282,10 +282,31 @@ echo "irep = $&irep"
 """
 
 
+def follower_deck(head, top):
+    return f"""model blocks: detector follower through the mux into the tester's 0.30 V
+{head}
+VDD vdd 0 {{vdd}}
+VON on 0 {{vdd}}
+XBIAS vdd 0 ib lna_bias
+XCORE vdd 0 g sfeed dchoke ib on vdet 0 irep lna_core
+XMUX vdd 0 vdet irep test on 0 lna_mux
+VT test 0 {REPLICA_FORCE}
+{feeds(top, "")}
+
+.control
+op
+let ifol = i(vt)
+echo "ifol = $&ifol"
+.endc
+.end
+"""
+
+
 def fit_blocks(folder):
     values = model_fit.read_values(folder / "blocks.log",
                                    ["vg0", "vds0", "vd0", "icore", "rsw", "rout"])
     values.update(model_fit.read_values(folder / "replica.log", ["irep"]))
+    values.update(model_fit.read_values(folder / "follower.log", ["ifol"]))
     voltages = np.zeros((3, 3), dtype=complex)
     currents = np.zeros((3, 3), dtype=complex)
     for column, port in enumerate(model_fit.PORTS):
@@ -328,8 +349,8 @@ def fit_blocks(folder):
     passives["c_out_extra"] = (model_fit.shunt_capacitance(admittances["XCPO"], OMEGA)
                                + max(rdq.imag, 0) / OMEGA)
     bias = {"i_core": values["icore"], "v_ds0": values["vds0"], "v_d0": values["vd0"],
-            "i_rep": values["irep"], "r_sw": values["rsw"]}
-    for name in ("i_core", "i_rep", "r_sw"):
+            "i_rep": values["irep"], "r_sw": values["rsw"], "i_fol": values["ifol"]}
+    for name in ("i_core", "i_rep", "r_sw", "i_fol"):
         if not bias[name] > 0:
             raise FitError(f"{name} = {bias[name]:g} is not positive")
     if not values["rout"] > 0:
@@ -509,6 +530,7 @@ def main():
     vd0 = model_fit.read_values(log, ["vd0"])["vd0"]
     run_ngspice(folder, "knee.sp", knee_deck(head, top, vg0, vd0))
     run_ngspice(folder, "replica.sp", replica_deck(head, top))
+    run_ngspice(folder, "follower.sp", follower_deck(head, top))
     core, noise, passives, bias, cubic, knee, values = fit_blocks(folder)
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])

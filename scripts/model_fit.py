@@ -326,6 +326,7 @@ def model_parameters(core, noise, passives, bias, detector, cubic, knee):
         "i_core": bias["i_core"], "v_ds0": bias["v_ds0"], "v_d0": bias["v_d0"],
         "i_rep": bias["i_rep"],
         "r_sw": bias["r_sw"],
+        "i_fol": bias["i_fol"],
         "i_nd2": noise[D], "i_ng2": noise[G],
         "g2": core["gm"] * cubic[1] / cubic[0],
         "g3": core["gm"] * cubic[2] / cubic[0],

@@ -266,7 +266,7 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     passives = {"c_out_extra": 30e-15, "c_pin": 30e-15, "c_b": 4e-12, "r_b": 0.05,
                 "c_n1": 20e-15, "l_g": 9.5e-9, "r_lg": 14.6, "l_s": 0.45e-9, "r_ls": 0.69,
                 "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0}
-    bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3}
+    bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3, "i_fol": 33e-6}
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
                                             detector, (30e-3, 0.1, -0.06),
