@@ -8,8 +8,8 @@ plan, T1 and T2 from a second review of the plan and the specification, C1 to C7
 review of the first cut (its netlists and the waveforms of its clean-clone CI run), and
 D1 to D4 from the review of the plan for the corners, layout and model steps. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
-and fault named so ran in the clean-clone CI run of commit 2e51802 (2026-12-24, SIGNOFF
-PASS for both configurations, figures in ``README.md``). Runs outside CI are named with
+and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
+PASS for both configurations, the same figures, in ``README.md``). Runs outside CI are named with
 their own commit.
 
 .. list-table::

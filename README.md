@@ -63,9 +63,10 @@ come from the RTL, the kit-cell netlist and the routed block. The same run gave
 SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 17.098 dB
 worst, at ss_cold, and the layout-rule rows, with its layout fault caught) and
 SIGNOFF PASS for `signoff/lna.toml`, with its three planted faults caught (bias start-up
-leg, bias feed width, break-before-make). A second clean-clone run, of commit f2871cb
-(the flow's make flags and the main job's bench list changed), gave the same verdicts and
-the same `spec/values.csv`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+leg, bias feed width, break-before-make). Clean-clone runs of commit f2871cb (the flow's
+make flags and the main job's bench list changed) and of commit df5c547 (the model's
+follower current limit and the logic bench's replica band) gave the same verdicts and the
+same `spec/values.csv`. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -198,9 +199,9 @@ benches the points are frequency points.
 
 The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) took
 26.6 minutes of wall time and 136.3 CPU-minutes (`/usr/bin/time -v`, user time) on
-8 cores, with nothing else running; the run of commit f2871cb took 25.8 minutes and
-132.6 CPU-minutes. The main job (`make typical`, clean clone of f2871cb) took 7.2 minutes
-and 17.7 CPU-minutes. That is inside 30 minutes on 8 cores but past the
+8 cores, with nothing else running; the runs of commits f2871cb and df5c547 took 25.8
+and 27.1 minutes, 132.6 and 135.8 CPU-minutes. The main job (`make typical`, clean clone
+of df5c547) took 6.9 minutes and 16.2 CPU-minutes. That is inside 30 minutes on 8 cores but past the
 120 CPU-minute target for the two configurations, so `cpu_budget` stays in
 `signoff/pending`. At the same CPU time a 2-core machine would need a little over an
 hour. The logic's kit-cell transistors set the cost of a transient time point (about
