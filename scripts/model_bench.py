@@ -262,41 +262,30 @@ wrdata knee.txt vds id
 """
 
 
-def replica_deck(head, top):
-    return f"""model blocks: bias replica through the mux into the tester's 0.30 V
+# What drives TEST into the tester's force: the figure's name, the deck's title, the
+# core's DET_EN and REP_EN, and the mux's SW_DET and SW_REP
+PIN_SOURCES = {
+    "replica": ("irep", "bias replica", "0 vdet on", "0 on"),
+    "follower": ("ifol", "detector follower", "on vdet 0", "on 0"),
+}
+
+
+def pin_deck(head, top, source):
+    name, title, core_controls, mux_controls = PIN_SOURCES[source]
+    return f"""model blocks: {title} through the mux into the tester's 0.30 V
 {head}
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
 XBIAS vdd 0 ib lna_bias
-XCORE vdd 0 g sfeed dchoke ib 0 vdet on irep lna_core
-XMUX vdd 0 vdet irep test 0 on lna_mux
+XCORE vdd 0 g sfeed dchoke ib {core_controls} irep lna_core
+XMUX vdd 0 vdet irep test {mux_controls} lna_mux
 VT test 0 {REPLICA_FORCE}
 {feeds(top, "")}
 
 .control
 op
-let irep = i(vt)
-echo "irep = $&irep"
-.endc
-.end
-"""
-
-
-def follower_deck(head, top):
-    return f"""model blocks: detector follower through the mux into the tester's 0.30 V
-{head}
-VDD vdd 0 {{vdd}}
-VON on 0 {{vdd}}
-XBIAS vdd 0 ib lna_bias
-XCORE vdd 0 g sfeed dchoke ib on vdet 0 irep lna_core
-XMUX vdd 0 vdet irep test on 0 lna_mux
-VT test 0 {REPLICA_FORCE}
-{feeds(top, "")}
-
-.control
-op
-let ifol = i(vt)
-echo "ifol = $&ifol"
+let {name} = i(vt)
+echo "{name} = $&{name}"
 .endc
 .end
 """
@@ -529,8 +518,8 @@ def main():
     run_ngspice(folder, "sweep.sp", sweep_deck(head, top, vg0))
     vd0 = model_fit.read_values(log, ["vd0"])["vd0"]
     run_ngspice(folder, "knee.sp", knee_deck(head, top, vg0, vd0))
-    run_ngspice(folder, "replica.sp", replica_deck(head, top))
-    run_ngspice(folder, "follower.sp", follower_deck(head, top))
+    for source in PIN_SOURCES:
+        run_ngspice(folder, f"{source}.sp", pin_deck(head, top, source))
     core, noise, passives, bias, cubic, knee, values = fit_blocks(folder)
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])

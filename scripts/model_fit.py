@@ -130,14 +130,20 @@ def short_circuit_noise(admittance, termination, voltage_noise):
     return (voltage_noise / np.abs(np.diag(impedance))) ** 2
 
 
-def cubic_coefficients(voltage, current, centre, span):
-    """g1, g2, g3 of I(v) = I0 + g1 x + g2 x^2 + g3 x^3, x = v - centre, over +-span."""
+def sweep_arrays(voltage, current, what):
+    """A DC sweep's voltage and current as two finite arrays of one length."""
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
     if voltage.shape != current.shape or voltage.ndim != 1:
-        raise FitError("sweep voltage and current differ in shape")
+        raise FitError(f"{what} voltage and current differ in shape")
     if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
-        raise FitError("sweep holds NaN or inf")
+        raise FitError(f"{what} holds NaN or inf")
+    return voltage, current
+
+
+def cubic_coefficients(voltage, current, centre, span):
+    """g1, g2, g3 of I(v) = I0 + g1 x + g2 x^2 + g3 x^3, x = v - centre, over +-span."""
+    voltage, current = sweep_arrays(voltage, current, "sweep")
     inside = np.abs(voltage - centre) <= span * (1 + 1e-9)
     if np.count_nonzero(inside) < 9:
         raise FitError(f"{np.count_nonzero(inside)} sweep points within +-{span:g} V, need 9")
@@ -178,12 +184,7 @@ def knee_parameters(vds, current, v_ds0, above=0.3):
     a straight line through the bias point, which the model's g_ds carries. Returns
     v_knee, n_knee and the rms misfit of the ratio.
     """
-    vds = np.asarray(vds, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if vds.shape != current.shape or vds.ndim != 1:
-        raise FitError("knee sweep voltage and current differ in shape")
-    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
-        raise FitError("knee sweep holds NaN or inf")
+    vds, current = sweep_arrays(vds, current, "knee sweep")
     if not v_ds0 > 0:
         raise FitError(f"bias V(D, S) = {v_ds0:g} V is not positive")
     if np.any(np.diff(vds) <= 0):

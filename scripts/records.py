@@ -171,6 +171,14 @@ def commit():
     return result.stdout.strip() + ("+changes" if dirty else "")
 
 
+def write_run(name, command, started):
+    """The line that names a record's run, kept beside its data for the datasheet."""
+    run = (f"{' '.join(command)} at commit {commit()}, "
+           f"{time.strftime('%Y-%m-%d', time.gmtime())}, {(time.time() - started) / 60:.1f} min")
+    (ROOT / OUT / f"{name}_run.txt").write_text(run + "\n")
+    print(run)
+
+
 def sweep(arguments):
     out = ROOT / OUT / "sweep"
     started = time.time()
@@ -186,10 +194,7 @@ def sweep(arguments):
         if not source.is_file():
             raise MeasurementError(f"{source} missing: the corner did not run")
         (ROOT / OUT / f"sweep_{corner}.csv").write_text(source.read_text())
-    run = (f"{' '.join(command)} at commit {commit()}, "
-           f"{time.strftime('%Y-%m-%d', time.gmtime())}, {(time.time() - started) / 60:.1f} min")
-    (ROOT / OUT / "sweep_run.txt").write_text(run + "\n")
-    print(run)
+    write_run("sweep", command, started)
 
 
 LEVELS = {"detector": [-40, -35, -25, -20], "tone": [-30, -20, -15, -10, -5], "twotone": [-30, -25, -20]}
@@ -223,10 +228,7 @@ def power_levels(arguments):
         writer = csv.DictWriter(stream, fieldnames=fields, restval="")
         writer.writeheader()
         writer.writerows(rows)
-    run = (f"{' '.join(command)} at commit {commit()}, "
-           f"{time.strftime('%Y-%m-%d', time.gmtime())}, {(time.time() - started) / 60:.1f} min")
-    (ROOT / OUT / f"{name}_run.txt").write_text(run + "\n")
-    print(run)
+    write_run(name, command, started)
 
 
 def main():
