@@ -34,21 +34,27 @@ XCB3 IB VSS cap_cmim w=36u l=36u
 XRG IB G VSS rhigh w=0.5u l=3.4u
 
 * BIAS REPLICA
-* One finger of M1 under a cascode at M2's density, with the same gate bias and the
-* same cascode gate: it runs at M1's Vgs and Vds, so I_REP = I_core/60 wherever M1's
-* short channel makes the M3 mirror drift (M1's Vds is 0.38 V at ss_cold against
-* M3's 0.64 V). A PMOS mirror turns the current round, so the tester's 0.30 V leaves
-* 0.78 V over MRPO; at 40 um and L = 0.5 um its Vsg stays near 0.5 V, which leaves
-* MRC 0.21 V at ss_cold against its Vdsat of 0.17 V. Off, the gate is held at VSS.
+* Eight fingers of M1 under a cascode at M2's density, with the same gate bias and the
+* same cascode gate: they run at M1's Vgs and Vds, so the replica follows I_core wherever
+* M1's short channel makes the M3 mirror drift (M1's Vds is 0.38 V at ss_cold against
+* M3's 0.64 V). Eight fingers, not one: each finger draws its own 2 nm length and Vt
+* offset in the kit's mismatch model, and one finger's ratio spread over 32 samples at
+* tt was sigma 7.7 % extracted against the plan's 10 % (doc/design_notes.rst). A PMOS
+* mirror of 8:1 turns the current round and scales it, so I_REP = I_core/60 at the
+* tester's 0.30 V, which leaves 0.78 V over MRPO; at L = 0.5 um and 5 um fingers both
+* sides run at one density, Vsg near 0.5 V, which leaves MRC 0.21 V at ss_cold against
+* its Vdsat of 0.17 V. Off, the gate is held at VSS and MRPU holds RD at VDD, so the
+* mirror is off outright and no node of the branch is left to leakage.
 XMIR REP_ENB REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIRP REP_ENB REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMRSN IB REP_EN RGATE VSS sg13_lv_nmos w=1u l=0.13u
 XMRSP IB REP_ENB RGATE VDD sg13_lv_pmos w=2u l=0.13u
 XMROFF RGATE REP_ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMR RDM RGATE S VSS sg13_lv_nmos w=3u l=0.13u
-XMRC RD CG RDM VSS sg13_lv_nmos w=2u l=0.13u
-XMRPD RD RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMR RDM RGATE S VSS sg13_lv_nmos w=24u l=0.13u ng=8
+XMRC RD CG RDM VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XMRPD RD RD VDD VDD sg13_lv_pmos w=320u l=0.5u ng=64
 XMRPO IREP RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XMRPU RD REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * DETECTOR
 XDET VDD VSS D DET_EN VDET lna_det

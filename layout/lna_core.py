@@ -14,8 +14,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 MOS = {
     "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 9, 0.13, 3),
     "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
-    "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 3, 0.13, 1),
-    "MRC": ("n", 2, 0.13, 1), "MRPD": ("p", 40, 0.5, 8), "MRPO": ("p", 40, 0.5, 8),
+    "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 24, 0.13, 8),
+    "MRC": ("n", 16, 0.13, 8), "MRPD": ("p", 320, 0.5, 64), "MRPO": ("p", 40, 0.5, 8),
+    "MRPU": ("p", 1, 0.13, 1),
     "MIE": ("n", 0.5, 0.13, 1), "MIEP": ("p", 1, 0.13, 1),
     "MN1": ("n", 10, 0.5, 2), "MN2": ("n", 40, 0.5, 8), "MK1": ("n", 5, 0.5, 1), "MK2": ("n", 5, 0.5, 1),
     "MP1": ("p", 4, 2, 1), "MP2": ("p", 4, 2, 1),
@@ -28,7 +29,7 @@ MOS = {
     "MPF": ("p", 16, 1, 4), "MFO": ("p", 20, 0.25, 4),
 }
 # drawn as two halves, NAMEa and NAMEb, for a common centroid
-for _name in ("MN2", "MSQ", "MNB"):
+for _name in ("MN2", "MSQ", "MNB", "MRPD"):
     _kind, _w, _l, _ng = MOS.pop(_name)
     MOS[_name + "a"] = MOS[_name + "b"] = (_kind, _w / 2, _l, _ng // 2)
 # drawn as one device, drains shared out ABBA over its four drain strips
@@ -47,7 +48,7 @@ NETS = {
     "MIR": ("REP_ENB", "REP_EN", "VSS"), "MIRP": ("REP_ENB", "REP_EN", "VDD"),
     "MRSN": ("IB", "REP_EN", "RGATE"), "MRSP": ("IB", "REP_ENB", "RGATE"),
     "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
-    "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"),
+    "MRPD": ("RD", "RD", "VDD"), "MRPO": ("IREP", "RD", "VDD"), "MRPU": ("RD", "REP_EN", "VDD"),
     "MIE": ("DET_ENB", "DET_EN", "VSS"), "MIEP": ("DET_ENB", "DET_EN", "VDD"),
     "MN1": ("NREF", "NREF", "VSS"), "MN2": ("N2D", "NREF", "NS"),
     "MK1": ("NCAS", "NCAS", "NREF"), "MK2": ("PREF", "NCAS", "N2D"),
@@ -72,7 +73,7 @@ NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "M
         "MNC2", "MNC1", "MCQ", "tie",
         ("dummy", "MSQa"), "MSQa", "MNBa", "MNBb", "MSQb", ("dummy", "MSQb"), "tie",
         ("dummy", "MNR"), "MNR", "MRP", ("dummy", "MRP"), "tie"]
-PROW = ["MIRP", "MRSP", "MRPD", "MRPO", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
+PROW = ["MIRP", "MRSP", "MRPU", "MRPDa", "MRPO", "MRPDb", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
 FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
 WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
 LEFT = ["CB3"]  # over the pair, above the channel
