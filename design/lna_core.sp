@@ -40,11 +40,13 @@ XRG IB G VSS rhigh w=0.5u l=3.4u
 * M3's 0.64 V). Eight fingers, not one: each finger draws its own 2 nm length and Vt
 * offset in the kit's mismatch model, and one finger's ratio spread over 32 samples at
 * tt was sigma 7.7 % extracted against the plan's 10 % (doc/design_notes.rst). A PMOS
-* mirror of 8:1 turns the current round and scales it, so I_REP = I_core/60 at the
-* tester's 0.30 V, which leaves 0.78 V over MRPO; at L = 0.5 um and 5 um fingers both
-* sides run at one density, Vsg near 0.5 V, which leaves MRC 0.21 V at ss_cold against
-* its Vdsat of 0.17 V. Off, the gate is held at VSS and MRPU holds RD at VDD, so the
-* mirror is off outright and no node of the branch is left to leakage.
+* mirror turns the current round and scales it down, so I_REP = I_core/60 at the
+* tester's 0.30 V, which leaves 0.78 V over MRPO against the diode's 0.5 V; at L = 0.5 um
+* that Vsd step adds about 2.4 % (an 8:1 mirror read +2.37 % at tt), so the diode has 66
+* fingers to MRPO's 8 and the ratio is 8.25. With 5 um fingers on both sides, Vsg stays
+* near 0.5 V, which leaves MRC 0.21 V at ss_cold against its Vdsat of 0.17 V. MRPO sits
+* between the diode's two halves. Off, the gate is held at VSS and MRPU holds RD at
+* VDD, so the mirror is off outright and no node of the branch is left to leakage.
 XMIR REP_ENB REP_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMIRP REP_ENB REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMRSN IB REP_EN RGATE VSS sg13_lv_nmos w=1u l=0.13u
@@ -52,7 +54,7 @@ XMRSP IB REP_ENB RGATE VDD sg13_lv_pmos w=2u l=0.13u
 XMROFF RGATE REP_ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMR RDM RGATE S VSS sg13_lv_nmos w=24u l=0.13u ng=8
 XMRC RD CG RDM VSS sg13_lv_nmos w=16u l=0.13u ng=8
-XMRPD RD RD VDD VDD sg13_lv_pmos w=320u l=0.5u ng=64
+XMRPD RD RD VDD VDD sg13_lv_pmos w=330u l=0.5u ng=66
 XMRPO IREP RD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 XMRPU RD REP_EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
