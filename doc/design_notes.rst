@@ -89,12 +89,32 @@ Replica mismatch
 ----------------
 
 Over 8 fixed-seed mismatch samples at tt the replica bench read I_REP from -21 % to
-+14 % of I_M1/60 (sigma 10.8 %), so 2 of 8 samples miss the 10 % that the whole run
-allows without mismatch. The replica is one 3 um finger of M1 at L = 0.13 um, whose
-threshold mismatch alone is several millivolts against M1's 60 fingers. It is open. A
-replica of k fingers would cut the spread by the square root of k, for k times the
-test-mode current. It stays open and is listed in ``signoff/pending`` as
-``replica_mismatch``.
++14 % of I_M1/60 (sigma 10.8 %) on the schematic, so 2 of 8 samples missed the plan's
+10 %. The replica was one 3 um finger of M1 at L = 0.13 um. The kit's mismatch model
+gives each device instance its own threshold offset (3.9 mV um over the root of its
+area) and its own length offset (2 nm, whatever its size), and the extraction writes
+each finger as an instance of its own, so M1's 60 fingers average their draws and the
+replica's one finger does not. With the core extracted, 32 samples at tt read -12.0 %
+to +21.5 % (sigma 7.7 %, 8 of 32 outside 10 %). The schematic, where M1 is one
+instance with one length draw, read sigma 9.6 % over the same 32 seeds.
+
+Fix (commits 2ec0651 and 70a58b4): the replica is eight fingers of M1 with a cascode of
+eight fingers at M2's density, and a PMOS mirror scales the current back to I_core/60,
+so the tester reads the same current. Extracted, 32 samples at tt read -2.8 % to +8.7 %
+(sigma 3.4 %) with an 8:1 mirror; the mean sat at +2.4 %, which the output's Vsd of
+0.78 V against the diode's 0.5 V gives at L = 0.5 um. The diode now has 66 fingers to the
+output's 8: -0.67 % at tt without mismatch, -3.7 % to +5.8 % over 8 samples at each of
+tt, ss_hot, ss_cold and ff_cold (hand runs), and -2.9 % to +2.2 % at the crossings and
+-3.7 % to +4.1 % over the crossings' 8 samples (doc/crossings.rst, commit 9a6fc84). The
+replica draws about 0.43 mA more in replica mode only. The sign-off configuration now
+holds the row ``replica_mismatch`` (8 samples at tt).
+
+With eight fingers the whole amplifier's operating point at ss_cold no longer converged
+with the core extracted (gmin and source stepping failed in the core bench): with the
+replica off, the mirror's diode node RD and the cascode's source RDM were held only by
+subthreshold leakage at -40 C. MRPU, a 1 um PMOS with its gate on REP_EN, now holds RD at
+VDD while the replica is off; the operating point then converged at every corner of the
+core's sign-off run.
 
 Measurement tests
 -----------------
