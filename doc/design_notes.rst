@@ -141,11 +141,11 @@ The first replica for the test pin copied the reference branch in ``lna_bias`` t
 a PMOS mirror, 1/110 of the core current by the sizes. In the whole-circuit run at
 ss_cold it read 18.3 % above I_core/110 and failed the 10 % check of ``whole_modes``:
 M1's drain sits at 0.38 V there against M3's 0.64 V, and M1's short channel makes the
-20:1 mirror lose 15 %. The replica is now one finger of M1 under a cascode at M2's
+20:1 mirror lose 15 %. The replica became one finger of M1 under a cascode at M2's
 density, biased from M3's gate and from the cascode gate, so it runs at M1's Vgs and
 Vds; a PMOS mirror turns its current round to the test pin. Operating points give
 I_core/I_REP of 58.5 (tt), 59.2 (ss_cold), 59.8 (ss_hot) and 57.3 (ff_cold) against the
-design ratio of 60.
+design ratio of 60. It is eight fingers since (Replica mismatch, above).
 
 Start-up measurement failed on a start that never settled
 ---------------------------------------------------------
