@@ -109,6 +109,15 @@ tt, ss_hot, ss_cold and ff_cold (hand runs), and -2.9 % to +2.2 % at the crossin
 replica draws about 0.43 mA more in replica mode only. The sign-off configuration now
 holds the row ``replica_mismatch`` (8 samples at tt).
 
+The first sign-off run with eight fingers (clean clone of commit d9d2ec2) failed
+``whole_modes`` at tt, ss_hot and ss_cold: I_TEST read -10.6 %, -12.5 % and -11.7 % from
+I_core/60. The whole run's post line took I_core from the current in Ls, which also
+carries the replica's own current, as I_Ls/61: right for one finger, but eight fingers
+draw 8 I_M1/60 there, so I_Ls/61 overstated I_M1/60 by 68/61. The post line now takes
+``--rep-draw 8`` and divides by 60 + 8; read again from the same run folders, the four
+corners gave -0.38 % (tt), -2.45 % (ss_hot), -1.61 % (ss_cold) and +1.74 % (ff_cold),
+with a known-answer test for the draw.
+
 With eight fingers the whole amplifier's operating point at ss_cold no longer converged
 with the core extracted (gmin and source stepping failed in the core bench): with the
 replica off, the mirror's diode node RD and the cascode's source RDM were held only by

@@ -171,6 +171,8 @@ def measure_whole(arguments, folder):
     gain_tt, delta_v_tt = rfmeas.read_calibration(project_path(arguments.cal))
     if not arguments.n_rep > 0:
         raise MeasurementError("--n-rep must be positive")
+    if not arguments.rep_draw >= 0:
+        raise MeasurementError("--rep-draw must not be negative")
     kelvin = temperature + rfmeas.ZERO_CELSIUS_KELVIN
     failures = []
 
@@ -249,11 +251,12 @@ def measure_whole(arguments, folder):
         check("det_gain", False, "no inferred gain, dV is not positive")
 
     # REPLICA MODE
-    # Magnitudes, because the sign of I_TEST is the bench's convention. The replica
-    # finger's source is S too, so I_Ls = I_M1 (1 + 1/N_rep) here: I_M1/N_rep = I_Ls/(N_rep + 1).
+    # Magnitudes, because the sign of I_TEST is the bench's convention. The replica's
+    # source is S too, and it draws D times I_M1/N_rep there before its mirror scales the
+    # current down, so I_Ls = I_M1 (1 + D/N_rep) here: I_M1/N_rep = I_Ls/(N_rep + D).
     forced("rep")
     itest = mean("i_test", "rep", "replica window")
-    expected = abs(mean("i_ls", "rep", "replica window")) / (arguments.n_rep + 1)
+    expected = abs(mean("i_ls", "rep", "replica window")) / (arguments.n_rep + arguments.rep_draw)
     figure("rep_itest_ua", abs(itest) * 1e6)
     figure("rep_expected_ua", expected * 1e6)
     if expected > 0:
@@ -356,6 +359,8 @@ def parse(argv):
     whole = command("whole", "mode checks of the whole-circuit run from whole.txt and its "
                              "timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
+    whole.add_argument("--rep-draw", type=float, required=True,
+                       help="the replica's own current through Ls, in units of I_M1/N_rep")
     whole.add_argument("--cal", required=True, help="calibration JSON, relative to the project root")
     whole.add_argument("--exit-gain-tolerance", type=float, default=0.5,
                        help="gain after the exit against the first normal window (dB)")

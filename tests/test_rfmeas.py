@@ -357,6 +357,7 @@ SW_DET_NS = (469.25, 1063.0)
 SW_REP_NS = (1125.5, 1344.25)
 DET_TAU_NS = 40.0
 I_CORE = 3.2e-3
+REP_DRAW = 8  # the replica's fingers of M1, whose current also leaves through Ls
 I_DET = 80e-6
 
 
@@ -405,7 +406,7 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
         "v(rf_out)": 1.2 + out_amplitude * tone * np.cos(phase + 2.5),
         "v(test)": test,
         "i_vdd": I_CORE + replica + 0.3e-3 + detector + spikes + 2 * replica,
-        "i_ls": I_CORE + replica,
+        "i_ls": I_CORE + REP_DRAW * replica,
         "i_test": (-rep_scale * I_CORE / 60 * between(*SW_REP_NS)
                    + (0.2e-6 if plant == "exit_itest" else 2e-9) * between(1450, 1601)),
         "sw_det": ramp(time_ns, *SW_DET_NS),
@@ -419,7 +420,7 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     calibration = folder / "cal.json"
     calibration.write_text(json.dumps({"gain_tt_db": 20.0, "delta_v_tt": delta_v_tt}))
     return ["whole", "--dir", str(folder), "--cal", str(calibration), "--n-rep", "60",
-            "--temp", str(temperature), "--vdd", "1.2"]
+            "--rep-draw", str(REP_DRAW), "--temp", str(temperature), "--vdd", "1.2"]
 
 
 def test_whole_all_checks_pass(tmp_path, capsys):
@@ -438,7 +439,7 @@ def test_whole_all_checks_pass(tmp_path, capsys):
     assert figures["det_en_rise_ns"] == pytest.approx(219.75, abs=1e-3)
     assert figures["detref_settle_pct"] == pytest.approx(-100 * detector_shortfall(430.25, 461.5),
                                                          abs=1e-3)
-    # I_Ls holds the replica finger: I_M1/60 = I_Ls/61
+    # I_Ls holds the replica's eight fingers: I_M1/60 = I_Ls/68
     assert figures["rep_expected_ua"] == pytest.approx(I_CORE / 60 * 1e6, rel=1e-6)
     assert figures["rep_error_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["exit_itest_na"] == pytest.approx(2.0, abs=1e-3)
@@ -454,6 +455,25 @@ def test_whole_counts_one_planted_fault(tmp_path, capsys, plant):
     assert code == 0
     assert figures["mode_faults"] == 1
     assert f"check {plant}:" in error and "failed: " + plant in error
+
+
+def test_whole_replica_draw_through_ls(tmp_path, capsys):
+    # The same run read as if the replica drew one finger's current through Ls:
+    # I_Ls/61 is 68/61 of I_M1/60, so I_TEST reads 10.3 % low and the check fails
+    argv = write_whole(tmp_path)
+    argv[argv.index("--rep-draw") + 1] = "1"
+    code, figures, error = run_post(argv, capsys)
+    assert code == 0
+    assert figures["rep_expected_ua"] == pytest.approx(I_CORE / 60 * 68 / 61 * 1e6, rel=1e-6)
+    assert figures["rep_error_pct"] == pytest.approx(100 * (61 / 68 - 1), abs=1e-3)
+    assert figures["mode_faults"] == 1 and "failed: rep_current" in error
+
+
+def test_whole_rejects_a_negative_replica_draw(tmp_path, capsys):
+    argv = write_whole(tmp_path)
+    argv[argv.index("--rep-draw") + 1] = "-1"
+    code, figures, error = run_post(argv, capsys)
+    assert code != 0 and "--rep-draw" in error
 
 
 def test_whole_judges_the_temperature_corrected_step(tmp_path, capsys):
