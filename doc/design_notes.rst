@@ -96,7 +96,10 @@ area) and its own length offset (2 nm, whatever its size), and the extraction wr
 each finger as an instance of its own, so M1's 60 fingers average their draws and the
 replica's one finger does not. With the core extracted, 32 samples at tt read -12.0 %
 to +21.5 % (sigma 7.7 %, 8 of 32 outside 10 %). The schematic, where M1 is one
-instance with one length draw, read sigma 9.6 % over the same 32 seeds.
+instance with one length draw, read sigma 9.6 % over the same 32 seeds. The same runs
+read the core current itself with a sigma of about 10 % (0.31 to 0.34 mA of 3.26 mA),
+from the M3 mirror's three fingers against M1 (finding R8 of the design review); the
+replica follows that current and is judged against it.
 
 Fix (commits 2ec0651 and 70a58b4): the replica is eight fingers of M1 with a cascode of
 eight fingers at M2's density, and a PMOS mirror scales the current back to I_core/60,

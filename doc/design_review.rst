@@ -9,8 +9,9 @@ review of the first cut (its netlists and the waveforms of its clean-clone CI ru
 D1 to D4 from the review of the plan for the corners, layout and model steps. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
-PASS for both configurations, the same figures, in ``README.md``). Runs outside CI are named with
-their own commit.
+PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
+both, with the eight-finger bias replica; its figures are in ``README.md``). Runs outside CI are
+named with their own commit.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +86,10 @@ their own commit.
        exceeds 5.3 mW with probability 0.23 to 0.59.
      - moderate
      - Core near 3.2 mA at tt, M3 of three of M1's fingers with N = 20.
-     - Covered now: ``power_mismatch`` (8 fixed-seed samples at tt).
+     - Covered now: ``power_mismatch`` (8 fixed-seed samples at tt). Worst sample 4.489 mW
+       in the run of df5c547 and 5.129 mW in the run of efa4f2f, whose larger extracted
+       core puts the same seeds on other draws; the core current's sigma over 32 replica
+       samples at tt was about 10 % (``doc/design_notes.rst``, Replica mismatch).
    * - R9
      - The NF budget left out the de-Q'd tank, 0.07 to 0.17 of F - 1.
      - moderate
@@ -150,7 +154,8 @@ their own commit.
        the main job runs its benches side by side.
      - Covered now: the CPU table in ``README.md`` from the CI run of commit 3fd498a:
        testmode 66 CPU-min (was 148), the whole CI 127.4 CPU-min and 25.4 min on
-       8 cores. The 30-minute wall time is met; 120 CPU-min is not (``cpu_budget``).
+       8 cores. The 30-minute wall time is met; 120 CPU-min is not (``cpu_budget``;
+       later runs in ``README.md``, Run time: 143.3 CPU-min and 27.4 min for efa4f2f).
    * - C4
      - The whole run never left test mode, so the return to normal mode was never
        simulated.
