@@ -220,7 +220,7 @@ tone windows cut testmode from 148 to 70 CPU-minutes against the run of commit 8
 |---|---|
 | `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp` |
 | `rtl/lna_ctrl.sv` | control logic; `scripts/synth_ctrl.sh` makes `build/lna_ctrl.sp` |
-| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` and `replica.sp` are block benches of the crossings; `logic.sp`, `logic_cosim.sv` and `logic_reset.sv` serve the logic bench |
+| `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` is a block bench of the crossings, `replica.sp` one of the crossings and of the sign-off row `replica_mismatch`; `logic.sp`, `logic_cosim.sv` and `logic_reset.sv` serve the logic bench |
 | `model/lna.va` | behavioural model (Verilog-A); `scripts/model_bench.py` fits it and compares it, `scripts/model_fit.py` holds the fits |
 | `flow/` | the control logic through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, `run.sh` and its Tcl hooks |
 | `crossings/` | `lna_crossings.toml`, the configuration of the crossings outside CI |
