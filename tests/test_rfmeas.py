@@ -405,7 +405,8 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
         "v(rf_in)": 0.008 * tone * np.cos(phase),
         "v(rf_out)": 1.2 + out_amplitude * tone * np.cos(phase + 2.5),
         "v(test)": test,
-        "i_vdd": I_CORE + replica + 0.3e-3 + detector + spikes + 2 * replica,
+        # in replica mode the supply feeds the replica (back through Ls) and its mirrored output
+        "i_vdd": I_CORE + 0.3e-3 + detector + spikes + (REP_DRAW + 1) * replica,
         "i_ls": I_CORE + REP_DRAW * replica,
         "i_test": (-rep_scale * I_CORE / 60 * between(*SW_REP_NS)
                    + (0.2e-6 if plant == "exit_itest" else 2e-9) * between(1450, 1601)),
