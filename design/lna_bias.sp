@@ -24,9 +24,9 @@ XMS1 SU NA VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMS2 NA SU PB VSS sg13_lv_nmos w=1u l=0.13u
 
 * CORE FEED
-* About 160 uA into M3 (1/20 of M1): 5.5 units of MPA. Headroom, ss_cold: 0.44 V
+* About 320 uA into M3 (1/10 of M1): 11 units of MPA. Headroom, ss_cold: 0.44 V
 * across MPC against its Vdsat of 0.21 V.
-XMPC IB_CORE PB VDD VDD sg13_lv_pmos w=22u l=0.5u ng=11
+XMPC IB_CORE PB VDD VDD sg13_lv_pmos w=44u l=0.5u ng=22
 
 * WIRE LOADS
 XCPW IB_CORE VSS cparasitic c=20f

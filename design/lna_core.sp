@@ -24,10 +24,12 @@ XRCG VDD CG VSS rsil w=1u l=28u
 XCCG CG VSS cap_cmim w=26u l=26u
 
 * BIAS MIRROR
-* M3: 3 fingers of M1's finger, N = 20; fed with about 160 uA by lna_bias. The diode
-* node is held by 2 pF so that M3's noise is filtered before RG.
+* M3: 6 fingers of M1's finger, N = 10; fed with about 320 uA by lna_bias. Six fingers,
+* not three: each finger is its own draw in the kit's mismatch model, and three left M3
+* alone at about 4 % sigma of the core current (review E3/F4); six give about 2.8 % for
+* +0.16 mA. The diode node is held by 2 pF so that M3's noise is filtered before RG.
 * Headroom, ss_cold: M3's Vgs of 0.64 V leaves 0.44 V across the feeding PMOS.
-XM3 IB IB VSS VSS sg13_lv_nmos w=9u l=0.13u ng=3
+XM3 IB IB VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6
 XCB3 IB VSS cap_cmim w=36u l=36u
 * RG: rhigh, 11 kOhm in .noise (7 squares of 0.5 um and the heads). Its shunt noise at
 * the gate is about 0.02 of F; RG (CB + Ct) settles the bias in about 50 ns.

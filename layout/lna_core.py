@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # SIZES (design/lna_core.sp, design/lna_det.sp)
 # name: (kind, w um, l um, ng)
 MOS = {
-    "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 9, 0.13, 3),
+    "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 18, 0.13, 6),
     "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
     "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 24, 0.13, 8),
     "MRC": ("n", 16, 0.13, 8), "MRPD": ("p", 330, 0.5, 66), "MRPO": ("p", 40, 0.5, 8),
