@@ -2,9 +2,12 @@
 import argparse
 import math
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as kdb
+
+from feed_resistance import FeedError, feeds
 
 # LAYERS
 ACTIV = (1, 0)
@@ -36,6 +39,10 @@ SEARCH_FACTOR = 2.0  # least spacing is looked for out to twice the rule
 
 # PORT LABELS: text on any metal layer of the top cell
 METAL_LAYERS = (8, 10, 30, 50, 67, 126, 134)
+
+# RF FEEDS: series resistance and current density by a resistor mesh (scripts/feed_resistance.py);
+# the currents (mA) of M1's DC path come in on the command line
+FEED_CURRENTS = ("S", "DM", "D")
 
 
 class LayoutError(Exception):
@@ -166,9 +173,14 @@ def unlabelled_ports(layout, cell, ports):
     return [port for port in ports if port.upper() not in labels]
 
 
-def measure(gds, cell_name, netlist=None):
+def measure(gds, cell_name, netlist=None, currents=None):
     layout, cell = load_cell(gds, cell_name)
     figures = latchup(layout, cell)
+    if currents is not None:
+        try:
+            figures.update(feeds(layout, cell, currents, log=lambda line: print(f"layout_rules: {line}", file=sys.stderr)))
+        except FeedError as error:
+            raise LayoutError(f"RF feeds: {error}") from error
     if netlist is not None:
         missing = unlabelled_ports(layout, cell, netlist_ports(netlist, cell_name))
         figures["ports_unlabelled"] = len(missing)
@@ -182,14 +194,40 @@ def measure(gds, cell_name, netlist=None):
     return figures
 
 
+def feed_currents(words):
+    """NAME=mA words: one positive current for each of S, DM and D, or None when none is given."""
+    if not words:
+        return None
+    currents = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        name = name.strip().upper()
+        if name not in FEED_CURRENTS or name in currents:
+            raise LayoutError(f"--current {word}: give each of {', '.join(FEED_CURRENTS)} once, as NAME=mA")
+        try:
+            currents[name] = float(value)
+        except ValueError:
+            raise LayoutError(f"--current {word}: {value!r} is not a number") from None
+        if not (math.isfinite(currents[name]) and currents[name] > 0):
+            raise LayoutError(f"--current {word}: the current must be above 0 mA")
+    missing = [name for name in FEED_CURRENTS if name not in currents]
+    if missing:
+        raise LayoutError(f"--current: no current for {' '.join(missing)}")
+    return currents
+
+
 def main():
-    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of a GDS cell")
+    parser = argparse.ArgumentParser(description="LU.b, wide-metal spacing and RF feeds of a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--netlist", help="netlist whose .subckt gives the ports that must be labelled")
+    parser.add_argument("--current", action="append", metavar="NAME=mA",
+                        help="DC current of M1's path S, DM or D (all three): measures the RF feeds")
     arguments = parser.parse_args()
     try:
-        figures = measure(arguments.gds, arguments.cell, arguments.netlist)
+        currents = feed_currents(arguments.current)
+        started = time.perf_counter()
+        figures = measure(arguments.gds, arguments.cell, arguments.netlist, currents)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
@@ -200,6 +238,7 @@ def main():
         else:
             print(f"{name} = {value:.3f}")
     # No worst distance is printed when there is nothing to measure it between.
+    print(f"layout_rules: {time.perf_counter() - started:.2f} s", file=sys.stderr)
     if figures["lub_nplus_um2"] == 0:
         print(f"layout_rules: no N+ area in the substrate of {arguments.cell}", file=sys.stderr)
     elif "lub_worst_um" not in figures:
