@@ -495,6 +495,28 @@ class Path:
                                                 f"{value:.3f} mA against {limit:g}"))
         return found
 
+    def shares(self):
+        """Each layer's part of the resistance (ohm): its dissipation over the current squared. The
+        parts add up to the whole (Tellegen), which the tests check."""
+        current = 1.0 / self.ohm
+        parts = {}
+        for level, grids in self.grids.items():
+            total = 0.0
+            for grid in grids:
+                v = np.where(grid.inside, self.potential(np.maximum(grid.ids, 0)), 0.0)
+                for faces, g, first, second in ((grid.across, grid.g_across, v[:, :-1], v[:, 1:]),
+                                                (grid.up, grid.g_up, v[:-1, :], v[1:, :])):
+                    drop = np.where(faces, first - second, 0.0)
+                    live = drop != 0
+                    total += float(np.sum(g[live] * drop[live] ** 2))
+            if total:
+                parts[level] = total / current ** 2
+        for name_, (low, high, g, _) in list(self.cut_links.items()) + list(self.terminal_links.items()):
+            total = float(np.sum(g * (self.potential(low) - self.potential(high)) ** 2))
+            if total:
+                parts[name_] = total / current ** 2
+        return parts
+
     def contact_currents(self, current_ma):
         """Greatest current of one contact of each contact terminal (mA): no limit to judge it by."""
         scale = current_ma * self.ohm
@@ -600,8 +622,9 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
     }
     figures = {f"rf_{name}_ohm": paths[name].ohm for name in ("gate", "source", "drain", "cascode_gate")}
     if log:
-        log(f"DM path (M1's drain contacts to M2's source contacts): {paths['dm'].ohm:.3f} ohm; mesh nodes "
-            + ", ".join(f"{name} {p.nodes}" for name, p in paths.items()))
+        for p in paths.values():
+            log(f"{p.name} ({p.a.name} to {p.b.name}): {p.ohm:.3f} ohm, {p.nodes} mesh nodes; "
+                + ", ".join(f"{name} {value:.3f}" for name, value in p.shares().items() if value >= 0.0005))
     worst_all = None
     ratios = {}
     for key, name in (("S", "source"), ("DM", "dm"), ("D", "drain")):
@@ -613,7 +636,8 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
         ratios[key] = ratio
         if log:
             log(f"em {key} at {currents[key]:g} mA: worst {ratio:.3f}, {where}")
-            log(f"em {key}, worst of each layer: " + ", ".join(f"{item[2].split()[0]} {item[0]:.3f}" for item in found))
+            log(f"em {key}, worst of each layer: "
+                + ", ".join(f"{item[2].split()[0]} {item[0]:.3f}" for item in found if item[0] >= 0.0005))
             for contact, value in paths[name].contact_currents(currents[key]).items():
                 log(f"em {key}: greatest current of one of the {contact} {value:.3f} mA (no kit limit)")
         if worst_all is None or ratio > worst_all:

@@ -373,7 +373,7 @@ def test_contact_array_to_device_terminal(tmp_path, gate_contacts, strip_contact
     assert figures["rf_source_ohm"] == pytest.approx(36 + DIFFUSION_CONTACT / strip_contacts, rel=1e-5)
     assert figures["rf_drain_ohm"] == pytest.approx(18 + DIFFUSION_CONTACT / strip_contacts, rel=1e-5)
     assert figures["rf_cascode_gate_ohm"] == pytest.approx(STACK + POLY_CONTACT, rel=1e-5)
-    dm = re.search(r"DM path .*?: ([\d.]+) ohm", "\n".join(lines)).group(1)
+    dm = re.search(r"DM path \(.*?\): ([\d.]+) ohm", "\n".join(lines)).group(1)
     assert float(dm) == pytest.approx(2 * DIFFUSION_CONTACT / strip_contacts, abs=2e-3)
 
 
@@ -383,6 +383,30 @@ def test_core_with_typical_metal(tmp_path):
     for name in ("rf_gate_ohm", "rf_source_ohm", "rf_drain_ohm", "rf_cascode_gate_ohm"):
         # the metal of a few um of 0.5 um strips adds under 2 ohm
         assert exact[name] < figures[name] < exact[name] + 2.0, name
+
+
+def test_shares_add_up(tmp_path):
+    # Each layer's dissipation over the current squared, summed, is the resistance
+    layout, cell = load(mini_core(tmp_path / "core.gds", gate_contacts=4, strip_contacts=4))
+    paths = []
+    original = fr.Path._solve
+
+    def keep(self, edges):
+        original(self, edges)
+        paths.append(self)
+
+    fr.Path._solve = keep
+    try:
+        fr.feeds(layout, cell, {"S": 1.0, "DM": 1.0, "D": 1.0})
+    finally:
+        fr.Path._solve = original
+    assert len(paths) == 5
+    for path in paths:
+        shares = path.shares()
+        assert sum(shares.values()) == pytest.approx(path.ohm, rel=1e-6), path.name
+    gate = paths[0].shares()
+    # a cut shares its current out by area, so a pad a little uneven under it adds a trace
+    assert [gate[name] for name in VIA_NAMES.values()] == pytest.approx(list(CUT.values()), rel=1e-4)
 
 
 def test_core_current_density(tmp_path):
