@@ -3,7 +3,9 @@
 .include lna_bias.sp
 .include lna_mux.sp
 
-.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N
+.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N rg_feed=0
+* rg_feed: the drawn core's G feed resistance, which its C-only extraction does not see;
+* 0 in every bench, set only by the records that price it (records/sweep.sp)
 
 * INPUT MATCH
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
@@ -11,7 +13,7 @@ XCB RF_IN N1 cap_cmim w=52u l=52u
 * Lg: 1/(w0^2 Ct) - Ls less CB's share, at Q = 10. Set against the extracted core, whose
 * finger-by-finger devices and wiring add about 15 % to Ct: 11 nH left the input
 * resonance low and S11 at -10.7 dB at tt.
-XLG N1 G ind_q10 l=9.5n
+XLG N1 G ind_q10 l=9.5n rx={rg_feed}
 * Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
 XLS S VSS ind_q10 l=0.45n
 

@@ -21,7 +21,10 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+* rfeed: resistance in series between Lg and the core's G port, to price the drawn G
+* feed (signoff sim ... --at rfeed=R); none unless set
+.param rfeed=0
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna rg_feed={rfeed}
 
 .control
 set wr_singlescale
