@@ -77,7 +77,8 @@ PROW = ["MIRP", "MRSP", "MRPU", "MRPDa", "MRPO", "MRPDb", "MIEP", "MCP", "MSP", 
 FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
 WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
 LEFT = ["CB3"]  # over the pair, above the channel
-TOP = ["RG", "CTT", "CTB", "RCG", "CCG", "CSQ", "CF", "RB", "CK2", "CK1", "CK3"]  # RF ends nearest the pair
+# RF ends nearest the pair; CCG third, its top plate as near M2 as the pair's other ends allow
+TOP = ["RG", "CTT", "CCG", "CTB", "RCG", "CSQ", "CF", "RB", "CK2", "CK1", "CK3"]
 # channel tracks, bottom up
 # NS and VRC lowest: the resistors below rise to them under the drops from above.
 # G between two nets that stop short of the pair, so that its track has no neighbour over it.
@@ -110,7 +111,7 @@ def put(layer, x0, y0, x1, y1):
 
 def vias(layer, x0, y0, x1, y1, size=0.19, pitch=0.48, enc=0.05):
     x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
-    nx, ny = (max(1, int((span - 2 * enc - size) / pitch) + 1) for span in (x1 - x0, y1 - y0))
+    nx, ny = (max(1, int((span - 2 * enc - size) / pitch + 1e-6) + 1) for span in (x1 - x0, y1 - y0))
     cx, cy = (x0 + x1) / 2 - (nx - 1) * pitch / 2, (y0 + y1) / 2 - (ny - 1) * pitch / 2
     for i in range(nx):
         for j in range(ny):
@@ -273,14 +274,15 @@ def mos(row, channel, name, finger=None):
     return cell
 
 
-def taps(row, x0, x1, kind):
-    """A tap rail under the row: ptap1 or ntap1 (1 um wide for NBL.a), Metal2 over it."""
+def taps(row, x0, x1, kind, metal2=True, dy=0.0):
+    """A tap rail under the row: ptap1 or ntap1 (1 um wide for NBL.a), Metal2 over it; dy moves it down."""
     length = snap(x1 - x0)
-    y0 = min(row.y(RAIL[0]), row.y(RAIL[1]))
+    y0 = min(row.y(RAIL[0]), row.y(RAIL[1])) - dy
     pcell("ptap1" if kind == "n" else "ntap1", db.DTrans(db.DTrans.R90, db.DVector(x1, y0)), w="1u", l=um(length))
     put(METAL[1], x0 + 0.2, y0 + 0.08, x1 - 0.2, y0 + 0.92)
-    put(METAL[2], x0, y0, x1, y0 + 1.0)
-    vias(VIA[1], x0 + 0.3, y0 + 0.1, x1 - 0.3, y0 + 0.9)
+    if metal2:
+        put(METAL[2], x0, y0, x1, y0 + 1.0)
+        vias(VIA[1], x0 + 0.3, y0 + 0.1, x1 - 0.3, y0 + 0.9)
 
 
 # RESISTORS
@@ -402,14 +404,12 @@ def drop(channel, net, x, y0, y1, width, vdd_rail):
 
 
 def build(path):
-    # RF PAIR AND CEXT: the island at the left
+    # RF PAIR AND CEXT: the island at the left. Sign-off extracts C only, so each feed's series
+    # resistance is the layout's own: every level of the G, S, D and CG feeds is an array of cuts.
+    # Each added fF on G (to S, VSS, and twice over to DM by Miller) moves the input match by about
+    # 0.25 % of Ct, so the feeds keep away from S, DM and the tap rail where they run along M1.
     channel = Channel(8.6)
     pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
-    # G: Cext top plate, TopVia1 and a stack down to the gate joins
-    put(TOPMETAL1, 8.0, 1.8, 12.45, 3.45)
-    topvia(11.5, 2.5, 12.12, 3.12)
-    stack(11.5, 2.5, 12.12, 3.12, 1, 5)
-    channel.riser("G", 11.81, 2.5, 3.12)
     # M1: gate bars contacted at both ends, joined at both sides
     xm1 = 13.5
     m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
@@ -422,21 +422,47 @@ def build(path):
         put(POLY, f1[0].center().x - 0.15, y0, f1[-1].center().x + 0.15, y0 + 0.3)
         for f in f1:
             put(CONT, f.center().x - 0.08, y0 + 0.07, f.center().x + 0.08, y0 + 0.23)
-        put(METAL[1], xm1 - 0.6, y0, xm1 + w1 + 0.6, y0 + 0.3)
-    put(METAL[1], xm1 - 0.6, -0.52, xm1 - 0.3, 3.52)
-    put(METAL[1], xm1 + w1 + 0.3, -0.52, xm1 + w1 + 0.6, 3.52)
-    put(METAL[1], 11.5, 2.5, xm1 - 0.3, 3.12)
-    # S: Metal2 and Metal3 straps, 1.85 um each, to Cext's bottom plate: 3.2 mA leaves at the left end
-    put(METAL[2], 3.0, 0.05, xm1 + w1, 1.9)
-    put(METAL[3], 3.0, 0.05, xm1 + w1, 1.9)
-    stack(3.0, 0.05, 9.0, 1.5, 2, 5)
+    # G: Metal1 bars, the lower one strapped by Metal2 with two rows of Via1 along it. G comes down
+    # from TopMetal1 in one block of every level under the middle of M1, below the tap rail (which is
+    # Metal1 only under the island), and the strap spreads it both ways. The block's place costs no
+    # area; a stack along the whole bar gave 3 fF a level of sidewall to S and to the rail. The upper
+    # bar is Metal1 alone, fed round the side joins: DM's Metal2 risers cross it, and Metal2 pads
+    # between them with a strap over them added 12 fF from G to DM, which Miller doubles.
+    gl, gr, xc = xm1 - 0.6, xm1 + w1 + 0.6, snap(xm1 + w1 / 2)
+    put(METAL[1], gl, -1.07, gr, -0.22)  # 0.71 um over the rail's Metal1, 0.22 um under the strips
+    put(METAL[1], gl, 3.22, gr, 3.7)
+    put(METAL[1], gl - 0.3, -1.07, gl + 0.3, 3.7)  # side joins
+    put(METAL[1], gr - 0.3, -1.07, gr + 0.3, 3.7)
+    put(METAL[2], gl, -1.07, gr - 0.3, -0.3)  # two rows of Via1; 0.75 um from S's Metal2
+    vias(VIA[1], gl, -1.07, gr - 0.3, -0.3)
+    block = (xc - 4.0, -5.5, xc + 4.0, -1.07)  # 155 cuts a level, 36 of TopVia1
+    put(METAL[2], block[0], block[1], block[2], -0.3)
+    stack(*block, 2, 5)
+    put(TOPMETAL1, *block)
+    put(TOPMETAL1, 8.0, block[1], block[0], -2.6)  # from Cext's top plate
+    vias(TOPVIA1, block[0] + 0.32, block[1] + 0.32, block[2] - 0.32, block[3] - 0.32, 0.42, 0.84, 0.1)
+    put(METAL[2], gl - 0.3, 3.22, gl + 0.3, 3.7)
+    vias(VIA[1], gl - 0.3, 3.22, gl + 0.3, 3.7)
+    vias(VIA[2], gl - 0.3, 3.22, gl + 0.3, 3.7)
+    channel.riser("G", gl, 3.22, 3.7)
+    # S: Cext's bottom plate is S; Metal2 to Metal4 under it, joined to it by 315 cuts a level, and
+    # straps of Metal2 to Metal5 on over M1's sources (6.8 mA at ff_cold in replica mode; 7 um of
+    # straps carry 14 mA). Metal2 starts 0.45 um up, 0.75 um from G's strap. Source strips widened
+    # to 0.26 um where Via1 lands.
+    for level in (2, 3, 4):
+        put(METAL[level], 0.3, -0.96, 10.4, 6.5)
+        vias(VIA[level], 0.3, -0.96, 10.4, 6.5)
+    for level in (2, 3, 4, 5):
+        put(METAL[level], 0.3, 0.45 if level == 2 else 0.05, xm1 + w1, 1.9)
     for cx in s1[0::2]:
         put(METAL[1], cx - 0.13, 0.05, cx + 0.13, 1.9)
-        vias(VIA[1], cx - 0.1, 0.05, cx + 0.1, 1.9)
-    vias(VIA[2], xm1, 0.05, xm1 + w1, 1.9)
+        vias(VIA[1], cx - 0.1, 0.45, cx + 0.1, 1.9)
+    vias(VIA[2], xm1, 0.45, xm1 + w1, 1.9)
+    vias(VIA[3], xm1, 0.05, xm1 + w1, 1.9)
+    vias(VIA[4], xm1, 0.05, xm1 + w1, 1.9)
     channel.riser("S", xm1 + 1.15, 0.05, 1.9)
-    # DM: M2 sits on M1's drains, finger on finger; Metal2 bars join the drains under each other,
-    # and a thin strap takes in M1's outer drains. No plate: it doubled DM's capacitance to S and D.
+    # DM: M2 sits on M1's drains, finger on finger; a Metal2 bar joins the drains and Metal2 risers
+    # take it to M2's sources. No plate: it doubled DM's capacitance to S and D.
     m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
     w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
     s2 = [b.center().x for b in boxes(m2, METAL[1])]
@@ -445,35 +471,41 @@ def build(path):
     top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
     s2 = [cx + xm2 for cx in s2]
     f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
-    # Strips stay 0.16 um but where a via lands: wider ones add 30% to the finger-to-finger capacitance
-    put(METAL[2], xm1, 2.45, xm1 + w1, 2.95)
+    # Strips stay 0.16 um (wider ones add to the finger-to-finger capacitance) but where the current
+    # needs more at 1 mA/um: 0.2 mA a drain strip of M1's, 0.3 mA a source strip of M2's, at 6 mA.
+    # The five outer drains' 1 mA runs along the bar, 0.55 um.
+    put(METAL[2], xm1, 2.4, xm1 + w1, 2.95)
     for cx in s1[1::2]:
-        put(METAL[1], cx - 0.13, 2.45, cx + 0.13, 2.95)
-        vias(VIA[1], cx - 0.1, 2.45, cx + 0.1, 2.95)
+        put(METAL[1], cx - 0.13, 2.0, cx + 0.13, 2.95)
+        vias(VIA[1], cx - 0.1, 2.4, cx + 0.1, 2.95)
     for cx in s2[0::2]:
-        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.35)
-        put(METAL[2], cx - 0.13, 2.45, cx + 0.13, 5.35)
+        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.7)
+        put(METAL[2], cx - 0.13, 2.4, cx + 0.13, 5.35)
         vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
     for cx in s2[1::2]:
         put(METAL[1], cx - 0.13, 5.65, cx + 0.13, 7.3)
         vias(VIA[1], cx - 0.1, 5.65, cx + 0.1, 7.3)
-    # CG: gate bar on top
-    for f in f2:
-        put(POLY, f.left, f.top - 0.01, f.right, 7.52)
-    put(POLY, f2[0].center().x - 0.15, 7.52, f2[-1].center().x + 0.15, 7.82)
-    for f in f2:
-        put(CONT, f.center().x - 0.08, 7.59, f.center().x + 0.08, 7.75)
-    put(METAL[1], xm2, 7.52, xm2 + w2, 7.82)
-    put(METAL[2], xm2 + 0.2, 7.52, xm2 + 0.7, 7.82)
-    vias(VIA[1], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
-    vias(VIA[2], xm2 + 0.3, 7.52, xm2 + 0.6, 7.82)
-    channel.riser("CG", xm2 + 0.45, 7.52, 7.82)
     # D: Metal2 and Metal3 straps and a 2 um Metal3 riser from their middle
     xd = snap(xm2 + w2 / 2)
     put(METAL[2], xm2, 5.65, xm2 + w2, 7.25)
     put(METAL[3], xm2, 5.65, xm2 + w2, 7.25)
     vias(VIA[2], xm2, 5.65, xm2 + w2, 7.25)
     channel.riser("D", xd, 5.65, 7.25, width=2.0)
+    # CG: gate bar on top, 0.77 um Metal1, and past M2's end a stack of every level under a
+    # TopMetal1 line straight up to CCG's top plate (drawn with the passives). Nothing of CG runs
+    # along D's straps.
+    for f in f2:
+        put(POLY, f.left, f.top - 0.01, f.right, 7.52)
+    put(POLY, f2[0].center().x - 0.15, 7.52, f2[-1].center().x + 0.15, 7.82)
+    for f in f2:
+        put(CONT, f.center().x - 0.08, 7.59, f.center().x + 0.08, 7.75)
+    xcg = (snap(xm2 + w2 + 0.3), 43.0)  # TopMetal1 to x - 4 keeps 1.64 um from CB3's top plate
+    put(METAL[1], xm2, 7.52, xcg[1], 8.29)
+    stack(xcg[0], 7.52, xcg[1], 9.5, 1, 5)  # Metal4 stops 0.3 um under D's track
+    put(METAL[5], xcg[1] - 4.0, 7.52, xcg[1], 10.4)
+    put(TOPMETAL1, xcg[1] - 4.0, 7.5, xcg[1], 10.9)
+    vias(TOPVIA1, xcg[1] - 3.68, 7.82, xcg[1] - 0.32, 10.4, 0.42, 0.84, 0.1)
+    channel.riser("CG", xcg[1] - 1.5, 7.52, 10.4, level=5, width=1.0)
     island = xm1 + w1 + 0.6
 
     # NMOS ROW
@@ -487,7 +519,18 @@ def build(path):
         else:
             mos(nrow, channel, entry)
     nend = nrow.xslot(nrow.slot) - 0.45
-    taps(nrow, 0.0, nend, "n")
+    # MR's source joins S's Metal4 strap over M3: the replica's share (0.8 mA at ff_cold) is more than
+    # a 0.3 um track and its single cuts carry (0.6 mA, 0.4 mA)
+    mr0, mr1 = at["MR"] - 0.45, at[("dummy", "MR")] - PITCH + 0.45
+    put(METAL[3], mr0, 0.0, mr1, 1.0)
+    vias(VIA[2], mr0, 0.0, at["MR"] + 2 * PITCH - 0.45, 0.3)  # left of its source pin's own cut
+    put(METAL[4], xm1 + w1, 0.05, mr1, 1.9)
+    vias(VIA[3], mr0, 0.05, mr1, 1.0)
+    taps(nrow, island, nend, "n")
+    # Under the island the rail is Metal1 only (G's strap crosses it) and 0.5 um lower (G's bar keeps
+    # 0.7 um from it); a Metal1 piece joins the two rails.
+    taps(nrow, 0.0, island, "n", metal2=False, dy=0.5)
+    put(METAL[1], island - 0.3, RAIL[0] - 0.5 + 0.08, island + 0.3, RAIL[1] - 0.08)
 
     # PMOS ROW: the VDD well, then the follower's well on VDET
     hp = max(MOS[name][1] / MOS[name][3] for name in MOS if MOS[name][0] == "p")
@@ -520,6 +563,11 @@ def build(path):
             pins, x = capacitor(name, x, ytop)
             for net, cx, y0, y1, width in pins:
                 drop(channel, net, cx, y0, y1, width, vdd_rail)
+                if name == "CCG" and net == "CG":  # CG's TopMetal1 line: up from M2, along over the P row
+                    yt = ytop + 0.2 - 1.7  # 1.7 um under the passives' pads
+                    put(TOPMETAL1, xcg[1] - 4.0, 7.5, xcg[1], yt)
+                    put(TOPMETAL1, xcg[1] - 4.0, yt - 3.0, cx + 0.85, yt)
+                    put(TOPMETAL1, cx - 0.85, yt - 3.0, cx + 0.85, ytop + 0.7)
     x = 0.0
     for name in LEFT:
         pins, x = capacitor(name, x, channel.top + 0.5, flip=True)  # IB's pad nearest its track's far end
@@ -531,8 +579,8 @@ def build(path):
 
     channel.draw()
     # PORTS: the RF ones on their widest metal, the others at their track's left end
-    labels = {"G": (126, 10.5, 2.6), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
-              "VSS": (10, 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail[:2]) / 2)}
+    labels = {"G": (126, 9.0, -2.5), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
+              "VSS": (10, island + 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail[:2]) / 2)}
     for net in PORTS:
         labels.setdefault(net, (50, min(channel.xs[net]) + 0.05, channel.y[net]))
     for net, (level, x, y) in labels.items():
