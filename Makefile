@@ -3,7 +3,7 @@ PYTHON ?= python3
 BENCHES := sparam noise stability iip3 power startup testmode whole replica model logic flow
 TYPICAL := vdd=1.2
 
-.PHONY: all sizing typical calibrate crossings test pytest signoff clean
+.PHONY: all sizing typical calibrate calibrate-core crossings test pytest signoff clean
 
 all: build/lna_ctrl.sp build/gds/lna_core.gds sizing
 
@@ -40,10 +40,15 @@ build/typical/%.rc:
 	signoff sim signoff/lna.toml $* --corner tt --samples 0 --at $(TYPICAL) \
 	  --out build/typical/$* > build/typical/$*.log 2>&1; echo $$? > $@
 
-# TEST-MODE CALIBRATION: the one pair (G_tt, dV_tt) from the typical testmode run, with
-# the windows of the testmode bench's post line in signoff/lna.toml
+# CALIBRATION: the test mode's one pair (G_tt, dV_tt) from the typical testmode run, with
+# the windows of the testmode bench's post line in signoff/lna.toml, and the core current's
+# nominal from the typical power run (calibrate-core alone remakes that one)
 calibrate: build/lna_ctrl.sp build/gds/lna_core.gds
-	$(PYTHON) scripts/calibrate.py
+	$(PYTHON) scripts/calibrate.py testmode
+	$(PYTHON) scripts/calibrate.py core
+
+calibrate-core: build/lna_ctrl.sp build/gds/lna_core.gds
+	$(PYTHON) scripts/calibrate.py core
 
 # CROSSINGS: each block's shortest bench outside CI, recorded in doc/crossings.rst
 CROSSINGS_JOBS ?= 2

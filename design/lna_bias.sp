@@ -1,32 +1,43 @@
 .subckt lna_bias VDD VSS IB_CORE
 
 * CONSTANT-GM CORE
-* Beta-multiplier: gm(MNA) = 2 (1 - 1/sqrt(K)) / R = 1/R with K = 4. MNA is at M1's
-* density (15 against 17.6 uA/um, L = 0.13 um), so M1's gm follows 1/R too and Re Zin = gm Ls/Ct
-* keeps the rsil spread (+-14 %) rather than the MOS one.
-* Headroom, ss_cold at 1.08 V: MNA's Vgs is 0.65 V, leaving 0.43 V across MPA against
-* its Vdsat of 0.21 V; MPB's Vsg of 0.68 V leaves 0.34 V for MNB and 0.06 V for R.
-XMNA NA NA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-XMNB PB NA NS VSS sg13_lv_nmos w=8u l=0.13u ng=8
-* R: rsil, 2.8 kOhm
-XRB NS VSS VSS rsil w=1u l=400u
-* PMOS mirror at L = 0.5 um for output resistance; each unit is 2 um
-XMPA NA PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XMPB PB PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+* Beta-multiplier with K = 16: gm(MNA) = 2 (1 - 1/sqrt(K)) / R = 1.5/R. MNA runs at M1's
+* inversion level (gm/Id 11.3 against M1's 10.7 /V at tt), so M1's gm follows 1/R too and
+* Re Zin = gm Ls/Ct keeps the rsil spread (+-14 %) rather than the MOS one.
+* Sizes for mismatch: the kit draws each instance's Vt offset as 3.9 mV um/sqrt(W L) and a
+* 2 nm length offset. MNA 2/0.13 um with MNB 8/0.13 um (K = 4) gave the pair 9.4 % sigma of
+* the core current; at L = 1 um and K = 16 it is 1.0 % (300 draws of a DC deck of this
+* block with M3 and M1). L = 1 um, not 0.39 um: the halo of the 0.13 um device holds its
+* Vt high, so the same W/L at 0.39 um sat at gm/Id 13.6 (NA 0.39 V against 0.58 V), and
+* at M1's gm/Id a 0.39 um pair gave 2.4 %.
+* Headroom, ss_cold at 1.08 V: MNA's Vgs is 0.44 V, leaving 0.64 V across MPA against
+* its Vdsat of 0.21 V; MPB's Vsg of 0.67 V leaves 0.30 V for MNB (Vdsat 0.09 V) and
+* 0.11 V for R.
+XMNA NA NA VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMNB PB NA NS VSS sg13_lv_nmos w=128u l=1u ng=32
+* R: rsil, 4.7 kOhm; 31 uA a branch at tt
+XRB NS VSS VSS rsil w=1u l=682u
+* PMOS mirror at L = 1 um for output resistance and matching; each unit is one 4/1 um
+* finger, four times the area of the 2/0.5 um unit, which gave MPA and MPB 2.0 % sigma
+* of the core current (now 0.9 %)
+XMPA NA PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+XMPB PB PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XCPB PB VDD cap_cmim w=20u l=20u
 
 * START-UP
 * The weak pull-up keeps SU high while NA is low, and MS2 then pulls PB into NA.
 * Once MNA conducts, MS1 sinks the pull-up and MS2 turns off. The pull-up is static,
-* so the loop also leaves its zero-current state with VDD already up.
+* so the loop also leaves its zero-current state with VDD already up. MS1 has MNA's
+* length: NA runs at 0.38 to 0.44 V, where a 0.13 um MS1 could not sink the pull-up
+* at ss_cold (SU sat at 0.94 V, MS2 conducted and the feed fell 2 %).
 XMSP SU VSS VDD VDD sg13_lv_pmos w=0.15u l=8u
-XMS1 SU NA VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMS1 SU NA VSS VSS sg13_lv_nmos w=2u l=1u
 XMS2 NA SU PB VSS sg13_lv_nmos w=1u l=0.13u
 
 * CORE FEED
-* About 320 uA into M3 (1/10 of M1): 11 units of MPA. Headroom, ss_cold: 0.44 V
+* About 336 uA into M3 (1/10 of M1): 11 units of MPB. Headroom, ss_cold: 0.43 V
 * across MPC against its Vdsat of 0.21 V.
-XMPC IB_CORE PB VDD VDD sg13_lv_pmos w=44u l=0.5u ng=22
+XMPC IB_CORE PB VDD VDD sg13_lv_pmos w=88u l=1u ng=22
 
 * WIRE LOADS
 XCPW IB_CORE VSS cparasitic c=20f

@@ -9,26 +9,53 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lna.toml"
 CALIBRATION = "design/testmode_cal.json"
 OUT = "build/calibrate"
-TYPICAL = ["--corner", "tt", "--samples", "0", "--at", "vdd=1.2"]
+TYPICAL_CORNER = "tt"
+TYPICAL_VDD = 1.2
+TYPICAL = ["--corner", TYPICAL_CORNER, "--samples", "0", "--at", f"vdd={TYPICAL_VDD:g}"]
 CORE = "lna_core"
+# The core current's nominal: the power bench's typical run without mismatch. Its file
+# names every file that shapes that current with its digest, and the power bench's post
+# line refuses it once one has changed.
+CORE_NOMINAL = "design/core_nominal.json"
+CORE_OUT = "build/calibrate_core"
+CORE_SOURCES = ["benches/power.sp", "design/lna.sp", "design/ind_q10.sp", "design/lna_core.sp",
+                "design/lna_det.sp", "design/lna_bias.sp", "design/lna_mux.sp",
+                "layout/lna_core.py"]
 
 
 class CalibrationError(Exception):
     pass
 
 
-def testmode_post(config):
-    """The testmode bench's post line without its --cal: the windows stay in one place."""
-    benches = [bench for bench in config.get("bench", []) if bench.get("name") == "testmode"]
+def bench_post(config, bench, flag):
+    """A bench's post line without its FLAG FILE pair: the windows stay in one place."""
+    benches = [entry for entry in config.get("bench", []) if entry.get("name") == bench]
     if len(benches) != 1 or "post" not in benches[0]:
-        raise CalibrationError(f"{CONFIG}: no single testmode bench with a post line")
+        raise CalibrationError(f"{CONFIG}: no single {bench} bench with a post line")
     words = shlex.split(benches[0]["post"])
-    if words[1:3] != ["scripts/post.py", "testmode"]:
-        raise CalibrationError(f"{CONFIG}: the testmode post line does not run post.py testmode")
-    if words.count("--cal") != 1 or words.index("--cal") + 1 >= len(words):
-        raise CalibrationError(f"{CONFIG}: the testmode post line names no single --cal file")
-    at = words.index("--cal")
+    if words[1:3] != ["scripts/post.py", bench]:
+        raise CalibrationError(f"{CONFIG}: the {bench} post line does not run post.py {bench}")
+    if words.count(flag) != 1 or words.index(flag) + 1 >= len(words):
+        raise CalibrationError(f"{CONFIG}: the {bench} post line names no single {flag} file")
+    at = words.index(flag)
     return words[1:at] + words[at + 2:]
+
+
+def testmode_post(config):
+    return bench_post(config, "testmode", "--cal")
+
+
+def power_post(config):
+    return bench_post(config, "power", "--nominal")
+
+
+def typical_temperature(config, limits):
+    """The typical corner's temperature, from the configuration or the file it includes."""
+    corners = config.get("corner", []) + limits.get("corner", [])
+    found = [corner for corner in corners if corner.get("name") == TYPICAL_CORNER]
+    if len(found) != 1 or "temp" not in found[0]:
+        raise CalibrationError(f"{CONFIG}: no single corner {TYPICAL_CORNER} with a temperature")
+    return float(found[0]["temp"])
 
 
 def core_netlist(config):
@@ -43,30 +70,61 @@ def core_netlist(config):
     return f"{CORE} extracted from {layout.replace('{cell}', CORE)}"
 
 
-def commit():
+def commit(written):
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not line.endswith(CALIBRATION)]
+               if not line.endswith(written)]
     return head + (" with uncommitted changes" if changed else "")
 
 
-def typical_folder():
-    base = ROOT / OUT / "spec" / "testmode"
-    folders = [path for path in base.glob("tt*") if "sample" not in path.name]
+def typical_folder(out=OUT, bench="testmode"):
+    base = ROOT / out / "spec" / bench
+    folders = [path for path in base.glob(f"{TYPICAL_CORNER}*") if "sample" not in path.name]
     if len(folders) != 1:
         raise CalibrationError(f"{base}: {len(folders)} typical run folders, expected 1")
     return folders[0]
 
 
-def main():
+def core_nominal():
+    """design/core_nominal.json from the power bench's typical run, with its post line."""
+    try:
+        config = tomllib.loads((ROOT / CONFIG).read_text())
+        limits = tomllib.loads((ROOT / config["include"]).read_text()) if "include" in config else {}
+        arguments = power_post(config)
+        temperature = typical_temperature(config, limits)
+        netlist = core_netlist(config)
+        revision = commit(CORE_NOMINAL)
+        # The run's own post line reads the old nominal and fails on it once it is stale;
+        # the data files it leaves are what count, and post.py fails without them.
+        simulation = subprocess.run(["signoff", "sim", CONFIG, "power", *TYPICAL,
+                                     "--out", CORE_OUT], cwd=ROOT)
+        if simulation.returncode:
+            print(f"calibrate: signoff sim exited {simulation.returncode}; "
+                  "using the data files it left", file=sys.stderr)
+        folder = typical_folder(CORE_OUT, "power")
+        run = f"power bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
+        made_by = ("make calibrate-core: scripts/calibrate.py core ran the power bench's post "
+                   f"line from {CONFIG} with --write-nominal")
+        command = [sys.executable, *arguments, "--dir", str(folder),
+                   "--write-nominal", CORE_NOMINAL, "--generated-by", made_by, "--run", run,
+                   "--corner", TYPICAL_CORNER, "--vdd", f"{TYPICAL_VDD:g}",
+                   "--temp", f"{temperature:g}", "--sources", *CORE_SOURCES]
+    except (CalibrationError, OSError, KeyError, tomllib.TOMLDecodeError,
+            subprocess.CalledProcessError) as error:
+        print(f"calibrate: error: {error}", file=sys.stderr)
+        return 1
+    return subprocess.run(command, cwd=ROOT).returncode
+
+
+def testmode_calibration():
     try:
         config = tomllib.loads((ROOT / CONFIG).read_text())
         arguments = testmode_post(config)
         netlist = core_netlist(config)
-        revision = commit()
+        revision = commit(CALIBRATION)
         # The run's own post line reads the old calibration and may fail on it; the
         # data file it leaves is what counts, and post.py fails without it.
         simulation = subprocess.run(["signoff", "sim", CONFIG, "testmode", *TYPICAL,
@@ -76,7 +134,7 @@ def main():
                   "using the data file it left", file=sys.stderr)
         folder = typical_folder()
         run = f"testmode bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
-        made_by = ("make calibrate: scripts/calibrate.py ran the testmode bench's post line "
+        made_by = ("make calibrate: scripts/calibrate.py testmode ran the testmode bench's post line "
                    f"from {CONFIG} with --write-cal")
         command = [sys.executable, *arguments, "--dir", str(folder), "--write-cal", CALIBRATION,
                    "--generated-by", made_by, "--run", run]
@@ -85,6 +143,15 @@ def main():
         print(f"calibrate: error: {error}", file=sys.stderr)
         return 1
     return subprocess.run(command, cwd=ROOT).returncode
+
+
+def main(argv=None):
+    what = sys.argv[1:] if argv is None else argv
+    jobs = {"testmode": testmode_calibration, "core": core_nominal}
+    if len(what) != 1 or what[0] not in jobs:
+        print("usage: calibrate.py testmode|core", file=sys.stderr)
+        return 2
+    return jobs[what[0]]()
 
 
 if __name__ == "__main__":

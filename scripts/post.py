@@ -153,6 +153,57 @@ def measure_startup(arguments, folder):
     figure("idd_ma", min(current) * 1e3)
 
 
+POWER_TIMELINE = {"window": 2}
+
+
+def operating_point(arguments):
+    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasurementError("no corner: give --corner or set SIGNOFF_CORNER")
+    return (corner, from_environment(arguments.vdd, "SIGNOFF_VDD", "supply (--vdd)"),
+            from_environment(arguments.temp, "SIGNOFF_TEMP", "temperature (--temp)"))
+
+
+def measure_power(arguments, folder):
+    # The supply current and the core's, read across the series loss resistor of Ls as the
+    # whole run reads it, averaged over the window of the deck's own power figure.
+    time, columns = transient(folder, "power.txt", ["i_vdd", "i_ls"])
+    supply, core = (real_column(values, name) for values, name in zip(columns, ["i_vdd", "i_ls"]))
+    span = rfmeas.read_timeline(folder / "power_windows.txt", POWER_TIMELINE)["window"]
+    supply_ma = rfmeas.window_mean(time, supply, *span, what="power window") * 1e3
+    core_ma = rfmeas.window_mean(time, core, *span, what="power window") * 1e3
+    if not core_ma > 0:
+        raise MeasurementError(f"core current {core_ma:g} mA is not positive")
+    point = operating_point(arguments)
+    figure("supply_ma", supply_ma)
+    figure("core_ma", core_ma)
+
+    if arguments.write_nominal:
+        if not (arguments.generated_by and arguments.run and arguments.sources):
+            raise MeasurementError("--write-nominal needs --generated-by, --run and --sources")
+        path = project_path(arguments.write_nominal)
+        rfmeas.write_core_nominal(path, core_ma, point, arguments.sources, PROJECT_ROOT,
+                                  arguments.generated_by, arguments.run)
+        note(f"wrote {path}")
+        return
+    try:
+        nominal_ma, nominal_point = rfmeas.read_core_nominal(project_path(arguments.nominal),
+                                                              PROJECT_ROOT)
+    except MeasurementError as error:
+        # The supply figures above do not rest on the nominal, so they stand; the core's
+        # error is left unprinted, and a row that judges it finds no value and fails.
+        note(f"post.py power: error: {error} (make calibrate-core); core_error_pct not printed")
+        return
+    if not rfmeas.same_operating_point(point, nominal_point):
+        # only the nominal's own corner has a nominal: elsewhere the current is printed alone
+        note("core_error_pct is judged at the nominal's corner "
+             f"({nominal_point[0]}, {nominal_point[1]:g} V, {nominal_point[2]:g} C) only; "
+             f"this run is at {point[0]}, {point[1]:g} V, {point[2]:g} C")
+        return
+    figure("core_nominal_ma", nominal_ma)
+    figure("core_error_pct", 100 * (core_ma / nominal_ma - 1))
+
+
 WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
                  "sw_det", "sw_rep", "det_en"]
 WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2, "test_en_rise": 1, "det_off": 2,
@@ -356,6 +407,21 @@ def parse(argv):
     window(startup, "--final", "window of the settled current (s)")
     startup.add_argument("--floor-ua", type=float, default=1.0,
                          help="least half-width of the settling band (uA)")
+    power = command("power", "supply and core current from power.txt over the window in "
+                             "power_windows.txt, the core's against the typical run's")
+    nominal = power.add_mutually_exclusive_group(required=True)
+    nominal.add_argument("--nominal", help="nominal JSON, relative to the project root")
+    nominal.add_argument("--write-nominal", metavar="FILE",
+                         help="write the nominal JSON from this run instead")
+    power.add_argument("--generated-by", help="with --write-nominal: what made the file")
+    power.add_argument("--run", help="with --write-nominal: the run it comes from")
+    power.add_argument("--sources", nargs="+", metavar="FILE",
+                       help="with --write-nominal: the files the run depends on, relative to "
+                            "the project root; the nominal is stale once one changes")
+    power.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
+    power.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
+    power.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
+
     whole = command("whole", "mode checks of the whole-circuit run from whole.txt and its "
                              "timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
@@ -377,6 +443,7 @@ MEASUREMENTS = {
     "iip3": measure_iip3,
     "testmode": measure_testmode,
     "startup": measure_startup,
+    "power": measure_power,
     "whole": measure_whole,
 }
 

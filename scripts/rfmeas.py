@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import warnings
@@ -327,6 +328,67 @@ def write_calibration(path, gain_tt_db, delta_v_tt, generated_by, run):
     content = {"generated_by": generated_by, "run": run,
                "gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}")}
     Path(path).write_text(json.dumps(content, indent=2) + "\n")
+
+
+# NOMINAL CORE CURRENT
+# The typical run's core current, against which the mismatch samples are judged. The file
+# names the files that made it with their SHA-256, and a reading fails once any of them
+# has changed, so a stale nominal stops the figure instead of moving it.
+
+def file_digest(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: source file not found")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def write_core_nominal(path, core_ma, operating_point, sources, root, generated_by, run):
+    if not (math.isfinite(core_ma) and core_ma > 0):
+        raise MeasurementError(f"nominal core current {core_ma:g} mA is not positive")
+    if not (generated_by.strip() and run.strip()):
+        raise MeasurementError("a nominal must say what made it and from which run")
+    if not sources:
+        raise MeasurementError("a nominal must name the files it comes from")
+    corner, vdd, temp = operating_point
+    content = {"generated_by": generated_by, "run": run,
+               "corner": corner, "vdd": float(vdd), "temp": float(temp),
+               "core_ma": float(f"{core_ma:.6g}"),
+               "sources": {name: file_digest(Path(root) / name) for name in sources}}
+    Path(path).write_text(json.dumps(content, indent=2) + "\n")
+
+
+def read_core_nominal(path, root):
+    """(core_ma, (corner, vdd, temp)) from a nominal file whose sources are unchanged."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: nominal file not found")
+    try:
+        content = json.loads(path.read_text())
+        core_ma = float(content["core_ma"])
+        operating_point = (str(content["corner"]), float(content["vdd"]), float(content["temp"]))
+        sources = dict(content["sources"])
+        provenance = str(content["generated_by"]).strip() and str(content["run"]).strip()
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: unreadable nominal ({error!r})") from None
+    if not (math.isfinite(core_ma) and core_ma > 0):
+        raise MeasurementError(f"{path}: nominal core current {core_ma:g} mA is not positive")
+    if not provenance:
+        raise MeasurementError(f"{path}: the nominal does not say what made it")
+    if not sources:
+        raise MeasurementError(f"{path}: the nominal names no source files")
+    changed = [name for name, digest in sorted(sources.items())
+               if file_digest(Path(root) / name) != digest]
+    if changed:
+        raise MeasurementError(f"{path} is stale: {', '.join(changed)} changed since it was "
+                               "made; remake it from the typical run")
+    return core_ma, operating_point
+
+
+def same_operating_point(first, second):
+    corner, vdd, temp = first
+    other_corner, other_vdd, other_temp = second
+    return (corner == other_corner and math.isclose(vdd, other_vdd, abs_tol=1e-9)
+            and math.isclose(temp, other_temp, abs_tol=1e-9))
 
 
 # BENCH TIMELINES
