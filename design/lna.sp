@@ -12,8 +12,9 @@
 XCB RF_IN N1 cap_cmim w=52u l=52u
 * Lg: 1/(w0^2 Ct) - Ls less CB's share, at Q = 10. Set against the extracted core, whose
 * finger-by-finger devices and wiring add about 15 % to Ct: 11 nH left the input
-* resonance low and S11 at -10.7 dB at tt.
-XLG N1 G ind_q10 l=9.5n rx={rg_feed}
+* resonance low and S11 at -10.7 dB at tt. The G feed's via arrays and strap add about
+* 12 fF at G; 9.3 nH puts the band's worst S11 back at -19.2 dB at tt (-18.1 with 9.5).
+XLG N1 G ind_q10 l=9.3n rx={rg_feed}
 * Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
 XLS S VSS ind_q10 l=0.45n
 
