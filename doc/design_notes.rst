@@ -463,3 +463,93 @@ in MAKEFLAGS reached OpenROAD-flow-scripts' make through the bench, which then r
 floorplan steps in parallel. ``flow/run.sh`` now drops MAKEFLAGS, MFLAGS and MAKELEVEL
 before it calls the flow; ``make typical BENCHES="flow logic" TYPICAL_JOBS=2`` then gave
 the sign-off run's slack and counts.
+
+RF feeds through single cuts
+----------------------------
+
+The review of commit 36da568 read the drawn core and found M1's gate fed from the G pin
+(TopMetal1 over Cext) through one TopVia1 and one cut of each of Via4 to Via1, and M2's
+forty gates fed from CCG through single cuts and a 0.3 um Metal4 track of the channel
+(review E1). Cause: each feed ended in one stack, and the C-only extraction joins a net
+whatever its cuts, so nothing saw it. The rule script's resistor mesh
+(``scripts/feed_resistance.py``, typical kit figures) read G 39.6 ohm (38.3 of it in the
+cuts), S 1.05, D 0.33 and CG 60.9 ohm (16.3 in the Metal4 track) on the GDS of commit
+3e101c7, and M1's DC path at 1.21 times the tech LEF's current density, on M2's 0.16 um
+source strips at 6 mA. With 38 ohm between Lg and G the frequency-sweep record at tt
+gave NF 4.23 dB against 2.07, gain 13.3 dB against 18.8 and S11 -12.4 dB
+(``records/sweep.sp --at rfeed=38``, commit 12a72ba).
+
+The first fix, arrays of cuts along both of M1's gate bars with Metal3 to Metal5 over
+the upper one, added 55 fF at G (G-S 24, G-DM 12, G-VSS 17 fF of sidewall coupling at
+0.24 um spacing) and took S11 at tt to -11.5 dB and the gain to 17.6 dB. Now G comes down
+in one block of every level (8 x 4.4 um) under the middle of M1, below the tap rail where
+there was nothing, and spreads both ways along a Metal2 strap over the lower gate bar
+with two rows of Via1; the upper bar stays Metal1, joined to the lower at both sides. S
+runs on Metal2 to Metal5 plates under Cext and straps over M1, and the replica's source
+joins S's strap directly; M1's drain and M2's source strips are widened where the current
+leaves them; CG runs on a TopMetal1 line from a stack at M2's end to CCG, now third in the
+passives row. The mesh reads G 0.641, S 0.262, D 0.333 and CG 3.18 ohm, and M1's path
+0.948 of the current limit (commit 39057f8). The feeds add about 12 fF at G, which moved
+the worst in-band S11 at tt from -20.2 to -18.1 dB; Lg went from 9.5 to 9.3 nH (-19.2 dB
+at tt, -15.6 dB at ss_hot; sparam at the four corners with 9.5, 9.3 and 9.2 nH).
+
+Not fixed: the replica's own branch (RDM and RD, 0.3 um Metal4 tracks with single cuts at
+their risers) carries the replica's eight fingers, up to about 0.8 mA in replica mode at
+ff_cold, against 0.6 mA for the track and 0.4 mA a cut in the tech LEF. The replica runs
+only while a tester reads it, so the branch carries no current in service; the em_ratio
+row judges M1's path only.
+
+Test pin leaking at fast and hot
+--------------------------------
+
+The review's whole run at ff, 1.08 V, 105 C (res and cap bcs) read 18.2 mV at TEST in
+normal mode through the tester's 1 MOhm against the run's 10 mV (review E5): about 18 nA
+through the two off transmission gates from VDET (about 0.7 V) and the replica's output.
+Cause: an off gate with its whole source voltage across it leaks in subthreshold, and at
+fast and hot that is tens of nA for 4 and 8 um devices. Fix: each path is a T-switch,
+two gates in series with their middle node held at VSS while the switch is open, each
+gate twice the old width so that the closed switch keeps its resistance. A block deck of
+the mux alone (not kept) with VDET at 0.75 V and the replica's output at VDD read
+50.2 mV across 1 MOhm with one gate and 0.70 mV with the T-switch at ff_hot_lv. The whole run at
+ff_hot_lv (``signoff sim crossings/lna_crossings.toml whole --corner ff_hot_lv``, the
+mux of commit 3dd10f0) read 0.65 mV in normal mode, mode_faults 0, and 41.1 nA into
+the tester's 0.30 V after the exit (the 0.1 uA check). Into the forced 0.30 V the
+pin-side gate now has the whole 0.30 V across it: the normal bench reads 41.2 nA at
+ff_hot_lv against 9.2 nA with one gate, inside the 100 nA budget. A pin-side NMOS at
+L = 0.26 um, tried to cut that, read 604 nA: at this kit's short length the threshold is
+raised, so the longer device leaks more.
+
+Core current over mismatch
+--------------------------
+
+Over 8 fixed-seed samples at tt the power reached 5.129 mW, +25 % of nominal (review E3).
+After M3 became six fingers, the same samples still read the core current from -19.3 %
+to +8.7 % (power up to 4.694 mW, power bench with the bias of commit 3e101c7). Cause: the
+reference pair. The kit draws each instance's threshold offset as 3.9 mV um over the root
+of its area, with a 2 nm length offset, and in a beta-multiplier the pair's offset lands
+across R, which carried about 84 mV. A DC deck of lna_bias with M3 and M1 as finger
+instances (300 draws a source, the others' mismatch off) gave the pair 9.4 % sigma of the
+core current, the PMOS mirror 2.0 %, MPC 0.4 % and M3 2.8 %.
+
+Fix (commit c77b377): the pair at L = 1 um with K = 16 (MNA 8/1 um, MNB 128/1 um, rsil of
+682 squares) and PMOS units of one 4/1 um finger, at the same current. The budget is now
+pair 1.0 %, PMOS 0.9 %, MPC 0.2 %, M3 2.8 %: 3.2 % in all, and the 8 samples read -5.8 %
+to +1.7 % with power up to 4.353 mW. Three times L with W/L kept, as planned, did not
+hold the inversion level in this kit: the 0.13 um device's threshold is raised at short
+length, so a 0.39 um MNA sat at gm/Id 13.6 with NA at 0.39 V; at L = 1 um MNA runs at
+gm/Id 11.3 against M1's 10.7. M1's gm now follows the 1 um MNA less closely over the
+corners (gm1 R from tt: +10, -17, -11 % at ss_hot, ss_cold, ff_cold, against -6, -19,
++4 % before), and the gain spread is +0.9/-1.7 dB against tt.
+
+Start-up leg left on with the longer pair
+-----------------------------------------
+
+With the pair at L = 0.39 to 1 um, NA sits at 0.38 to 0.46 V, and a 0.13 um MS1 could not
+sink the start-up pull-up there: SU sat at 0.72 V (0.39 um pair) or 0.94 V (1 um pair) at
+ss_cold, MS2 kept conducting and the feed fell 2 %. MS1 now has MNA's length, and SU is
+7 to 11 mV at every corner. The held-at-zero release now settles to 98 % in 0.35, 0.39,
+0.55 and 0.26 us at tt, ss_hot, ss_cold and ff_cold, against 0.42, 0.59, 0.99 and
+0.30 us before: the larger reference leaves zero sooner (10 % at 0.10 us against 0.54 us
+at ss_cold), and its rise from 10 % to 98 % takes 0.45 us in both. Without MS2 (the
+planted fault bias_no_startup) it now also leaves zero on its own at tt and ss_hot; the
+fault is caught at ss_cold and ff_cold, where the supply current stays at 0 mA.

@@ -6,7 +6,11 @@ finding below came with a failing case; the table keeps the case, its severity, 
 and the test or run that covers it. Findings R1 to R9 are from the first review of the
 plan, T1 and T2 from a second review of the plan and the specification, C1 to C7 from a
 review of the first cut (its netlists and the waveforms of its clean-clone CI run), and
-D1 to D4 from the review of the plan for the corners, layout and model steps. "Covered
+D1 to D4 from the review of the plan for the corners, layout and model steps, E1 to E5
+from the review of the signed-off design (commit 36da568: its netlists, its GDS and the
+waveforms of a clean-clone CI run), and F1 to F5 from the review of the plan beyond the
+specification (power-down, gain step, RF feeds); F1 to F3 belong to the power-down and
+gain-step steps and stay open until those are built. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
@@ -217,3 +221,105 @@ named with their own commit.
      - The tester's 0.30 V force stays on after the exit, and high impedance is judged by
        ``|I_TEST| < 0.1 uA`` with both switches low.
      - Covered now: ``whole_modes``.
+   * - E1
+     - M1's gate was fed from the G pin through one TopVia1 and one cut of each of Via4 to
+       Via1 (38 ohm at typical figures, 82 at the high ones) and M2's gates from CCG
+       through single cuts and a 0.3 um Metal4 track (about 80 ohm), all unseen by the
+       C-only extraction; with 38 ohm in series NF 4.23 dB, gain 13.3 dB, S11 -12.4 dB at
+       tt.
+     - serious
+     - G comes down in one block of every level under M1 and spreads along a Metal2 strap
+       over the lower gate bar; S on Metal2 to Metal5 plates and straps; CG on a TopMetal1
+       line to CCG; M1's drain and M2's source strips widened where the current leaves
+       them; Lg 9.3 nH for the 12 fF the feeds add at G (``doc/design_notes.rst``, RF
+       feeds through single cuts).
+     - Covered now: ``rf_gate_ohm``, ``rf_source_ohm``, ``rf_drain_ohm``,
+       ``rf_cascode_gate_ohm`` and ``em_ratio`` in ``signoff/lna_core.toml`` (E2), and the
+       frequency-sweep record with the measured G feed in series (``datasheet.rst``).
+   * - E2
+     - Nothing measured the drawn feeds' series resistance or the current density of M1's
+       DC path.
+     - serious
+     - ``scripts/feed_resistance.py``: a resistor mesh on the drawn shapes of each net,
+       traced from its label, with the kit's typical extraction figures; terminals are the
+       device's contacts; the current density is judged across every wire cross-section
+       and every cut against the tech LEF.
+     - Covered now: the five rows above and ``tests/test_feed_resistance.py`` (one cut
+       against arrays of 4 and 16, straps of known squares, stacks in both orders,
+       contact arrays, cross-section and cut currents, missing or garbled GDS, labels and
+       nets that fail).
+   * - E3
+     - Over the 8 samples at tt the normal-mode power reached 5.129 mW against 4.094 mW
+       nominal, 3 % inside 5.3 mW; the reference's small pair and M3's three fingers set
+       the spread.
+     - moderate
+     - Sigma budget (DC deck of lna_bias with M3 and M1 as finger instances, 300 draws a
+       source): pair 9.4 %, PMOS mirror 2.0 %, MPC 0.4 %, M3 2.8 % of the core current
+       after M3 became six fingers (N = 10); with the pair at L = 1 um and K = 16 and PMOS
+       units of one 4/1 um finger, 1.0, 0.9, 0.2 and 2.8 %, 3.2 % in all, at the same
+       current (``doc/design_notes.rst``, Core current over mismatch).
+     - Covered now: ``core_current_mismatch`` (+-10 %) and ``power_mismatch_budget``
+       (4.8 mW) in ``signoff/lna.toml``, 8 fixed-seed samples at tt, with the nominal
+       from ``make calibrate-core``.
+   * - E4
+     - The datasheet gave only the typical power, while the constant-gm reference lets the
+       supply current span about 2 to 5.9 mA over the corners.
+     - minor
+     - The datasheet gives the supply current and power at each locked corner and the
+       crossings, greatest first.
+     - Covered now: the startup bench's supply current at the four corners in the
+       sign-off run and at the crossings (``doc/crossings.rst``, with ff at 1.32 V and
+       105 C added), tabulated by ``scripts/datasheet.py``.
+   * - E5
+     - The whole run at ff, 1.08 V, 105 C read 18.2 mV at TEST in normal mode through the
+       tester's 1 MOhm against 10 mV: about 18 nA through the two off transmission gates;
+       the crossings ran only the normal bench there.
+     - moderate
+     - Each mux path is a T-switch, its middle node held at VSS while open
+       (``doc/design_notes.rst``, Test pin leaking at fast and hot).
+     - Covered outside CI: the whole run at ff_hot_lv in ``make crossings``
+       (``doc/crossings.rst``); the normal bench at ff, 1.32 V, 105 C joins the
+       crossings. In CI: ``whole_modes`` at the four corners.
+   * - F1
+     - Held at zero as the power-down state, the reference's start-up leg stays armed and
+       draws 0.2 to 0.65 mA from the PB clamp into the NA clamp; the static pull-up leaves
+       about 0.45 uA.
+     - serious
+     - The start-up leg armed by EN: pull-up sourced from EN, SU held low while EN = 0.
+     - Open: the power-down step (EN), the next work item; not built yet.
+   * - F2
+     - Held in reset, each kit flip-flop still draws about 0.6 uA on its clock pin at
+       32 MHz, 8 to 9 uA in all, so an off-current check with the clock running fails.
+     - serious
+     - The whole run stops the clock in its off window; the clock-running figure is
+       stated, not gated.
+     - Open: the power-down step (EN), the next work item; not built yet.
+   * - F3
+     - GAIN edges with the tone held on through the settling would add 20 to 30 min a
+       whole run; the new benches with bursts still add about 97 CPU-min.
+     - serious
+     - Tone bursts in short benches; the whole run keeps one EN cycle with the tone off
+       and one GAIN edge with two bursts; every new run's ms a point in the CPU table.
+     - Open: the power-down and gain-step steps, not built yet. The runs of this step
+       are in the README's CPU table.
+   * - F4
+     - M3 of three fingers alone gives about 4 % sigma of the core current; bringing the
+       reference to 2 % at M1's density needs K = 16 and 9 times the area, and more area
+       slows the reference's release from a held zero toward the 2 us wake-up row.
+     - serious
+     - Sigma budget written (E3); M3 of six fingers; pair at L = 1 um, K = 16, PMOS units
+       of 4/1 um; the hold release at the four corners kept in the design note (0.35,
+       0.39, 0.55, 0.26 us to 98 % at tt, ss_hot, ss_cold, ff_cold, faster than before);
+       the EN-edge kick belongs to the power-down step.
+     - Covered now: ``core_current_mismatch``, ``power_mismatch_budget`` and the startup
+       rows; wake_us open with the power-down step.
+   * - F5
+     - em_ratio at M1's typical 3.2 mA would pass a feed that is 1.6 to 1.8 times over the
+       kit's limits at ff_cold and in replica mode; the gain step's steering feed to VDD
+       is not on the list.
+     - moderate
+     - Each path is judged at its greatest current over the corners and crossings, printed
+       beside its ratio: S with the replica's 8/60 share, DM and D at the core's whole
+       current; the steering feed joins with the gain step.
+     - Covered now: ``em_ratio`` with ``em_current_s_ma``, ``em_current_dm_ma`` and
+       ``em_current_d_ma``; the steering feed open with the gain step.

@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,7 +51,7 @@ MODEL_FIGURES = [("gain_db", "Gain at 2.44 GHz", "dB"), ("s11_db", "S11, worst i
 # TopMetal2, and its keep-out on each side. Outer size from the modified Wheeler
 # expression of "Simple accurate expressions for planar spiral inductances" (IEEE JSSC,
 # 1999), square spiral: L = 2.34 mu0 n^2 d_avg / (1 + 2.75 rho).
-INDUCTORS = [("Lg", 9.5e-9, 5.5), ("Ld", 9.0e-9, 5.5), ("Ls", 0.45e-9, 1.5)]
+INDUCTORS = [("Lg", 9.3e-9, 5.5), ("Ld", 9.0e-9, 5.5), ("Ls", 0.45e-9, 1.5)]
 SPIRAL_WIDTH = 10e-6
 SPIRAL_SPACE = 3e-6
 KEEP_OUT = 25e-6
@@ -155,6 +156,82 @@ def characteristics(values, run, model_runs):
                    rows)
     if missing:
         lines += ["", "Not in that run, so not listed: " + ", ".join(missing) + "."]
+    return lines
+
+
+# SUPPLY CURRENT AND POWER
+# The startup bench's supply current after start-up, at the locked corners of the sign-off
+# run and at the crossings of doc/crossings.rst, times each corner's supply
+LOCKED_CORNERS = ROOT / "signoff" / "lna.limits.toml"
+CROSSINGS_CONFIG = ROOT / "crossings" / "lna_crossings.toml"
+CROSSINGS_RECORD = ROOT / "doc" / "crossings.rst"
+SUPPLY_ROW = "startup_current"
+
+
+def corner_supplies(path):
+    """Corner name -> (process, vdd, temp) of a configuration's [[corner]] tables."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found")
+    corners = tomllib.loads(path.read_text()).get("corner", [])
+    if not corners:
+        raise DatasheetError(f"{path}: no corners")
+    return {corner["name"]: (corner["process"], float(corner["vdd"]), float(corner["temp"]))
+            for corner in corners}
+
+
+def crossing_currents(text, row=SUPPLY_ROW):
+    """(corner, value) of one row of the crossings record's table."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == row:
+            if len(words) < 4 or words[-1] not in ("pass", "miss"):
+                raise DatasheetError(f"{CROSSINGS_RECORD.name}: unreadable line '{line.strip()}'")
+            try:
+                found.append((words[1], float(words[-2])))
+            except ValueError:
+                raise DatasheetError(f"{CROSSINGS_RECORD.name}: value '{words[-2]}' of {row} is not a "
+                                     "number") from None
+    if not found:
+        raise DatasheetError(f"{CROSSINGS_RECORD.name}: no {row} rows")
+    return found
+
+
+def commit_of(text):
+    for line in text.splitlines():
+        if line.startswith("- commit: "):
+            return line.split(":", 1)[1].strip()
+    raise DatasheetError(f"{CROSSINGS_RECORD.name}: names no commit")
+
+
+def supply_rows(locked, crossings, locked_corners, crossing_corners):
+    """Rows of corner, process, vdd, temp, current, power, source; greatest power first."""
+    rows = []
+    for entries, corners, source in ((locked, locked_corners, "sign-off run"),
+                                     (crossings, crossing_corners, "crossings")):
+        for corner, current in entries:
+            if corner not in corners:
+                raise DatasheetError(f"supply current at unknown corner {corner}")
+            process, vdd, temp = corners[corner]
+            rows.append((corner, process, vdd, temp, current, current * vdd, source))
+    return sorted(rows, key=lambda row: -row[5])
+
+
+def supply(values, run):
+    locked = values.get(SUPPLY_ROW)
+    if not locked:
+        raise DatasheetError(f"the sign-off run holds no {SUPPLY_ROW} values")
+    if not CROSSINGS_RECORD.is_file():
+        raise DatasheetError(f"{CROSSINGS_RECORD}: not found")
+    record = CROSSINGS_RECORD.read_text()
+    rows = supply_rows(locked, crossing_currents(record), corner_supplies(LOCKED_CORNERS),
+                       corner_supplies(CROSSINGS_CONFIG))
+    lines = [f"Normal mode after start-up (the startup bench's supply current, whole macro with its "
+             f"logic clocked): the locked corners from {run}; the crossings from ``make crossings`` "
+             f"at commit {commit_of(record)} (``doc/crossings.rst``). Greatest power first.", ""]
+    lines += table(["Corner", "Process", "VDD (V)", "Temp (C)", "Current (mA)", "Power (mW)", "Source"],
+                   [[corner, process, f"{vdd:g}", f"{temp:g}", number(current), number(power), source]
+                    for corner, process, vdd, temp, current, power, source in rows])
     return lines
 
 
@@ -365,6 +442,7 @@ def main():
         text = DATASHEET.read_text()
         runs = model_runs(arguments.signoff)
         text = replace_section(text, "CHARACTERISTICS", characteristics(values, arguments.run, runs))
+        text = replace_section(text, "SUPPLY", supply(values, arguments.run))
         text = replace_section(text, "MODEL", model(runs, arguments.run))
         text = replace_section(text, "CALIBRATION", calibration())
         text = replace_section(text, "AREA", area())
