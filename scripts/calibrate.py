@@ -88,6 +88,17 @@ def typical_folder(out=OUT, bench="testmode"):
     return folders[0]
 
 
+def typical_run(bench, out):
+    """The bench's typical run without mismatch, and its run folder. The run's own post line
+    reads the old calibration file and may fail on it once it is stale; the data files the
+    run leaves are what count, and post.py fails without them."""
+    simulation = subprocess.run(["signoff", "sim", CONFIG, bench, *TYPICAL, "--out", out], cwd=ROOT)
+    if simulation.returncode:
+        print(f"calibrate: signoff sim exited {simulation.returncode}; "
+              "using the data files it left", file=sys.stderr)
+    return typical_folder(out, bench)
+
+
 def core_nominal():
     """design/core_nominal.json from the power bench's typical run, with its post line."""
     try:
@@ -97,14 +108,7 @@ def core_nominal():
         temperature = typical_temperature(config, limits)
         netlist = core_netlist(config)
         revision = commit(CORE_NOMINAL)
-        # The run's own post line reads the old nominal and fails on it once it is stale;
-        # the data files it leaves are what count, and post.py fails without them.
-        simulation = subprocess.run(["signoff", "sim", CONFIG, "power", *TYPICAL,
-                                     "--out", CORE_OUT], cwd=ROOT)
-        if simulation.returncode:
-            print(f"calibrate: signoff sim exited {simulation.returncode}; "
-                  "using the data files it left", file=sys.stderr)
-        folder = typical_folder(CORE_OUT, "power")
+        folder = typical_run("power", CORE_OUT)
         run = f"power bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
         made_by = ("make calibrate-core: scripts/calibrate.py core ran the power bench's post "
                    f"line from {CONFIG} with --write-nominal")
@@ -125,14 +129,7 @@ def testmode_calibration():
         arguments = testmode_post(config)
         netlist = core_netlist(config)
         revision = commit(CALIBRATION)
-        # The run's own post line reads the old calibration and may fail on it; the
-        # data file it leaves is what counts, and post.py fails without it.
-        simulation = subprocess.run(["signoff", "sim", CONFIG, "testmode", *TYPICAL,
-                                     "--out", OUT], cwd=ROOT)
-        if simulation.returncode:
-            print(f"calibrate: signoff sim exited {simulation.returncode}; "
-                  "using the data file it left", file=sys.stderr)
-        folder = typical_folder()
+        folder = typical_run("testmode", OUT)
         run = f"testmode bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
         made_by = ("make calibrate: scripts/calibrate.py testmode ran the testmode bench's post line "
                    f"from {CONFIG} with --write-cal")

@@ -11,7 +11,9 @@ test mode.
 
 The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
 `layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
-C-only extraction. The corners are closed on the extracted core. A Verilog-A model
+C-only extraction. Since that extraction sees no wiring resistance, the project's rule
+script measures the drawn RF feeds from the GDS with a resistor mesh (G, S, D and the
+cascode gate, and the current density of M1's DC path) as rows of the core's sign-off. The corners are closed on the extracted core. A Verilog-A model
 (`model/lna.va`, compiled by OpenVAF) takes its parameters from block runs at each
 corner and follows the transistors' gain; the control logic has its own self-checking
 bench around that model, a reset test on its kit-cell netlist, and a run through the
@@ -34,7 +36,7 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
                                         +----^ IB_CORE -------^ DET_EN ----- VDET ---+
                                              |                |               |
  CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-      (2-flop synchronisers, break-before-make)   lna_bias (constant gm)   lna_mux (2 TGs) -- TEST
+      (2-flop synchronisers, break-before-make)   lna_bias (constant gm)   lna_mux (2 T-switches) -- TEST
 ```
 
 ## Pins
@@ -159,8 +161,11 @@ the model's fits and the flow's report reader, then the sign-off runs of
 Other targets: `make sizing` prints the device sizes with the equations they come from
 (from a short kit sweep), `make calibrate` remakes the test-mode calibration pair
 `design/testmode_cal.json` from the typical testmode run with the windows of the testmode
-bench's post line in `signoff/lna.toml`, and `make build/lna_ctrl.sp` synthesises the
-control logic to kit cells.
+bench's post line in `signoff/lna.toml`, and the core current's nominal
+`design/core_nominal.json` from the typical power run (`make calibrate-core` remakes that
+one alone; the nominal names the files it rests on, and the `core_current_mismatch` row
+fails for want of a value once one of them has changed), and `make build/lna_ctrl.sp`
+synthesises the control logic to kit cells.
 
 `make crossings` runs each block's shortest bench outside CI at the crossings of the
 specification's ranges (`crossings/lna_crossings.toml`, on `CROSSINGS_JOBS` cores, 2 by
@@ -218,14 +223,14 @@ tone windows cut testmode from 148 to 70 CPU-minutes against the run of commit 8
 
 | Path | Content |
 |---|---|
-| `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp` |
+| `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp`; the generated `testmode_cal.json` and `core_nominal.json` (`make calibrate`) |
 | `rtl/lna_ctrl.sv` | control logic; `scripts/synth_ctrl.sh` makes `build/lna_ctrl.sp` |
 | `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` is a block bench of the crossings, `replica.sp` one of the crossings and of the sign-off row `replica_mismatch`; `logic.sp`, `logic_cosim.sv` and `logic_reset.sv` serve the logic bench |
 | `model/lna.va` | behavioural model (Verilog-A); `scripts/model_bench.py` fits it and compares it, `scripts/model_fit.py` holds the fits |
 | `flow/` | the control logic through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, `run.sh` and its Tcl hooks |
 | `crossings/` | `lna_crossings.toml`, the configuration of the crossings outside CI |
 | `records/` | `lna_records.toml` and decks of the records outside CI (frequency sweep, tone levels) |
-| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the typical table, `calibrate.py`, `crossings.py`, the model's bench and records, the logic bench (`logic_bench.py`, `logic_check.py`), the flow's report reader, records and datasheet (`records.py`, `datasheet.py`, `datasheet_plots.py`) |
+| `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the layout rules (`layout_rules.py`, with `feed_resistance.py` for the RF feeds' resistance and current density), the typical table, `calibrate.py`, `crossings.py`, the model's bench and records, the logic bench (`logic_bench.py`, `logic_check.py`), the flow's report reader, records and datasheet (`records.py`, `datasheet.py`, `datasheet_plots.py`) |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs the project wrote), `faults/` (planted faults) |
 | `doc/` | `datasheet.rst` (with `plots/`), `design_review.rst` (review findings and what covers them), `design_notes.rst` (design failures, causes and fixes), `crossings.rst` (generated record of the crossings) |
