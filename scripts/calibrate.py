@@ -71,12 +71,15 @@ def core_netlist(config):
 
 
 def commit(written):
+    """HEAD, and whether files other than the calibrations were changed: make calibrate
+    writes the test-mode pair just before the core's nominal."""
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
     head = git("rev-parse", "--short", "HEAD")
+    ours = {written, CALIBRATION, CORE_NOMINAL}
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not line.endswith(written)]
+               if not any(line.endswith(name) for name in ours)]
     return head + (" with uncommitted changes" if changed else "")
 
 
