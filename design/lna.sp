@@ -3,9 +3,7 @@
 .include lna_bias.sp
 .include lna_mux.sp
 
-.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N rg_feed=0
-* rg_feed: the drawn core's G feed resistance, which its C-only extraction does not see;
-* 0 in every bench, set only by the records that price it (records/sweep.sp)
+.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N
 
 * INPUT MATCH
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
@@ -14,7 +12,7 @@ XCB RF_IN N1 cap_cmim w=52u l=52u
 * finger-by-finger devices and wiring add about 15 % to Ct: 11 nH left the input
 * resonance low and S11 at -10.7 dB at tt. The G feed's via arrays and strap add about
 * 12 fF at G; 9.3 nH puts the band's worst S11 back at -19.2 dB at tt (-18.1 with 9.5).
-XLG N1 G ind_q10 l=9.3n rx={rg_feed}
+XLG N1 G ind_q10 l=9.3n
 * Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
 XLS S VSS ind_q10 l=0.45n
 

@@ -21,12 +21,17 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-* rfeed: resistance in series between Lg and the core's G port, to price the drawn G
-* feed (signoff sim ... --at rfeed=R); none unless set
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+
+* rfeed: resistance added in series between Lg and the core's G port, to price the
+* drawn G feed that the C-only extraction does not see (signoff sim ... --at rfeed=R);
+* added to Lg's loss resistor below, none unless set
 .param rfeed=0
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna rg_feed={rfeed}
+.csparam rfeed={rfeed}
 
 .control
+let r_lg = @r.xdut.xlg.r1[resistance] + rfeed
+alter r.xdut.xlg.r1 resistance = $&r_lg
 set wr_singlescale
 set wr_vecnames
 ac lin 161 1.6e9 3.2e9
