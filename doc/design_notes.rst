@@ -553,3 +553,17 @@ ss_cold, MS2 kept conducting and the feed fell 2 %. MS1 now has MNA's length, an
 at ss_cold), and its rise from 10 % to 98 % takes 0.45 us in both. Without MS2 (the
 planted fault bias_no_startup) it now also leaves zero on its own at tt and ss_hot; the
 fault is caught at ss_cold and ff_cold, where the supply current stays at 0 mA.
+
+Feed record broke the model bench
+---------------------------------
+
+The first way of pricing the G feed gave the top ``lna`` a parameter ``rg_feed`` (default
+0) passed to Lg's inductor model as an added series resistance, and the frequency-sweep
+record set it. The clean-clone CI run of commit c9e821a then failed the three model rows
+at every corner, and with them the planted fault bias_feed_width, which is judged by the
+model's gain: the model bench copies the top's passive instances into its block decks,
+where ``rg_feed`` was undefined and ngspice stopped ("Undefined parameter [rg_feed]").
+Cause: a parameter of the top read in a deck that only copies its lines; the benches that
+``.include`` the top were unaffected. Fix (commit 321da5e): the top and the inductor model
+are as before, and the record's deck adds ``rfeed`` to Lg's loss resistor with ``alter``
+before its analyses; the record's figures are unchanged to the last digit.
