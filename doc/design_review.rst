@@ -14,8 +14,9 @@ gain-step steps and stay open until those are built. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
-both, with the eight-finger bias replica; its figures are in ``README.md``). Runs outside CI are
-named with their own commit.
+both, with the eight-finger bias replica) and of commit 8e90042 (2026-12-25, SIGNOFF PASS for both,
+with the RF feeds' rows, the resized reference and the T-switches; its figures are in
+``README.md``). Runs outside CI are named with their own commit.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +94,9 @@ named with their own commit.
      - Covered now: ``power_mismatch`` (8 fixed-seed samples at tt). Worst sample 4.489 mW
        in the run of df5c547 and 5.129 mW in the run of efa4f2f, whose larger extracted
        core puts the same seeds on other draws; the core current's sigma over 32 replica
-       samples at tt was about 10 % (``doc/design_notes.rst``, Replica mismatch).
+       samples at tt was about 10 % (``doc/design_notes.rst``, Replica mismatch). After
+       E3's fix, 4.364 mW in the run of 8e90042, with ``power_mismatch_budget`` (4.8 mW)
+       and ``core_current_mismatch`` (-5.7 to +2.0 %).
    * - R9
      - The NF budget left out the de-Q'd tank, 0.07 to 0.17 of F - 1.
      - moderate
@@ -159,7 +162,9 @@ named with their own commit.
      - Covered now: the CPU table in ``README.md`` from the CI run of commit 3fd498a:
        testmode 66 CPU-min (was 148), the whole CI 127.4 CPU-min and 25.4 min on
        8 cores. The 30-minute wall time is met; 120 CPU-min is not (``cpu_budget``;
-       later runs in ``README.md``, Run time: 143.3 CPU-min and 27.4 min for efa4f2f).
+       later runs in ``README.md``, Run time: 143.3 CPU-min and 27.4 min for efa4f2f,
+       114.0 CPU-min and 22.0 min for 8e90042 on a machine that took 19 ms a time point
+       against 24).
    * - C4
      - The whole run never left test mode, so the return to normal mode was never
        simulated.
@@ -234,8 +239,10 @@ named with their own commit.
        them; Lg 9.3 nH for the 12 fF the feeds add at G (``doc/design_notes.rst``, RF
        feeds through single cuts).
      - Covered now: ``rf_gate_ohm``, ``rf_source_ohm``, ``rf_drain_ohm``,
-       ``rf_cascode_gate_ohm`` and ``em_ratio`` in ``signoff/lna_core.toml`` (E2), and the
-       frequency-sweep record with the measured G feed in series (``datasheet.rst``).
+       ``rf_cascode_gate_ohm`` and ``em_ratio`` in ``signoff/lna_core.toml`` (E2; 0.641,
+       0.262, 0.333 and 3.18 ohm and 0.948 in the run of 8e90042), and the frequency-sweep
+       record with the measured G feed in series (``doc/datasheet.rst``, Area: NF +0.045 dB
+       at tt).
    * - E2
      - Nothing measured the drawn feeds' series resistance or the current density of M1's
        DC path.
@@ -260,7 +267,9 @@ named with their own commit.
        current (``doc/design_notes.rst``, Core current over mismatch).
      - Covered now: ``core_current_mismatch`` (+-10 %) and ``power_mismatch_budget``
        (4.8 mW) in ``signoff/lna.toml``, 8 fixed-seed samples at tt, with the nominal
-       from ``make calibrate-core``.
+       from ``make calibrate-core``: -5.7 to +2.0 % and 4.364 mW worst in the run of
+       8e90042; S11 and the gain spread after resizing in the same run (worst S11
+       -15.6 dB at ss_hot, gain +0.90/-1.67 dB from tt).
    * - E4
      - The datasheet gave only the typical power, while the constant-gm reference lets the
        supply current span about 2 to 5.9 mA over the corners.

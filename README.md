@@ -56,57 +56,73 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
-The table is `spec/table.md` of the whole sign-off run of commit efa4f2f (`bash .ci/run`
+The table is `spec/table.md` of the whole sign-off run of commit 8e90042 (`bash .ci/run`
 in a clean clone, 2026-12-25), copied as signoff wrote it. In every run lna_core is its
 C-only extraction from the drawn layout; lna_bias, lna_mux and the logic are simulated
 from their netlists, which is why signoff's status column reads "met on the schematic".
 The model rows are the Verilog-A model's, fitted at each corner; the logic and flow rows
 come from the RTL, the kit-cell netlist and the routed block. The same run gave
-SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 17.09 dB
-worst, at ss_cold, and the layout-rule rows, with its layout fault caught) and
-SIGNOFF PASS for `signoff/lna.toml`, with its three planted faults caught (bias start-up
-leg, bias feed width, break-before-make). Since commit 2ec0651 the bias replica is eight
-fingers of M1 (`doc/design_notes.rst`, Replica mismatch), which added the
-`replica_mismatch` row; the extracted core then holds more device instances, so the same
-fixed seeds fall on other draws, and the mismatch rows moved (normal-mode power worst
-4.489 mW in the run of df5c547, 5.129 mW here; test-mode error 0.290 and 0.586 dB). The
+SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 17.21 dB
+worst, at ss_cold, the layout-rule rows and the RF-feed rows below, with its layout fault
+caught) and SIGNOFF PASS for `signoff/lna.toml`, with its three planted faults caught
+(bias start-up leg, bias feed width, break-before-make). Against the run of commit
+efa4f2f, the bias reference's pair is now at L = 1 um with K = 16 and M3 has six fingers,
+which holds the core current within -5.7 to +2.0 % over the 8 mismatch samples (power
+worst 4.364 mW, was 5.129); the mux's T-switches hold TEST at 0.65 mV through the
+tester's 1 MOhm at ff, 1.08 V, 105 C (was 18.2 mV, `doc/crossings.rst`); and the RF feeds
+are arrays of cuts, for which Lg went from 9.5 to 9.3 nH (`doc/design_notes.rst`). The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 17.09 | dB | ss_cold | 17.09 | 18.863 | met on the schematic |
-| Voltage gain at 2.44 GHz at typical | at least 12 | 18.847 | dB | tt | 18.847 | 18.847 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 18.863 | dB | ss_hot | 18.863 | 18.863 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 17.09 | dB | ss_cold | 17.09 | 17.09 | met on the schematic |
-| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.71 | dB | ff_cold | 17.71 | 17.71 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.8791 | dB | ss_hot | 1.5371 | 2.8791 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -16.008 | dB | ss_hot | -21.724 | -16.008 | met on the schematic |
-| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | -0.0485 | dBm | ss_hot | -0.0485 | 7.42 | met on the schematic |
-| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.5776 | dB | ff_cold temp=27 vdd=1.08 | 0 | 0.5776 | met on the schematic |
-| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.5857 | dB | tt sample 4 | 0.0009 | 0.5857 | met on the schematic |
-| Normal-mode supply power, from a transient | at most 5.3 | 4.0944 | mW | tt | 4.0944 | 4.0944 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 5.1289 | mW | tt sample 4 | 3.7155 | 5.1289 | met on the schematic |
-| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.8709 | us | ss_cold | 1.062 | 1.8709 | met on the schematic |
-| Supply current after start-up: the reference left its zero-current state | at least 1 | 2.0203 | mA | ss_hot | 2.0203 | 5.8851 | met on the schematic |
-| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.6059 |  | ff_cold | 1.6059 | 1.6739 | met on the schematic |
-| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.563 | dB | tt | 18.563 | 18.563 | met on the schematic |
-| Whole circuit with its logic, transient: gain at every corner | at least 12 | 16.75 | dB | ss_cold | 16.75 | 18.563 | met on the schematic |
+| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 17.212 | dB | ss_cold | 17.212 | 19.792 | met on the schematic |
+| Voltage gain at 2.44 GHz at typical | at least 12 | 18.887 | dB | tt | 18.887 | 18.887 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 19.792 | dB | ss_hot | 19.792 | 19.792 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 17.212 | dB | ss_cold | 17.212 | 17.212 | met on the schematic |
+| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.271 | dB | ff_cold | 17.271 | 17.271 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.6684 | dB | ss_hot | 1.5931 | 2.6684 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -15.585 | dB | ss_hot | -21.056 | -15.585 | met on the schematic |
+| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | 4.2279 | dBm | ss_hot | 4.2279 | 7.5561 | met on the schematic |
+| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.5612 | dB | ss_hot temp=27 vdd=1.32 | 0 | 0.5612 | met on the schematic |
+| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.2917 | dB | tt sample 2 | 0.0019 | 0.2917 | met on the schematic |
+| Normal-mode supply power, from a transient | at most 5.3 | 4.29 | mW | tt | 4.29 | 4.29 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.3638 | mW | tt sample 4 | 4.0635 | 4.3638 | met on the schematic |
+| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.3419 | us | ss_cold | 0.9917 | 1.3419 | met on the schematic |
+| Supply current after start-up: the reference left its zero-current state | at least 1 | 2.5327 | mA | ss_cold | 2.5327 | 4.9897 | met on the schematic |
+| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.6062 |  | ff_cold | 1.6062 | 1.6736 | met on the schematic |
+| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.598 | dB | tt | 18.598 | 18.598 | met on the schematic |
+| Whole circuit with its logic, transient: gain at every corner | at least 12 | 16.869 | dB | ss_cold | 16.869 | 19.441 | met on the schematic |
 | Whole circuit: mode checks that failed (reset, normal, detector, bias replica) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.0004 | dB | ff_cold | 0.0001 | 0.0004 | met on the schematic |
+| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.001 | dB | ff_cold | 0.0001 | 0.001 | met on the schematic |
 | Self-checking bench of the test-mode logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic: worst setup slack at slow and fast corners | at least 0 | 23.829 | ns | tt | 23.829 | 23.829 | met |
 | Routed logic: worst hold slack at slow and fast corners | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
 | Routed logic: detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stretch: noise figure at typical | at most 3 | 2.0712 | dB | tt | 2.0712 | 2.0712 | met on the schematic (stretch) |
-| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -16.008 | dB | ss_hot | -21.724 | -16.008 | met on the schematic (stretch) |
-| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | 4.1066 | % | tt sample 1 | -3.6806 | 4.1066 | met on the schematic |
-| Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -15.858 | dB | ss_hot | -21.775 | -15.858 | met on the schematic |
-| Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 17.09 | dB | ss_cold | 17.09 | 18.863 | met on the schematic |
+| Stretch: noise figure at typical | at most 3 | 2.0593 | dB | tt | 2.0593 | 2.0593 | met on the schematic (stretch) |
+| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -15.585 | dB | ss_hot | -21.056 | -15.585 | met on the schematic (stretch) |
+| Core current, read across Ls's series loss, over fixed-seed mismatch samples at typical against the typical run without mismatch; the plan's row (target +-7 %, review E3 and F4) | at least -10, at most 10 | -5.73 | % | tt sample 5 | -5.73 | 2.0121 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical, within the plan's +3 sigma budget of 4.8 mW (review R8) | at most 4.8 | 4.3638 | mW | tt sample 4 | 4.0635 | 4.3638 | met on the schematic |
+| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | -3.9942 | % | tt sample 3 | -3.9942 | 3.3938 | met on the schematic |
+| Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -15.461 | dB | ss_hot | -21.166 | -15.461 | met on the schematic |
+| Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 17.212 | dB | ss_cold | 17.212 | 19.791 | met on the schematic |
 
-The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.0157 and
-`gain_fall_db` = 1.7575 in the same run. The whole-circuit transient gain at tt (18.563 dB)
-reads lower than the small-signal gain (18.847 dB) because Gear integration damps the
+The RF-feed rows of `signoff/lna_core.toml` in the same run (the rule script's resistor
+mesh on the GDS with the kit's typical extraction figures; the current density at 6.8 mA
+on S and 6.0 mA on M1 to M2 and D, which bound the greatest supply current over the
+corners and crossings, 5.11 mA at ff, 1.32 V, 105 C):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Drawn series resistance from the G pin (TopMetal1) to M1's gate contacts, typical kit figures | at most 1 | 0.641 | ohm | tt | 0.641 | 0.641 | met |
+| Drawn series resistance from the S pin (Cext's bottom plate) to M1's source contacts, typical kit figures | at most 0.5 | 0.262 | ohm | tt | 0.262 | 0.262 | met |
+| Drawn series resistance from the D pin (Metal3) to M2's drain contacts, typical kit figures | at most 1 | 0.333 | ohm | tt | 0.333 | 0.333 | met |
+| Drawn series resistance from CCG's top plate to M2's gate contacts, typical kit figures | at most 10 | 3.176 | ohm | tt | 3.176 | 3.176 | met |
+| Worst DC current density of M1's path (S, M1 to M2, D) over the tech LEF's limit: wire cross-sections and cuts | at most 1 | 0.948 |  | tt | 0.948 | 0.948 | met |
+
+The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.9048 and
+`gain_fall_db` = 1.6748 in the same run. The whole-circuit transient gain at tt (18.598 dB)
+reads lower than the small-signal gain (18.887 dB) because Gear integration damps the
 tone (`doc/design_notes.rst`). The two-tone products at tt follow the 3:1 slope from -35
 to -25 dBm a tone (records in the datasheet), so the tt IIP3 is a figure of the circuit
 and not of the simulator's floor; the IIP3 row is set by ss_hot.
@@ -189,35 +205,40 @@ benches the points are frequency points.
 
 | bench | runs | s a run (mean, max) | time points a run | ms a time point | CPU-min |
 |---|---|---|---|---|---|
-| iip3 | 4 | 256, 360 | 12081 | 21 | 17.1 |
-| noise | 4 | 6, 9 | 2 | 3.2e+03 | 0.4 |
-| power | 9 | 34, 37 | 1004 | 34 | 5.2 |
-| replica | 8 | 2, 2 | 199 | 9.4 | 0.2 |
-| sparam | 4 | 5, 6 | 81 | 59 | 0.3 |
-| stability | 4 | 6, 8 | 162 | 40 | 0.4 |
-| startup | 4 | 44, 61 | 2216 | 20 | 3.0 |
-| testmode | 17 | 247, 274 | 10445 | 24 | 70.0 |
-| whole | 4 | 518, 768 | 20678 | 25 | 34.5 |
-| flow | 1 | 50, 50 | command |  | 0.8 |
-| logic | 1 | 9, 9 | command |  | 0.1 |
-| model | 4 | 53, 55 | command |  | 3.5 |
-| fault bias_feed_width (model) | 4 | 54, 60 | command |  | 3.6 |
-| fault bias_no_startup (startup) | 4 | 42, 56 | 2127 | 20 | 2.8 |
-| fault logic_no_break_before_make (logic) | 1 | 10, 10 | command |  | 0.2 |
-| all | 73 | | | | 142 |
+| iip3 | 4 | 207, 302 | 12080 | 17 | 13.8 |
+| noise | 4 | 8, 12 | 2 | 3.9e+03 | 0.5 |
+| power | 9 | 26, 28 | 1004 | 26 | 3.9 |
+| replica | 8 | 1, 2 | 198 | 6.3 | 0.2 |
+| sparam | 4 | 6, 7 | 81 | 68 | 0.4 |
+| stability | 4 | 7, 10 | 162 | 42 | 0.5 |
+| startup | 4 | 32, 45 | 2202 | 14 | 2.1 |
+| testmode | 17 | 196, 217 | 10451 | 19 | 55.5 |
+| whole | 4 | 403, 606 | 20686 | 19 | 26.9 |
+| flow | 1 | 39, 39 | command |  | 0.7 |
+| logic | 1 | 8, 8 | command |  | 0.1 |
+| model | 4 | 42, 44 | command |  | 2.8 |
+| fault bias_feed_width (model) | 4 | 40, 42 | command |  | 2.7 |
+| fault bias_no_startup (startup) | 4 | 28, 38 | 2121 | 13 | 1.9 |
+| fault logic_no_break_before_make (logic) | 1 | 8, 8 | command |  | 0.1 |
+| all | 73 | | | | 112 |
 
 The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) took
-27.4 minutes of wall time and 143.3 CPU-minutes (`/usr/bin/time -v`, user time) on
+22.0 minutes of wall time and 114.0 CPU-minutes (`/usr/bin/time -v`, user time) on
 8 cores, with nothing else running. Earlier clean-clone runs: 2e51802 26.6 minutes and
 136.3 CPU-minutes, f2871cb 25.8 and 132.6, df5c547 27.1 and 135.8, 9ac719c 24.5 and
-122.7, d9d2ec2 (the first with the eight-finger replica; it failed `whole_modes`, see
-`doc/design_notes.rst`) 28.1 and 138.6. The main job (`make typical`, clean clone of
-efa4f2f) took 7.9 minutes and 19.0 CPU-minutes. That is inside 30 minutes on 8 cores but
-past the 120 CPU-minute target for the two configurations, so `cpu_budget` stays in
-`signoff/pending`. At the same CPU time a 2-core machine would need a little over an
-hour. The logic's kit-cell transistors set the cost of a transient time point (about
-20 ms), and the test-mode rows need 17 such runs; the detector's follower and shorter
-tone windows cut testmode from 148 to 70 CPU-minutes against the run of commit 81b2fb5.
+122.7, efa4f2f 27.4 and 143.3, 36da568 23.3 and 115.5. This run's time points cost about
+19 ms against 24 to 25 in the run of efa4f2f for the same decks, so most of the fall is
+the machine's, not the design's; one run under 120 CPU-minutes is not taken as the target
+met, and `cpu_budget` stays in `signoff/pending`. At the same CPU time a 2-core machine
+would need about an hour. The logic's kit-cell transistors set the cost of a transient
+time point, and the test-mode rows need 17 such runs. The main job (`make typical`, work
+tree of commit 646ec24, same circuit as 8e90042) took 7.2 minutes and 17.9 CPU-minutes.
+
+New runs of this step: the power bench's post line (core current) adds no time points;
+the crossings' whole run at ff, 1.08 V, 105 C took 456 s at 20 473 time points, 22 ms a
+point, and the normal and startup benches at ff, 1.32 V, 105 C 27 and 63 s (`make
+crossings` at commit 6743959, 9.2 minutes on 7 cores; `python3 scripts/cpu_table.py
+build/crossings`).
 
 ## Files
 
