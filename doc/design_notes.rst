@@ -489,7 +489,10 @@ runs on Metal2 to Metal5 plates under Cext and straps over M1, and the replica's
 joins S's strap directly; M1's drain and M2's source strips are widened where the current
 leaves them; CG runs on a TopMetal1 line from a stack at M2's end to CCG, now third in the
 passives row. The mesh reads G 0.641, S 0.262, D 0.333 and CG 3.18 ohm, and M1's path
-0.948 of the current limit (commit 39057f8). The feeds add about 12 fF at G, which moved
+0.948 of the current limit (commit 39057f8). G misses the plan's 0.5 ohm target (the row
+is 1 ohm): a strap over the upper gate bar would need Metal2 pads between DM's risers,
+and those with a strap over them added 12 fF from G to DM, which the Miller effect
+doubles; the feed's 0.641 ohm costs 0.045 dB of NF at tt (``doc/datasheet.rst``, Area). The feeds add about 12 fF at G, which moved
 the worst in-band S11 at tt from -20.2 to -18.1 dB; Lg went from 9.5 to 9.3 nH (-19.2 dB
 at tt, -15.6 dB at ss_hot; sparam at the four corners with 9.5, 9.3 and 9.2 nH).
 
