@@ -41,12 +41,16 @@ def bench_post(config, bench, flag):
     return words[1:at] + words[at + 2:]
 
 
+# the flag that names each bench's calibration file in its post line
+POST_FLAGS = {"testmode": "--cal", "power": "--nominal"}
+
+
 def testmode_post(config):
-    return bench_post(config, "testmode", "--cal")
+    return bench_post(config, "testmode", POST_FLAGS["testmode"])
 
 
 def power_post(config):
-    return bench_post(config, "power", "--nominal")
+    return bench_post(config, "power", POST_FLAGS["power"])
 
 
 def typical_temperature(config, limits):
@@ -102,23 +106,19 @@ def typical_run(bench, out):
     return typical_folder(out, bench)
 
 
-def core_nominal():
-    """design/core_nominal.json from the power bench's typical run, with its post line."""
+def calibrate(bench, out, written, flag, made_by, extra):
+    """Run BENCH at typical and let its own post line write WRITTEN with FLAG; EXTRA(config)
+    gives the further words that the post line needs."""
     try:
         config = tomllib.loads((ROOT / CONFIG).read_text())
-        limits = tomllib.loads((ROOT / config["include"]).read_text()) if "include" in config else {}
-        arguments = power_post(config)
-        temperature = typical_temperature(config, limits)
+        arguments = bench_post(config, bench, POST_FLAGS[bench])
         netlist = core_netlist(config)
-        revision = commit(CORE_NOMINAL)
-        folder = typical_run("power", CORE_OUT)
-        run = f"power bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
-        made_by = ("make calibrate-core: scripts/calibrate.py core ran the power bench's post "
-                   f"line from {CONFIG} with --write-nominal")
-        command = [sys.executable, *arguments, "--dir", str(folder),
-                   "--write-nominal", CORE_NOMINAL, "--generated-by", made_by, "--run", run,
-                   "--corner", TYPICAL_CORNER, "--vdd", f"{TYPICAL_VDD:g}",
-                   "--temp", f"{temperature:g}", "--sources", *CORE_SOURCES]
+        revision = commit(written)
+        more = extra(config)
+        folder = typical_run(bench, out)
+        run = f"{bench} bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
+        command = [sys.executable, *arguments, "--dir", str(folder), flag, written,
+                   "--generated-by", made_by, "--run", run, *more]
     except (CalibrationError, OSError, KeyError, tomllib.TOMLDecodeError,
             subprocess.CalledProcessError) as error:
         print(f"calibrate: error: {error}", file=sys.stderr)
@@ -126,23 +126,22 @@ def core_nominal():
     return subprocess.run(command, cwd=ROOT).returncode
 
 
+def core_nominal():
+    """design/core_nominal.json from the power bench's typical run, with its post line."""
+    def operating_point(config):
+        limits = tomllib.loads((ROOT / config["include"]).read_text()) if "include" in config else {}
+        return ["--corner", TYPICAL_CORNER, "--vdd", f"{TYPICAL_VDD:g}",
+                "--temp", f"{typical_temperature(config, limits):g}", "--sources", *CORE_SOURCES]
+    return calibrate("power", CORE_OUT, CORE_NOMINAL, "--write-nominal",
+                     "make calibrate-core: scripts/calibrate.py core ran the power bench's post "
+                     f"line from {CONFIG} with --write-nominal", operating_point)
+
+
 def testmode_calibration():
-    try:
-        config = tomllib.loads((ROOT / CONFIG).read_text())
-        arguments = testmode_post(config)
-        netlist = core_netlist(config)
-        revision = commit(CALIBRATION)
-        folder = typical_run("testmode", OUT)
-        run = f"testmode bench, {folder.name}, no mismatch, {netlist}, commit {revision}"
-        made_by = ("make calibrate: scripts/calibrate.py testmode ran the testmode bench's post line "
-                   f"from {CONFIG} with --write-cal")
-        command = [sys.executable, *arguments, "--dir", str(folder), "--write-cal", CALIBRATION,
-                   "--generated-by", made_by, "--run", run]
-    except (CalibrationError, OSError, tomllib.TOMLDecodeError,
-            subprocess.CalledProcessError) as error:
-        print(f"calibrate: error: {error}", file=sys.stderr)
-        return 1
-    return subprocess.run(command, cwd=ROOT).returncode
+    """design/testmode_cal.json from the testmode bench's typical run, with its post line."""
+    return calibrate("testmode", OUT, CALIBRATION, "--write-cal",
+                     "make calibrate: scripts/calibrate.py testmode ran the testmode bench's post "
+                     f"line from {CONFIG} with --write-cal", lambda config: [])
 
 
 def main(argv=None):
