@@ -231,8 +231,8 @@ The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`
 the machine's, not the design's; one run under 120 CPU-minutes is not taken as the target
 met, and `cpu_budget` stays in `signoff/pending`. At the same CPU time a 2-core machine
 would need about an hour. The logic's kit-cell transistors set the cost of a transient
-time point, and the test-mode rows need 17 such runs. The main job (`make typical`, work
-tree of commit 646ec24, same circuit as 8e90042) took 7.2 minutes and 17.9 CPU-minutes.
+time point, and the test-mode rows need 17 such runs. The main job (`make typical`, clean
+clone of commit ba4ef52, the circuit of 8e90042) took 6.3 minutes and 15.1 CPU-minutes.
 
 New runs of this step: the power bench's post line (core current) adds no time points;
 the crossings' whole run at ff, 1.08 V, 105 C took 456 s at 20 473 time points, 22 ms a
