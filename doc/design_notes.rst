@@ -385,21 +385,21 @@ at 0.97 of its bias value at V(D, S) = 0.6 V, 0.89 at 0.4 V, 0.82 at 0.3 V and 0
 knee is soft, and nearly the same in ratio for gate voltages 50 mV either side of the bias.
 
 Fix: the model's drain current (bias, gm, gmb, square and cube) is scaled by
-f(x) = x / (1 + |x|^n)^(1/n), x = V(D, S)/v_knee, taken relative to the bias point and less
+``f(x) = x / (1 + |x|^n)^(1/n)``, x = V(D, S)/v_knee, taken relative to the bias point and less
 its slope there, so that the small-signal equations stay as they were (g_ds carries the
 output conductance). The model bench fits v_knee and n_knee from the same drain sweep
 at the corner it judges (``knee.sp``); the ratio fits within 0.6 to 1.0 % of the bias
 current rms. With ``signoff sim signoff/lna.toml model --corner C --samples 0``
 (commit e203f1d):
 
-=========  ===========  =======  ===========  ==============  =========
+=========  ===========  =======  ===========  ===============  ==========
 corner     v_knee (mV)  n_knee   rms misfit   gain error (dB)  IIP3 (dBm)
-=========  ===========  =======  ===========  ==============  =========
-tt         120.9        1.121    0.97 %       0.0001          6.2
-ss_hot     120.1        1.141    0.92 %       0.0002          -0.4
-ss_cold    86.9         1.344    0.61 %       0.0003          2.5
-ff_cold    123.8        1.227    0.86 %       0.0009          5.7
-=========  ===========  =======  ===========  ==============  =========
+=========  ===========  =======  ===========  ===============  ==========
+tt         120.9        1.121    0.97 %       0.0001           6.2
+ss_hot     120.1        1.141    0.92 %       0.0002           -0.4
+ss_cold    86.9         1.344    0.61 %       0.0003           2.5
+ff_cold    123.8        1.227    0.86 %       0.0009           5.7
+=========  ===========  =======  ===========  ===============  ==========
 
 Gain change from -30 dBm, model at its typical defaults (``make model-records``) against
 the transistors:
