@@ -356,6 +356,15 @@ def window(parser, flag, text, required=True):
                         required=required, help=text + " (s)")
 
 
+def calibration_file(parser, read, write, what):
+    """The pair of options of a bench that reads a committed JSON file or writes it from its run."""
+    group = parser.add_mutually_exclusive_group(required=True)
+    group.add_argument(read, help=f"{what} JSON, relative to the project root")
+    group.add_argument(write, metavar="FILE", help=f"write the {what} JSON from this run instead")
+    parser.add_argument("--generated-by", help=f"with {write}: what made the file")
+    parser.add_argument("--run", help=f"with {write}: the run it comes from")
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(
         description="Figures from the data files that a bench writes into its run folder.")
@@ -391,12 +400,7 @@ def parse(argv):
                           help="peak EMF of the 50 ohm tone source (V)")
     testmode.add_argument("--temp-correct", type=float, metavar="CELSIUS",
                           help="scale the detector step by T/300.15 K")
-    calibration = testmode.add_mutually_exclusive_group(required=True)
-    calibration.add_argument("--cal", help="calibration JSON, relative to the project root")
-    calibration.add_argument("--write-cal", metavar="FILE",
-                             help="write the calibration JSON from this run instead")
-    testmode.add_argument("--generated-by", help="with --write-cal: what made the file")
-    testmode.add_argument("--run", help="with --write-cal: the run it comes from")
+    calibration_file(testmode, "--cal", "--write-cal", "calibration")
 
 
     startup = command("startup", "supply settling after a ramp and after a held-off start")
@@ -409,12 +413,7 @@ def parse(argv):
                          help="least half-width of the settling band (uA)")
     power = command("power", "supply and core current from power.txt over the window in "
                              "power_windows.txt, the core's against the typical run's")
-    nominal = power.add_mutually_exclusive_group(required=True)
-    nominal.add_argument("--nominal", help="nominal JSON, relative to the project root")
-    nominal.add_argument("--write-nominal", metavar="FILE",
-                         help="write the nominal JSON from this run instead")
-    power.add_argument("--generated-by", help="with --write-nominal: what made the file")
-    power.add_argument("--run", help="with --write-nominal: the run it comes from")
+    calibration_file(power, "--nominal", "--write-nominal", "nominal")
     power.add_argument("--sources", nargs="+", metavar="FILE",
                        help="with --write-nominal: the files the run depends on, relative to "
                             "the project root; the nominal is stale once one changes")
