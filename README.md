@@ -226,7 +226,8 @@ The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`
 22.0 minutes of wall time and 114.0 CPU-minutes (`/usr/bin/time -v`, user time) on
 8 cores, with nothing else running; a second clean-clone run of commit 0c597c5 (docs and
 `scripts/calibrate.py` changed since) gave the same table in 21.9 minutes and
-113.6 CPU-minutes. Earlier clean-clone runs: 2e51802 26.6 minutes and
+113.6 CPU-minutes, and a third, of commit e8807e5 (`scripts/post.py`'s options folded), in
+20.6 minutes and 105.9 CPU-minutes. Earlier clean-clone runs: 2e51802 26.6 minutes and
 136.3 CPU-minutes, f2871cb 25.8 and 132.6, df5c547 27.1 and 135.8, 9ac719c 24.5 and
 122.7, efa4f2f 27.4 and 143.3, 36da568 23.3 and 115.5. This run's time points cost about
 19 ms against 24 to 25 in the run of efa4f2f for the same decks, so most of the fall is
