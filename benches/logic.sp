@@ -101,7 +101,7 @@ AOUT [d_det_en d_rep_en d_sw_det d_sw_rep] [det_en rep_en sw_det sw_rep] pin_out
 VRFS rf_src 0 0
 RRFS rf_src rf_in 50
 CL rf_out 0 150f
-NLNA vdd 0 rf_in rf_out test det_en rep_en sw_det sw_rep lna_va
+NLNA vdd 0 rf_in rf_out test det_en rep_en sw_det sw_rep vdd lna_va
 .model lna_va lna_model
 
 * TESTER

@@ -7,7 +7,7 @@ module lna_ctrl_cosim (
 );
 
     lna_ctrl ctrl (
-        .CLK(pins_in[3]), .RST_N(pins_in[2]), .TEST_EN(pins_in[1]), .SEL(pins_in[0]),
+        .CLK(pins_in[3]), .RST_N(pins_in[2]), .EN(1'b1), .TEST_EN(pins_in[1]), .SEL(pins_in[0]),
         .DET_EN(pins_out[3]), .REP_EN(pins_out[2]), .SW_DET(pins_out[1]), .SW_REP(pins_out[0])
     );
 

@@ -18,7 +18,7 @@ module lna_ctrl_reset_tb;
     int mode_faults = 0;
 
     lna_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en), .SEL(sel),
+        .CLK(clk), .RST_N(rst_n), .EN(1'b1), .TEST_EN(test_en), .SEL(sel),
         .DET_EN(det_en), .REP_EN(rep_en), .SW_DET(sw_det), .SW_REP(sw_rep)
     );
 

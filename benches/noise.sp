@@ -12,6 +12,8 @@ VTEN ten_drv 0 0
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+VEN en_drv 0 {vdd}
+REN en_drv en 1k
 
 * PORTS
 * The source resistor is noiseless: F = 1 + onoise^2 / (4 k T0 R_s |H|^2)
@@ -21,7 +23,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

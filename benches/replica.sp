@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 * at VSS as through Ls. The tester's 0.30 V is forced on IREP directly.
 VD vdd d 0
 XCORE vdd 0 g 0 d ib_core det_en vdet rep_en irep lna_core
-XBIAS vdd 0 ib_core lna_bias
+XBIAS vdd 0 vdd ib_core lna_bias
 VIREP irep 0 0.3
 
 * CONTROL

@@ -12,6 +12,8 @@ VTEN ten_drv 0 0
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+VEN en_drv 0 {vdd}
+REN en_drv en 1k
 
 * PORTS
 * 50 ohm at both ports; RF_OUT is coupled to port 2 through an ideal DC block
@@ -23,7 +25,7 @@ VS2 emf2 0 dc 0 ac 0
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

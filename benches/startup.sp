@@ -22,6 +22,8 @@ VTEN ten_drv 0 0
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+* EN tied to the supply, so the macro is on from the ramp
+REN vdd en 1k
 
 * PORTS
 RS rf_in 0 50
@@ -29,7 +31,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

@@ -14,6 +14,8 @@ VTEN ten_drv 0 pwl(0 0 40n 0 41n {vdd})
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+VEN en_drv 0 {vdd}
+REN en_drv en 1k
 
 * TONE
 * -30 dBm available: EMF amplitude 20 mV, on from 0.55 us
@@ -29,7 +31,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

@@ -68,6 +68,8 @@ VTEN ten_drv 0 pwl(0 0 {ten_rise*1n} 0 {(ten_rise + 1)*1n} {vdd} {ten_fall*1n} {
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 pwl(0 0 {sel_rise*1n} 0 {(sel_rise + 1)*1n} {vdd})
 RSEL sel_drv sel 1k
+VEN en_drv 0 {vdd}
+REN en_drv en 1k
 
 * TONE
 * -30 dBm available (EMF amplitude 20 mV), on only around its windows; 1 ns envelope steps
@@ -89,7 +91,7 @@ VFMODE fmode 0 pwl(0 0 {force_on*1n} 0 {(force_on + 1)*1n} 1)
 .model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e13
 VTPIN tst test 0
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .csparam tc = {tc}
 .csparam q0 = {q0}

@@ -3,7 +3,7 @@
 .include lna_bias.sp
 .include lna_mux.sp
 
-.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N
+.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N EN
 
 * INPUT MATCH
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
@@ -28,9 +28,9 @@ XLD VDD RF_OUT ind_q10 l=9n
 XRDQ VDD RF_OUT VSS rsil w=6u l=84u
 
 * BIAS AND TEST
-XBIAS VDD VSS IB_CORE lna_bias
+XBIAS VDD VSS EN IB_CORE lna_bias
 XMUX VDD VSS VDET IREP TEST SW_DET SW_REP lna_mux
-XCTRL VDD VSS CLK RST_N TEST_EN SEL DET_EN REP_EN SW_DET SW_REP lna_ctrl
+XCTRL VDD VSS CLK RST_N EN TEST_EN SEL DET_EN REP_EN SW_DET SW_REP lna_ctrl
 
 * SUPPLY DECOUPLING
 XCDEC1 VDD VSS cap_cmim w=50u l=50u

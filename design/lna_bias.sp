@@ -1,4 +1,4 @@
-.subckt lna_bias VDD VSS IB_CORE
+.subckt lna_bias VDD VSS EN IB_CORE
 
 * CONSTANT-GM CORE
 * Beta-multiplier with K = 16: gm(MNA) = 2 (1 - 1/sqrt(K)) / R = 1.5/R. MNA runs at M1's
@@ -26,13 +26,34 @@ XCPB PB VDD cap_cmim w=20u l=20u
 
 * START-UP
 * The weak pull-up keeps SU high while NA is low, and MS2 then pulls PB into NA.
-* Once MNA conducts, MS1 sinks the pull-up and MS2 turns off. The pull-up is static,
-* so the loop also leaves its zero-current state with VDD already up. MS1 has MNA's
-* length: NA runs at 0.38 to 0.44 V, where a 0.13 um MS1 could not sink the pull-up
-* at ss_cold (SU sat at 0.94 V, MS2 conducted and the feed fell 2 %).
-XMSP SU VSS VDD VDD sg13_lv_pmos w=0.15u l=8u
+* Once MNA conducts, MS1 sinks the pull-up and MS2 turns off. The pull-up is sourced
+* from EN, as the detector's is from DET_EN, and MSH holds SU low while EN = 0: the leg
+* is off while the macro is off (armed against the clamps below it drew 0.40 mA at tt
+* and 0.65 mA at ff_cold, review F1) and re-arms on EN's rising edge. While EN = 1 the
+* pull-up is static, so the loop also leaves its zero-current state after a slow supply
+* ramp. MS1 has MNA's length: NA runs at 0.38 to 0.44 V, where a 0.13 um MS1 could not
+* sink the pull-up at ss_cold (SU sat at 0.94 V, MS2 conducted and the feed fell 2 %).
+XMSP SU VSS EN VDD sg13_lv_pmos w=0.15u l=8u
 XMS1 SU NA VSS VSS sg13_lv_nmos w=2u l=1u
 XMS2 NA SU PB VSS sg13_lv_nmos w=1u l=0.13u
+XMSH SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* POWER-DOWN
+* EN = 0 holds the loop at zero current (NA at VSS, PB at VDD, so MPC feeds nothing)
+* and pulls M3's diode node, and through RG M1's gate, to VSS. Small devices: they
+* carry no current in either state, only the charge of the nodes they clamp.
+XMEN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMCN NA ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCP PB EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMCI IB_CORE ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* WAKE-UP KICK
+* The pair's gates hold about 2 pF on NA and on PB (MNB 128 um x 1 um; MPC 88 um x 1 um
+* with CPB), so the static leg alone is slow to lift them (review F4). EN's edge lifts NA
+* through CKN and ENB's pulls PB down through CKP, each by about a third of the
+* loop's operating swing, and the leg finishes the start.
+XCKN NA EN cap_cmim w=15u l=15u
+XCKP PB ENB cap_cmim w=15u l=15u
 
 * CORE FEED
 * About 336 uA into M3 (1/10 of M1): 11 units of MPB. Headroom, ss_cold: 0.43 V

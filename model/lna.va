@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP);
+module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN);
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
-    input DET_EN, REP_EN, SW_DET, SW_REP;
-    electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP;
+    input DET_EN, REP_EN, SW_DET, SW_REP, EN;
+    electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN;
     electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc;
 
     // DEFAULTS

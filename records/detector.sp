@@ -15,6 +15,8 @@ VTEN ten_drv 0 pwl(0 0 40n 0 41n {vdd})
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+VEN en_drv 0 {vdd}
+REN en_drv en 1k
 
 * TONE
 * EMF amplitude emf = sqrt(8 R_s P) for an available power P, on from 0.55 us
@@ -30,7 +32,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

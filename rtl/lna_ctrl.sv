@@ -4,6 +4,7 @@
 module lna_ctrl (
     input  logic CLK,
     input  logic RST_N,
+    input  logic EN,       // 0: power-down, held in reset as by RST_N
     input  logic TEST_EN,
     input  logic SEL,      // 0 detector, 1 bias replica
     output logic DET_EN,
@@ -21,6 +22,10 @@ module lna_ctrl (
 
     logic test_rise, test_fall, sel_change, change, ready;
 
+    // RESET: RST_N low or the macro powered down, each asynchronous
+    logic reset_n;
+    assign reset_n = RST_N & EN;
+
     // EDGES OF THE SYNCHRONISED INPUTS
     assign test_rise  = test_sync & ~test_last;
     assign test_fall  = ~test_sync & test_last;
@@ -28,10 +33,10 @@ module lna_ctrl (
     assign change     = test_rise | test_fall | sel_change;
     assign ready      = test_sync & ~change & (wait_count == 3'd0);
 
-    // Release of RST_N needs no synchroniser: after reset every flop past the
-    // first synchroniser stages has D equal to its reset value.
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    // Release of the reset (RST_N or EN rising) needs no synchroniser: after reset every
+    // flop past the first synchroniser stages has D equal to its reset value.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             test_meta  <= 1'b0;
             test_sync  <= 1'b0;
             test_last  <= 1'b0;

@@ -171,7 +171,7 @@ VON on 0 {{vdd}}
 * CORE WITH ITS BIAS
 * Ports end in 0.1 ohm, noiseless, behind a 1 F block; 1 H chokes carry the DC
 * through copies of Ls and the tank, so the core sits at its amplifier bias
-XBIAS vdd 0 ib lna_bias
+XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g s d ib 0 vdet 0 irep lna_core
 RTG g gx {R_TERMINATION} noisy=0
 CTG gx gy 1
@@ -225,7 +225,7 @@ def sweep_deck(head, top, vg0):
     return f"""model blocks: drain current against M1's gate voltage
 {head}
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 ib lna_bias
+XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep lna_core
 VG g 0 {vg0:.6g}
 {feeds(top, "")}
@@ -244,7 +244,7 @@ def knee_deck(head, top, vg0, vd0):
     return f"""model blocks: drain current against the drain voltage at M1's gate bias
 {head}
 VDD vdd 0 {{vdd}}
-XBIAS vdd 0 ib lna_bias
+XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g sfeed d ib 0 vdet 0 irep lna_core
 VG g 0 {vg0:.6g}
 VD d 0 {vd0:.6g}
@@ -276,7 +276,7 @@ def pin_deck(head, top, source):
 {head}
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
-XBIAS vdd 0 ib lna_bias
+XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g sfeed dchoke ib {core_controls} irep lna_core
 XMUX vdd 0 vdet irep test {mux_controls} lna_mux
 VT test 0 {REPLICA_FORCE}
@@ -357,7 +357,7 @@ def detector_deck(head, vd0):
 {head}
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
-XBIAS vdd 0 ib lna_bias
+XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g 0 d ib on vdet 0 irep lna_core
 * RF_OUT held at its bias; the tone starts at {DETECTOR_TONE * 1e9:g} ns
 VDRV d 0 sin({vd0:.6g} {DETECTOR_AMPLITUDE} {F0:g} {DETECTOR_TONE:g})
@@ -399,7 +399,7 @@ RS src rf_in {R_SOURCE:g} noisy=0
 CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
-N1 vdd 0 rf_in rf_out test 0 0 0 0 lna_fit
+N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd lna_fit
 
 * TWO TONES, a copy of the amplifier
 VT1 emf1 0 sin(0 {amplitude:.6g} {TWO_TONES[0]:g})
@@ -407,7 +407,7 @@ VT2 emf2 emf1 sin(0 {amplitude:.6g} {TWO_TONES[1]:g})
 RS2 emf2 rf_in2 {R_SOURCE:g}
 CL2 rf_out2 0 150f
 RTEST2 test2 0 1meg
-N2 vdd 0 rf_in2 rf_out2 test2 0 0 0 0 lna_fit
+N2 vdd 0 rf_in2 rf_out2 test2 0 0 0 0 vdd lna_fit
 
 .control
 pre_osdi {osdi}
@@ -457,12 +457,14 @@ VTEN ten_drv 0 0
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
+VEN en_drv 0 {{vdd}}
+REN en_drv en 1k
 VS src 0 dc 0 ac 1
 RS src rf_in 50
 CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 
 .control
 set wr_singlescale

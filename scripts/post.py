@@ -204,6 +204,69 @@ def measure_power(arguments, folder):
     figure("core_error_pct", 100 * (core_ma / nominal_ma - 1))
 
 
+POWERDOWN_TIMELINE = {"clock": 1, "clock_on": 2, "clock_off": 2, "en_rise": 1, "final": 2,
+                      "burst_length": 1, "wake_burst": 1, "last_burst": 1}
+
+
+def measure_powerdown(arguments, folder):
+    # First pass, no tone: the supply current while off, and the core current (across
+    # Ls's series loss) from EN's rise. Second pass: the same with two tone bursts, one
+    # from where the first pass's core current came within the band, one at the end.
+    time, columns = transient(folder, "pd_wake.txt", ["i_vdd", "i_ls"])
+    supply, core = (real_column(values, name) for values, name in zip(columns, ["i_vdd", "i_ls"]))
+    times = rfmeas.read_timeline(folder / "powerdown_windows.txt", POWERDOWN_TIMELINE)
+    en_rise = times["en_rise"]
+    if not (times["clock_off"][1] <= en_rise < times["final"][0]):
+        raise MeasurementError("the off window must end by EN's rise and the final window "
+                               "follow it")
+
+    figure("pd_current_ua", rfmeas.window_mean(time, supply, *times["clock_off"],
+                                               what="off window, clock stopped") * 1e6)
+    figure("pd_current_clk_ua", rfmeas.window_mean(time, supply, *times["clock_on"],
+                                                   what="off window, clock running") * 1e6)
+
+    final_ma = rfmeas.window_mean(time, core, *times["final"], what="final window") * 1e3
+    figure("core_final_ma", final_ma)
+    if not final_ma >= arguments.min_core_ma:
+        # a reference that never left zero: the whole span after EN is reported
+        span = times["final"][1] - en_rise
+        note(f"core current {final_ma:.4g} mA in the final window, under "
+             f"{arguments.min_core_ma:g} mA: the bias did not start; wake_us is the span "
+             "from EN to the final window's end")
+        figure("wake_us", span * 1e6)
+        return
+    seconds, _, settled = rfmeas.settling_time(time, core, en_rise, times["final"],
+                                               band=arguments.band)
+    figure("wake_current_us", seconds * 1e6)
+    if not settled:
+        note("the core current is outside the band at the end of the run; that time is "
+             "reported")
+        figure("wake_us", seconds * 1e6)
+        return
+
+    # The core current's band implies the gain where the burst from that point holds
+    # the gain within its limit of the final burst's
+    burst_time, (burst_in, burst_out) = transient(folder, "pd_burst.txt", ["v(rf_in)", "v(rf_out)"])
+    gains = [rfmeas.voltage_gain_db(burst_time, real_column(burst_in, "v(rf_in)"),
+                                    real_column(burst_out, "v(rf_out)"), arguments.f0,
+                                    times[name], times[name] + times["burst_length"])
+             for name in ("wake_burst", "last_burst")]
+    figure("wake_gain_db", gains[0])
+    figure("final_gain_db", gains[1])
+    figure("wake_gain_error_db", gains[0] - gains[1])
+    burst = times["wake_burst"] - en_rise
+    if burst > seconds + arguments.burst_slack:
+        raise MeasurementError(f"the first burst starts {burst * 1e6:.4g} us after EN, past "
+                               f"the core current's settling at {seconds * 1e6:.4g} us")
+    if abs(gains[0] - gains[1]) > arguments.gain_band:
+        raise MeasurementError(
+            f"gain {gains[0]:.4g} dB where the core current came within "
+            f"{100 * arguments.band:g} %, {gains[0] - gains[1]:+.3g} dB from its final "
+            f"{gains[1]:.4g} dB: the current's band does not imply the gain's "
+            f"{arguments.gain_band:g} dB here")
+    figure("wake_us", max(seconds, burst) * 1e6)
+
+
 WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
                  "sw_det", "sw_rep", "det_en"]
 WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2, "test_en_rise": 1, "det_off": 2,
@@ -421,6 +484,18 @@ def parse(argv):
     power.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
     power.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
 
+    powerdown = command("powerdown", "off current and wake-up from pd_wake.txt, pd_burst.txt "
+                                     "and their timeline powerdown_windows.txt")
+    powerdown.add_argument("--band", type=float, default=0.02,
+                           help="core current's settling band, a fraction of its final value")
+    powerdown.add_argument("--gain-band", type=float, default=0.5,
+                           help="gain at the settling point against the final burst's (dB)")
+    powerdown.add_argument("--burst-slack", type=float, default=2e-9,
+                           help="how far the first burst may start past the settling point (s)")
+    powerdown.add_argument("--min-core-ma", type=float, default=1.0,
+                           help="least final core current of a started bias (mA)")
+    powerdown.add_argument("--f0", type=float, default=2.44e9)
+
     whole = command("whole", "mode checks of the whole-circuit run from whole.txt and its "
                              "timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
@@ -444,6 +519,7 @@ MEASUREMENTS = {
     "startup": measure_startup,
     "power": measure_power,
     "whole": measure_whole,
+    "powerdown": measure_powerdown,
 }
 
 

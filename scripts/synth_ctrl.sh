@@ -23,7 +23,7 @@ import sys
 
 json_path, cells_path, spice_path = sys.argv[1:4]
 top = "lna_ctrl"
-ports = ["VDD", "VSS", "CLK", "RST_N", "TEST_EN", "SEL", "DET_EN", "REP_EN", "SW_DET", "SW_REP"]
+ports = ["VDD", "VSS", "CLK", "RST_N", "EN", "TEST_EN", "SEL", "DET_EN", "REP_EN", "SW_DET", "SW_REP"]
 supplies = {"VDD", "VSS"}
 
 subckt_pins = {}

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = ["VDD", "VSS", "CLK", "RST_N", "TEST_EN", "SEL", "DET_EN", "REP_EN", "SW_DET", "SW_REP"]
+PORTS = ["VDD", "VSS", "CLK", "RST_N", "EN", "TEST_EN", "SEL", "DET_EN", "REP_EN", "SW_DET", "SW_REP"]
 OUTPUTS = ["DET_EN", "REP_EN", "SW_DET", "SW_REP"]
 BENCH_CHECKS = 30
 

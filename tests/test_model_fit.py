@@ -320,7 +320,7 @@ VS src 0 dc 0 ac 1
 RS src rf_in 50
 CL rf_out 0 150f
 RT test 0 1meg
-N1 vdd 0 rf_in rf_out test 0 0 0 0 fit
+N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd fit
 .control
 pre_osdi {osdi}
 set wr_singlescale
