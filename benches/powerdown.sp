@@ -90,9 +90,15 @@ wrdata pd_wake.txt i_vdd i_ls
 let t_fa = fin_a * 1n
 let t_fb = fin_b * 1n
 meas tran m_final avg i_ls from=$&t_fa to=$&t_fb
-let err = abs(i_ls / m_final - 1)
-meas tran m_settle when err=0.02 cross=last
-let wake_at = ceil(m_settle * 1e9)
+* The first burst goes where the core current last enters its 2 % band. A bias that
+* never started (under 1 mA at the end, the post line's floor) has no band: its burst
+* stays 1 us after EN and the post line reports the span to the end
+let wake_at = en_rise + 1000
+if m_final > 1e-3
+  let err = abs(i_ls / m_final - 1)
+  meas tran m_settle when err=0.02 cross=last
+  let wake_at = ceil(m_settle * 1e9)
+end
 echo "clock $&tc" > powerdown_windows.txt
 echo "clock_on $&clk_a $&clk_b" >> powerdown_windows.txt
 echo "clock_off $&off_a $&off_b" >> powerdown_windows.txt
