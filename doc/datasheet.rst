@@ -9,7 +9,9 @@ degeneration and a gate-source MIM capacitor Cext, sized by power-constrained
 simultaneous noise and input matching, and biased by a constant-gm reference. A test mode
 lets a production tester check the gain with one CW tone and a DC meter: a MOS squaring
 detector or a replica of the bias current is switched to one pin. A small synchronous
-block sequences the test mode; normal mode needs no clock.
+block sequences the test mode; normal mode needs no clock. A power-down pin EN turns the
+whole macro off to well under 1 uA with the clock stopped, and wakes it within about
+0.6 us.
 
 Block diagram
 -------------
@@ -24,7 +26,7 @@ Block diagram
                                           +----^ IB_CORE -------^ DET_EN ----- VDET ---+
                                                |                |               |
    CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-        (2-flop synchronisers, break-before-make)   lna_bias (constant gm)   lna_mux (2 T-switches) -- TEST
+        EN > (reset)  (2-flop synchronisers, break-before-make)   lna_bias (constant gm) < EN   lna_mux (2 T-switches) -- TEST
 
 The drawn core (``lna_core``: M1, M2, Cext, the M3 mirror, the bias replica and the
 detector) is a hard layout. The inductors Lg, Ls and Ld are lumped Q = 10 models in every
@@ -45,6 +47,9 @@ TEST_EN    digital, 0/VDD  test mode; asynchronous to CLK
 SEL        digital, 0/VDD  0 detector, 1 bias replica; asynchronous to CLK
 CLK        digital         32 MHz system clock; needed only to enter and leave test mode
 RST_N      digital         low: asynchronous reset to normal mode
+EN         digital, 0/VDD  1: on. 0: power-down (bias reference, core, detector and replica
+                           off, TEST high impedance, the logic held in reset); asynchronous,
+                           needs no clock
 =========  ==============  ==================================================================
 
 Operating conditions
@@ -144,6 +149,40 @@ ss_cold        ss       1.08     -40       2.533         2.735       sign-off ru
 =============  =======  =======  ========  ============  ==========  ============
 
 .. END GENERATED SUPPLY
+
+Power-down
+----------
+
+EN = 0 clamps the constant-gm reference at zero current (NA at VSS, PB at VDD, so the
+core feed MPC is off), pulls M3's diode node and through RG M1's gate to VSS, and holds
+``lna_ctrl`` in reset, so the detector, the replica and both switches are off and TEST is
+high impedance. RF_IN keeps its DC block. The reference's start-up leg is armed by EN: its
+pull-up is sourced from EN and SU is held low while EN = 0, so the leg draws nothing while
+off (armed against the clamps it would draw 0.2 to 0.65 mA) and re-arms on EN's rising
+edge. EN's edges kick NA up and PB down through two 0.34 pF MIMs, and the static leg
+finishes the start; the core's gate then settles through RG. The logic restarts from its
+reset state when EN rises, as after RST_N; normal mode needs no clock, so EN may rise
+with the clock stopped.
+
+The off current is taken from a transient with the clock stopped, as the microcontroller
+stops it in sleep. With the 32 MHz clock running into the held logic, each kit flip-flop
+still draws current on its clock pin, and the macro takes 6 to 12 uA more; that figure is
+stated and not guaranteed against a limit. The wake-up time is from EN rising, after
+5.5 us off with the supply up, to the core current (read across Ls's series loss) within
+2 % of its final value; the ``powerdown`` bench then runs again with a -30 dBm burst from
+that time and a burst 4.5 us later, and the row holds only where the first burst's gain
+is within 0.5 dB of the last's.
+
+.. BEGIN GENERATED POWERDOWN
+
+.. END GENERATED POWERDOWN
+
+.. image:: plots/wakeup.png
+   :alt: core current against time after EN rises, at the four corners
+
+The core current after EN rises at the four locked corners (the ``powerdown`` bench's
+first pass, no tone, in the sign-off run named above). The reference leaves zero within
+about 0.1 us of the edge; ss_cold, at the lowest current, is the slowest.
 
 Typical curves
 --------------

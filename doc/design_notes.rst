@@ -570,3 +570,17 @@ Cause: a parameter of the top read in a deck that only copies its lines; the ben
 ``.include`` the top were unaffected. Fix (commit 321da5e): the top and the inductor model
 are as before, and the record's deck adds ``rfeed`` to Lg's loss resistor with ``alter``
 before its analyses; the record's figures are unchanged to the last digit.
+
+Power-down bench lost its first pass
+------------------------------------
+
+The ``powerdown`` bench runs twice in one deck: a first pass with no tone finds where the
+core current comes within 2 % of its final value after EN rises, and a second pass puts a
+tone burst there. Its first version stopped after the second ``tran`` ("&wake_at: no such
+variable", ngspice at tt): a vector made with ``let`` belongs to the plot of the analysis
+before it, and the second analysis makes a new current plot. Fix: the burst's time goes
+into a control variable (``set wake_ns``) and the timeline file is written before the
+second pass. The same first run's post line then refused the 10 ns gain windows, which
+hold 24.4 periods of 2.44 GHz; the bursts are now 25 periods (10.25 ns), and the timeline
+gives the burst's length once, so that the post line adds it to each start instead of
+reading a stop rounded to six digits.

@@ -29,6 +29,10 @@ CHARACTERISTICS = [
      "extracted"),
     ("startup", "Start-up, supply ramp to current within 2 %", "1 us ramp", "us", "extracted"),
     ("startup_current", "Supply current after start-up", "", "mA", "extracted"),
+    ("pd_current", "Supply current, power-down", "EN = 0, clock stopped, transient", "uA",
+     "extracted"),
+    ("wake", "Wake-up, EN rising to gain within 0.5 dB", "after 5.5 us off", "us",
+     "extracted"),
     ("testmode", "Test-mode gain error at a -30 dBm tone",
      "27 C; tt, ss_hot, ff_cold at 1.08, 1.2, 1.32 V", "dB", "extracted"),
     ("testmode_mismatch", "Test-mode gain error at a -30 dBm tone", "8 mismatch samples at tt",
@@ -235,6 +239,53 @@ def supply(values, run):
     return lines
 
 
+# POWER-DOWN
+# What the powerdown bench's post line printed at each locked corner of the sign-off run
+# (its post.log), and the crossings' power-down rows
+POWERDOWN_FIGURES = [("pd_current_ua", "Off current, clock stopped (uA)"),
+                     ("pd_current_clk_ua", "Off current, 32 MHz clock running (uA)"),
+                     ("wake_us", "Wake-up, EN to gain within 0.5 dB (us)"),
+                     ("wake_gain_error_db", "Gain at the wake-up point against final (dB)"),
+                     ("core_final_ma", "Core current after wake-up (mA)")]
+POWERDOWN_CROSSINGS = ["pd_current", "pd_current_hot", "wake"]
+
+
+def powerdown_runs(folder):
+    runs = {}
+    for corner in CORNERS:
+        log = folder / "spec" / "powerdown" / corner / "post.log"
+        if log.is_file():
+            runs[corner] = read_figures(log)
+    return runs
+
+
+def powerdown(runs, run):
+    corners = [corner for corner in CORNERS if corner in runs]
+    if corners != CORNERS:
+        missing = sorted(set(CORNERS) - set(corners))
+        raise DatasheetError(f"the sign-off run holds no powerdown run at {', '.join(missing)}")
+    rows = []
+    for key, label in POWERDOWN_FIGURES:
+        values = [runs[corner].get(key) for corner in corners]
+        if any(value is None for value in values):
+            raise DatasheetError(f"the powerdown run printed no {key} at every corner")
+        rows.append([label] + [f"{value:.4g}" for value in values])
+    lines = [f"The ``powerdown`` bench at the locked corners, from {run}:", ""]
+    lines += table(["Figure"] + corners, rows)
+    if not CROSSINGS_RECORD.is_file():
+        raise DatasheetError(f"{CROSSINGS_RECORD}: not found")
+    record = CROSSINGS_RECORD.read_text()
+    crossing_rows = []
+    for name in POWERDOWN_CROSSINGS:
+        for corner, value in crossing_currents(record, name):
+            crossing_rows.append([name, corner, f"{value:.4g}"])
+    lines += ["", f"The same bench at the crossings, ``make crossings`` at commit "
+              f"{commit_of(record)} (``doc/crossings.rst``; pd_current_hot is judged against"
+              " the plan's 10 uA budget at fast and hot):", ""]
+    lines += table(["Row", "Crossing", "Value"], crossing_rows)
+    return lines
+
+
 CALIBRATION = ROOT / "design" / "testmode_cal.json"
 CALIBRATION_DBM = -30
 
@@ -420,6 +471,8 @@ def model(runs, run):
 
 # WRITING
 
+SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "MODEL", "CALIBRATION", "AREA", "RECORDS"]
+
 def replace_section(text, name, lines):
     begin = f".. BEGIN GENERATED {name}"
     end = f".. END GENERATED {name}"
@@ -436,17 +489,25 @@ def main():
     parser.add_argument("--signoff", type=Path, required=True,
                         help="run folder of signoff run signoff/lna.toml (build/signoff/lna)")
     parser.add_argument("--run", required=True, help="words that name the sign-off run")
+    parser.add_argument("--sections", nargs="+", choices=SECTIONS, default=SECTIONS,
+                        help="the generated sections to write (default: all); the others stay "
+                             "as they are, each naming its own run")
     arguments = parser.parse_args()
     try:
         values = read_values(arguments.signoff / "spec" / "values.csv")
         text = DATASHEET.read_text()
         runs = model_runs(arguments.signoff)
-        text = replace_section(text, "CHARACTERISTICS", characteristics(values, arguments.run, runs))
-        text = replace_section(text, "SUPPLY", supply(values, arguments.run))
-        text = replace_section(text, "MODEL", model(runs, arguments.run))
-        text = replace_section(text, "CALIBRATION", calibration())
-        text = replace_section(text, "AREA", area())
-        text = replace_section(text, "RECORDS", records())
+        makers = {
+            "CHARACTERISTICS": lambda: characteristics(values, arguments.run, runs),
+            "SUPPLY": lambda: supply(values, arguments.run),
+            "POWERDOWN": lambda: powerdown(powerdown_runs(arguments.signoff), arguments.run),
+            "MODEL": lambda: model(runs, arguments.run),
+            "CALIBRATION": calibration,
+            "AREA": area,
+            "RECORDS": records,
+        }
+        for name in arguments.sections:
+            text = replace_section(text, name, makers[name]())
         DATASHEET.write_text(text)
     except (DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -124,13 +124,56 @@ def detector_plot():
     return figure, "; ".join([run_line("model"), run_line("detector"), calibration["run"]])
 
 
-PLOTS_BY_NAME = {"frequency": frequency_plot, "power": power_plot, "detector": detector_plot}
+# WAKE-UP FROM POWER-DOWN
+# The powerdown bench's first pass (no tone) at each locked corner of a sign-off run
+
+SIGNOFF = ROOT / "build" / "signoff" / "lna"
+
+
+def wakeup_plot():
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    for corner in CORNERS:
+        folder = SIGNOFF / "spec" / "powerdown" / corner
+        wake = folder / "pd_wake.txt"
+        windows = folder / "powerdown_windows.txt"
+        if not wake.is_file() or not windows.is_file():
+            raise RecordError(f"{wake} or its timeline is missing: run signoff run first")
+        rise = [float(line.split()[1]) * 1e-9 for line in windows.read_text().splitlines()
+                if line.startswith("en_rise ")]
+        if len(rise) != 1:
+            raise RecordError(f"{windows}: no single en_rise line")
+        lines = wake.read_text().splitlines()
+        names = lines[0].split()
+        if "time" not in names or "i_ls" not in names:
+            raise RecordError(f"{wake}: no time and i_ls columns")
+        rows = [[float(value) for value in line.split()] for line in lines[1:] if line.strip()]
+        time = [row[names.index("time")] - rise[0] for row in rows]
+        core = [row[names.index("i_ls")] for row in rows]
+        shown = [(1e6 * t, 1e3 * i) for t, i in zip(time, core) if -0.2e-6 <= t <= 2.2e-6]
+        axis.plot(*zip(*shown), STYLE[corner], label=corner)
+    axis.axvline(2.0, color="0.4", lw=0.8)
+    axis.set_xlim(-0.2, 2.2)
+    axis.set_xlabel("Time after EN rises (us)")
+    axis.set_ylabel("Core current, across Ls (mA)")
+    axis.set_title("Wake-up after 5.5 us off, supply up, clock stopped", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(True, color="0.85")
+    figure.tight_layout()
+    return figure, f"powerdown bench runs in {SIGNOFF}"
+
+
+PLOTS_BY_NAME = {"frequency": frequency_plot, "power": power_plot, "detector": detector_plot,
+                 "wakeup": wakeup_plot}
 
 
 def main():
+    global SIGNOFF
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", default=list(PLOTS_BY_NAME))
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF,
+                        help="run folder of signoff run signoff/lna.toml, for the wake-up plot")
     arguments = parser.parse_args()
+    SIGNOFF = arguments.signoff.resolve()
     PLOTS.mkdir(parents=True, exist_ok=True)
     try:
         for name in arguments.names:

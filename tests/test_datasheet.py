@@ -60,3 +60,55 @@ def test_the_project_configurations_name_their_supplies():
     crossings = datasheet.corner_supplies(datasheet.CROSSINGS_CONFIG)
     assert locked["ff_cold"][1] == 1.32 and locked["ss_hot"][1] == 1.08
     assert crossings["ff_hot_hv"] == ("ff", 1.32, 105.0)
+
+
+# POWER-DOWN TABLE
+
+PD_RECORD = """- commit: def5678
+
+==============  ============  =======================  =========  =====  ======
+case            corner        figure                   limit      value  result
+==============  ============  =======================  =========  =====  ======
+pd_current      ss_cold_lv    powerdown.pd_current_ua  <= 1 uA    0.001  pass
+pd_current_hot  ff_hot_hv     powerdown.pd_current_ua  <= 10 uA   3.2    pass
+wake            ff_hot_hv     powerdown.wake_us        <= 2 us    0.3    pass
+==============  ============  =======================  =========  =====  ======
+"""
+
+
+def powerdown_figures(scale=1.0):
+    return {"pd_current_ua": 0.07 * scale, "pd_current_clk_ua": 8.0, "wake_us": 0.34,
+            "wake_gain_error_db": -0.05, "core_final_ma": 3.17}
+
+
+def test_powerdown_table_has_every_corner_and_the_crossings(tmp_path, monkeypatch):
+    record = tmp_path / "crossings.rst"
+    record.write_text(PD_RECORD)
+    monkeypatch.setattr(datasheet, "CROSSINGS_RECORD", record)
+    runs = {corner: powerdown_figures(scale) for corner, scale in
+            zip(datasheet.CORNERS, (1, 5, 0.01, 0.3))}
+    lines = datasheet.powerdown(runs, "a test run")
+    text = "\n".join(lines)
+    assert "a test run" in text and "def5678" in text
+    off = [line for line in lines if line.startswith("Off current, clock stopped")]
+    assert off and off[0].split()[-4:] == ["0.07", "0.35", "0.0007", "0.021"]
+    assert any(line.split()[:3] == ["pd_current_hot", "ff_hot_hv", "3.2"] for line in lines)
+
+
+def test_powerdown_table_without_a_corner_fails(tmp_path, monkeypatch):
+    record = tmp_path / "crossings.rst"
+    record.write_text(PD_RECORD)
+    monkeypatch.setattr(datasheet, "CROSSINGS_RECORD", record)
+    runs = {corner: powerdown_figures() for corner in datasheet.CORNERS[:3]}
+    with pytest.raises(DatasheetError, match="no powerdown run at ff_cold"):
+        datasheet.powerdown(runs, "a test run")
+
+
+def test_powerdown_table_without_a_figure_fails(tmp_path, monkeypatch):
+    record = tmp_path / "crossings.rst"
+    record.write_text(PD_RECORD)
+    monkeypatch.setattr(datasheet, "CROSSINGS_RECORD", record)
+    runs = {corner: powerdown_figures() for corner in datasheet.CORNERS}
+    del runs["ss_hot"]["wake_us"]
+    with pytest.raises(DatasheetError, match="no wake_us"):
+        datasheet.powerdown(runs, "a test run")
