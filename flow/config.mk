@@ -14,7 +14,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
-# 42 cells, 909 um2 from synthesis; the stock grid's TopMetal2 straps did not fit
+# 43 cells, 914 um2 from synthesis; the stock grid's TopMetal2 straps did not fit
 # a 53 um core (PDN-0185), and its rings take the 17.5 um margin
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5

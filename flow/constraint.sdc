@@ -16,9 +16,9 @@ set_timing_derate -late 1.05
 # Outputs drive gates in the mux and core of about 10 fF (SW_DET: an inverter and
 # a 4 um switch; DET_EN: an inverter and a 0.15/4 um pull-up); 20 fF leaves room
 # for the wire across the macro
-set inputs [get_ports {RST_N TEST_EN SEL}]
+set inputs [get_ports {RST_N EN TEST_EN SEL}]
 set outputs [get_ports {DET_EN REP_EN SW_DET SW_REP}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RST_N TEST_EN SEL}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {CLK RST_N EN TEST_EN SEL}]
 set_load 0.02 $outputs
 
 # PORT BUDGETS
@@ -36,5 +36,6 @@ set_output_delay {*}$outside -min 0.0 $outputs
 # no setup or hold check on those first flops means anything
 set_false_path -from [get_ports {TEST_EN SEL}]
 
-# RST_N asserts asynchronously and needs no check for that; its release keeps
-# the recovery and removal checks against the budget above
+# RST_N and EN (power-down) each assert the reset asynchronously, through one
+# AND gate into every flop's reset, and need no check for that; their release
+# keeps the recovery and removal checks against the budget above

@@ -87,7 +87,7 @@ def read_reset_counts(text, what):
         if len(found) != 1:
             raise MeasurementError(f"{what}: no single '{name} = N' line")
         counts[name] = int(found[0])
-    if not re.search(r"^reset test, clock \w+ in reset: [1-9]\d* samples", text, re.M):
+    if not re.search(r"^reset test, reset by \w+, clock \w+ in reset: [1-9]\d* samples", text, re.M):
         raise MeasurementError(f"{what}: no samples reported")
     return counts
 
@@ -115,17 +115,21 @@ def reset_test(folder, root=PROJECT_ROOT):
     # would turn an input that moves at a clock edge into an X of the bench's making
     run([iverilog, "-g2012", "-gno-specify", "-s", "lna_ctrl_reset_tb", "-o", "logic_reset.vvp",
          netlist, *cells, bench], folder, "logic_reset_iverilog.log")
+    # Reset by RST_N with EN high, and by EN (power-down) with RST_N high
     totals = dict.fromkeys(RESET_COUNTS, 0)
-    for clock in (0, 1):
-        log_name = f"logic_reset_clock{clock}.log"
-        text = run([vvp, "-n", "logic_reset.vvp", f"+clock_in_reset={clock}"], folder, log_name)
-        counts = read_reset_counts(text, log_name)
-        for name in RESET_COUNTS:
-            totals[name] += counts[name]
-        for line in text.splitlines():
-            if line.startswith(("unknown output", "output not low", "detector mode not",
-                                "replica mode not")):
-                note(f"FAIL reset test, clock {'running' if clock else 'stopped'}: {line}")
+    for pin, by_en in (("rst_n", 0), ("en", 1)):
+        for clock in (0, 1):
+            log_name = f"logic_reset_{pin}_clock{clock}.log"
+            text = run([vvp, "-n", "logic_reset.vvp", f"+clock_in_reset={clock}",
+                        f"+reset_by_en={by_en}"], folder, log_name)
+            counts = read_reset_counts(text, log_name)
+            for name in RESET_COUNTS:
+                totals[name] += counts[name]
+            for line in text.splitlines():
+                if line.startswith(("unknown output", "output not low", "detector mode not",
+                                    "replica mode not")):
+                    note(f"FAIL reset test, reset by {pin.upper()}, clock "
+                         f"{'running' if clock else 'stopped'}: {line}")
     return totals
 
 

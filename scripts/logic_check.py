@@ -7,7 +7,7 @@ import numpy as np
 import rfmeas
 from rfmeas import MeasurementError
 
-INPUTS = ["clk", "rst_n", "test_en", "sel"]
+INPUTS = ["clk", "rst_n", "en", "test_en", "sel"]
 OUTPUTS = ["det_en", "rep_en", "sw_det", "sw_rep"]
 COLUMNS = [f"v({name})" for name in INPUTS + OUTPUTS] + ["i_test"]
 
@@ -21,8 +21,13 @@ REPLICA_BAND = (44e-6, 80e-6)
 
 # An output edge belongs to the clock edge before it if it follows within this time
 LAUNCH_LIMIT = 5e-9
-# Reset assertion reaches the outputs within this time
+# Reset assertion (RST_N or EN falling) reaches the outputs within this time
 RESET_LIMIT = 2e-9
+# After EN rises the model's bias wakes with its own time constant, which the power-down
+# bench times. Within this time of EN rising a closed switch may read its state on the
+# way up: the replica a current below its band, the detector less than its limit. It is
+# the wake-up target at tt; each entry's final reading is judged in full.
+WAKE_LIMIT = 1e-6
 # Settling of the pin after a switch moves
 PIN_SETTLE = 10e-9
 # Shorter spans of one pin state are passages between two others
@@ -43,7 +48,7 @@ class Scenario:
     free: tuple = ()                           # outputs whose moves are not judged
     final: str = ""                            # DET_EN REP_EN SW_DET SW_REP before the next entry
     pin: str = ""                              # TEST at the end: open, detector, replica
-    reset: int = -1                            # index of the RST_N fall among the pins
+    reset: int = -1                            # index of the RST_N or EN fall among the pins
 
 
 SCENARIOS = {
@@ -80,6 +85,28 @@ SCENARIOS = {
     "test_glitch": Scenario(["test_en", "test_en"], final="0000", pin="open"),
     "off_in_warm_up": Scenario(["test_en", "test_en"], {"det_en": [(1, 2), ("0@1", 4)]},
                                final="0000", pin="open"),
+    # EN low resets the logic asynchronously, whatever the length of the pulse: outputs drop
+    # at once and none moves while off. EN rising releases the reset as RST_N rising does,
+    # so with TEST_EN high the mode enters again from reset (see reset_in_replica).
+    "power_down_in_normal": Scenario(["en", "test_en", "sel", "test_en", "en"],
+                                     final="0000", pin="open", reset=0),
+    "power_down_in_replica": Scenario(["en", "en"],
+                                      {"det_en": [(0, None), ("1@1", 2)],
+                                       "rep_en": [(0, None), ("1@1", 2)],
+                                       "sw_rep": [(0, None), ("1@1", 10)]},
+                                      final="1101", pin="replica", reset=0),
+    "power_down_pulse": Scenario(["en", "en"],
+                                 {"det_en": [(0, None), ("1@1", 2)], "sw_det": [(0, None), ("1@1", 10)]},
+                                 final="1010", pin="detector", reset=0),
+    "power_down_glitch": Scenario(["en", "en"],
+                                  {"det_en": [(0, None), ("1@1", 2)], "sw_det": [(0, None), ("1@1", 10)]},
+                                  final="1010", pin="detector", reset=0),
+    "power_down_in_detector": Scenario(["en", "test_en", "en"],
+                                       {"det_en": [(0, None)], "sw_det": [(0, None)]},
+                                       final="0000", pin="open", reset=0),
+    "power_down_in_warm_up": Scenario(["test_en", "en", "en"],
+                                      {"det_en": [(1, 2), (0, None), ("1@2", 2)], "sw_det": [("1@2", 10)]},
+                                      final="1010", pin="detector", reset=1),
 }
 
 
@@ -142,6 +169,33 @@ class Trace:
         self.edges = [t for t, level in self.crossings("clk") if level == 1]
         if len(self.edges) < 10:
             raise MeasurementError(f"{path}: {len(self.edges)} clock edges")
+        self.wakes = [t for t, level in self.crossings("en") if level == 1]
+        self.read_pin()
+
+    def read_pin(self):
+        """The pin's state at each sample, as read and as judged against the switches.
+
+        Judged differs from read only within WAKE_LIMIT of EN rising, where a closed
+        switch whose pin is still on its way up reads as that switch."""
+        current = self.wave["i_test"]
+        size = np.abs(current)
+        in_band = (current >= REPLICA_BAND[0]) & (current <= REPLICA_BAND[1])
+        self.readings = np.where(size < OPEN_LIMIT, "open",
+                                 np.where(in_band, "replica",
+                                          np.where(size >= DETECTOR_LIMIT, "detector", "between")))
+        waking = np.zeros(len(self.time), dtype=bool)
+        for rise in self.wakes:
+            waking |= (self.time >= rise) & (self.time <= rise + WAKE_LIMIT)
+        detector = self.wave["sw_det"] > self.vdd / 2
+        replica = self.wave["sw_rep"] > self.vdd / 2
+        rising_replica = (waking & replica & ~detector & (self.readings != "replica")
+                          & (current > -OPEN_LIMIT) & (current < REPLICA_BAND[0]))
+        rising_detector = (waking & detector & ~replica & (self.readings != "detector")
+                           & (size < DETECTOR_LIMIT))
+        self.judged = self.readings.copy()
+        self.judged[rising_replica] = "replica"
+        self.judged[rising_detector] = "detector"
+        self.waking = rising_replica | rising_detector
 
     def crossings(self, name, start=-math.inf, stop=math.inf):
         """(time, new level) at each crossing of VDD/2 within start..stop."""
@@ -187,12 +241,12 @@ class Trace:
         return "between"
 
     def pin_spans(self, start, stop):
-        """Spans of one pin state: [(state, first, last)] over the samples in start..stop."""
+        """Spans of one judged pin state: [(state, first, last)] over the samples in start..stop."""
         inside = np.flatnonzero((self.time >= start) & (self.time <= stop))
         spans = []
         for index in inside:
             point = self.time[index]
-            state = self.pin(point)
+            state = self.judged[index]
             if spans and spans[-1][0] == state:
                 spans[-1][2] = point
             else:
@@ -271,8 +325,8 @@ def check_entry(trace, checks, period, name, times, stop):
                 # asynchronous: reset reaches the output at once
                 delay = point - crossings[scenario.reset]
                 checks(f"{label}:{output}_reset", level == want_level and 0 <= delay <= RESET_LIMIT,
-                       f"{output.upper()} to {level} {delay * 1e9:.2f} ns after RST_N, limit "
-                       f"{RESET_LIMIT * 1e9:g} ns")
+                       f"{output.upper()} to {level} {delay * 1e9:.2f} ns after "
+                       f"{scenario.pins[scenario.reset].upper()} fell, limit {RESET_LIMIT * 1e9:g} ns")
                 continue
             launch = trace.launching_edge(point)
             offset = None if launch is None else launch - reference
@@ -354,15 +408,36 @@ def check_whole_run(trace, checks, period, stop, resets):
     want = np.where(closed["sw_det"] & closed["sw_rep"], "both",
                     np.where(closed["sw_det"], "detector",
                              np.where(closed["sw_rep"], "replica", "open")))
-    got = np.array([trace.pin(point) for point in time])
+    got = trace.judged
     wrong = np.flatnonzero(steady & (got != want))
+    waking = np.count_nonzero(steady & trace.waking)
     if len(wrong):
         first = wrong[0]
         checks("pin_follows_switches", False,
-               f"TEST reads {got[first]} at {time[first] * 1e9:.1f} ns with switches "
+               f"TEST reads {trace.readings[first]} at {time[first] * 1e9:.1f} ns with switches "
                f"{want[first]}, {len(wrong)} samples in all")
     else:
-        checks("pin_follows_switches", True, "TEST follows the switches")
+        checks("pin_follows_switches", True,
+               f"TEST follows the switches ({waking} samples on the way up within "
+               f"{WAKE_LIMIT * 1e6:g} us of EN rising)")
+
+    # POWER-DOWN: outputs low and TEST open while EN is low
+    falls = [point for point, level in trace.crossings("en", 0, stop) if level == 0]
+    rises = [point for point, level in trace.crossings("en", 0, stop) if level == 1]
+    for fall in falls:
+        rise = next((point for point in rises if point > fall), stop)
+        window = (time >= fall + RESET_LIMIT) & (time <= rise)
+        highest = max(float(np.max(trace.wave[name][window])) for name in OUTPUTS)
+        checks(f"off@{fall * 1e9:.0f}ns:outputs_low", highest < 0.1 * trace.vdd,
+               f"outputs reach {highest:.3g} V from {RESET_LIMIT * 1e9:g} ns after EN fell to its "
+               f"rise, limit 10 % of VDD")
+        window = (time >= fall + PIN_SETTLE) & (time <= rise)
+        if not np.any(window):
+            raise MeasurementError(f"no sample of TEST while EN is low after {fall * 1e9:.1f} ns")
+        largest = float(np.max(np.abs(trace.wave["i_test"][window])))
+        checks(f"off@{fall * 1e9:.0f}ns:pin_open", largest < OPEN_LIMIT,
+               f"|I_TEST| reaches {largest * 1e6:.3g} uA while EN is low, limit "
+               f"{OPEN_LIMIT * 1e6:g} uA")
 
 
 def check_run(trace_path, events_path, vdd):
@@ -381,7 +456,8 @@ def check_run(trace_path, events_path, vdd):
         stop = entries[index + 1][1][0] if index + 1 < len(entries) else end
         scenario = SCENARIOS[name]
         if scenario.reset >= 0:
-            resets.append(pin_crossing(trace, "rst_n", times[scenario.reset], period))
+            resets.append(pin_crossing(trace, scenario.pins[scenario.reset], times[scenario.reset],
+                                       period))
         check_entry(trace, checks, period, name, times, stop)
     check_whole_run(trace, checks, period, end, resets)
     return checks.results

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["VDD", "VSS", "CLK", "RST_N", "EN", "TEST_EN", "SEL", "DET_EN", "REP_EN", "SW_DET", "SW_REP"]
 OUTPUTS = ["DET_EN", "REP_EN", "SW_DET", "SW_REP"]
-BENCH_CHECKS = 30
+BENCH_CHECKS = 40
 
 
 def tool(name):
@@ -93,6 +93,18 @@ def test_bench_catches_short_warm_up(tmp_path):
     assert failures >= 2
 
 
+def test_bench_catches_logic_that_ignores_en(tmp_path):
+    source = (ROOT / "rtl/lna_ctrl.sv").read_text()
+    broken = source.replace("assign reset_n = RST_N & EN;", "assign reset_n = RST_N;")
+    assert broken != source
+    (tmp_path / "broken.sv").write_text(broken)
+    log = run_bench([tmp_path / "broken.sv"], tmp_path)
+    _, failures = bench_counts(log)
+    assert failures >= 3, log
+    assert "FAIL asynchronous reset by EN from test mode" in log
+    assert "FAIL outputs low in a short EN pulse" in log
+
+
 def test_bench_catches_swapped_switches(tmp_path):
     source = (ROOT / "rtl/lna_ctrl.sv").read_text()
     broken = source.replace("SW_DET <= ready & ~sel_sync", "SW_DET <= ready & sel_sync")
@@ -125,7 +137,13 @@ def test_netlist_uses_kit_cells_in_kit_order(synthesised):
 
     flops = [fields for fields in instances if fields[-1].startswith("sg13g2_dfrbp")]
     assert len(flops) == 13
-    assert all(fields[kit[fields[-1]].index("RESET_B") + 1] == "RST_N" for fields in flops)
+    # every flop's reset is one net, RST_N AND EN from a single gate
+    resets = {fields[kit[fields[-1]].index("RESET_B") + 1] for fields in flops}
+    assert len(resets) == 1
+    reset = resets.pop()
+    drivers = [fields for fields in instances if fields[1] == reset]
+    assert len(drivers) == 1 and drivers[0][-1].startswith("sg13g2_and2_")
+    assert set(drivers[0][2:-3]) == {"RST_N", "EN"}
     assert all(fields[kit[fields[-1]].index("CLK") + 1] == "CLK" for fields in flops)
     flop_outputs = {fields[1] for fields in flops}
     assert set(OUTPUTS) <= flop_outputs

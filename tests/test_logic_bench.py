@@ -55,9 +55,9 @@ replica_off {(edge(34) + 5.2e-9) * 1e9:.4f}
 """
 
 
-def level_wave(time, moves, ramp=EDGE_TIME):
-    wave = np.zeros_like(time)
-    level = 0
+def level_wave(time, moves, ramp=EDGE_TIME, initial=0):
+    wave = np.full_like(time, float(initial))
+    level = initial
     for point, new in sorted(moves):
         fraction = np.clip((time - point) / ramp + 0.5, 0, 1)
         wave = np.where(time >= point - ramp / 2, level + (new - level) * fraction, wave)
@@ -72,11 +72,13 @@ def clock_wave(time):
     return rise - fall
 
 
-def write_run(folder, pins, outputs, pin_current=None, events=EVENTS):
-    time = np.arange(0, edge(44) + STEP, STEP)
+def write_run(folder, pins, outputs, pin_current=None, events=EVENTS, last_edge=44):
+    time = np.arange(0, edge(last_edge) + STEP, STEP)
     columns = {"v(clk)": VDD * clock_wave(time)}
     for name in logic_check.INPUTS[1:]:
-        columns[f"v({name})"] = VDD * level_wave(time, pins.get(name, []), 2e-9)
+        # EN is high (on) unless a run moves it
+        columns[f"v({name})"] = VDD * level_wave(time, pins.get(name, []), 2e-9,
+                                                 initial=int(name == "en"))
     for name in logic_check.OUTPUTS:
         columns[f"v({name})"] = VDD * level_wave(time, outputs[name])
     if pin_current is None:
@@ -93,6 +95,142 @@ def write_run(folder, pins, outputs, pin_current=None, events=EVENTS):
 
 def failed(results):
     return [name for name, passed, _ in results if not passed]
+
+
+# SYNTHETIC RUN WITH POWER-DOWN
+# Reset released, detector mode, then an EN low pulse between edges with TEST_EN high
+# (outputs drop at once, the mode enters again from reset), then EN low in detector mode
+# with TEST_EN falling while off (normal mode after EN rises).
+RESET_AT = 0.6e-9  # EN crossing to output crossing
+PD_END = 56
+
+
+def power_down_moves():
+    pins, _ = good_moves()
+    pins["test_en"] = pins["test_en"][:3] + [(edge(42) + 9.7e-9, 0)]
+    pins["sel"] = pins["sel"][:2]
+    pins["en"] = [(edge(24) + 6e-9, 0), (edge(24) + 22e-9, 1),
+                  (edge(40) + 23.9e-9, 0), (edge(44) + 12.1e-9, 1)]
+    outputs = {
+        "det_en": [(edge(11) + DELAY, 1), (edge(24) + 6e-9 + RESET_AT, 0), (edge(27) + DELAY, 1),
+                   (edge(40) + 23.9e-9 + RESET_AT, 0)],
+        "rep_en": [],
+        "sw_det": [(edge(19) + DELAY, 1), (edge(24) + 6e-9 + RESET_AT, 0), (edge(35) + DELAY, 1),
+                   (edge(40) + 23.9e-9 + RESET_AT, 0)],
+        "sw_rep": [],
+    }
+    return pins, outputs
+
+
+def ns(point):
+    return f"{point * 1e9:.4f}"
+
+
+PD_EVENTS = f"""clock_period 31.25
+end {ns(edge(PD_END))}
+reset_inputs {ns(edge(1) + 9.7e-9)} {ns(edge(1) + 20.1e-9)} {ns(edge(2) + 12.1e-9)} {ns(edge(4) + 17.3e-9)}
+detector_on {ns(edge(8) + 9.7e-9)}
+power_down_glitch {ns(edge(24) + 6e-9)} {ns(edge(24) + 22e-9)}
+power_down_in_detector {ns(edge(40) + 23.9e-9)} {ns(edge(42) + 9.7e-9)} {ns(edge(44) + 12.1e-9)}
+"""
+
+
+def power_down_run(folder, pins, outputs, pin_current=None):
+    return write_run(folder, pins, outputs, pin_current, events=PD_EVENTS, last_edge=PD_END)
+
+
+def test_power_down_run_passes(tmp_path):
+    results = logic_check.check_run(*power_down_run(tmp_path, *power_down_moves()), VDD)
+    assert failed(results) == []
+    names = [name for name, _, _ in results]
+    assert any(name.startswith("power_down_glitch") and name.endswith("det_en_reset") for name in names)
+    assert any(name.startswith("power_down_glitch") and name.endswith("sw_det_1") for name in names)
+    assert len([name for name in names if name.startswith("off@")]) == 4
+
+
+def test_logic_that_ignores_en_fails(tmp_path):
+    # Deliberate test bug: the outputs go on as if EN stayed high
+    pins, _ = power_down_moves()
+    # TEST_EN falls at edge 42 + 9.7 ns: sampled on 43, switch open on 45, enable off on 47
+    outputs = {"det_en": [(edge(11) + DELAY, 1), (edge(47) + DELAY, 0)], "rep_en": [],
+               "sw_det": [(edge(19) + DELAY, 1), (edge(45) + DELAY, 0)], "sw_rep": []}
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs), VDD))
+    assert any(name.startswith("power_down_glitch") and name.endswith("det_en_moves") for name in names)
+    assert any(name.startswith("power_down_in_detector") for name in names)
+    assert len([name for name in names if name.endswith("outputs_low")]) == 2
+    assert len([name for name in names if name.endswith("pin_open")]) == 2
+
+
+def test_reset_by_en_on_a_clock_edge_fails(tmp_path):
+    # Deliberate test bug: EN taken as a synchronous reset, the outputs drop on the next edge
+    pins, outputs = power_down_moves()
+    for name in ("det_en", "sw_det"):
+        outputs[name][1] = (edge(25) + DELAY, 0)
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs), VDD))
+    assert any(name.startswith("power_down_glitch") and name.endswith("det_en_reset") for name in names)
+    assert any(name.startswith("power_down_glitch") and name.endswith("sw_det_reset") for name in names)
+
+
+def test_early_entry_after_en_fails(tmp_path):
+    # Deliberate test bug: the switch closes two cycles early after EN rises
+    pins, outputs = power_down_moves()
+    outputs["sw_det"][2] = (edge(33) + DELAY, 1)
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs), VDD))
+    assert any(name.startswith("power_down_glitch") and name.endswith("sw_det_1") for name in names)
+
+
+def test_pin_not_open_while_off_fails(tmp_path):
+    # the switches open but TEST keeps the detector's current while EN is low
+    pins, outputs = power_down_moves()
+    time = np.arange(0, edge(PD_END) + STEP, STEP)
+    detector = level_wave(time, [(edge(19) + DELAY, 1), (edge(44) + 12.1e-9, 0)])
+    current = 1e-6 * DETECTOR_UA * detector
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs, current), VDD))
+    assert [name for name in names if name.endswith("pin_open")]
+    assert "pin_follows_switches" in names
+
+
+def slow_detector_current(start, length):
+    """The detector's pin current, reading 0.3 uA for a while after SW_DET closes at start."""
+    pins, outputs = power_down_moves()
+    time = np.arange(0, edge(PD_END) + STEP, STEP)
+    current = 1e-6 * DETECTOR_UA * level_wave(time, outputs["sw_det"])
+    slow = (time > start) & (time < start + length)
+    current[slow] = -0.3e-6
+    return pins, outputs, current
+
+
+def test_pin_waking_after_en_passes(tmp_path):
+    # within WAKE_LIMIT of EN rising, the detector may read below its limit on the way up
+    pins, outputs, current = slow_detector_current(edge(35) + DELAY + 12e-9, 150e-9)
+    results = logic_check.check_run(*power_down_run(tmp_path, pins, outputs, current), VDD)
+    assert failed(results) == []
+    text = dict((name, text) for name, _, text in results)["pin_follows_switches"]
+    assert " 0 samples" not in text
+
+
+def test_pin_slow_without_en_fails(tmp_path):
+    # the same reading after TEST_EN rises, with no EN rise before it, is a fault
+    pins, outputs, current = slow_detector_current(edge(19) + DELAY + 12e-9, 150e-9)
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs, current), VDD))
+    assert "pin_follows_switches" in names
+
+
+def test_pin_still_waking_at_the_entry_end_fails(tmp_path):
+    # a detector still below its limit at the end of the entry fails its final reading,
+    # though every sample lies within WAKE_LIMIT of EN rising
+    start = edge(35) + DELAY + 12e-9
+    pins, outputs, current = slow_detector_current(start, edge(40) + 20e-9 - start)
+    names = failed(logic_check.check_run(*power_down_run(tmp_path, pins, outputs, current), VDD))
+    assert len(names) == 1
+    assert names[0].startswith("power_down_glitch") and names[0].endswith("final_pin")
+
+
+def test_en_that_never_moves_raises(tmp_path):
+    pins, outputs = power_down_moves()
+    del pins["en"]
+    with pytest.raises(MeasurementError, match="en does not cross"):
+        logic_check.check_run(*power_down_run(tmp_path, pins, outputs), VDD)
 
 
 # KNOWN VERDICTS
@@ -226,7 +364,7 @@ def test_short_trace_raises(tmp_path):
 # RESET TEST
 
 def test_reset_counts_need_every_line():
-    text = "reset test, clock running in reset: 1631 samples, 0 unknown, 0 high in reset\n"
+    text = "reset test, reset by EN, clock running in reset: 1631 samples, 0 unknown, 0 high in reset\n"
     with pytest.raises(MeasurementError, match="unknowns"):
         logic_bench.read_reset_counts(text + "high_in_reset = 0\nmode_faults = 0\n", "log")
     counts = logic_bench.read_reset_counts(
@@ -269,6 +407,42 @@ def test_reset_test_passes_and_catches_a_flop_without_reset(tmp_path):
     assert broken.count("SW_REP") == source.count("SW_REP") - 1
     counts = reset_counts_of(broken, tmp_path / "broken")
     assert counts["unknowns"] > 0
+
+
+def test_reset_test_catches_logic_that_ignores_en(tmp_path):
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    source = (ROOT / "rtl/lna_ctrl.sv").read_text()
+    # Deliberate test bug: EN does not reach the reset
+    broken = source.replace("assign reset_n = RST_N & EN;", "assign reset_n = RST_N;")
+    assert broken != source
+    counts = reset_counts_of(broken, tmp_path)
+    # RST_N unknown while EN alone should hold the reset, outputs high while EN is low
+    assert counts["unknowns"] > 0
+    assert counts["high_in_reset"] > 0
+
+
+def test_cosim_bench_catches_logic_that_ignores_en(tmp_path, monkeypatch):
+    osdi = ROOT / "build/lna.osdi"
+    if not osdi.is_file():
+        pytest.fail(f"{osdi} is missing: make build/lna.osdi")
+    source = (ROOT / "rtl/lna_ctrl.sv").read_text()
+    # Deliberate test bug: EN does not reach the reset
+    broken = source.replace("assign reset_n = RST_N & EN;", "assign reset_n = RST_N;")
+    assert broken != source
+    rtl = tmp_path / "lna_ctrl.sv"
+    rtl.write_text(broken)
+    monkeypatch.setattr(logic_bench, "RTL", rtl)
+    run = tmp_path / "run"
+    run.mkdir()
+    results = logic_bench.cosim_bench(run, VDD, osdi)
+    names = failed(results)
+    for entry in ("power_down_in_normal", "power_down_in_replica", "power_down_pulse",
+                  "power_down_glitch", "power_down_in_detector", "power_down_in_warm_up"):
+        assert any(name.startswith(entry) for name in names), entry
+    assert len([name for name in names if name.endswith("outputs_low")]) >= 5
+    # the RST_N part of the run is untouched
+    assert not any(name.startswith(("reset_in_replica", "reset_in_detector")) for name in names)
 
 
 def test_bench_fails_without_the_model(tmp_path):

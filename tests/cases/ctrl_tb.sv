@@ -7,6 +7,7 @@ module ctrl_tb;
     logic clk = 1'b0;
     logic clock_on = 1'b1;
     logic rst_n;
+    logic en = 1'b1;
     logic test_en = 1'b0;
     logic sel = 1'b0;
     logic det_en, rep_en, sw_det, sw_rep;
@@ -18,7 +19,7 @@ module ctrl_tb;
     int sw_det_on, sw_det_off, sw_rep_on, sw_rep_off;
 
     lna_ctrl dut (
-        .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en), .SEL(sel),
+        .CLK(clk), .RST_N(rst_n), .EN(en), .TEST_EN(test_en), .SEL(sel),
         .DET_EN(det_en), .REP_EN(rep_en), .SW_DET(sw_det), .SW_REP(sw_rep)
     );
 
@@ -165,6 +166,43 @@ module ctrl_tb;
         clock_on = 1'b1;
         cycles(4);
         check_outputs("reset held, clocked", 4'b0000);
+
+        // RELEASE WITH TEST_EN HIGH: detector mode enters as from TEST_EN rising
+        @(negedge clk) rst_n = 1'b1;
+        start = edge_count;
+        cycles(14);
+        check("DET_EN on after RST_N (edges)", det_en_on - start, 3);
+        check_outputs("detector mode after the release", 4'b1010);
+
+        // POWER-DOWN IN TEST MODE: EN low drops the outputs without a clock edge
+        clock_on = 1'b0;
+        #100;
+        en = 1'b0;
+        #1;
+        check_outputs("asynchronous reset by EN from test mode", 4'b0000);
+        #100;
+        clock_on = 1'b1;
+        cycles(4);
+        check_outputs("EN low held, clocked", 4'b0000);
+
+        // EN RISING WITH TEST_EN HIGH: the mode enters again from reset
+        @(negedge clk) en = 1'b1;
+        start = edge_count;
+        cycles(14);
+        check("DET_EN on after EN (edges)", det_en_on - start, 3);
+        check("SW_DET warm-up after EN (cycles)", sw_det_on - det_en_on, 8);
+        check_outputs("detector mode after EN", 4'b1010);
+
+        // EN PULSE OF 5 NS BETWEEN EDGES: a reset all the same
+        @(negedge clk);
+        #3 en = 1'b0;
+        #1;
+        check_outputs("outputs low in a short EN pulse", 4'b0000);
+        #4 en = 1'b1;
+        start = edge_count;
+        cycles(14);
+        check("DET_EN on after the EN pulse (edges)", det_en_on - start, 3);
+        check_outputs("detector mode after the EN pulse", 4'b1010);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
