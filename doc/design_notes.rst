@@ -584,3 +584,16 @@ second pass. The same first run's post line then refused the 10 ns gain windows,
 hold 24.4 periods of 2.44 GHz; the bursts are now 25 periods (10.25 ns), and the timeline
 gives the burst's length once, so that the post line adds it to each start instead of
 reading a stop rounded to six digits.
+
+lna_ctrl with EN: tests left behind
+-----------------------------------
+
+Adding EN (``reset_n = RST_N & EN``) broke the checks written for RST_N alone. The RTL
+bench ``tests/cases/ctrl_tb.sv`` left EN unconnected, so on the gate netlist RST_N & z put
+X on every flop's reset and 20 of its 30 checks failed; the netlist test expected every
+flop's RESET_B on RST_N, which is now the output of an AND gate; and the break-before-make
+fault patch no longer matched its context lines and applied only with fuzz 2. Fix (commit
+723d34a): the bench drives EN and checks it (40 checks); the test asks for one reset net
+driven by an AND of RST_N and EN; the patch was regenerated and applies with
+``patch --fuzz=0``. The logic itself met every new check of the logic bench (209 checks,
+77 of them with EN) the first time it ran.
