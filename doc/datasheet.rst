@@ -26,7 +26,8 @@ Block diagram
                                           +----^ IB_CORE -------^ DET_EN ----- VDET ---+
                                                |                |               |
    CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-        EN > (reset)  (2-flop synchronisers, break-before-make)   lna_bias (constant gm) < EN   lna_mux (2 T-switches) -- TEST
+    EN > (reset) (2-flop synchronisers,            lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
+                 break-before-make)                 off while EN = 0) < EN
 
 The drawn core (``lna_core``: M1, M2, Cext, the M3 mirror, the bias replica and the
 detector) is a hard layout. The inductors Lg, Ls and Ld are lumped Q = 10 models in every

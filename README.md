@@ -7,7 +7,10 @@ degeneration, sized by power-constrained simultaneous noise and input matching w
 gate-source MIM capacitor Cext. A constant-gm reference biases it. For production test a
 MOS squaring detector and a bias replica can be routed to one pin, so that a tester can
 check the gain with one CW tone and a DC meter. A small synchronous block sequences the
-test mode.
+test mode. A power-down pin EN turns the whole macro off (the reference, the core, the
+detector and the replica; the logic held in reset) and wakes it within about 0.6 us; the
+off current with the clock stopped and the wake-up time are rows of the sign-off at every
+corner.
 
 The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
 `layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
@@ -36,7 +39,8 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
                                         +----^ IB_CORE -------^ DET_EN ----- VDET ---+
                                              |                |               |
  CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-      (2-flop synchronisers, break-before-make)   lna_bias (constant gm)   lna_mux (2 T-switches) -- TEST
+  EN > (reset) (2-flop synchronisers,            lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
+               break-before-make)                 off while EN = 0) < EN
 ```
 
 ## Pins
@@ -51,6 +55,7 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 | SEL | digital, 0/VDD | 0 detector, 1 bias replica; asynchronous to CLK |
 | CLK | digital | 32 MHz system clock; normal mode needs no clock |
 | RST_N | digital | low: asynchronous reset to normal mode |
+| EN | digital, 0/VDD | 1: on. 0: power-down (bias reference, core, detector and replica off, TEST high impedance, the logic held in reset); asynchronous, needs no clock |
 
 ## Results
 
@@ -136,12 +141,14 @@ current), never from the amplifier's gain, and compares the model's gain at 2.44
 the transistor amplifier's `.ac` gain. The `logic` bench runs lna_ctrl's RTL in Icarus
 through ngspice's d_cosim around that model, with the tester holding TEST at 0.30 V and
 reading its current, and checks every mode change, short input pulse, reset and
-break-before-make gap against the sequence; the same bench synthesises lna_ctrl and runs
-the reset test on the kit's Verilog cell models with the clock stopped and running. The
+break-before-make gap against the sequence, EN falling in each mode, EN pulses shorter
+than a clock period and EN rising with TEST_EN already high (the model's bias current
+follows EN); the same bench synthesises lna_ctrl and runs the reset test on the kit's
+Verilog cell models, reset by RST_N and by EN, each with the clock stopped and running. The
 `flow` bench runs lna_ctrl through OpenROAD-flow-scripts (ihp-sg13g2, slow and fast
 Liberty, 5 % derate) and reads the routed block's slack and the router's count. The flow
-synthesises with its own Yosys script, so the routed block (58 cells after repair) is not
-the 38-cell netlist that the analog benches simulate; both come from `rtl/lna_ctrl.sv`.
+synthesises with its own Yosys script, so the routed block (60 cells after repair) is not
+the 39-cell netlist that the analog benches simulate; both come from `rtl/lna_ctrl.sv`.
 
 ![lna_ctrl layout](doc/lna_ctrl_layout.png)
 
