@@ -28,6 +28,10 @@ XLD VDD RF_OUT ind_q10 l=9n
 XRDQ VDD RF_OUT VSS rsil w=6u l=84u
 
 * BIAS AND TEST
+* EN = 0 powers the macro down: lna_bias clamps its loop at zero current and pulls
+* IB_CORE (so G, through RG) to VSS, and lna_ctrl is held in reset, so the detector, the
+* replica and both switches are off. Nothing else needs EN: the core draws only leakage
+* with its gate at VSS.
 XBIAS VDD VSS EN IB_CORE lna_bias
 XMUX VDD VSS VDET IREP TEST SW_DET SW_REP lna_mux
 XCTRL VDD VSS CLK RST_N EN TEST_EN SEL DET_EN REP_EN SW_DET SW_REP lna_ctrl
