@@ -50,8 +50,10 @@ XMCI IB_CORE ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 * WAKE-UP KICK
 * The pair's gates hold about 2 pF on NA and on PB (MNB 128 um x 1 um; MPC 88 um x 1 um
 * with CPB), so the static leg alone is slow to lift them (review F4). EN's edge lifts NA
-* through CKN and ENB's pulls PB down through CKP, each by about a third of the
-* loop's operating swing, and the leg finishes the start.
+* through CKN and ENB's pulls PB down through CKP, 0.34 pF each against about 2 pF, so
+* by about 0.2 V (by the capacitances, not a run), near half of NA's 0.44 V and a third
+* of PB's 0.6 V below VDD; the leg finishes the start. The core current is within 2 % of
+* its final value 0.27 to 0.57 us after EN (powerdown bench at the four corners).
 XCKN NA EN cap_cmim w=15u l=15u
 XCKP PB ENB cap_cmim w=15u l=15u
 
