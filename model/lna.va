@@ -6,7 +6,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
     input DET_EN, REP_EN, SW_DET, SW_REP, EN;
     electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN;
-    electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc;
+    electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc, xb;
 
     // DEFAULTS
     // The typical fit, written in by hand from the model bench's model_parameters.txt
@@ -54,6 +54,11 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_out = 195.5e-15;        // D: M2, detector tap, wiring, Rdq's own
     parameter real g_out = 15.6e-6;
 
+    // POWER-DOWN: THE CORE'S BIAS AGAINST EN
+    // WAKE_DEFAULTS
+    parameter real tau_wake = 0.17e-6 from (0:inf);  // lag of the bias behind EN
+    parameter real n_gm = 0.66 from (0:inf);     // gm grows as I_core^n_gm about the bias
+
     // TANK
     parameter real l_d = 9.0e-9 from (0:inf);    // Ld
     parameter real r_ld = 13.80 from (0:inf);    // Ld loss, Q = 10 at 2.44 GHz
@@ -75,7 +80,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real i_fol = 33.14e-6 from (0:inf);   // follower's bias, the most it sources
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
-    real vgs, vsb, vdd, en_det, en_rep, sw_det, sw_rep, kt4;
+    real vgs, vsb, vdd, en_on, x_b, x_p, k_gm, en_det, en_rep, sw_det, sw_rep, kt4;
     real x, x0, f0, knee, i_det, w_fol;
 
     analog begin
@@ -91,6 +96,25 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         I(lgm, g) <+ V(lgm, g) / r_lg + white_noise(kt4 / r_lg, "lg");
         V(s, lsm) <+ ddt(l_s * I(s, lsm));
         I(lsm, VSS) <+ V(lsm, VSS) / r_ls + white_noise(kt4 / r_ls, "ls");
+
+        // BIAS
+        // x_b = I_core(t) / I_core follows EN through a first-order lag of tau_wake, the
+        // time the core's current takes to reach 63 % of its final value when lna_bias
+        // restarts from zero. The block's current starts late (the loop, then RG into
+        // CB + Ct) and ends fast, so the lag's 2 % point, 3.9 tau_wake, comes about twice
+        // as late as the block's. The current, the output conductance (lambda I_D) and the
+        // replica scale as x_b; gm and gmb with their phase terms c_m and c_mb, the square
+        // and the cube, g_gd (G-D feedback that M1 drives through the cascode) and the
+        // channel noise as x_b^n_gm, gm's law against I_D at the bias, d ln gm / d ln I_D
+        // from the DC sweep of M1's gate (1/2 by the square law, 1 in weak inversion).
+        // EN = 1 and settled: x_b = 1, the model as fitted. EN = 0: no current, no gain.
+        en_on = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd) / v_ctl));
+        I(xb, VSS) <+ ddt(c_norm * V(xb, VSS));
+        I(xb, VSS) <+ c_norm * (V(xb, VSS) - en_on) / tau_wake;
+        x_b = V(xb, VSS);
+        // held above zero for the power law, within 1e-12 of x_b at and near 1
+        x_p = 0.5 * (x_b + sqrt(x_b * x_b + 1e-12));
+        k_gm = pow(x_p, n_gm);
 
         // CORE
         // Linear about its operating point, with M1's square and cube on top; vgs and
@@ -115,7 +139,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         I(vac, VSS) <+ c_norm * V(vac, VSS) / tau_nl;
         I(g, s) <+ g_gs * vgs;
         I(g, s) <+ ddt(c_t * vgs);
-        I(g, RF_OUT) <+ g_gd * (V(g, RF_OUT) + v_d0);
+        I(g, RF_OUT) <+ k_gm * g_gd * (V(g, RF_OUT) + v_d0);
         I(g, RF_OUT) <+ ddt(c_gd * V(g, RF_OUT));
         I(g, VSS) <+ g_g * V(g, VSS);
         I(g, VSS) <+ ddt(c_g * V(g, VSS));
@@ -123,15 +147,15 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         I(s, VSS) <+ ddt(c_s * vsb);
         I(s, VSS) <+ g_sg * V(g, VSS);
         I(s, VSS) <+ ddt(c_sg * V(g, VSS));
-        I(RF_OUT, s) <+ knee * (i_core + gm * vgs - gmb * vsb);
-        I(RF_OUT, s) <+ knee * (g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS));
-        I(RF_OUT, s) <+ g_ds * (V(RF_OUT, s) - v_ds0);
-        I(RF_OUT, s) <+ ddt(c_m * vgs);
-        I(RF_OUT, s) <+ -ddt(c_mb * vsb);
+        I(RF_OUT, s) <+ knee * (x_b * i_core + k_gm * (gm * vgs - gmb * vsb));
+        I(RF_OUT, s) <+ knee * k_gm * (g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS));
+        I(RF_OUT, s) <+ x_b * g_ds * (V(RF_OUT, s) - v_ds0);
+        I(RF_OUT, s) <+ ddt(k_gm * c_m * vgs);
+        I(RF_OUT, s) <+ -ddt(k_gm * c_mb * vsb);
         I(RF_OUT, s) <+ ddt(c_ds * V(RF_OUT, s));
         I(RF_OUT, VDD) <+ g_out * V(RF_OUT, VDD);
         I(RF_OUT, VDD) <+ ddt(c_out * V(RF_OUT, VDD));
-        I(RF_OUT, s) <+ white_noise(i_nd2, "channel");
+        I(RF_OUT, s) <+ white_noise(k_gm * i_nd2, "channel");
         I(g, VSS) <+ white_noise(i_ng2, "gate");
 
         // TANK
@@ -161,6 +185,6 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         w_fol = 0.1 * i_fol;
         I(TEST, VSS) <+ -0.5 * (i_det - sqrt((i_det - i_fol) * (i_det - i_fol) + w_fol * w_fol)
                                 + sqrt(i_fol * i_fol + w_fol * w_fol));
-        I(TEST, VSS) <+ -en_rep * sw_rep * i_rep + 1e-12 * V(TEST, VSS);
+        I(TEST, VSS) <+ -en_rep * sw_rep * x_b * i_rep + 1e-12 * V(TEST, VSS);
     end
 endmodule

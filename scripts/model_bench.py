@@ -27,6 +27,7 @@ IM3 = (2 * TWO_TONES[0] - TWO_TONES[1], 2 * TWO_TONES[1] - TWO_TONES[0])
 IIP3_WINDOW = (20e-9, 120e-9)
 SWEEP_SPAN = 0.05      # V either side of M1's gate bias for the cubic
 SWEEP_STEP = 0.0025
+GM_LAW_SPAN = 0.01     # V either side of the gate bias for gm's law against the current
 KNEE_ABOVE = 0.4       # V of the drain sweep above the bias; it starts at 0
 KNEE_STEP = 0.01
 DETECTOR_AMPLITUDE = 0.08  # V at RF_OUT, about the -30 dBm test tone at 18 dB
@@ -36,6 +37,13 @@ DETECTOR_ON = (70e-9, 70e-9 + 49 / F0)
 SWITCH_VOLTAGE = 0.65  # VDET with no tone, for the transmission gate's resistance
 SWITCH_CURRENT = 10e-6
 REPLICA_FORCE = 0.30
+# Wake-up: EN low for 1 us from the off state's operating point, then the rise; long
+# steps where nothing moves. The final current is read in the last 0.5 us
+WAKE_EDGE = 1e-6
+WAKE_RISE = 1e-9
+WAKE_STOP = 3e-6
+WAKE_FINAL = (2.5e-6, 3e-6)
+WAKE_MATCH = 0.01      # the restarted core against the operating point's current
 EQUATION_TOLERANCE = 0.02  # dB between the compiled model and model_fit.linear_gain
 DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic")
 # A failed operating point falls back to a transient one, which can leave a reference
@@ -291,6 +299,45 @@ echo "{name} = $&{name}"
 """
 
 
+def wake_deck(head, top):
+    edge = WAKE_EDGE + WAKE_RISE / 2
+    return f"""model blocks: the core current's wake-up as EN rises
+{head}
+VDD vdd 0 {{vdd}}
+* Supply up throughout; EN low, then up at {edge * 1e6:g} us
+VEN en 0 pwl(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + WAKE_RISE:g} {{vdd}})
+XBIAS vdd 0 en ib lna_bias
+XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep lna_core
+* The gate settles through RG into CB, which the top returns to VSS through the source
+{renamed(instance(top, "XCB"), "XWCB", {"N1": "g"})}
+{feeds(top, "")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vid)
+tran 2n {WAKE_STOP:g} 0 20n
+wrdata wake.txt i(vid)
+.endc
+.end
+"""
+
+
+def fit_wake(folder, icore):
+    table = rfmeas.read_wrdata(folder / "wake.txt", min_points=50)
+    if table.scale_name != "time":
+        raise FitError("wake.txt: scale is not time")
+    edge = WAKE_EDGE + WAKE_RISE / 2
+    tau, final, settle = model_fit.wake_parameters(table.scale, table.column("i(vid)"), edge,
+                                                   WAKE_FINAL)
+    if abs(final / icore - 1) > WAKE_MATCH:
+        raise FitError(f"the core restarts to {final * 1e3:.4g} mA against "
+                       f"{icore * 1e3:.4g} mA at the operating point")
+    note(f"wake-up: 63 % at {tau * 1e6:.3f} us, within 2 % at {settle * 1e6:.3f} us after EN "
+         f"(the model's lag: {math.log(50) * tau * 1e6:.3f} us)")
+    return tau
+
+
 def fit_blocks(folder):
     values = model_fit.read_values(folder / "blocks.log",
                                    ["vg0", "vds0", "vd0", "icore", "rsw", "rout"])
@@ -319,6 +366,8 @@ def fit_blocks(folder):
     drain = rfmeas.read_wrdata(folder / "knee.txt", min_points=20)
     knee = model_fit.knee_parameters(drain.column("vds"), drain.column("id"), values["vds0"],
                                      KNEE_ABOVE)
+    n_gm = model_fit.gm_exponent(sweep.scale, sweep.column("i(vid)"), values["vg0"],
+                                 GM_LAW_SPAN)
 
     phasors = model_fit.complex_at(folder / "passives.txt",
                                    [f"i(vp_{name.lower()})" for name in PASSIVES], F0)
@@ -346,8 +395,9 @@ def fit_blocks(folder):
         raise FitError(f"R_out = {values['rout']:g} is not positive")
     note(f"core: the source charge's response to the gate is {100 * residual:.1f} % of gm; "
          f"cubic g1 {cubic[0] * 1e3:.2f} mS, g3/g1 {cubic[2] / cubic[0]:.3g} 1/V^2; "
-         f"knee {knee[0] * 1e3:.1f} mV, n {knee[1]:.3f}, rms misfit {100 * knee[2]:.2f} % of I_D")
-    return core, noise, passives, bias, cubic, knee, values
+         f"knee {knee[0] * 1e3:.1f} mV, n {knee[1]:.3f}, rms misfit {100 * knee[2]:.2f} % of I_D; "
+         f"gm ~ I_D^{n_gm:.3f}")
+    return core, noise, passives, bias, cubic, knee, n_gm, values
 
 
 def detector_deck(head, vd0):
@@ -522,11 +572,13 @@ def main():
     run_ngspice(folder, "knee.sp", knee_deck(head, top, vg0, vd0))
     for source in PIN_SOURCES:
         run_ngspice(folder, f"{source}.sp", pin_deck(head, top, source))
-    core, noise, passives, bias, cubic, knee, values = fit_blocks(folder)
+    run_ngspice(folder, "wake.sp", wake_deck(head, top))
+    core, noise, passives, bias, cubic, knee, n_gm, values = fit_blocks(folder)
+    tau_wake = fit_wake(folder, values["icore"])
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])
     parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic,
-                                            knee)
+                                            knee, {"tau_wake": tau_wake, "n_gm": n_gm})
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in sorted(parameters.items())))
 
@@ -554,6 +606,7 @@ def main():
     figure("nf_db", nf)
     figure("s11_db", s11)
     figure("iip3_dbm", iip3)
+    figure("wake_tau_us", 1e6 * tau_wake)
 
 
 if __name__ == "__main__":

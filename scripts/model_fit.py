@@ -267,6 +267,81 @@ def detector_parameters(time, vdet, amplitude, frequency, tone_start, off_window
     return {"v_off": v_off, "k_det": step / amplitude ** 2, "tau_det": tau}
 
 
+# WAKE-UP
+
+WAKE_OFF = 0.02        # most of the final current the core may carry before EN rises
+WAKE_SETTLED = 0.005   # largest deviation from the final current within its window
+
+
+def wake_parameters(time, current, edge, final_window):
+    """The core current's wake-up on EN's rising edge at time edge.
+
+    The final current is the mean over final_window, where it must be flat. The time
+    constant is where the current first reaches 1 - 1/e of it after the edge, as the
+    detector's; the 2 % settling time (the last time the current is 2 % or more away
+    from its final value, as the powerdown bench reads it) comes with it. Returns
+    tau, the final current and the 2 % settling time, both times from the edge.
+    """
+    time, current = sweep_arrays(time, current, "wake-up")
+    rfmeas.check_time(time)
+    if not (time[0] <= 0.5 * edge and edge < final_window[0] < final_window[1] <= time[-1]):
+        raise FitError("the wake-up run does not cover the off state, the edge and the "
+                       "final window in that order")
+    final = rfmeas.window_mean(time, current, *final_window, what="wake-up final window")
+    if not final > 0:
+        raise FitError(f"the core current after EN rises is {final:g} A: the core never starts")
+    inside = (time >= final_window[0]) & (time <= final_window[1])
+    drift = float(np.max(np.abs(current[inside] / final - 1)))
+    if drift > WAKE_SETTLED:
+        raise FitError(f"the core current moves {100 * drift:.2f} % within its final window: "
+                       "it has not settled")
+    off = float(np.max(np.abs(current[time < edge])))
+    if off > WAKE_OFF * final:
+        raise FitError(f"the core carries {100 * off / final:.1f} % of its current before EN "
+                       "rises: it was not off")
+    after = time > edge
+    risen = np.flatnonzero(after & (current >= (1 - math.exp(-1)) * final))
+    if len(risen) == 0:
+        raise FitError("the core current never reaches 63 % of its final value")
+    k = risen[0]
+    level = (1 - math.exp(-1)) * final
+    crossing = time[k - 1] + (level - current[k - 1]) * (time[k] - time[k - 1]) / (
+        current[k] - current[k - 1])
+    tau = max(crossing, edge) - edge
+    if not tau > 0:
+        raise FitError("the wake-up time constant is not positive")
+    error = np.abs(current / final - 1)
+    j = np.flatnonzero(error >= 0.02)[-1]
+    settle = time[j] + (error[j] - 0.02) * (time[j + 1] - time[j]) / (error[j] - error[j + 1])
+    settle -= edge
+    return tau, final, settle
+
+
+GM_EXPONENT_MAX = 1.05   # weak inversion gives 1; a little above is the sweep's rounding
+
+
+def gm_exponent(voltage, current, centre, half_width):
+    """n of gm ~ I_D^n at the bias: the slope of ln gm against ln I_D over +-half_width
+    about centre, gm by central differences of the DC sweep. A square law gives 1/2,
+    weak inversion 1."""
+    voltage, current = sweep_arrays(voltage, current, "sweep")
+    if np.any(np.diff(voltage) <= 0):
+        raise FitError("sweep voltage does not rise")
+    gm = np.gradient(current, voltage)
+    inside = np.abs(voltage - centre) <= half_width * (1 + 1e-9)
+    inside[[0, -1]] = False       # one-sided differences at the ends
+    if np.count_nonzero(inside) < 5:
+        raise FitError(f"{np.count_nonzero(inside)} sweep points within +-{half_width:g} V "
+                       "of the bias, need 5")
+    if not (np.all(current[inside] > 0) and np.all(gm[inside] > 0)):
+        raise FitError("current and gm must be positive about the bias")
+    exponent = float(np.polyfit(np.log(current[inside]), np.log(gm[inside]), 1)[0])
+    if not 0 < exponent <= GM_EXPONENT_MAX:
+        raise FitError(f"gm grows as I^{exponent:.3g}: outside (0, {GM_EXPONENT_MAX:g}], as "
+                       "neither a square law nor weak inversion gives")
+    return exponent
+
+
 # MODEL EQUATIONS
 
 def linear_gain(parameters, frequency, load=150e-15, source=50.0):
@@ -315,7 +390,7 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0):
 
 # MODEL PARAMETERS
 
-def model_parameters(core, noise, passives, bias, detector, cubic, knee):
+def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake):
     """The .va parameters from the fitted pieces; core and passives in SI units."""
     parameters = dict(core)
     parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
@@ -332,6 +407,7 @@ def model_parameters(core, noise, passives, bias, detector, cubic, knee):
         "g2": core["gm"] * cubic[1] / cubic[0],
         "g3": core["gm"] * cubic[2] / cubic[0],
         "v_knee": knee[0], "n_knee": knee[1],
+        "tau_wake": wake["tau_wake"], "n_gm": wake["n_gm"],
         "k_det": detector["k_det"], "v_off": detector["v_off"],
         "r_out": detector["r_out"], "c_f": detector["tau_det"] / detector["r_out"],
     })

@@ -228,6 +228,74 @@ def test_detector_without_a_step_fails():
                                       (20e-9, 30e-9), on)
 
 
+# WAKE-UP
+
+EDGE = 1.0005e-6
+FINAL = (2.5e-6, 3e-6)
+
+
+def wake_waveform(final, tau, delay=0.0, step=2e-9):
+    time = np.arange(0, 3e-6 + step / 2, step)
+    after = np.clip(time - EDGE - delay, 0, None)
+    return time, final * (1 - np.exp(-after / tau))
+
+
+def test_wake_time_constant_comes_back():
+    time, current = wake_waveform(3.2e-3, 0.17e-6, step=0.5e-9)
+    tau, final, settle = model_fit.wake_parameters(time, current, EDGE, FINAL)
+    # 1.5 us after the edge the waveform is 1.5e-4 short of its end
+    assert final == pytest.approx(3.2e-3, rel=3e-4, abs=0)
+    assert tau == pytest.approx(0.17e-6, rel=2e-3, abs=0)
+    assert settle == pytest.approx(0.17e-6 * math.log(50), abs=0.5e-9)
+
+
+def test_wake_after_a_delay_counts_the_delay():
+    # lna_bias restarts before the gate follows: the 63 % time holds both
+    time, current = wake_waveform(3.2e-3, 0.05e-6, delay=0.12e-6, step=0.5e-9)
+    tau, _, settle = model_fit.wake_parameters(time, current, EDGE, FINAL)
+    assert tau == pytest.approx(0.17e-6, rel=2e-3, abs=0)
+    assert settle == pytest.approx(0.12e-6 + 0.05e-6 * math.log(50), abs=0.5e-9)
+
+
+def test_wake_that_fails_fails():
+    time, current = wake_waveform(3.2e-3, 0.17e-6)
+    with pytest.raises(FitError, match="never starts"):
+        model_fit.wake_parameters(time, 1e-12 * np.sin(time * 1e7) - 1e-9, EDGE, FINAL)
+    with pytest.raises(FitError, match="not settled"):
+        slow_time, slow = wake_waveform(3.2e-3, 1e-6)
+        model_fit.wake_parameters(slow_time, slow, EDGE, FINAL)
+    with pytest.raises(FitError, match="not off"):
+        model_fit.wake_parameters(time, current + 0.1e-3, EDGE, FINAL)
+    with pytest.raises(FitError, match="NaN"):
+        model_fit.wake_parameters(time, np.where(time > 2e-6, np.nan, current), EDGE, FINAL)
+    with pytest.raises(FitError, match="cover"):
+        model_fit.wake_parameters(time[time < 2.8e-6], current[time < 2.8e-6], EDGE, FINAL)
+
+
+def test_gm_exponent_of_the_two_laws():
+    centre = 0.58
+    voltage = centre + np.arange(-0.0525, 0.0526, 0.0025)
+    square = 0.1 * (voltage - 0.4) ** 2
+    assert model_fit.gm_exponent(voltage, square, centre, 0.01) == pytest.approx(0.5, rel=1e-9)
+    weak = 1e-6 * np.exp((voltage - centre) / (1.4 * 0.02585))
+    assert model_fit.gm_exponent(voltage, weak, centre, 0.01) == pytest.approx(1.0, rel=1e-9)
+    # between the two: I ~ (v - vt)^3 gives gm ~ I^(2/3)
+    between = 0.1 * (voltage - 0.4) ** 3
+    assert model_fit.gm_exponent(voltage, between, centre, 0.01) == pytest.approx(2 / 3, rel=1e-4)
+
+
+def test_gm_exponent_out_of_its_laws_fails():
+    centre = 0.58
+    voltage = centre + np.arange(-0.0525, 0.0526, 0.0025)
+    with pytest.raises(FitError, match="outside"):
+        # I = 1 / (v1 - v) gives gm = I^2
+        model_fit.gm_exponent(voltage, 1e-3 / (0.7 - voltage), centre, 0.01)
+    with pytest.raises(FitError, match="positive"):
+        model_fit.gm_exponent(voltage, -voltage, centre, 0.01)
+    with pytest.raises(FitError, match="need 5"):
+        model_fit.gm_exponent(voltage, voltage ** 2, 0.7, 0.01)
+
+
 # SIMULATION OUTPUT
 
 def test_read_values(tmp_path):
@@ -270,16 +338,20 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
                                             detector, (30e-3, 0.1, -0.06),
-                                            (0.12, 1.1, 0.01))
+                                            (0.12, 1.1, 0.01),
+                                            {"tau_wake": 0.2e-6, "n_gm": 0.66})
     assert parameters["g3"] == pytest.approx(-0.064, rel=1e-12, abs=0)
     assert parameters["g2"] == pytest.approx(32e-3 * 0.1 / 30e-3, rel=1e-12, abs=0)
     assert parameters["c_out"] == pytest.approx(170e-15, rel=1e-12, abs=0)
     assert parameters["c_f"] == pytest.approx(14e-9 / 120e3, rel=1e-12, abs=0)
     assert parameters["i_nd2"] == 4e-22 and parameters["i_ng2"] == 1e-24
     assert parameters["v_knee"] == 0.12 and parameters["n_knee"] == 1.1
+    assert parameters["tau_wake"] == 0.2e-6
+    assert parameters["n_gm"] == 0.66
     with pytest.raises(FitError):
         model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
-                                   detector, (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01))
+                                   detector, (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                   {"tau_wake": 0.2e-6, "n_gm": 0.66})
 
 
 # MODEL EQUATIONS
@@ -339,3 +411,61 @@ wrdata check.txt v(rf_in) v(rf_out)
         gain, expected_pin = model_fit.linear_gain(parameters, frequency)
         assert out / pin == pytest.approx(gain, rel=1e-4)
         assert pin == pytest.approx(expected_pin, rel=1e-4)
+
+
+def test_compiled_model_wakes_on_en(tmp_path):
+    # EN = 0: no core current, no replica current, the gain collapses; EN rising: the
+    # core current follows 1 - exp(-t / tau_wake)
+    tau = 0.2e-6
+    osdi = tmp_path / "lna.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/lna.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    copies = []
+    for name, en in (("on", "vdd"), ("off", "0"), ("wake", "en")):
+        copies.append(f"""VDD{name} vdd vdd_{name} 0
+VS{name} src_{name} 0 dc 0 ac 1
+RS{name} src_{name} in_{name} 50
+CL{name} out_{name} 0 150f
+VT{name} test_{name} 0 0.3
+N{name} vdd_{name} 0 in_{name} out_{name} test_{name} 0 vdd 0 vdd {en} fit""")
+    (tmp_path / "wake.sp").write_text(f"""compiled model against EN
+.model fit lna_model tau_wake={tau:g} n_gm=0.66
+VDD vdd 0 1.2
+VEN en 0 pwl(0 0 1u 0 1.001u 1.2)
+{chr(10).join(copies)}
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+op
+echo "icore_on = $&i(vddon)"
+echo "icore_off = $&i(vddoff)"
+echo "irep_on = $&i(vton)"
+echo "irep_off = $&i(vtoff)"
+ac lin 1 2.44e9 2.44e9
+let gain_on = db(v(out_on) / v(in_on))
+let gain_off = db(v(out_off) / v(in_off))
+echo "gain_on = $&gain_on"
+echo "gain_off = $&gain_off"
+tran 2n 3u 0 10n
+wrdata wake.txt i(vddwake)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = tmp_path / "wake.log"
+    log.write_text(result.stdout)
+    values = model_fit.read_values(log, ["icore_on", "icore_off", "irep_on", "irep_off",
+                                         "gain_on", "gain_off"])
+    assert values["icore_on"] > 3e-3
+    assert abs(values["icore_off"]) < 1e-9
+    assert values["irep_on"] > 40e-6 and abs(values["irep_off"]) < 1e-9
+    assert values["gain_on"] > 15 and values["gain_off"] < values["gain_on"] - 30
+    table = rfmeas.read_wrdata(tmp_path / "wake.txt", min_points=50)
+    found, final, _ = model_fit.wake_parameters(table.scale, table.column("i(vddwake)"),
+                                                EDGE, FINAL)
+    # exp(-1.5 us / tau) short of the operating point's current
+    assert final == pytest.approx(values["icore_on"], rel=1e-3)
+    assert found == pytest.approx(tau, rel=0.01)
