@@ -55,9 +55,9 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real g_out = 15.6e-6;
 
     // POWER-DOWN: THE CORE'S BIAS AGAINST EN
-    // WAKE_DEFAULTS
-    parameter real tau_wake = 0.17e-6 from (0:inf);  // lag of the bias behind EN
-    parameter real n_gm = 0.66 from (0:inf);     // gm grows as I_core^n_gm about the bias
+    // tau_wake and n_gm from the same command at commit 5f6ee52 (wake.sp, sweep.sp)
+    parameter real tau_wake = 0.1749e-6 from (0:inf);    // 63 % of I_core after EN rises
+    parameter real n_gm = 0.6681 from (0:inf);   // gm grows as I_core^n_gm about the bias
 
     // TANK
     parameter real l_d = 9.0e-9 from (0:inf);    // Ld
