@@ -597,3 +597,21 @@ fault patch no longer matched its context lines and applied only with fuzz 2. Fi
 driven by an AND of RST_N and EN; the patch was regenerated and applies with
 ``patch --fuzz=0``. The logic itself met every new check of the logic bench (209 checks,
 77 of them with EN) the first time it ran.
+
+Model wake-up (EN)
+------------------
+
+The model takes EN as a first-order lag of its bias state, fitted at each corner from a
+block run of lna_bias and the extracted core stepping EN (model bench, commit 5f6ee52).
+Two first cuts failed their checks. (1) gm's law against the drain current was first
+taken as 2 g2 I / g1^2 from the cubic fitted over +-50 mV of the gate sweep; on an
+exponential it gave 1.17 instead of 1 (the known-answer test), because higher orders
+leak into g2 over that span. Fix: the slope of ln gm against ln I over +-10 mV, with gm by
+central differences, exact for both laws; the corners give 0.64 to 0.67. (2) With EN = 0
+the model still drew 0.6 uA: the DC offset of g_gd (-15 uS) across V(RF_OUT) rising to
+VDD. Fix: g_gd scales with gm, as the gate-drain feedback that M1 drives through the
+cascode; the model's off current is now 40 pA. The lag is fitted at the current's 63 %
+point (tau_wake 0.175 us at tt, 0.309 us at ss_cold). The block's current starts late
+(50 to 90 ns for the loop, then RG into CB + Ct) and finishes fast, so the lag's 2 %
+point, 3.9 tau, comes about twice as late as the block's (0.68 us against 0.33 us at tt):
+the model is conservative on wake-up.

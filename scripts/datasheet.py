@@ -443,7 +443,8 @@ MODEL_PARAMETERS = [("i_core", "I_core (mA)", 1e3), ("gm", "gm (mS)", 1e3),
                     ("c_t", "Ct (fF)", 1e15), ("r_dq", "Rdq (ohm)", 1),
                     ("c_out", "C_out (fF)", 1e15), ("k_det", "k_det (1/V)", 1),
                     ("v_off", "V_off (V)", 1), ("i_rep", "I_rep (uA)", 1e6),
-                    ("i_fol", "I_fol (uA)", 1e6)]
+                    ("i_fol", "I_fol (uA)", 1e6), ("tau_wake", "tau_wake (us)", 1e6),
+                    ("n_gm", "n_gm, d ln gm / d ln I", 1)]
 
 
 def model(runs, run):
