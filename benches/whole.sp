@@ -1,4 +1,4 @@
-LNA whole circuit with its logic: normal, detector and bias replica modes, and the exit
+LNA whole circuit with its logic: normal mode, power-down, detector and bias replica modes, the exit, EN falling in test mode
 .include ../design/lna.sp
 
 * TIMELINE
@@ -28,8 +28,29 @@ LNA whole circuit with its logic: normal, detector and bias replica modes, and t
 .param tone1 = {base_b + 2}
 .param gain1_a = {tone1 + 5}
 .param gain1_b = {gain1_a + tg}
+* Power-down in normal mode. EN falls and the clock stops after its next rising edge, as
+* a microcontroller stops it in sleep: held in reset, each kit flip-flop still draws about
+* 0.6 uA on its clock pin at 32 MHz (review F2). The supply current falls under 1 uA within
+* about 0.1 us of EN at tt; the off window starts 0.5 us after EN and averages 0.5 us with
+* the clock stopped and the tone off, at 1 ns steps. The clock restarts two edges before EN
+* rises, on the same edge grid; the burst for the gain is on at EN + 2 us, the wake-up
+* row's limit.
+.param t_settle_off = 500
+.param t_off = 500
+.param t_wake = 2000
+.param n_pd = {next_edge(gain1_b + 1)}
+.param pd_fall = {e(n_pd) - 4.75}
+.param pd_stop = {(n_pd + 1)*tc}
+.param pd_a = {pd_fall + t_settle_off}
+.param pd_b = {pd_a + t_off}
+.param n_ck = {next_edge(pd_b)}
+.param pd_start = {n_ck*tc}
+.param pd_rise = {e(n_ck + 2) - 4.75}
+.param wake_a = {pd_rise + t_wake}
+.param wake_b = {wake_a + tg}
+.param tone_w = {wake_a - 5}
 * Detector mode
-.param n_ten = {next_edge(gain1_b + 1)}
+.param n_ten = {next_edge(wake_b + 1)}
 .param ten_rise = {e(n_ten) - 4.75}
 .param off_a = {next_q(e(n_ten + 10) + tset_off)}
 .param off_b = {off_a + 2*tc}
@@ -52,7 +73,19 @@ LNA whole circuit with its logic: normal, detector and bias replica modes, and t
 .param tone3 = {exit_b + 2}
 .param gain3_a = {tone3 + 5}
 .param gain3_b = {gain3_a + tg}
-.param t_stop = {gain3_b + 3}
+* EN falling in test mode: TEST_EN rises again, SEL still high, so the logic re-enters
+* replica mode and closes SW_REP 10 edges after the sample; EN falls two edges later with
+* the tester's force still on, and the clock stops after its next edge. The switches are
+* judged from 5 ns after EN to the end, the off window as in normal mode.
+.param n_ten2 = {next_edge(gain3_b + 1)}
+.param ten_rise2 = {e(n_ten2) - 4.75}
+.param arm_a = {q(n_ten2 + 10)}
+.param tm_fall = {e(n_ten2 + 12) - 4.75}
+.param tm_stop = {(n_ten2 + 13)*tc}
+.param sw_a = {tm_fall + 5}
+.param tm_a = {tm_fall + t_settle_off}
+.param tm_b = {tm_a + t_off}
+.param t_stop = {tm_b + 3}
 
 * SUPPLY
 VDD vdd_src 0 {vdd}
@@ -61,19 +94,25 @@ VIDD vdd_src vdd 0
 * CONTROL
 VRST rst_drv 0 pwl(0 0 20n 0 21n {vdd})
 RRST rst_drv rst_n 1k
-VCLK clk_drv 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+* The clock as two runs of whole periods in series: edges 0 to n_pd, and from n_ck to the
+* edge just after EN falls in test mode; it stands low between and after them
+VCLK1 clk_drv clk_run2 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n {n_pd + 1})
+VCLK2 clk_run2 0 pulse(0 {vdd} {pd_start*1n} 1n 1n 14.625n 31.25n {n_ten2 + 13 - n_ck})
 RCLK clk_drv clk 1k
 VTEN ten_drv 0 pwl(0 0 {ten_rise*1n} 0 {(ten_rise + 1)*1n} {vdd} {ten_fall*1n} {vdd}
-+ {(ten_fall + 1)*1n} 0)
++ {(ten_fall + 1)*1n} 0 {ten_rise2*1n} 0 {(ten_rise2 + 1)*1n} {vdd})
 RTEN ten_drv test_en 1k
 VSEL sel_drv 0 pwl(0 0 {sel_rise*1n} 0 {(sel_rise + 1)*1n} {vdd})
 RSEL sel_drv sel 1k
-VEN en_drv 0 {vdd}
+VEN en_drv 0 pwl(0 {vdd} {pd_fall*1n} {vdd} {(pd_fall + 1)*1n} 0 {pd_rise*1n} 0
++ {(pd_rise + 1)*1n} {vdd} {tm_fall*1n} {vdd} {(tm_fall + 1)*1n} 0)
 REN en_drv en 1k
 
 * TONE
-* -30 dBm available (EMF amplitude 20 mV), on only around its windows; 1 ns envelope steps
+* -30 dBm available (EMF amplitude 20 mV), on only around its windows; 1 ns envelope steps.
+* Off while the macro is off
 VENV env 0 pwl(0 0 {tone1*1n} 0 {(tone1 + 1)*1n} 1 {gain1_b*1n} 1 {(gain1_b + 1)*1n} 0
++ {tone_w*1n} 0 {(tone_w + 1)*1n} 1 {wake_b*1n} 1 {(wake_b + 1)*1n} 0
 + {tone2*1n} 0 {(tone2 + 1)*1n} 1 {on_b*1n} 1 {(on_b + 1)*1n} 0
 + {tone3*1n} 0 {(tone3 + 1)*1n} 1 {gain3_b*1n} 1 {(gain3_b + 1)*1n} 0)
 BTONE emf 0 v = 0.02 * v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
@@ -99,6 +138,14 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 .csparam base_b = {base_b}
 .csparam gain1_a = {gain1_a}
 .csparam gain1_b = {gain1_b}
+.csparam pd_fall = {pd_fall}
+.csparam pd_stop = {pd_stop}
+.csparam pd_a = {pd_a}
+.csparam pd_b = {pd_b}
+.csparam pd_start = {pd_start}
+.csparam pd_rise = {pd_rise}
+.csparam wake_a = {wake_a}
+.csparam wake_b = {wake_b}
 .csparam ten_rise = {ten_rise}
 .csparam off_a = {off_a}
 .csparam off_b = {off_b}
@@ -112,6 +159,13 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
 .csparam exit_b = {exit_b}
 .csparam gain3_a = {gain3_a}
 .csparam gain3_b = {gain3_b}
+.csparam ten_rise2 = {ten_rise2}
+.csparam arm_a = {arm_a}
+.csparam tm_fall = {tm_fall}
+.csparam tm_stop = {tm_stop}
+.csparam sw_a = {sw_a}
+.csparam tm_a = {tm_a}
+.csparam tm_b = {tm_b}
 .csparam t_stop = {t_stop}
 
 .control
@@ -123,7 +177,9 @@ set wr_vecnames
 save v(rf_in) v(rf_out) v(test) i(vidd) i(vtpin) v(xdut.xls.mid)
 save v(xdut.sw_det) v(xdut.sw_rep) v(xdut.det_en)
 * trtol=2 holds the step to about 44 points a period of the tone by truncation error
-* alone, so the tone-off parts run with long steps
+* alone, so the tone-off parts run with steps up to the 1 ns limit. A 20 ns or 5 ns limit,
+* tried for the off windows' sake, stopped the run on a too small step at a falling clock
+* edge at ff_cold (doc/design_notes.rst, Whole run with longer steps)
 option trtol=2
 let t_end = t_stop * 1n
 tran 1n $&t_end 0 1n
@@ -137,6 +193,11 @@ wrdata whole.txt v(rf_in) v(rf_out) v(test) i_vdd i_ls i_test sw_det sw_rep det_
 echo "clock $&tc $&q0" > whole_windows.txt
 echo "base $&base_a $&base_b" >> whole_windows.txt
 echo "normal_tone $&gain1_a $&gain1_b" >> whole_windows.txt
+echo "pd_en_fall $&pd_fall" >> whole_windows.txt
+echo "pd_clock_stopped $&pd_stop $&pd_start" >> whole_windows.txt
+echo "pd_off $&pd_a $&pd_b" >> whole_windows.txt
+echo "pd_en_rise $&pd_rise" >> whole_windows.txt
+echo "wake_tone $&wake_a $&wake_b" >> whole_windows.txt
 echo "test_en_rise $&ten_rise" >> whole_windows.txt
 echo "det_off $&off_a $&off_b" >> whole_windows.txt
 echo "det_on $&on_a $&on_b" >> whole_windows.txt
@@ -145,5 +206,11 @@ echo "rep $&rep_a $&rep_b" >> whole_windows.txt
 echo "test_en_fall $&ten_fall" >> whole_windows.txt
 echo "exit $&exit_a $&exit_b" >> whole_windows.txt
 echo "exit_tone $&gain3_a $&gain3_b" >> whole_windows.txt
+echo "tm_test_en_rise $&ten_rise2" >> whole_windows.txt
+echo "tm_armed $&arm_a $&tm_fall" >> whole_windows.txt
+echo "tm_en_fall $&tm_fall" >> whole_windows.txt
+echo "tm_clock_stop $&tm_stop" >> whole_windows.txt
+echo "tm_switches $&sw_a $&t_stop" >> whole_windows.txt
+echo "tm_off $&tm_a $&tm_b" >> whole_windows.txt
 .endc
 .end

@@ -269,9 +269,13 @@ def measure_powerdown(arguments, folder):
 
 WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
                  "sw_det", "sw_rep", "det_en"]
-WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2, "test_en_rise": 1, "det_off": 2,
-                  "det_on": 2, "sel_rise": 1, "rep": 2, "test_en_fall": 1, "exit": 2,
-                  "exit_tone": 2}
+WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
+                  "pd_en_fall": 1, "pd_clock_stopped": 2, "pd_off": 2, "pd_en_rise": 1,
+                  "wake_tone": 2,
+                  "test_en_rise": 1, "det_off": 2, "det_on": 2, "sel_rise": 1, "rep": 2,
+                  "test_en_fall": 1, "exit": 2, "exit_tone": 2,
+                  "tm_test_en_rise": 1, "tm_armed": 2, "tm_en_fall": 1, "tm_clock_stop": 1,
+                  "tm_switches": 2, "tm_off": 2}
 DETECTOR_WARM_UP = 250e-9
 
 
@@ -287,8 +291,32 @@ def measure_whole(arguments, folder):
         raise MeasurementError("--n-rep must be positive")
     if not arguments.rep_draw >= 0:
         raise MeasurementError("--rep-draw must not be negative")
+    if not arguments.off_limit_ua > 0:
+        raise MeasurementError("--off-limit-ua must be positive")
     kelvin = temperature + rfmeas.ZERO_CELSIUS_KELVIN
     failures = []
+    off_limit = arguments.off_limit_ua * 1e-6
+
+    # The power-down windows must lie where the bench says the macro is off with the clock
+    # stopped, and the burst within the wake-up limit of EN's rise: a timeline that breaks
+    # this is a bench fault, not a pass
+    fall, (stopped, restarted), off = times["pd_en_fall"], times["pd_clock_stopped"], times["pd_off"]
+    rise, wake = times["pd_en_rise"], times["wake_tone"]
+    if not (times["normal_tone"][1] < fall < stopped <= off[0] < off[1] <= restarted < rise
+            < wake[0] < wake[1] < times["test_en_rise"]):
+        raise MeasurementError("the power-down timeline must run, between the first gain window "
+                               "and TEST_EN's rise, EN falling, the clock stopped, the off "
+                               "window, the clock restarted, EN rising, the wake burst")
+    if wake[0] - rise > arguments.wake_limit_us * 1e-6 + 1e-12:
+        raise MeasurementError(f"the wake burst starts {(wake[0] - rise) * 1e6:.4g} us after EN "
+                               f"rises, past the {arguments.wake_limit_us:g} us limit")
+    tm_fall, tm_off = times["tm_en_fall"], times["tm_off"]
+    if not (times["exit_tone"][1] < times["tm_test_en_rise"] < times["tm_armed"][0]
+            < times["tm_armed"][1] <= tm_fall < times["tm_switches"][0]
+            and tm_fall < times["tm_clock_stop"] <= tm_off[0] < tm_off[1]):
+        raise MeasurementError("the test-mode power-down timeline must run, after the exit's "
+                               "gain window, TEST_EN rising, the switch closed, EN falling, "
+                               "then the clock stopped before the off window")
 
     def check(name, passed, text):
         note(f"check {name}: {text} {'OK' if passed else 'FAIL'}")
@@ -325,6 +353,24 @@ def measure_whole(arguments, folder):
     figure("normal_vtest_mv", vtest * 1e3)
     check("normal_vtest", abs(vtest) < 10e-3, f"|V(TEST)| = {abs(vtest) * 1e3:.3g} mV, limit 10 mV")
     base_rest = mean("i_rest", "base", "normal window")
+
+    # POWER-DOWN IN NORMAL MODE, the clock stopped, the tone off, no force on TEST yet
+    supply = mean("i_vdd", "pd_off", "off window")
+    figure("pd_supply_ua", supply * 1e6, decimals=6)
+    check("pd_supply", abs(supply) < off_limit,
+          f"supply current {supply * 1e6:.3g} uA while off, clock stopped, limit "
+          f"{arguments.off_limit_ua:g} uA")
+    vtest = mean("v(test)", "pd_off", "off window")
+    figure("pd_vtest_mv", vtest * 1e3)
+    check("pd_vtest", abs(vtest) < 10e-3,
+          f"|V(TEST)| = {abs(vtest) * 1e3:.3g} mV while off, limit 10 mV")
+    off_rest = mean("i_rest", "pd_off", "off window")
+    wake_gain = tone_gain("wake_tone")
+    figure("wake_gain_db", wake_gain)
+    figure("wake_gain_error_db", wake_gain - gain)
+    check("wake_gain", abs(wake_gain - gain) <= arguments.wake_gain_tolerance,
+          f"gain {wake_gain:.4g} dB {(wake[0] - rise) * 1e6:.3g} us after EN rises against "
+          f"{gain:.4g} dB, limit {arguments.wake_gain_tolerance:g} dB")
 
     # DETECTOR START-UP: the last whole clock period before DET_EN + 250 ns
     final = detector_current("det_off", "detector tone-off window")
@@ -406,6 +452,36 @@ def measure_whole(arguments, folder):
     check("exit_gain", abs(exit_gain - gain) <= arguments.exit_gain_tolerance,
           f"gain {exit_gain:.4g} dB against {gain:.4g} dB, limit "
           f"{arguments.exit_gain_tolerance:g} dB")
+
+    # EN FALLING IN TEST MODE: replica mode entered again, the tester's force on; the
+    # supply current less the core's against the normal off window's is the detector's
+    # and the replica's
+    armed = rfmeas.window_extremes(time, wave["sw_rep"], *times["tm_armed"],
+                                   what="window before EN falls")[0]
+    figure("en_fall_armed_v", armed)
+    check("en_fall_armed", armed > vdd / 2,
+          f"SW_REP at least {armed:.3g} V before EN falls, limit above VDD/2")
+    highest = max(rfmeas.window_extremes(time, wave[name], *times["tm_switches"],
+                                         what="window after EN falls")[1]
+                  for name in ("sw_det", "sw_rep"))
+    figure("en_fall_switch_v", highest)
+    check("en_fall_switches", highest < vdd / 2,
+          f"SW_DET and SW_REP reach {highest:.3g} V after EN falls, limit VDD/2")
+    forced("tm_off")
+    leak = mean("i_test", "tm_off", "test-mode off window")
+    figure("en_fall_itest_na", leak * 1e9)
+    check("en_fall_itest", abs(leak) < 0.1e-6,
+          f"|I_TEST| = {abs(leak) * 1e9:.3g} nA after EN falls, limit 100 nA")
+    left = mean("i_rest", "tm_off", "test-mode off window") - off_rest
+    figure("en_fall_irest_ua", left * 1e6, decimals=6)
+    check("en_fall_irest", abs(left) < 1e-6,
+          f"supply current less the core's is {left * 1e6:+.3g} uA from the normal off "
+          "window, limit 1 uA")
+    supply = mean("i_vdd", "tm_off", "test-mode off window")
+    figure("en_fall_supply_ua", supply * 1e6, decimals=6)
+    check("en_fall_supply", abs(supply) < off_limit,
+          f"supply current {supply * 1e6:.3g} uA after EN falls, clock stopped, limit "
+          f"{arguments.off_limit_ua:g} uA")
 
     if failures:
         note("failed: " + ", ".join(failures))
@@ -496,8 +572,8 @@ def parse(argv):
                            help="least final core current of a started bias (mA)")
     powerdown.add_argument("--f0", type=float, default=2.44e9)
 
-    whole = command("whole", "mode checks of the whole-circuit run from whole.txt and its "
-                             "timeline whole_windows.txt")
+    whole = command("whole", "mode checks of the whole-circuit run, power-down included, from "
+                             "whole.txt and its timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
     whole.add_argument("--rep-draw", type=float, required=True,
                        help="the replica's own current through Ls, in units of I_M1/N_rep")
@@ -505,6 +581,12 @@ def parse(argv):
     whole.add_argument("--exit-gain-tolerance", type=float, default=0.5,
                        help="gain after the exit against the first normal window (dB)")
     whole.add_argument("--force-v", type=float, default=0.30, help="tester's force on TEST (V)")
+    whole.add_argument("--off-limit-ua", type=float, default=1.0,
+                       help="supply current while off, clock stopped (uA)")
+    whole.add_argument("--wake-limit-us", type=float, default=2.0,
+                       help="latest start of the wake burst after EN rises (us)")
+    whole.add_argument("--wake-gain-tolerance", type=float, default=0.5,
+                       help="gain of the wake burst against the first normal window (dB)")
     whole.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
     whole.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
     whole.add_argument("--f0", type=float, default=2.44e9)

@@ -345,20 +345,41 @@ def test_garbled_calibration_fails(tmp_path):
 
 # WHOLE-CIRCUIT MODES
 
-# The timeline that benches/whole.sp writes (ns)
-WHOLE_TIMELINE = {"clock": (31.25, 24), "base": (55.25, 117.75), "normal_tone": (124.75, 149.75),
-                  "test_en_rise": (152,), "det_off": (680.25, 742.75), "det_on": (944.75, 969.75),
-                  "sel_rise": (995.75,), "rep": (1211.5, 1274), "test_en_fall": (1277,),
-                  "exit": (1492.75, 1555.25), "exit_tone": (1562.25, 1587.25)}
-TONES_NS = [(119.75, 149.75), (744.75, 969.75), (1557.25, 1587.25)]
-EDGE_NS = 0.5 + 31.25 * np.arange(52)
-DET_EN_NS = (219.25, 1406.75)
-SW_DET_NS = (469.25, 1063.0)
-SW_REP_NS = (1125.5, 1344.25)
+# The timeline that benches/whole.sp writes (ns). After the first gain window comes a
+# power-down cycle in normal mode; the test modes follow it SHIFT later than they did
+# without it (a whole number of 31.25 ns clock periods and of the 30 ns "period" of the
+# partial-periods case), and EN falls in replica mode, entered again, at the end.
+SHIFT = 3750.0
+EARLY = {"clock": (31.25, 24), "base": (55.25, 117.75), "normal_tone": (124.75, 149.75),
+         "pd_en_fall": (152,), "pd_clock_stopped": (187.5, 1156.25), "pd_off": (652, 1152),
+         "pd_en_rise": (1214.75,), "wake_tone": (3214.75, 3239.75)}
+TEST_MODES = {"test_en_rise": (152,), "det_off": (680.25, 742.75), "det_on": (944.75, 969.75),
+              "sel_rise": (995.75,), "rep": (1211.5, 1274), "test_en_fall": (1277,),
+              "exit": (1492.75, 1555.25), "exit_tone": (1562.25, 1587.25)}
+LATE = {"tm_test_en_rise": (5339.5,), "tm_armed": (5680.25, 5714.5), "tm_en_fall": (5714.5,),
+        "tm_clock_stop": (5750,), "tm_switches": (5719.5, 6717.5), "tm_off": (6214.5, 6714.5)}
+WHOLE_TIMELINE = {**EARLY, **{name: tuple(value + SHIFT for value in values)
+                              for name, values in TEST_MODES.items()}, **LATE}
+END_NS = 6717.5
+TONES_NS = [(119.75, 149.75), (3209.75, 3239.75), (744.75 + SHIFT, 969.75 + SHIFT),
+            (1557.25 + SHIFT, 1587.25 + SHIFT)]
+# the clock runs edges 0 to 5 and 37 to 183, and stands low while EN is low in normal
+# mode and after EN falls in test mode
+EDGE_NS = 0.5 + 31.25 * np.concatenate((np.arange(6), np.arange(37, 184)))
+DET_EN_NS = (219.25 + SHIFT, 1406.75 + SHIFT)
+SW_DET_NS = (469.25 + SHIFT, 1063.0 + SHIFT)
+SW_REP_NS = (1125.5 + SHIFT, 1344.25 + SHIFT)
+# replica mode entered again: the enables two edges after the sample, SW_REP eight later;
+# all three fall 1 ns after EN
+TM_DET_EN_NS = (5406.75, 5715.5)
+TM_SW_REP_NS = (5656.75, 5715.5)
+# EN low: normal mode's off span and the test-mode one to the end
+OFF_NS = [(153.0, 1215.75), (5715.5, END_NS + 1)]
 DET_TAU_NS = 40.0
 I_CORE = 3.2e-3
 REP_DRAW = 8  # the replica's fingers of M1, whose current also leaves through Ls
 I_DET = 80e-6
+I_OFF = 0.1e-6
 
 
 def ramp(time_ns, start, stop, high=1.2):
@@ -368,15 +389,17 @@ def ramp(time_ns, start, stop, high=1.2):
 
 def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, timeline=None):
     """A whole run of known answers: 20 dB of gain, an 80 uA detector that settles with
-    tau = 40 ns after DET_EN, a replica of I_M1/60, and 1 mA logic spikes at every clock edge."""
+    tau = 40 ns after DET_EN, a replica of I_M1/60, 1 mA logic spikes at every clock edge,
+    and 0.1 uA of supply current while EN is low."""
     tone_grid = [jittered_time(start * 1e-9, stop * 1e-9, 1 / (45 * F0), seed=12 + index) * 1e9
                  for index, (start, stop) in enumerate(TONES_NS)]
     corners = [EDGE_NS, EDGE_NS + 0.3, EDGE_NS + 0.6]
-    events = [np.array(edges) + offset for edges in (DET_EN_NS, SW_DET_NS, SW_REP_NS)
+    events = [np.array(edges) + offset
+              for edges in (DET_EN_NS, SW_DET_NS, SW_REP_NS, TM_DET_EN_NS, TM_SW_REP_NS)
               for offset in (0, 1)]
-    time_ns = np.unique(np.concatenate([jittered_time(0, 1600e-9, 1e-9, seed=11) * 1e9]
+    time_ns = np.unique(np.concatenate([jittered_time(0, (END_NS + 2) * 1e-9, 1e-9, seed=11) * 1e9]
                                        + tone_grid + corners + events))
-    time_ns = time_ns[time_ns <= 1600]
+    time_ns = time_ns[time_ns <= END_NS + 2]
     tone = np.zeros_like(time_ns)
     for start, stop in TONES_NS:
         tone[(time_ns >= start) & (time_ns <= stop)] = 1.0
@@ -386,32 +409,60 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
         return ((time_ns >= start) & (time_ns < stop)).astype(float)
 
     exit_scale = 10 ** (0.6 / 20) if plant == "exit_gain" else 1.0
-    out_amplitude = 0.08 * np.where(time_ns > 1500, exit_scale, 1.0)
+    wake_scale = 10 ** (-0.6 / 20) if plant == "wake_gain" else 1.0
+    out_amplitude = 0.08 * (1 + (wake_scale - 1) * between(3000, 3500)
+                            + (exit_scale - 1) * between(1500 + SHIFT, 1600 + SHIFT))
     det_en = ramp(time_ns, *DET_EN_NS)
     rise = DET_EN_NS[0] + 0.5
     tau = 200.0 if plant == "detref_settle" else DET_TAU_NS
     detector = I_DET * (1 - np.exp(-np.clip(time_ns - rise, 0, None) / tau)) * (det_en > 0.6)
-    detector += (2e-6 if plant == "exit_idet" else 0.2e-6) * (time_ns > 1450)
-    replica = I_CORE / 60 * between(SW_DET_NS[1], DET_EN_NS[1])
+    det_en += ramp(time_ns, *TM_DET_EN_NS)
+    detector += (2e-6 if plant == "exit_idet" else 0.2e-6) * between(1450 + SHIFT, 1601 + SHIFT)
+    detector += I_DET * between(TM_DET_EN_NS[0] + 1, TM_DET_EN_NS[1])
+    tm_rep_off = 5900.0 if plant == "en_fall_switches" else TM_SW_REP_NS[1]
+    tm_replica = (0 if plant == "en_fall_armed" else I_CORE / 60) * between(TM_SW_REP_NS[0],
+                                                                          TM_SW_REP_NS[1])
+    replica = I_CORE / 60 * between(SW_DET_NS[1], DET_EN_NS[1]) + tm_replica
     spikes = 1e-3 * np.interp(time_ns, np.column_stack(corners).ravel(),
                               np.tile([0.0, 1.0, 0.0], len(EDGE_NS)))
     rep_scale = 1.2 if plant == "rep_current" else 1.0
-    sw_rep_on = 1050.0 if plant == "sw_overlap" else SW_REP_NS[0]
-    sw_rep_off = 1520.0 if plant == "exit_switches" else SW_REP_NS[1]
-    test = ((0.02 if plant == "normal_vtest" else 0.001) * between(0, 300)
-            + 0.2 * between(SW_DET_NS[0], 744.75) + (0.2 + step) * between(744.75, 1094.25)
-            + 0.3 * between(1094.25, 1601))
+    sw_rep_on = 1050.0 + SHIFT if plant == "sw_overlap" else SW_REP_NS[0]
+    sw_rep_off = 1520.0 + SHIFT if plant == "exit_switches" else SW_REP_NS[1]
+    sw_rep = ramp(time_ns, sw_rep_on, sw_rep_off)
+    if plant != "en_fall_armed":
+        sw_rep += ramp(time_ns, TM_SW_REP_NS[0], tm_rep_off)
+    test = ((0.02 if plant == "normal_vtest" else 0.001) * between(0, 152)
+            + (0.02 if plant == "pd_vtest" else 0.001) * between(*OFF_NS[0])
+            + 0.001 * between(OFF_NS[0][1], 300 + SHIFT)
+            + 0.2 * between(SW_DET_NS[0], 744.75 + SHIFT)
+            + (0.2 + step) * between(744.75 + SHIFT, 1094.25 + SHIFT)
+            + 0.3 * between(1094.25 + SHIFT, END_NS + 1))
+    i_vdd = I_CORE + 0.3e-3 + detector + spikes + (REP_DRAW + 1) * replica
+    i_ls = I_CORE + REP_DRAW * replica
+    i_test = (-rep_scale * I_CORE / 60 * between(*SW_REP_NS) - tm_replica
+              + (0.2e-6 if plant == "exit_itest" else 2e-9) * between(1450 + SHIFT, 1601 + SHIFT)
+              + (0.2e-6 if plant == "en_fall_itest" else 2e-9) * between(OFF_NS[1][0],
+                                                                         OFF_NS[1][1]))
+    # EN low: the supply current is the off current, all of it outside the core; a planted
+    # supply fault is a core that stays on (so the current less the core's is unchanged),
+    # a planted detector or replica fault is current outside the core
+    for index, (start, stop) in enumerate(OFF_NS):
+        off = between(start, stop) > 0
+        supply_plant = plant == ("pd_supply", "en_fall_supply")[index]
+        i_vdd[off] = 2e-6 if supply_plant else I_OFF
+        i_ls[off] = 2e-6 - I_OFF if supply_plant else 0.0
+        if index == 1 and plant == "en_fall_irest":
+            i_vdd[off], i_ls[off] = 0.6e-6, -0.9e-6
     columns = {
         "v(rf_in)": 0.008 * tone * np.cos(phase),
         "v(rf_out)": 1.2 + out_amplitude * tone * np.cos(phase + 2.5),
         "v(test)": test,
         # in replica mode the supply feeds the replica (back through Ls) and its mirrored output
-        "i_vdd": I_CORE + 0.3e-3 + detector + spikes + (REP_DRAW + 1) * replica,
-        "i_ls": I_CORE + REP_DRAW * replica,
-        "i_test": (-rep_scale * I_CORE / 60 * between(*SW_REP_NS)
-                   + (0.2e-6 if plant == "exit_itest" else 2e-9) * between(1450, 1601)),
+        "i_vdd": i_vdd,
+        "i_ls": i_ls,
+        "i_test": i_test,
         "sw_det": ramp(time_ns, *SW_DET_NS),
-        "sw_rep": ramp(time_ns, sw_rep_on, sw_rep_off),
+        "sw_rep": sw_rep,
         "det_en": det_en,
     }
     write_wrdata(folder / "whole.txt", "time", time_ns * 1e-9, columns)
@@ -436,19 +487,33 @@ def test_whole_all_checks_pass(tmp_path, capsys):
     # the logic's spikes cancel over whole clock periods
     assert figures["det_current_ua"] == pytest.approx(80.0, abs=0.01)
     assert figures["exit_idet_ua"] == pytest.approx(0.2, abs=0.01)
-    # DET_EN crosses VDD/2 at 219.75 ns; the period before 469.75 ns is 430.25 to 461.5 ns
-    assert figures["det_en_rise_ns"] == pytest.approx(219.75, abs=1e-3)
-    assert figures["detref_settle_pct"] == pytest.approx(-100 * detector_shortfall(430.25, 461.5),
-                                                         abs=1e-3)
+    # DET_EN crosses VDD/2 at 219.75 ns + SHIFT; the period before 469.75 ns + SHIFT is
+    # 430.25 to 461.5 ns + SHIFT
+    assert figures["det_en_rise_ns"] == pytest.approx(219.75 + SHIFT, abs=1e-3)
+    assert figures["detref_settle_pct"] == pytest.approx(
+        -100 * detector_shortfall(430.25 + SHIFT, 461.5 + SHIFT), abs=1e-3)
     # I_Ls holds the replica's eight fingers: I_M1/60 = I_Ls/68
     assert figures["rep_expected_ua"] == pytest.approx(I_CORE / 60 * 1e6, rel=1e-6)
     assert figures["rep_error_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["exit_itest_na"] == pytest.approx(2.0, abs=1e-3)
+    # power-down in normal mode and the wake burst
+    assert figures["pd_supply_ua"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["pd_vtest_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["wake_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["wake_gain_error_db"] == pytest.approx(0.0, abs=0.01)
+    # EN falling in replica mode: the current less the core's is the off window's 0.1 uA
+    assert figures["en_fall_armed_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["en_fall_switch_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["en_fall_itest_na"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["en_fall_irest_ua"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["en_fall_supply_ua"] == pytest.approx(0.1, abs=1e-6)
 
 
-@pytest.mark.parametrize("plant", ["normal_vtest", "detref_settle", "det_delta", "det_gain",
+@pytest.mark.parametrize("plant", ["normal_vtest", "pd_supply", "pd_vtest", "wake_gain",
+                                   "detref_settle", "det_delta", "det_gain",
                                    "rep_current", "sw_overlap", "exit_itest", "exit_switches",
-                                   "exit_idet", "exit_gain"])
+                                   "exit_idet", "exit_gain", "en_fall_armed", "en_fall_switches",
+                                   "en_fall_itest", "en_fall_irest", "en_fall_supply"])
 def test_whole_counts_one_planted_fault(tmp_path, capsys, plant):
     options = {"det_delta": {"step": 0.015, "delta_v_tt": 0.015},
                "det_gain": {"step": 0.05 * 10 ** 0.4}}.get(plant, {})
@@ -498,28 +563,43 @@ def detector_shortfall(start, stop):
 
 
 def test_whole_warm_up_window_of_partial_periods_reads_the_spikes(tmp_path, capsys):
-    # A 30 ns "period" ends at 444 ns and holds one 0.3 pC spike in 30 ns: 10 uA of
-    # logic current against the 9.6 uA that whole periods give.
+    # A 30 ns "period" ends at 444 ns + SHIFT and holds one 0.3 pC spike in 30 ns: 10 uA
+    # of logic current against the 9.6 uA that whole periods give.
     timeline = dict(WHOLE_TIMELINE, clock=(30.0, 24))
     code, figures, _ = run_post(write_whole(tmp_path, timeline=timeline), capsys)
-    settled = I_DET * (1 - detector_shortfall(414, 444)) + (10e-6 - 9.6e-6)
+    settled = I_DET * (1 - detector_shortfall(414 + SHIFT, 444 + SHIFT)) + (10e-6 - 9.6e-6)
     assert code == 0
     assert figures["detref_settle_pct"] == pytest.approx(100 * (settled / I_DET - 1), abs=1e-3)
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda lines: lines[:-1], "no entry for exit_tone"),
+    (lambda lines: lines[:-1], "no entry for tm_off"),
     (lambda lines: lines + ["rep 1 2"], "'rep' repeats"),
     (lambda lines: lines + ["tone 1 2"], "unknown entry 'tone'"),
-    (lambda lines: [line.replace("rep 1211.5 1274", "rep 1211.5") for line in lines],
+    (lambda lines: [line.replace("rep 4961.5 5024", "rep 4961.5") for line in lines],
      "'rep' has 1 values"),
-    (lambda lines: [line.replace("1211.5", "12x1") for line in lines], "unreadable line"),
+    (lambda lines: [line.replace("4961.5", "49x1") for line in lines], "unreadable line"),
 ])
 def test_whole_garbled_timeline_fails(tmp_path, capsys, damage, message):
     argv = write_whole(tmp_path)
     path = tmp_path / "whole_windows.txt"
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     code, figures, error = run_post(argv, capsys)
+    assert code != 0 and not figures
+    assert message in error
+
+
+@pytest.mark.parametrize("change, message", [
+    # the burst 0.1 us past the wake-up row's 2 us
+    ({"wake_tone": (3314.75, 3339.75)}, "past the 2 us limit"),
+    # the clock restarted inside the off window
+    ({"pd_clock_stopped": (187.5, 900)}, "the power-down timeline"),
+    # the clock still running when the test-mode off window starts
+    ({"tm_clock_stop": (6300,)}, "the test-mode power-down timeline"),
+])
+def test_whole_power_down_timeline_out_of_order_fails(tmp_path, capsys, change, message):
+    code, figures, error = run_post(write_whole(tmp_path, timeline={**WHOLE_TIMELINE, **change}),
+                                    capsys)
     assert code != 0 and not figures
     assert message in error
 
