@@ -615,3 +615,24 @@ point (tau_wake 0.175 us at tt, 0.309 us at ss_cold). The block's current starts
 (50 to 90 ns for the loop, then RG into CB + Ct) and finishes fast, so the lag's 2 %
 point, 3.9 tau, comes about twice as late as the block's (0.68 us against 0.33 us at tt):
 the model is conservative on wake-up.
+
+Whole run with longer steps
+---------------------------
+
+The power-down cycle and EN falling in test mode add two off windows of 0.5 us and a
+2 us wake-up to the whole run. To keep their cost down the first cut raised the
+transient's step limit from 1 ns to 20 ns, since the tone is off there. At tt (913 s,
+31 118 points) and ss_hot the run passed, but at ff_cold it stopped at 4.20 us with
+"Timestep too small ... trouble with node rst_n", on a falling clock edge; with a 5 ns
+limit it stopped the same way at 3.48 us, and ss_cold at 20 ns did not finish in
+signoff's 30 minutes. Cause: a clock edge through the kit flip-flops met after a long
+step is cut down until the step is too small. Fix: the 1 ns limit is kept for the whole
+run (commit cc10c99). ff_cold then passed in 947 s at 36 703 points, and ss_cold in
+1765 s at 34 890 points with every mode check met, where the deck before this step took
+1087 s at ss_cold on the same machine the same day. Runs of the same deck cut at each
+window's end (ss_cold, ``rusage all``) put 63 s in the first off window and 506 s in the
+2 us from EN rising to the wake burst's end (9524 points, four iterations a point): the
+clock runs there, as the microcontroller restarts it before EN rises, and its edges
+through the logic's kit cells cost about 110 points a period. Since 1765 s is too near
+signoff's 30-minute time-out for a run under load, the whole bench has ``minutes = 60``
+in both configurations.
