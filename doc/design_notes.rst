@@ -636,3 +636,17 @@ clock runs there, as the microcontroller restarts it before EN rises, and its ed
 through the logic's kit cells cost about 110 points a period. Since 1765 s is too near
 signoff's 30-minute time-out for a run under load, the whole bench has ``minutes = 60``
 in both configurations.
+
+Whole run's off current at fast and hot
+---------------------------------------
+
+The first ``make crossings`` with the power-down cycle in the whole run (commit 8b68f94)
+missed ``whole_modes`` at ff, 1.08 V, 105 C with two faults: the supply current in the
+two off windows read 4.03 and 4.04 uA against the 1 uA of the pd_current row. The
+powerdown bench at the same crossing reads about 4.0 uA, which the crossings judge against
+the plan's 10 uA budget for fast and hot (pd_current_hot); the whole run's post line knew
+only the 1 uA of the locked corners. Cause: the limit of the check, not the circuit; the
+kit's subthreshold leakage at ff and 105 C sets the off current there. Fix: the post line
+takes ``--off-limit-fast-hot-ua 10``, applied at process ff from 105 C (read from
+signoff's SIGNOFF_PROCESS and SIGNOFF_TEMP), and 1 uA everywhere else, the locked corners
+included; the same post line read the run folder of that crossing again with no fault.

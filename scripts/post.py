@@ -279,6 +279,10 @@ WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
 DETECTOR_WARM_UP = 250e-9
 
 
+# From this temperature on, at process ff, the whole run's off current has the fast-hot budget
+FAST_HOT_C = 105.0
+
+
 def measure_whole(arguments, folder):
     time, columns = transient(folder, "whole.txt", WHOLE_COLUMNS)
     wave = {name: real_column(values, name) for name, values in zip(WHOLE_COLUMNS, columns)}
@@ -293,9 +297,21 @@ def measure_whole(arguments, folder):
         raise MeasurementError("--rep-draw must not be negative")
     if not arguments.off_limit_ua > 0:
         raise MeasurementError("--off-limit-ua must be positive")
+    process = arguments.process or os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise MeasurementError("no process corner: give --process or set SIGNOFF_PROCESS")
+    # The off current's limit is the row's at the locked corners; fast and hot (the
+    # crossings' ff at 105 C) the plan's budget there, as the crossings' pd_current_hot
+    # row judges the powerdown bench
+    off_limit_ua = arguments.off_limit_ua
+    if arguments.off_limit_fast_hot_ua is not None:
+        if not arguments.off_limit_fast_hot_ua > 0:
+            raise MeasurementError("--off-limit-fast-hot-ua must be positive")
+        if process == "ff" and temperature >= FAST_HOT_C:
+            off_limit_ua = arguments.off_limit_fast_hot_ua
     kelvin = temperature + rfmeas.ZERO_CELSIUS_KELVIN
     failures = []
-    off_limit = arguments.off_limit_ua * 1e-6
+    off_limit = off_limit_ua * 1e-6
 
     # The power-down windows must lie where the bench says the macro is off with the clock
     # stopped, and the burst within the wake-up limit of EN's rise: a timeline that breaks
@@ -359,7 +375,7 @@ def measure_whole(arguments, folder):
     figure("pd_supply_ua", supply * 1e6, decimals=6)
     check("pd_supply", abs(supply) < off_limit,
           f"supply current {supply * 1e6:.3g} uA while off, clock stopped, limit "
-          f"{arguments.off_limit_ua:g} uA")
+          f"{off_limit_ua:g} uA")
     vtest = mean("v(test)", "pd_off", "off window")
     figure("pd_vtest_mv", vtest * 1e3)
     check("pd_vtest", abs(vtest) < 10e-3,
@@ -481,7 +497,7 @@ def measure_whole(arguments, folder):
     figure("en_fall_supply_ua", supply * 1e6, decimals=6)
     check("en_fall_supply", abs(supply) < off_limit,
           f"supply current {supply * 1e6:.3g} uA after EN falls, clock stopped, limit "
-          f"{arguments.off_limit_ua:g} uA")
+          f"{off_limit_ua:g} uA")
 
     if failures:
         note("failed: " + ", ".join(failures))
@@ -583,6 +599,10 @@ def parse(argv):
     whole.add_argument("--force-v", type=float, default=0.30, help="tester's force on TEST (V)")
     whole.add_argument("--off-limit-ua", type=float, default=1.0,
                        help="supply current while off, clock stopped (uA)")
+    whole.add_argument("--off-limit-fast-hot-ua", type=float,
+                       help=f"the same at process ff from {FAST_HOT_C:g} C (uA; default: "
+                            "--off-limit-ua)")
+    whole.add_argument("--process", help="process corner, tt ss ff (default: $SIGNOFF_PROCESS)")
     whole.add_argument("--wake-limit-us", type=float, default=2.0,
                        help="latest start of the wake burst after EN rises (us)")
     whole.add_argument("--wake-gain-tolerance", type=float, default=0.5,

@@ -387,7 +387,8 @@ def ramp(time_ns, start, stop, high=1.2):
     return high * (np.clip(time_ns - start, 0, 1) - np.clip(time_ns - stop, 0, 1))
 
 
-def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, timeline=None):
+def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, timeline=None,
+                process="tt", i_off=I_OFF):
     """A whole run of known answers: 20 dB of gain, an 80 uA detector that settles with
     tau = 40 ns after DET_EN, a replica of I_M1/60, 1 mA logic spikes at every clock edge,
     and 0.1 uA of supply current while EN is low."""
@@ -449,8 +450,8 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     for index, (start, stop) in enumerate(OFF_NS):
         off = between(start, stop) > 0
         supply_plant = plant == ("pd_supply", "en_fall_supply")[index]
-        i_vdd[off] = 2e-6 if supply_plant else I_OFF
-        i_ls[off] = 2e-6 - I_OFF if supply_plant else 0.0
+        i_vdd[off] = 2e-6 if supply_plant else i_off
+        i_ls[off] = 2e-6 - i_off if supply_plant else 0.0
         if index == 1 and plant == "en_fall_irest":
             i_vdd[off], i_ls[off] = 0.6e-6, -0.9e-6
     columns = {
@@ -472,7 +473,8 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     calibration = folder / "cal.json"
     calibration.write_text(json.dumps({"gain_tt_db": 20.0, "delta_v_tt": delta_v_tt}))
     return ["whole", "--dir", str(folder), "--cal", str(calibration), "--n-rep", "60",
-            "--rep-draw", str(REP_DRAW), "--temp", str(temperature), "--vdd", "1.2"]
+            "--rep-draw", str(REP_DRAW), "--temp", str(temperature), "--vdd", "1.2",
+            "--process", process]
 
 
 def test_whole_all_checks_pass(tmp_path, capsys):
@@ -630,6 +632,34 @@ def test_whole_without_temperature_fails(tmp_path, capsys, monkeypatch):
     code, figures, error = run_post(argv, capsys)
     assert code != 0
     assert "SIGNOFF_TEMP" in error
+
+
+def test_whole_without_process_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    argv = write_whole(tmp_path)
+    del argv[argv.index("--process"):argv.index("--process") + 2]
+    code, figures, error = run_post(argv, capsys)
+    assert code != 0
+    assert "SIGNOFF_PROCESS" in error
+
+
+@pytest.mark.parametrize("process, temperature, faults", [
+    ("ff", 105, 0), ("ff", 27, 2), ("ss", 105, 2), ("tt", 105, 2)])
+def test_whole_fast_hot_off_budget(tmp_path, capsys, process, temperature, faults):
+    # 4 uA while off: within the 10 uA budget at ff from 105 C, over the 1 uA row elsewhere;
+    # the detector's step is scaled so that only the two supply checks can fail
+    step = 0.05 * (temperature + 273.15) / 300.15
+    argv = write_whole(tmp_path, temperature=temperature, process=process, i_off=4e-6,
+                       step=step, delta_v_tt=0.05)
+    code, figures, error = run_post(argv + ["--off-limit-fast-hot-ua", "10"], capsys)
+    assert code == 0, error
+    assert figures["pd_supply_ua"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["mode_faults"] == faults, error
+    if faults:
+        assert "failed: pd_supply, en_fall_supply" in error
+    # without the budget, the row's 1 uA holds at every corner
+    code, figures, error = run_post(argv, capsys)
+    assert figures["mode_faults"] == 2
 
 
 def test_quiet_point_and_window_extremes():
