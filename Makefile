@@ -59,7 +59,7 @@ crossings: build/lna_ctrl.sp build/gds/lna_core.gds
 # TESTS: unit tests, then the whole sign-off run of both configurations
 test: pytest signoff
 
-pytest: build/lna_ctrl.sp
+pytest: build/lna_ctrl.sp build/lna.osdi
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi

@@ -650,3 +650,12 @@ kit's subthreshold leakage at ff and 105 C sets the off current there. Fix: the 
 takes ``--off-limit-fast-hot-ua 10``, applied at process ff from 105 C (read from
 signoff's SIGNOFF_PROCESS and SIGNOFF_TEMP), and 1 uA everywhere else, the locked corners
 included; the same post line read the run folder of that crossing again with no fault.
+
+Unit tests before the model was compiled
+----------------------------------------
+
+The first clean-clone CI run of commit 5291d9f stopped in ``make test``: the logic bench's
+test of logic that ignores EN runs the cosim bench around the model and failed with
+"build/lna.osdi is missing", since on a clean clone only the ``signoff`` target built the
+model and ``pytest`` runs before it. In the work tree the file was left from earlier
+builds. Fix: ``pytest`` depends on ``build/lna.osdi`` in the Makefile.
