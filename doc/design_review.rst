@@ -9,13 +9,14 @@ review of the first cut (its netlists and the waveforms of its clean-clone CI ru
 D1 to D4 from the review of the plan for the corners, layout and model steps, E1 to E5
 from the review of the signed-off design (commit 36da568: its netlists, its GDS and the
 waveforms of a clean-clone CI run), and F1 to F5 from the review of the plan beyond the
-specification (power-down, gain step, RF feeds); F1 to F3 belong to the power-down and
-gain-step steps and stay open until those are built. "Covered
+specification (power-down, gain step, RF feeds); F1, F2 and F4 are closed by the power-down
+step (EN), and F3 and F5 keep their gain-step parts open until that step is built. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
 both, with the eight-finger bias replica) and of commit 8e90042 (2026-12-25, SIGNOFF PASS for both,
-with the RF feeds' rows, the resized reference and the T-switches; its figures are in
+with the RF feeds' rows, the resized reference and the T-switches) and of commit e156074
+(2026-12-25, SIGNOFF PASS for both, with the power-down pin EN; its figures are in
 ``README.md``). Runs outside CI are named with their own commit.
 
 .. list-table::
@@ -294,23 +295,33 @@ with the RF feeds' rows, the resized reference and the T-switches; its figures a
        draws 0.2 to 0.65 mA from the PB clamp into the NA clamp; the static pull-up leaves
        about 0.45 uA.
      - serious
-     - The start-up leg armed by EN: pull-up sourced from EN, SU held low while EN = 0.
-     - Open: the power-down step (EN), the next work item; not built yet.
+     - The start-up leg armed by EN: pull-up sourced from EN, SU held low while EN = 0, so
+       it re-arms on EN's rising edge (``design/lna_bias.sp``).
+     - Covered now: ``pd_current`` at the four corners (0.0006 to 0.392 uA in the run of
+       e156074) and at the crossings (``doc/crossings.rst``, commit e54d488); the planted
+       fault ``powerdown_leg_armed`` (pull-up left on VDD, SU not held) is caught by
+       ``pd_current``; the wake-up from the zero-current state by ``wake`` at every corner.
    * - F2
      - Held in reset, each kit flip-flop still draws about 0.6 uA on its clock pin at
        32 MHz, 8 to 9 uA in all, so an off-current check with the clock running fails.
      - serious
      - The whole run stops the clock in its off window; the clock-running figure is
        stated, not gated.
-     - Open: the power-down step (EN), the next work item; not built yet.
+     - Covered now: the ``powerdown`` bench prints ``pd_current_clk_ua`` (5.6 to 12.3 uA
+       in the run of e156074) beside the gated ``pd_current_ua``; the whole run's two off
+       windows stop the clock and judge the supply current in ``whole_modes`` at the four
+       corners (0.009 to 0.43 uA) and at ff, 1.08 V, 105 C against the plan's 10 uA
+       (4.04 uA, ``doc/crossings.rst``).
    * - F3
      - GAIN edges with the tone held on through the settling would add 20 to 30 min a
        whole run; the new benches with bursts still add about 97 CPU-min.
      - serious
      - Tone bursts in short benches; the whole run keeps one EN cycle with the tone off
        and one GAIN edge with two bursts; every new run's ms a point in the CPU table.
-     - Open: the power-down and gain-step steps, not built yet. The runs of this step
-       are in the README's CPU table.
+     - Power-down part covered now: the ``powerdown`` bench takes two 10.25 ns bursts
+       and long steps while off; the whole run keeps the tone off in its off windows and
+       on only for one wake burst around a 25 ns gain window (README's CPU table, run of e156074). The
+       gain-step part stays open with that step.
    * - F4
      - M3 of three fingers alone gives about 4 % sigma of the core current; bringing the
        reference to 2 % at M1's density needs K = 16 and 9 times the area, and more area
@@ -319,9 +330,10 @@ with the RF feeds' rows, the resized reference and the T-switches; its figures a
      - Sigma budget written (E3); M3 of six fingers; pair at L = 1 um, K = 16, PMOS units
        of 4/1 um; the hold release at the four corners kept in the design note (0.35,
        0.39, 0.55, 0.26 us to 98 % at tt, ss_hot, ss_cold, ff_cold, faster than before);
-       the EN-edge kick belongs to the power-down step.
-     - Covered now: ``core_current_mismatch``, ``power_mismatch_budget`` and the startup
-       rows; wake_us open with the power-down step.
+       an EN-edge kick of 0.34 pF into NA and PB.
+     - Covered now: ``core_current_mismatch``, ``power_mismatch_budget``, the startup
+       rows and ``wake`` at the four corners (0.570 us at ss_cold, the slowest, in the run
+       of e156074) and the crossings (0.570 us at ss, 1.08 V, -40 C).
    * - F5
      - em_ratio at M1's typical 3.2 mA would pass a feed that is 1.6 to 1.8 times over the
        kit's limits at ff_cold and in replica mode; the gain step's steering feed to VDD

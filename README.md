@@ -61,7 +61,7 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
-The table is `spec/table.md` of the whole sign-off run of commit 8e90042 (`bash .ci/run`
+The table is `spec/table.md` of the whole sign-off run of commit e156074 (`bash .ci/run`
 in a clean clone, 2026-12-25), copied as signoff wrote it. In every run lna_core is its
 C-only extraction from the drawn layout; lna_bias, lna_mux and the logic are simulated
 from their netlists, which is why signoff's status column reads "met on the schematic".
@@ -69,13 +69,16 @@ The model rows are the Verilog-A model's, fitted at each corner; the logic and f
 come from the RTL, the kit-cell netlist and the routed block. The same run gave
 SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 17.21 dB
 worst, at ss_cold, the layout-rule rows and the RF-feed rows below, with its layout fault
-caught) and SIGNOFF PASS for `signoff/lna.toml`, with its three planted faults caught
-(bias start-up leg, bias feed width, break-before-make). Against the run of commit
-efa4f2f, the bias reference's pair is now at L = 1 um with K = 16 and M3 has six fingers,
-which holds the core current within -5.7 to +2.0 % over the 8 mismatch samples (power
-worst 4.364 mW, was 5.129); the mux's T-switches hold TEST at 0.65 mV through the
-tester's 1 MOhm at ff, 1.08 V, 105 C (was 18.2 mV, `doc/crossings.rst`); and the RF feeds
-are arrays of cuts, for which Lg went from 9.5 to 9.3 nH (`doc/design_notes.rst`). The
+caught) and SIGNOFF PASS for `signoff/lna.toml`, with its four planted faults caught
+(bias start-up leg, bias feed width, break-before-make, and the start-up leg left armed
+while powered down). Against the run of commit 8e90042 this step adds the power-down pin
+EN: the rows of the off current and the wake-up, the whole run's power-down cycle and EN
+falling in test mode (both in its mode checks), and the logic reset by EN. The
+reference's EN-edge kick also shortens the start-up from the supply ramp (1.06 us worst,
+was 1.34); the core current over the mismatch samples reads -5.86 to +2.00 % (was -5.73
+to +2.01 %, against the nominal that `make calibrate-core` remade from a power run at commit cc6f743); the
+other analog rows moved by at most 0.002 dB and 0.002 mW; and the routed logic's setup and
+hold slack are 23.656 and 0.1158 ns (were 23.829 and 0.1185). The
 datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -87,12 +90,12 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.271 | dB | ff_cold | 17.271 | 17.271 | met on the schematic |
 | Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.6684 | dB | ss_hot | 1.5931 | 2.6684 | met on the schematic |
 | Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -15.585 | dB | ss_hot | -21.056 | -15.585 | met on the schematic |
-| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | 4.2279 | dBm | ss_hot | 4.2279 | 7.5561 | met on the schematic |
-| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.5612 | dB | ss_hot temp=27 vdd=1.32 | 0 | 0.5612 | met on the schematic |
-| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.2917 | dB | tt sample 2 | 0.0019 | 0.2917 | met on the schematic |
-| Normal-mode supply power, from a transient | at most 5.3 | 4.29 | mW | tt | 4.29 | 4.29 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.3638 | mW | tt sample 4 | 4.0635 | 4.3638 | met on the schematic |
-| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.3419 | us | ss_cold | 0.9917 | 1.3419 | met on the schematic |
+| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | 4.2282 | dBm | ss_hot | 4.2282 | 7.5565 | met on the schematic |
+| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.563 | dB | ss_hot temp=27 vdd=1.32 | 0.0012 | 0.563 | met on the schematic |
+| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.2909 | dB | tt sample 2 | 0.0001 | 0.2909 | met on the schematic |
+| Normal-mode supply power, from a transient | at most 5.3 | 4.2891 | mW | tt | 4.2891 | 4.2891 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.3625 | mW | tt sample 4 | 4.0571 | 4.3625 | met on the schematic |
+| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.0607 | us | ss_cold | 0.9617 | 1.0607 | met on the schematic |
 | Supply current after start-up: the reference left its zero-current state | at least 1 | 2.5327 | mA | ss_cold | 2.5327 | 4.9897 | met on the schematic |
 | Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.6062 |  | ff_cold | 1.6062 | 1.6736 | met on the schematic |
 | Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.598 | dB | tt | 18.598 | 18.598 | met on the schematic |
@@ -101,16 +104,18 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 | Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.001 | dB | ff_cold | 0.0001 | 0.001 | met on the schematic |
 | Self-checking bench of the test-mode logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routed logic: worst setup slack at slow and fast corners | at least 0 | 23.829 | ns | tt | 23.829 | 23.829 | met |
-| Routed logic: worst hold slack at slow and fast corners | at least 0 | 0.1185 | ns | tt | 0.1185 | 0.1185 | met |
+| Routed logic: worst setup slack at slow and fast corners | at least 0 | 23.656 | ns | tt | 23.656 | 23.656 | met |
+| Routed logic: worst hold slack at slow and fast corners | at least 0 | 0.1158 | ns | tt | 0.1158 | 0.1158 | met |
 | Routed logic: detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stretch: noise figure at typical | at most 3 | 2.0593 | dB | tt | 2.0593 | 2.0593 | met on the schematic (stretch) |
 | Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -15.585 | dB | ss_hot | -21.056 | -15.585 | met on the schematic (stretch) |
-| Core current, read across Ls's series loss, over fixed-seed mismatch samples at typical against the typical run without mismatch; the plan's row (target +-7 %, review E3 and F4) | at least -10, at most 10 | -5.73 | % | tt sample 5 | -5.73 | 2.0121 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical, within the plan's +3 sigma budget of 4.8 mW (review R8) | at most 4.8 | 4.3638 | mW | tt sample 4 | 4.0635 | 4.3638 | met on the schematic |
-| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | -3.9942 | % | tt sample 3 | -3.9942 | 3.3938 | met on the schematic |
+| Core current, read across Ls's series loss, over fixed-seed mismatch samples at typical against the typical run without mismatch; the plan's row (target +-7 %, review E3 and F4) | at least -10, at most 10 | -5.86 | % | tt sample 5 | -5.86 | 2 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical, within the plan's +3 sigma budget of 4.8 mW (review R8) | at most 4.8 | 4.3625 | mW | tt sample 4 | 4.0571 | 4.3625 | met on the schematic |
+| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | -3.9938 | % | tt sample 3 | -3.9938 | 3.4011 | met on the schematic |
 | Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -15.461 | dB | ss_hot | -21.166 | -15.461 | met on the schematic |
 | Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 17.212 | dB | ss_cold | 17.212 | 19.791 | met on the schematic |
+| Supply current with EN = 0 and the clock stopped, averaged over 2 us of a transient | at most 1 | 0.3921 | uA | ss_hot | 0.0006 | 0.3921 | met on the schematic |
+| Wake-up after 5.5 us off: EN rising to the core current within 2 % of final, where a -30 dBm burst holds the gain within 0.5 dB of the final burst's | at most 2 | 0.5697 | us | ss_cold | 0.2718 | 0.5697 | met on the schematic |
 
 The RF-feed rows of `signoff/lna_core.toml` in the same run (the rule script's resistor
 mesh on the GDS with the kit's typical extraction figures; the current density at 6.8 mA
@@ -131,6 +136,28 @@ reads lower than the small-signal gain (18.887 dB) because Gear integration damp
 tone (`doc/design_notes.rst`). The two-tone products at tt follow the 3:1 slope from -35
 to -25 dBm a tone (records in the datasheet), so the tt IIP3 is a figure of the circuit
 and not of the simulator's floor; the IIP3 row is set by ss_hot.
+
+### Power-down
+
+EN = 0 clamps the bias reference at zero current, pulls M1's gate to VSS and holds the
+logic in reset; EN = 1 restarts the reference from that state with an EN-edge kick. The
+`powerdown` bench in the same sign-off run (e156074), EN low for 5.5 us with the supply
+up, then high:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Off current, clock stopped (uA; row at most 1) | 0.0728 | 0.392 | 0.0006 | 0.0249 |
+| Off current, 32 MHz clock running into the held logic (uA; stated, not gated) | 7.92 | 6.33 | 5.58 | 12.27 |
+| Wake-up, EN rising to gain within 0.5 dB (us; row at most 2) | 0.343 | 0.402 | 0.570 | 0.272 |
+
+At the crossings (`make crossings` at commit e54d488, `doc/crossings.rst`) the off current
+is 0.0006 to 0.397 uA at the slow corners and ff at -40 C, and 4.03 and 4.47 uA at ff,
+105 C and 1.08 and 1.32 V, against the plan's 10 uA budget there; the wake-up is 0.199
+to 0.570 us. The whole run's power-down cycle in normal mode (clock stopped while off,
+tone off) read 0.009 to 0.398 uA while off and the gain within 0.004 dB of the first
+window's 2 us after EN rose; EN falling in test mode, with SW_REP closed and the tester's
+force on, opened both switches and left 0.042 to 0.427 uA (same run, all four corners,
+every mode check met). The wake-up curve is in the datasheet (`doc/plots/wakeup.png`).
 
 ## Model, logic bench and flow
 
@@ -177,7 +204,8 @@ unless `TYPICAL_JOBS` says otherwise, and exits non-zero when any run fails:
 
 Tests: the unit tests of the sizing, the measurement code, the layout rules, the logic,
 the model's fits and the flow's report reader, then the sign-off runs of
-`signoff/lna_core.toml` and `signoff/lna.toml` (about 30 minutes on 8 cores):
+`signoff/lna_core.toml` and `signoff/lna.toml` (about 45 minutes on 8 cores in the run of
+e156074):
 
     make test
 
@@ -212,43 +240,49 @@ benches the points are frequency points.
 
 | bench | runs | s a run (mean, max) | time points a run | ms a time point | CPU-min |
 |---|---|---|---|---|---|
-| iip3 | 4 | 207, 302 | 12080 | 17 | 13.8 |
-| noise | 4 | 8, 12 | 2 | 3.9e+03 | 0.5 |
-| power | 9 | 26, 28 | 1004 | 26 | 3.9 |
-| replica | 8 | 1, 2 | 198 | 6.3 | 0.2 |
-| sparam | 4 | 6, 7 | 81 | 68 | 0.4 |
-| stability | 4 | 7, 10 | 162 | 42 | 0.5 |
-| startup | 4 | 32, 45 | 2202 | 14 | 2.1 |
-| testmode | 17 | 196, 217 | 10451 | 19 | 55.5 |
-| whole | 4 | 403, 606 | 20686 | 19 | 26.9 |
-| flow | 1 | 39, 39 | command |  | 0.7 |
-| logic | 1 | 8, 8 | command |  | 0.1 |
-| model | 4 | 42, 44 | command |  | 2.8 |
-| fault bias_feed_width (model) | 4 | 40, 42 | command |  | 2.7 |
-| fault bias_no_startup (startup) | 4 | 28, 38 | 2121 | 13 | 1.9 |
-| fault logic_no_break_before_make (logic) | 1 | 8, 8 | command |  | 0.1 |
-| all | 73 | | | | 112 |
+| iip3 | 4 | 259, 483 | 12080 | 21 | 17.2 |
+| noise | 4 | 10, 20 | 2 | 5.2e+03 | 0.7 |
+| power | 9 | 36, 43 | 1025 | 35 | 5.4 |
+| powerdown | 4 | 139, 215 | 4540 | 31 | 9.3 |
+| replica | 8 | 2, 2 | 198 | 8.2 | 0.2 |
+| sparam | 4 | 7, 10 | 81 | 90 | 0.5 |
+| stability | 4 | 10, 17 | 162 | 63 | 0.7 |
+| startup | 4 | 42, 66 | 2182 | 19 | 2.8 |
+| testmode | 17 | 259, 285 | 10471 | 25 | 73.4 |
+| whole | 4 | 938, 1582 | 35378 | 27 | 62.5 |
+| flow | 1 | 49, 49 | command |  | 0.8 |
+| logic | 1 | 3, 3 | command |  | 0.1 |
+| model | 4 | 50, 55 | command |  | 3.3 |
+| fault bias_feed_width (model) | 4 | 48, 50 | command |  | 3.2 |
+| fault bias_no_startup (startup) | 4 | 34, 45 | 2100 | 16 | 2.2 |
+| fault logic_no_break_before_make (logic) | 1 | 4, 4 | command |  | 0.1 |
+| fault powerdown_leg_armed (powerdown) | 4 | 111, 184 | 4514 | 25 | 7.4 |
+| all | 81 | | | | 190 |
 
-The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) took
-22.0 minutes of wall time and 114.0 CPU-minutes (`/usr/bin/time -v`, user time) on
-8 cores, with nothing else running; a second clean-clone run of commit 0c597c5 (docs and
-`scripts/calibrate.py` changed since) gave the same table in 21.9 minutes and
-113.6 CPU-minutes, and a third, of commit e8807e5 (`scripts/post.py`'s options folded), in
-20.6 minutes and 105.9 CPU-minutes. Earlier clean-clone runs: 2e51802 26.6 minutes and
-136.3 CPU-minutes, f2871cb 25.8 and 132.6, df5c547 27.1 and 135.8, 9ac719c 24.5 and
-122.7, efa4f2f 27.4 and 143.3, 36da568 23.3 and 115.5. This run's time points cost about
-19 ms against 24 to 25 in the run of efa4f2f for the same decks, so most of the fall is
-the machine's, not the design's; one run under 120 CPU-minutes is not taken as the target
-met, and `cpu_budget` stays in `signoff/pending`. At the same CPU time a 2-core machine
-would need about an hour. The logic's kit-cell transistors set the cost of a transient
-time point, and the test-mode rows need 17 such runs. The main job (`make typical`, clean
-clone of commit ba4ef52, the circuit of 8e90042) took 6.3 minutes and 15.1 CPU-minutes.
+The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) of
+commit e156074 took 44.6 minutes of wall time and 192.2 CPU-minutes (`/usr/bin/time -v`,
+user time) on 8 cores, with nothing else running. Both targets are missed and
+`cpu_budget` stays in `signoff/pending`. Two causes add up. The machine: the testmode
+deck, changed by this step only in EN tied high, took 25 ms a time point against 19 in
+the run of 8e90042, and the whole deck without the power-down cycle (commit b5861e1) took
+1087 s at ss_cold alone on this machine, where that run's four whole runs took at most
+606 s. The design: the whole run's power-down cycle and EN falling in test
+mode add about 14 000 time points (35 378 a run against 20 686), most of them the clock's
+edges through the logic's kit cells in the 2 us from EN rising to the wake burst, which
+the microcontroller clocks (`doc/design_notes.rst`, Whole run with longer steps); whole
+went from 26.9 to 62.5 CPU-min and its ss_cold run, 1582 s, is the last to end, since
+signoff starts the benches in the order of the locked rows and whole starts about 12
+minutes in. The powerdown bench and its fault add 16.7 CPU-min. Earlier clean-clone runs:
+8e90042 22.0 minutes and 114.0 CPU-minutes (0c597c5 21.9 and 113.6, e8807e5 20.6 and
+105.9), 2e51802 26.6 and 136.3, f2871cb 25.8 and 132.6, df5c547 27.1 and 135.8, 9ac719c
+24.5 and 122.7, efa4f2f 27.4 and 143.3, 36da568 23.3 and 115.5. At 192 CPU-min a 2-core
+machine would need about 100 minutes, inside CI's 120. The main job (`make typical`,
+clean clone of commit e156074) took 11.5 minutes and 21.7 CPU-minutes, exit 0, with every bench's figures printed.
 
-New runs of this step: the power bench's post line (core current) adds no time points;
-the crossings' whole run at ff, 1.08 V, 105 C took 456 s at 20 473 time points, 22 ms a
-point, and the normal and startup benches at ff, 1.32 V, 105 C 27 and 63 s (`make
-crossings` at commit 6743959, 9.2 minutes on 7 cores; `python3 scripts/cpu_table.py
-build/crossings`).
+New runs of this step outside CI: `make crossings` at commit e54d488 took 14.5 minutes on
+7 cores; its whole run at ff, 1.08 V, 105 C took 783 s at 34 761 time points, 23 ms a
+point, and its seven powerdown runs 126 s on average (217 s at most) at 4547 points, 28 ms
+a point (`python3 scripts/cpu_table.py build/crossings`).
 
 ## Files
 
