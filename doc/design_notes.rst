@@ -621,8 +621,9 @@ Whole run with longer steps
 
 The power-down cycle and EN falling in test mode add two off windows of 0.5 us and a
 2 us wake-up to the whole run. To keep their cost down the first cut raised the
-transient's step limit from 1 ns to 20 ns, since the tone is off there. At tt (913 s,
-31 118 points) and ss_hot the run passed, but at ff_cold it stopped at 4.20 us with
+transient's step limit from 1 ns to 20 ns, since the tone is off there. In runs of that
+uncommitted first cut (``signoff sim`` at one corner each) tt (913 s, 31 118 points) and
+ss_hot passed, but at ff_cold it stopped at 4.20 us with
 "Timestep too small ... trouble with node rst_n", on a falling clock edge; with a 5 ns
 limit it stopped the same way at 3.48 us, and ss_cold at 20 ns did not finish in
 signoff's 30 minutes. Cause: a clock edge through the kit flip-flops met after a long

@@ -625,22 +625,15 @@ def test_whole_without_the_force_fails(tmp_path, capsys):
     assert code != 0 and "force" in error
 
 
-def test_whole_without_temperature_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+@pytest.mark.parametrize("option, variable", [("--temp", "SIGNOFF_TEMP"),
+                                              ("--process", "SIGNOFF_PROCESS")])
+def test_whole_without_corner_condition_fails(tmp_path, capsys, monkeypatch, option, variable):
+    monkeypatch.delenv(variable, raising=False)
     argv = write_whole(tmp_path)
-    del argv[argv.index("--temp"):argv.index("--temp") + 2]
+    del argv[argv.index(option):argv.index(option) + 2]
     code, figures, error = run_post(argv, capsys)
     assert code != 0
-    assert "SIGNOFF_TEMP" in error
-
-
-def test_whole_without_process_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
-    argv = write_whole(tmp_path)
-    del argv[argv.index("--process"):argv.index("--process") + 2]
-    code, figures, error = run_post(argv, capsys)
-    assert code != 0
-    assert "SIGNOFF_PROCESS" in error
+    assert variable in error
 
 
 @pytest.mark.parametrize("process, temperature, faults", [
