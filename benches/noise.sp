@@ -1,4 +1,4 @@
-LNA noise figure at 2.44 GHz
+LNA noise figure at 2.44 GHz, in high gain and in low gain
 .include ../design/lna.sp
 
 * SUPPLY AND CONTROL
@@ -14,6 +14,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+* GAIN high first, for the specification's rows; then low, for the gain step's row
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * PORTS
 * The source resistor is noiseless: F = 1 + onoise^2 / (4 k T0 R_s |H|^2)
@@ -23,7 +26,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale
@@ -32,5 +35,11 @@ ac lin 1 2.44e9 2.44e9
 wrdata gain.txt v(rf_out)
 noise v(rf_out) VS lin 1 2.44e9 2.44e9
 wrdata noise.txt onoise_spectrum
+* LOW GAIN: the operating point is solved again with GAIN at VSS
+alter vgain dc = 0
+ac lin 1 2.44e9 2.44e9
+wrdata gain_lo.txt v(rf_out)
+noise v(rf_out) VS lin 1 2.44e9 2.44e9
+wrdata noise_lo.txt onoise_spectrum
 .endc
 .end

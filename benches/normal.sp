@@ -26,7 +26,7 @@ REN en_drv en 1k
 
 * BLOCKS
 * D at VDD and S at VSS as through the load and Ls, which carry no DC of their own
-XCORE vdd_core 0 g 0 vdd ib_core det_en vdet rep_en irep lna_core
+XCORE vdd_core 0 g 0 vdd ib_core det_en vdet rep_en irep vdd lna_core
 XBIAS vdd 0 en ib_core lna_bias
 XMUX vdd 0 vdet irep test sw_det sw_rep lna_mux
 XCTRL vdd 0 clk rst_n en test_en sel det_en rep_en sw_det sw_rep lna_ctrl

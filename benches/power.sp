@@ -20,6 +20,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+* GAIN high: the specification's rows are in high gain
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * PORTS
 RS rf_in 0 50
@@ -27,7 +30,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 * WINDOWS
 * Times in ns: 8 whole clock periods between quiet points of the clock, after 3 periods

@@ -44,6 +44,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 pwl(0 0 {en_rise*1n} 0 {(en_rise + 1)*1n} {vdd})
 REN en_drv en 1k
+* GAIN high: the specification's rows are in high gain
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * TONE
 * Off but in its bursts; amp is 0 in the first pass and 1 in the second
@@ -57,7 +60,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .csparam tc = {tc}
 .csparam clk_a = {clk_a}

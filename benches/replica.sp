@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 * VD carries M1's current alone (the replica finger's drain is its own mirror's); S is
 * at VSS as through Ls. The tester's 0.30 V is forced on IREP directly.
 VD vdd d 0
-XCORE vdd 0 g 0 d ib_core det_en vdet rep_en irep lna_core
+XCORE vdd 0 g 0 d ib_core det_en vdet rep_en irep vdd lna_core
 XBIAS vdd 0 vdd ib_core lna_bias
 VIREP irep 0 0.3
 

@@ -14,6 +14,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+* GAIN high: the specification's rows are in high gain
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * PORTS
 * 50 ohm at both ports; RF_OUT is coupled to port 2 through an ideal DC block
@@ -25,7 +28,7 @@ VS2 emf2 0 dc 0 ac 0
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale

@@ -24,6 +24,7 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 * EN tied to the supply, so the macro is on from the ramp
 REN vdd en 1k
+RGAIN vdd gain 1k
 
 * PORTS
 RS rf_in 0 50
@@ -31,7 +32,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale

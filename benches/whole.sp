@@ -107,6 +107,9 @@ RSEL sel_drv sel 1k
 VEN en_drv 0 pwl(0 {vdd} {pd_fall*1n} {vdd} {(pd_fall + 1)*1n} 0 {pd_rise*1n} 0
 + {(pd_rise + 1)*1n} {vdd} {tm_fall*1n} {vdd} {(tm_fall + 1)*1n} 0)
 REN en_drv en 1k
+* GAIN high: the specification's rows are in high gain
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * TONE
 * -30 dBm available (EMF amplitude 20 mV), on only around its windows; 1 ns envelope steps.
@@ -130,7 +133,7 @@ VFMODE fmode 0 pwl(0 0 {force_on*1n} 0 {(force_on + 1)*1n} 1)
 .model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e13
 VTPIN tst test 0
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .csparam tc = {tc}
 .csparam q0 = {q0}

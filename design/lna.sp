@@ -3,7 +3,7 @@
 .include lna_bias.sp
 .include lna_mux.sp
 
-.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N EN
+.subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N EN GAIN
 
 * INPUT MATCH
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
@@ -17,7 +17,7 @@ XLG N1 G ind_q10 l=9.3n
 XLS S VSS ind_q10 l=0.45n
 
 * CORE
-XCORE VDD VSS G S RF_OUT IB_CORE DET_EN VDET REP_EN IREP lna_core
+XCORE VDD VSS G S RF_OUT IB_CORE DET_EN VDET REP_EN IREP GAIN lna_core
 
 * LOAD
 * Rdq of rsil (about 100 ohm) sets R_p and so the gain, Av = 2 Q_in gm R_p. Ld (9 nH)

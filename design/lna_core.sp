@@ -1,6 +1,6 @@
 .include lna_det.sp
 
-.subckt lna_core VDD VSS G S D IB DET_EN VDET REP_EN IREP
+.subckt lna_core VDD VSS G S D IB DET_EN VDET REP_EN IREP GAIN
 
 * INPUT PAIR
 * M1: 60 fingers x 3 um at L = 0.13 um, 17.6 uA/um (Vgs 0.58 V, gm 34 mS at tt).
@@ -12,8 +12,15 @@
 * against 0.16 V; RF_OUT swings about 0.1 V at the -30 dBm test tone.
 XM1 DM G S VSS sg13_lv_nmos w=180u l=0.13u ng=60
 * M2: cascode, 40 fingers x 3 um; smaller than M1 to keep the DM node light, wide
-* enough for Vds1 of 0.53 V at tt.
-XM2 D CG DM VSS sg13_lv_nmos w=120u l=0.13u ng=40
+* enough for Vds1 of 0.53 V at tt. It is split for the gain step: M2A, 10 fingers, always
+* on the cascode gate; M2B, 30 fingers, on GH, the cascode bias in high gain and VSS in low.
+* M2S, 30 fingers of the same unit, steers to VDD on GL in low gain. Low gain sends
+* M1's signal current to the load through 10 of 40 equal fingers at one gate, one source
+* and drains 0.1 to 0.3 V apart: 20 log 4 = 12.0 dB, a device ratio, while M1's bias and
+* the input match are unchanged.
+XM2A D CG DM VSS sg13_lv_nmos w=30u l=0.13u ng=10
+XM2B D GH DM VSS sg13_lv_nmos w=90u l=0.13u ng=30
+XM2S VDD GL DM VSS sg13_lv_nmos w=90u l=0.13u ng=30
 * Cext: 9.5 um x 9.5 um MIM, 135 fF, part of Ct for the noise match
 XCEXT G S cap_cmim w=9.5u l=9.5u
 
@@ -22,6 +29,21 @@ XCEXT G S cap_cmim w=9.5u l=9.5u
 * cascode's input resonance instead of leaving an undamped supply path.
 XRCG VDD CG VSS rsil w=1u l=28u
 XCCG CG VSS cap_cmim w=26u l=26u
+
+* GAIN STEERING DRIVE
+* GH and GL are driven by inverters whose PMOS sources sit on CG, so the switched gates
+* take CG's filtered bias and not VDD's noise; each gate line has its own MIM decoupling
+* in proportion to its 30 fingers (0.75 of CCG). MGHP and MGLP: 20 um, about 60 ohm at
+* ss_cold, so the line settles in a few ns after GAIN moves. The NMOS only holds a line
+* at VSS. GAIN is buffered once (MGI) from VDD; no clock is involved.
+XMGIN GB GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMGIP GB GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMGHN GH GB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMGHP GH GB CG VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XMGLN GL GAIN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMGLP GL GAIN CG VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XCGH GH VSS cap_cmim w=22.5u l=22.5u
+XCGL GL VSS cap_cmim w=22.5u l=22.5u
 
 * BIAS MIRROR
 * M3: 6 fingers of M1's finger, N = 10; fed with about 320 uA by lna_bias. Six fingers,

@@ -64,14 +64,20 @@ def real_column(values, name):
 
 # SUBCOMMANDS
 
-def measure_nf(arguments, folder):
-    noise = rfmeas.read_wrdata(folder / "noise.txt")
-    gain = rfmeas.read_wrdata(folder / "gain.txt")
+def noise_figure(arguments, folder, noise_file, gain_file):
+    noise = rfmeas.read_wrdata(folder / noise_file)
+    gain = rfmeas.read_wrdata(folder / gain_file)
     onoise = rfmeas.value_at(noise.scale, noise.column("onoise_spectrum"), arguments.f0,
-                             "noise.txt frequency")
+                             f"{noise_file} frequency")
     response = rfmeas.value_at(gain.scale, gain.column("v(rf_out)"), arguments.f0,
-                               "gain.txt frequency")
-    figure("nf_db", rfmeas.noise_figure_db(abs(onoise), abs(response), arguments.rs))
+                               f"{gain_file} frequency")
+    return rfmeas.noise_figure_db(abs(onoise), abs(response), arguments.rs)
+
+
+def measure_nf(arguments, folder):
+    figure("nf_db", noise_figure(arguments, folder, "noise.txt", "gain.txt"))
+    if arguments.low_gain:
+        figure("nf_lo_db", noise_figure(arguments, folder, "noise_lo.txt", "gain_lo.txt"))
 
 
 def measure_mu(arguments, folder):
@@ -94,6 +100,22 @@ def measure_iip3(arguments, folder):
     figure("iip3_dbm", iip3)
     figure("im3_low_dbc", low_dbc)
     figure("im3_high_dbc", high_dbc)
+
+
+def measure_compression(arguments, folder):
+    names = ["v(rf_in)", "v(rf_out)"]
+    time, columns = transient(folder, "comp_lo.txt", names)
+    vin, vout = (real_column(values, name) for values, name in zip(columns, names))
+    large = rfmeas.voltage_gain_db(time, vin, vout, arguments.f0, *arguments.tone)
+    ac = rfmeas.read_wrdata(folder / "ac_lo.txt")
+    pin = rfmeas.value_at(ac.scale, ac.column("v(rf_in)"), arguments.f0, "ac_lo.txt frequency")
+    pout = rfmeas.value_at(ac.scale, ac.column("v(rf_out)"), arguments.f0, "ac_lo.txt frequency")
+    if abs(pin) == 0:
+        raise MeasurementError("ac_lo.txt: v(rf_in) is zero at f0")
+    small = 20 * math.log10(abs(pout) / abs(pin))
+    figure("compression_lo_db", small - large)
+    figure("gain_lo_small_db", small)
+    figure("gain_lo_large_db", large)
 
 
 def detector_readings(time, vtest, off, on):
@@ -533,6 +555,8 @@ def parse(argv):
     nf = command("nf", "noise figure from noise.txt and gain.txt")
     nf.add_argument("--rs", type=float, default=50.0, help="source resistance (ohm)")
     nf.add_argument("--f0", type=float, default=2.44e9)
+    nf.add_argument("--low-gain", action="store_true",
+                    help="also nf_lo_db from noise_lo.txt and gain_lo.txt (GAIN low)")
 
     mu = command("mu", "least Edwards-Sinsky mu from s2p.txt (v1a, v2a, v1b, v2b)")
     mu.add_argument("--fmin", type=float, default=0.1e9)
@@ -545,6 +569,10 @@ def parse(argv):
                       help="analysed time at the end of the run (s)")
     iip3.add_argument("--f1", type=float, default=2.43e9)
     iip3.add_argument("--f2", type=float, default=2.45e9)
+
+    compression = command("compression", "low-gain compression from comp_lo.txt and ac_lo.txt")
+    window(compression, "--tone", "whole periods of f0 for the large-signal gain")
+    compression.add_argument("--f0", type=float, default=2.44e9)
 
     testmode = command("testmode", "test-mode gain inference from tm.txt")
     window(testmode, "--off", "tone off, TEST settled")
@@ -617,6 +645,7 @@ MEASUREMENTS = {
     "nf": measure_nf,
     "mu": measure_mu,
     "iip3": measure_iip3,
+    "compression": measure_compression,
     "testmode": measure_testmode,
     "startup": measure_startup,
     "power": measure_power,
