@@ -11,16 +11,20 @@
 * Headroom, ss_cold at 1.08 V: Vds1 = 0.38 V against Vdsat 0.15 V; Vds2 = 0.67 V
 * against 0.16 V; RF_OUT swings about 0.1 V at the -30 dBm test tone.
 XM1 DM G S VSS sg13_lv_nmos w=180u l=0.13u ng=60
-* M2: cascode, 40 fingers x 3 um; smaller than M1 to keep the DM node light, wide
-* enough for Vds1 of 0.53 V at tt. It is split for the gain step: M2A, 10 fingers, always
-* on the cascode gate; M2B, 30 fingers, on GH, the cascode bias in high gain and VSS in low.
-* M2S, 30 fingers of the same unit, steers to VDD on GL in low gain. Low gain sends
-* M1's signal current to the load through 10 of 40 equal fingers at one gate, one source
+* M2: the cascode, split for the gain step into fingers of 3 um x 0.13 um. M2A, 15
+* fingers, always on the cascode gate; M2B, 45 fingers, on GH, the cascode bias in high
+* gain and VSS in low; M2S, 45 fingers, steers to VDD on GL in low gain. Low gain sends
+* M1's signal current to the load through 15 of 60 equal fingers at one gate, one source
 * and drains 0.1 to 0.3 V apart: 20 log 4 = 12.0 dB, a device ratio, while M1's bias and
-* the input match are unchanged.
-XM2A D CG DM VSS sg13_lv_nmos w=30u l=0.13u ng=10
-XM2B D GH DM VSS sg13_lv_nmos w=90u l=0.13u ng=30
-XM2S VDD GL DM VSS sg13_lv_nmos w=90u l=0.13u ng=30
+* the input match are unchanged. 60 fingers on in either mode, not the 40 of the single
+* cascode: at -10 dBm in low gain M1's current peaks pull DM down to its knee, and the
+* wider cascode holds Vds1 higher (schematic, compression at -10 dBm, ss_cold: 1.14 dB
+* with 10/30/30 fingers, 0.92 with 12/36/36, 0.71 with 15/45/45; doc/design_notes.rst).
+* High gain loses nothing by it: at tt 18.26 dB and 2.03 dB NF against 18.43 and 2.03
+* with the single 40-finger M2.
+XM2A D CG DM VSS sg13_lv_nmos w=45u l=0.13u ng=15
+XM2B D GH DM VSS sg13_lv_nmos w=135u l=0.13u ng=45
+XM2S VDD GL DM VSS sg13_lv_nmos w=135u l=0.13u ng=45
 * Cext: 9.5 um x 9.5 um MIM, 135 fF, part of Ct for the noise match
 XCEXT G S cap_cmim w=9.5u l=9.5u
 
@@ -33,9 +37,11 @@ XCCG CG VSS cap_cmim w=26u l=26u
 * GAIN STEERING DRIVE
 * GH and GL are driven by inverters whose PMOS sources sit on CG, so the switched gates
 * take CG's filtered bias and not VDD's noise; each gate line has its own MIM decoupling
-* in proportion to its 30 fingers (0.75 of CCG). MGHP and MGLP: 20 um, about 60 ohm at
-* ss_cold, so the line settles in a few ns after GAIN moves. The NMOS only holds a line
-* at VSS. GAIN is buffered once (MGI) from VDD; no clock is involved.
+* of 0.75 pF beside its fingers. An ideal short from CG in place of MGLP moved the
+* compression at -10 dBm by under 0.01 dB (10/30/30 split, ss_hot), so the switch's
+* resistance is not in the signal path. MGHP and MGLP, 20 um in 4 fingers, charge a line's
+* 0.75 pF from CCG's 1 pF in nanoseconds; the gainstep bench times the whole change. The
+* NMOS only holds a line at VSS. GAIN is buffered once (MGI) from VDD; no clock is involved.
 XMGIN GB GAIN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMGIP GB GAIN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMGHN GH GB VSS VSS sg13_lv_nmos w=2u l=0.13u
