@@ -22,6 +22,11 @@ XM1 DM G S VSS sg13_lv_nmos w=180u l=0.13u ng=60
 * with 10/30/30 fingers, 0.92 with 12/36/36, 0.71 with 15/45/45; doc/design_notes.rst).
 * High gain loses nothing by it: at tt 18.26 dB and 2.03 dB NF against 18.43 and 2.03
 * with the single 40-finger M2.
+* Against a switched rsil shunt across the load (28 ohm of rsil and a 200 um PMOS to VDD
+* on RF_OUT, run on the schematic at tt and ss_cold): the shunt's step is a ratio against
+* Rdq and the tank, 10.7 and 10.1 dB where steering gives 12.4 and 12.1 dB, and its switch
+* costs 0.23 dB of high gain on RF_OUT; it keeps a lower low-gain NF (2.8 against 6.2 dB
+* at tt), inside nf_lo either way. Steering is kept for a step that holds over corners.
 XM2A D CG DM VSS sg13_lv_nmos w=45u l=0.13u ng=15
 XM2B D GH DM VSS sg13_lv_nmos w=135u l=0.13u ng=45
 XM2S VDD GL DM VSS sg13_lv_nmos w=135u l=0.13u ng=45

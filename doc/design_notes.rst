@@ -660,3 +660,23 @@ test of logic that ignores EN runs the cosim bench around the model and failed w
 "build/lna.osdi is missing", since on a clean clone only the ``signoff`` target built the
 model and ``pytest`` runs before it. In the work tree the file was left from earlier
 builds. Fix: ``pytest`` depends on ``build/lna.osdi`` in the Makefile.
+
+Low-gain compression with a 40-finger cascode
+---------------------------------------------
+
+The gain step's first cut split the 40-finger cascode into 10 fingers always on, 30 on GH
+and 30 steering fingers to VDD on GL, so that either mode runs 40 fingers as before
+(commit c2c964c). On the schematic core (``signoff sim signoff/lna.toml compression
+--schematic``, one run a corner) the gain of a -10 dBm tone in low gain fell 0.60 dB
+under the small-signal gain at tt, 0.98 dB at ss_hot and 1.14 dB at ss_cold, against the
+1 dB of compression_lo. The step, S11 and NF in low gain were met (12.09 to 12.39 dB,
+-9.8 to -12.0 dB, 5.1 to 7.3 dB). Cause: at -10 dBm M1's gate swings about 0.33 V either
+way and its current peaks pull DM down through the cascode's Vgs: at ss_hot DM fell to
+0.18 V and M1's Vds to 0.17 V, its knee; the output swing, a quarter of high gain's, was
+not the limit, and an ideal short in place of the steering gate's switch moved the figure
+by 0.004 dB. Fix: a wider cascode at the same finger, 15 always on, 45 on GH and 45
+steering (60 on in either mode, commit 0fcd6f6): 0.46, 0.62, 0.71 and 0.44 dB at tt,
+ss_hot, ss_cold and ff_cold; 12/36/36 gave 0.92 dB at ss_cold. High gain keeps its figures
+(tt: 18.26 dB and 2.03 dB NF, against 18.43 and 2.03 dB with the single 40-finger M2); the
+low-gain match moves to -9.2 dB at ss_hot on the schematic, which the extracted core's Lg
+sets again.
