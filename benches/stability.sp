@@ -14,7 +14,7 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
-* GAIN high: the specification's rows are in high gain
+* GAIN high first, for the specification's row; then low, for the gain step's row
 VGAIN gain_drv 0 {vdd}
 RGAIN gain_drv gain 1k
 
@@ -42,5 +42,18 @@ let v2a = ac1.v(p2)
 let v1b = ac2.v(rf_in)
 let v2b = ac2.v(p2)
 wrdata s2p.txt v1a v2a v1b v2b
+* LOW GAIN: the operating point is solved again with GAIN at VSS
+alter VGAIN dc = 0
+alter VS1 ac = 1
+alter VS2 ac = 0
+ac dec 40 0.1e9 10e9
+alter VS1 ac = 0
+alter VS2 ac = 1
+ac dec 40 0.1e9 10e9
+let v1a = ac3.v(rf_in)
+let v2a = ac3.v(p2)
+let v1b = ac4.v(rf_in)
+let v2b = ac4.v(p2)
+wrdata s2p_lo.txt v1a v2a v1b v2b
 .endc
 .end

@@ -80,13 +80,19 @@ def measure_nf(arguments, folder):
         figure("nf_lo_db", noise_figure(arguments, folder, "noise_lo.txt", "gain_lo.txt"))
 
 
-def measure_mu(arguments, folder):
-    table = rfmeas.read_wrdata(folder / "s2p.txt", min_points=2)
-    ports = [table.column(name) for name in ("v1a", "v2a", "v1b", "v2b")]
+def least_mu(arguments, folder, name):
+    table = rfmeas.read_wrdata(folder / name, min_points=2)
+    ports = [table.column(column) for column in ("v1a", "v2a", "v1b", "v2b")]
     mu = rfmeas.mu_edwards_sinsky(*rfmeas.s_from_ports(*ports))
     least, frequency = rfmeas.minimum_in_band(table.scale, mu, arguments.fmin, arguments.fmax)
-    note(f"mu_min at {frequency / 1e9:.4g} GHz")
-    figure("mu_min", least)
+    note(f"{name}: least mu at {frequency / 1e9:.4g} GHz")
+    return least
+
+
+def measure_mu(arguments, folder):
+    figure("mu_min", least_mu(arguments, folder, "s2p.txt"))
+    if arguments.low_gain:
+        figure("mu_lo_min", least_mu(arguments, folder, "s2p_lo.txt"))
 
 
 def measure_iip3(arguments, folder):
@@ -561,6 +567,8 @@ def parse(argv):
     mu = command("mu", "least Edwards-Sinsky mu from s2p.txt (v1a, v2a, v1b, v2b)")
     mu.add_argument("--fmin", type=float, default=0.1e9)
     mu.add_argument("--fmax", type=float, default=10e9)
+    mu.add_argument("--low-gain", action="store_true",
+                    help="also mu_lo_min from s2p_lo.txt (GAIN low)")
 
     iip3 = command("iip3", "two-tone IIP3 from iip3.txt")
     iip3.add_argument("--pin-dbm", type=float, default=-35.0,

@@ -151,6 +151,27 @@ def test_nf_interpolates_gain_and_refuses_uncovered_frequency(tmp_path, capsys):
     assert "outside the data" in error
 
 
+def test_nf_low_gain_reads_its_own_files(tmp_path, capsys):
+    # high gain: the pad's 7.78 dB; low gain: source into 50 ohm, 3.01 dB
+    shutil.copy(CASES / "meas_pad_noise.txt", tmp_path / "noise.txt")
+    shutil.copy(CASES / "meas_pad_gain.txt", tmp_path / "gain.txt")
+    onoise = math.sqrt(4 * K_T0 * 50 / 4)
+    write_wrdata(tmp_path / "noise_lo.txt", "frequency", [F0], {"onoise_spectrum": [onoise]})
+    write_wrdata(tmp_path / "gain_lo.txt", "frequency", [F0], {"v(rf_out)": np.array([0.5 + 0j])})
+    code, figures, _ = run_post(["nf", "--low-gain", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert figures == {"nf_db": pytest.approx(7.7815, abs=1e-3),
+                       "nf_lo_db": pytest.approx(3.0103, abs=1e-4)}
+
+
+def test_nf_low_gain_without_its_files_fails(tmp_path, capsys):
+    shutil.copy(CASES / "meas_pad_noise.txt", tmp_path / "noise.txt")
+    shutil.copy(CASES / "meas_pad_gain.txt", tmp_path / "gain.txt")
+    code, figures, error = run_post(["nf", "--low-gain", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and "nf_lo_db" not in figures
+    assert "noise_lo.txt: file not found" in error
+
+
 # STABILITY
 
 def ports_from_s(s11, s21, s12, s22):
@@ -190,6 +211,17 @@ def test_mu_command_on_ngspice_pad(tmp_path, capsys):
     code, figures, _ = run_post(["mu", "--dir", str(tmp_path)], capsys)
     assert code == 0
     assert figures == {"mu_min": pytest.approx(4.0, rel=1e-6)}
+
+
+def test_mu_low_gain_reads_its_own_file(tmp_path, capsys):
+    shutil.copy(CASES / "meas_pad_s2p.txt", tmp_path / "s2p.txt")
+    code, figures, error = run_post(["mu", "--low-gain", "--dir", str(tmp_path)], capsys)
+    assert code != 0 and "s2p_lo.txt: file not found" in error
+    shutil.copy(CASES / "meas_pad_s2p.txt", tmp_path / "s2p_lo.txt")
+    code, figures, _ = run_post(["mu", "--low-gain", "--dir", str(tmp_path)], capsys)
+    assert code == 0
+    assert figures == {"mu_min": pytest.approx(4.0, rel=1e-6),
+                       "mu_lo_min": pytest.approx(4.0, rel=1e-6)}
 
 
 # TONES AND IIP3
