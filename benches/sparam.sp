@@ -28,7 +28,10 @@ CTEST test 0 2p
 XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac lin 81 2.36e9 2.52e9
+wrdata band_hi.txt v(rf_in) v(rf_out)
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(rf_out)/v(rf_in))
 meas ac m_gain find gain at=2.44e9
@@ -38,6 +41,7 @@ echo "s11_db = $&m_s11"
 * LOW GAIN: the operating point is solved again with GAIN at VSS
 alter vgain dc = 0
 ac lin 81 2.36e9 2.52e9
+wrdata band_lo.txt v(rf_in) v(rf_out)
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(rf_out)/v(rf_in))
 meas ac m_gain_lo find gain at=2.44e9

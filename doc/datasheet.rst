@@ -222,6 +222,32 @@ The core current after EN rises at the four locked corners (the ``powerdown`` be
 first pass, no tone, in the sign-off run named above). The reference leaves zero within
 about 0.1 us of the edge; ss_cold, at the lowest current, is the slowest.
 
+Gain step
+---------
+
+GAIN = 0 (VSS) selects low gain for strong signals; GAIN = 1 (VDD) is the specification's
+high gain. The pin is asynchronous and needs no clock. The cascode is split into 105
+fingers of one size: 15 always on the cascode gate, 45 on GH and 45 on GL. GAIN = 1 puts
+GH at the cascode bias and GL at VSS, so 60 fingers carry M1's current to RF_OUT; GAIN =
+0 puts GL at the bias and GH at VSS, so 45 of the 60 fingers on steer three quarters of
+M1's signal current to VDD. M1's bias and the input match do not move, and the step is
+the fingers' ratio, 20 log 4 = 12.0 dB at one gate, one source and nearby drains. GH and
+GL are driven by inverters supplied from the cascode gate's filtered node, each line held
+by its own 0.75 pF. In low gain the output swing is a quarter of high gain's, so the
+compression of a -10 dBm tone is M1's own; the cascode runs 60 fingers in either mode so
+that M1 stays out of its knee at that level. A switched rsil shunt across the load was
+the alternative; it gave a step that moves with Rdq and the tank (10.1 to 10.7 dB on the
+schematic) and a switch on RF_OUT, and was not taken.
+
+.. BEGIN GENERATED GAINSTEP
+.. END GENERATED GAINSTEP
+
+.. image:: plots/gainstep.png
+   :alt: gain in both modes and the gain step against frequency at the four corners
+
+Gain in both modes and the step against frequency at the four locked corners (the
+``sparam`` bench in the sign-off run named above).
+
 Typical curves
 --------------
 

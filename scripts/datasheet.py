@@ -33,6 +33,16 @@ CHARACTERISTICS = [
      "extracted"),
     ("wake", "Wake-up, EN rising to gain within 0.5 dB", "after 5.5 us off", "us",
      "extracted"),
+    ("gain_step", "Gain step, GAIN = 1 less GAIN = 0, at 2.44 GHz", ".ac", "dB", "extracted"),
+    ("s11_lo", "S11 in low gain, worst from 2.40 to 2.48 GHz", ".ac, GAIN = 0", "dB",
+     "extracted"),
+    ("nf_lo", "Noise figure in low gain at 2.44 GHz", ".noise, GAIN = 0", "dB", "extracted"),
+    ("compression_lo", "Compression of a -10 dBm tone in low gain", "transient, GAIN = 0", "dB",
+     "extracted"),
+    ("stability_lo", "Least Edwards-Sinsky mu in low gain, 0.1 to 10 GHz", ".ac, GAIN = 0", "",
+     "extracted"),
+    ("gain_settle", "Gain-mode change, to within 0.5 dB of final", "-30 dBm bursts, both edges",
+     "us", "extracted"),
     ("testmode", "Test-mode gain error at a -30 dBm tone",
      "27 C; tt, ss_hot, ff_cold at 1.08, 1.2, 1.32 V", "dB", "extracted"),
     ("testmode_mismatch", "Test-mode gain error at a -30 dBm tone", "8 mismatch samples at tt",
@@ -286,6 +296,49 @@ def powerdown(runs, run):
     return lines
 
 
+# GAIN STEP
+# Both gain modes side by side at each locked corner: what the sparam, noise, stability,
+# compression and gainstep benches printed in the sign-off run
+GAINSTEP_FIGURES = [
+    ("sparam", "gain_db", "Gain at 2.44 GHz, GAIN = 1 (dB)"),
+    ("sparam", "gain_lo_db", "Gain at 2.44 GHz, GAIN = 0 (dB)"),
+    ("sparam", "gain_step_db", "Gain step (dB)"),
+    ("sparam", "s11_db", "S11, worst in band, GAIN = 1 (dB)"),
+    ("sparam", "s11_lo_db", "S11, worst in band, GAIN = 0 (dB)"),
+    ("noise", "nf_db", "NF, GAIN = 1 (dB)"),
+    ("noise", "nf_lo_db", "NF, GAIN = 0 (dB)"),
+    ("stability", "mu_min", "Least mu, GAIN = 1"),
+    ("stability", "mu_lo_min", "Least mu, GAIN = 0"),
+    ("compression", "compression_lo_db", "Compression at -10 dBm, GAIN = 0 (dB)"),
+    ("gainstep", "gain_settle_us", "Gain-mode change, worse edge (us)"),
+]
+
+
+def bench_figures(folder, bench, corner):
+    for name in ("post.log", "run.log"):
+        log = folder / "spec" / bench / corner / name
+        if log.is_file():
+            figures = read_figures(log)
+            if figures:
+                return figures
+    raise DatasheetError(f"the sign-off run holds no figures of {bench} at {corner}")
+
+
+def gainstep(folder, run):
+    rows = []
+    for bench, key, label in GAINSTEP_FIGURES:
+        values = []
+        for corner in CORNERS:
+            value = bench_figures(folder, bench, corner).get(key)
+            if value is None:
+                raise DatasheetError(f"the {bench} run printed no {key} at {corner}")
+            values.append(f"{value:.4g}")
+        rows.append([label] + values)
+    lines = [f"Both gain modes at the locked corners, core extracted, from {run}:", ""]
+    lines += table(["Figure"] + CORNERS, rows)
+    return lines
+
+
 CALIBRATION = ROOT / "design" / "testmode_cal.json"
 CALIBRATION_DBM = -30
 
@@ -472,7 +525,8 @@ def model(runs, run):
 
 # WRITING
 
-SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "MODEL", "CALIBRATION", "AREA", "RECORDS"]
+SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "GAINSTEP", "MODEL", "CALIBRATION", "AREA",
+            "RECORDS"]
 
 def replace_section(text, name, lines):
     begin = f".. BEGIN GENERATED {name}"
@@ -502,6 +556,7 @@ def main():
             "CHARACTERISTICS": lambda: characteristics(values, arguments.run, runs),
             "SUPPLY": lambda: supply(values, arguments.run),
             "POWERDOWN": lambda: powerdown(powerdown_runs(arguments.signoff), arguments.run),
+            "GAINSTEP": lambda: gainstep(arguments.signoff, arguments.run),
             "MODEL": lambda: model(runs, arguments.run),
             "CALIBRATION": calibration,
             "AREA": area,

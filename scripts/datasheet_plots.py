@@ -9,6 +9,9 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
+
+import rfmeas
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORDS = ROOT / "build" / "records"
@@ -162,8 +165,48 @@ def wakeup_plot():
     return figure, f"powerdown bench runs in {SIGNOFF}"
 
 
+# GAIN STEP AGAINST FREQUENCY
+# The sparam bench's .ac in high and in low gain at each locked corner of the sign-off run
+
+def band_gain_db(path):
+    if not path.is_file():
+        raise RecordError(f"{path} missing: run signoff run first")
+    try:
+        table = rfmeas.read_wrdata(path, min_points=2)
+        ratio = table.column("v(rf_out)") / table.column("v(rf_in)")
+    except rfmeas.MeasurementError as error:
+        raise RecordError(str(error)) from None
+    return table.scale, 20 * np.log10(np.abs(ratio))
+
+
+def gainstep_plot():
+    figure, axes = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
+    for corner in CORNERS:
+        folder = SIGNOFF / "spec" / "sparam" / corner
+        frequency, high = band_gain_db(folder / "band_hi.txt")
+        frequency_lo, low = band_gain_db(folder / "band_lo.txt")
+        if not np.array_equal(frequency, frequency_lo):
+            raise RecordError(f"{folder}: the two modes' frequencies differ")
+        ghz = frequency / 1e9
+        axes[0].plot(ghz, high, STYLE[corner], label=corner)
+        axes[0].plot(ghz, low, STYLE[corner])
+        axes[1].plot(ghz, high - low, STYLE[corner], label=corner)
+    for axis in axes:
+        axis.axvspan(2.40, 2.48, color="0.9")
+        axis.grid(True, color="0.8")
+    for limit in (10, 14):
+        axes[1].axhline(limit, color="0.4", lw=0.8)
+    axes[0].set_ylabel("Gain, GAIN = 1 and 0 (dB)")
+    axes[1].set_ylabel("Gain step (dB)")
+    axes[1].set_xlabel("Frequency (GHz)")
+    axes[0].legend(fontsize=8, ncol=2)
+    axes[0].set_title("Transistors, core extracted; 50 ohm source, 150 fF load", fontsize=9)
+    figure.tight_layout()
+    return figure, f"sparam bench runs in {SIGNOFF}"
+
+
 PLOTS_BY_NAME = {"frequency": frequency_plot, "power": power_plot, "detector": detector_plot,
-                 "wakeup": wakeup_plot}
+                 "wakeup": wakeup_plot, "gainstep": gainstep_plot}
 
 
 def main():
@@ -171,7 +214,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", default=list(PLOTS_BY_NAME))
     parser.add_argument("--signoff", type=Path, default=SIGNOFF,
-                        help="run folder of signoff run signoff/lna.toml, for the wake-up plot")
+                        help="run folder of signoff run signoff/lna.toml, for the wake-up and gain-step plots")
     arguments = parser.parse_args()
     SIGNOFF = arguments.signoff.resolve()
     PLOTS.mkdir(parents=True, exist_ok=True)

@@ -112,3 +112,40 @@ def test_powerdown_table_without_a_figure_fails(tmp_path, monkeypatch):
     del runs["ss_hot"]["wake_us"]
     with pytest.raises(DatasheetError, match="no wake_us"):
         datasheet.powerdown(runs, "a test run")
+
+
+# GAIN STEP
+
+def gainstep_run(folder, skip=None):
+    for corner_index, corner in enumerate(datasheet.CORNERS):
+        for figure_index, (bench, key, _) in enumerate(datasheet.GAINSTEP_FIGURES):
+            if (bench, key, corner) == skip:
+                continue
+            run = folder / "spec" / bench / corner
+            run.mkdir(parents=True, exist_ok=True)
+            log = run / ("run.log" if bench == "sparam" else "post.log")
+            with log.open("a") as stream:
+                stream.write(f"{key} = {corner_index + figure_index / 100}\n")
+
+
+def test_gainstep_table_has_both_modes_at_every_corner(tmp_path):
+    gainstep_run(tmp_path)
+    lines = datasheet.gainstep(tmp_path, "run R")
+    assert lines[0] == "Both gain modes at the locked corners, core extracted, from run R:"
+    assert any(line.startswith("Gain step (dB)") and line.split()[-4:] == ["0.02", "1.02", "2.02", "3.02"]
+               for line in lines)
+    assert sum("GAIN = 0" in line for line in lines) == 5
+
+
+def test_gainstep_table_without_a_figure_fails(tmp_path):
+    gainstep_run(tmp_path, skip=("noise", "nf_lo_db", "ss_cold"))
+    with pytest.raises(DatasheetError, match="noise run printed no nf_lo_db at ss_cold"):
+        datasheet.gainstep(tmp_path, "run R")
+
+
+def test_gainstep_table_without_a_bench_fails(tmp_path):
+    gainstep_run(tmp_path)
+    for log in (tmp_path / "spec" / "gainstep" / "tt").iterdir():
+        log.unlink()
+    with pytest.raises(DatasheetError, match="no figures of gainstep at tt"):
+        datasheet.gainstep(tmp_path, "run R")
