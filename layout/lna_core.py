@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # SIZES (design/lna_core.sp, design/lna_det.sp)
 # name: (kind, w um, l um, ng)
 MOS = {
-    "M1": ("n", 180, 0.13, 60), "M2": ("n", 120, 0.13, 40), "M3": ("n", 18, 0.13, 6),
+    "M1": ("n", 180, 0.13, 60), "M3": ("n", 18, 0.13, 6),
     "MIR": ("n", 0.5, 0.13, 1), "MIRP": ("p", 1, 0.13, 1), "MRSN": ("n", 1, 0.13, 1),
     "MRSP": ("p", 2, 0.13, 1), "MROFF": ("n", 0.5, 0.13, 1), "MR": ("n", 24, 0.13, 8),
     "MRC": ("n", 16, 0.13, 8), "MRPD": ("p", 330, 0.5, 66), "MRPO": ("p", 40, 0.5, 8),
@@ -27,7 +27,12 @@ MOS = {
     "MSQ": ("n", 40, 0.5, 8), "MCQ": ("n", 20, 0.13, 4), "MPD": ("p", 8, 1, 4), "MPO": ("p", 8, 1, 4),
     "MP5": ("p", 4, 2, 1), "MNR": ("n", 20, 1, 5), "MRP": ("n", 12, 1, 3),
     "MPF": ("p", 16, 1, 4), "MFO": ("p", 20, 0.25, 4),
+    "MGIN": ("n", 1, 0.13, 1), "MGIP": ("p", 2, 0.13, 1), "MGHN": ("n", 2, 0.13, 1), "MGHP": ("p", 20, 0.13, 4),
+    "MGLN": ("n", 2, 0.13, 1), "MGLP": ("p", 20, 0.13, 4),
 }
+# THE SPLIT CASCODE on M1's drains, fingers of 3 um x 0.13 um: name: (gate, drain, fingers)
+CASCODE = {"M2A": ("CG", "D", 15), "M2B": ("GH", "D", 45), "M2S": ("GL", "VDD", 45)}
+FINGER = (3, 0.13)
 # drawn as two halves, NAMEa and NAMEb, for a common centroid
 for _name in ("MN2", "MSQ", "MNB", "MRPD"):
     _kind, _w, _l, _ng = MOS.pop(_name)
@@ -40,11 +45,11 @@ RES = {"RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 
 UNIT = ("rhigh", 0.5, 3)
 UNITS = [f"ROUT{i}" for i in range(1, 7)] + ["RREF"] + [f"ROUT{i}" for i in range(7, 13)]
 # name: side um
-CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6, "CK3": 13}
+CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CGH": 22.5, "CGL": 22.5, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6, "CK3": 13}
 
 # WIRING (drain, gate, source; bulk is the row's well or substrate)
 NETS = {
-    "M1": ("DM", "G", "S"), "M2": ("D", "CG", "DM"), "M3": ("IB", "IB", "VSS"),
+    "M1": ("DM", "G", "S"), "M3": ("IB", "IB", "VSS"),
     "MIR": ("REP_ENB", "REP_EN", "VSS"), "MIRP": ("REP_ENB", "REP_EN", "VDD"),
     "MRSN": ("IB", "REP_EN", "RGATE"), "MRSP": ("IB", "REP_ENB", "RGATE"),
     "MROFF": ("RGATE", "REP_ENB", "VSS"), "MR": ("RDM", "RGATE", "S"), "MRC": ("RD", "CG", "RDM"),
@@ -60,37 +65,42 @@ NETS = {
     "MSQ": ("SQD", "TAP", "VSS"), "MCQ": ("SQ", "VC", "SQD"), "MPD": ("SQ", "SQ", "VDD"), "MPO": ("VRC", "SQ", "VDD"),
     "MP5": ("NR", "PREF", "VDD"), "MNR": ("NR", "NR", "VSS"), "MRP": ("VRC", "NR", "VSS"),
     "MPF": ("VDET", "PREF", "VDD"), "MFO": ("VSS", "VRC", "VDET"),
+    "MGIN": ("GB", "GAIN", "VSS"), "MGIP": ("GB", "GAIN", "VDD"), "MGHN": ("GH", "GB", "VSS"),
+    "MGHP": ("GH", "GB", "CG"), "MGLN": ("GL", "GAIN", "VSS"), "MGLP": ("GL", "GAIN", "CG"),
     "RG": ("IB", "G"), "RCG": ("VDD", "CG"), "RB": ("NB", "TAP"),
     "CEXT": ("G", "S"), "CCG": ("CG", "VSS"), "CB3": ("IB", "VSS"), "CTT": ("D", "TAP"),
     "CTB": ("TAP", "VSS"), "CSQ": ("SQ", "VDD"), "CF": ("VRC", "VSS"), "CK1": ("PREF", "DET_ENB"),
-    "CK2": ("NCAS", "DET_EN"), "CK3": ("NREF", "DET_EN"),
+    "CK2": ("NCAS", "DET_EN"), "CK3": ("NREF", "DET_EN"), "CGH": ("GH", "VSS"), "CGL": ("GL", "VSS"),
 }
 
 # FLOORPLAN
 # ("dummy", NAME): one finger of NAME's, shorted to VSS; "tie": the row's rail up to its track
-NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "MIR", "tie",
+NROW = [("dummy", "M3"), "M3", "MR", ("dummy", "MR"), "MRC", "MRSN", "MROFF", "MIR", "MGIN", "MGHN", "MGLN", "tie",
         "MIE", "MCN", "MS2", "MS1", "MK1", ("dummy", "MN2a"), "MN2a", "MN1", "MN2b", ("dummy", "MN2b"), "MK2", "tie",
         "MNC2", "MNC1", "MCQ", "tie",
         ("dummy", "MSQa"), "MSQa", "MNBa", "MNBb", "MSQb", ("dummy", "MSQb"), "tie",
         ("dummy", "MNR"), "MNR", "MRP", ("dummy", "MRP"), "tie"]
-PROW = ["MIRP", "MRSP", "MRPU", "MRPDa", "MRPO", "MRPDb", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
+PROW = ["MIRP", "MGIP", "MGHP", "MGLP", "MRSP", "MRPU", "MRPDa", "MRPO", "MRPDb", "MIEP", "MCP", "MSP", "MP1", "MP2", "MP3", "MP4", "MP5", "MPF", "MPD/MPO"]
 FOLLOWER = ["tie", "MFO"]  # in its own NWell on VDET, past the VDD well
 WELL_GAP = 4  # slots skipped: 2.05 um between the wells, NW.b1 asks 1.8 um
-LEFT = ["CB3"]  # over the pair, above the channel
-# RF ends nearest the pair; CCG third, its top plate as near M2 as the pair's other ends allow
-TOP = ["RG", "CTT", "CCG", "CTB", "RCG", "CSQ", "CF", "RB", "CK2", "CK1", "CK3"]
+# over the pair, above the channel: CB3, then CGH over the cascode, its top plate straight above GH's bar
+LEFT = ["CB3", "CGH"]
+# RF ends nearest the pair; CCG third, its top plate as near M2 as the pair's other ends allow; CGL last,
+# in the room that the follower's well leaves at the right
+TOP = ["RG", "CTT", "CCG", "CTB", "RCG", "CSQ", "CF", "RB", "CK2", "CK1", "CK3", "CGL"]
 # channel tracks, bottom up
 # NS and VRC lowest: the resistors below rise to them under the drops from above.
 # G between two nets that stop short of the pair, so that its track has no neighbour over it.
 TRACKS = ["NS", "VRC", "D", "VSS", "IB", "S", "CG", "RGATE", "G", "RDM", "REP_EN", "REP_ENB", "DET_EN",
           "DET_ENB", "KICK", "NREF", "NCAS", "N2D", "VC2", "VC", "SQD", "TAP", "NB", "NR", "SQ", "PREF", "VDET",
-          "RD", "IREP"]
-PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP"]  # and VDD, VSS on their rails
+          "RD", "IREP", "GAIN", "GB", "GH", "GL"]
+PORTS = ["G", "S", "D", "IB", "DET_EN", "VDET", "REP_EN", "IREP", "GAIN"]  # VDD on TopMetal2, VSS on its rail
 
 # LAYERS
 ACTIV, POLY, CONT, METAL = (1, 0), (5, 0), (6, 0), {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 NWELL, TOPVIA1, TOPMETAL1, EXTBLOCK, SALBLOCK = (31, 0), (125, 0), (126, 0), (111, 0), (28, 0)
+TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 
 PITCH = 1.2  # slot pitch; PMOS slots sit half a pitch over
 RAIL = (-2.2, -1.2)  # row-local tap rail
@@ -403,12 +413,29 @@ def drop(channel, net, x, y0, y1, width, vdd_rail):
     channel.riser(net, x, y0, y1, level=5, width=width)
 
 
+def cascode_fingers():
+    """The device of each cascode finger, left to right. Two fingers share each drain strip, so a pair
+    never mixes the steering device (drain VDD) with the other two (drain D). The unit is M2A : M2B : M2S
+    over their common divisor (1 : 3 : 3), drawn mirrored in twos, A B B B S S S S S S B B B A: each
+    device's centroid is the unit's centre, so a linear gradient along the row moves the three alike
+    and the low-gain ratio M2A : M2S and the high-gain sum M2A + M2B hold. An odd number of units
+    leaves one half unit, drawn reversed at the left end, S S S B B B A, whose first S is alone on the
+    end drain strip that the dummy shares (its centroid is 0.4 finger off the others', 0.2 um)."""
+    unit = math.gcd(*(count for _, _, count in CASCODE.values()))
+    half = [name for name, (_, _, count) in CASCODE.items() for _ in range(count // unit)]
+    fingers = half[::-1] * (unit % 2) + (half + half[::-1]) * (unit // 2)
+    for k in range(1, len(fingers) - 1, 2):
+        if CASCODE[fingers[k]][1] != CASCODE[fingers[k + 1]][1]:
+            raise SystemExit(f"cascode fingers {k} and {k + 1} ({fingers[k]}, {fingers[k + 1]}) would share a drain strip")
+    return fingers
+
+
 def build(path):
     # RF PAIR AND CEXT: the island at the left. Sign-off extracts C only, so each feed's series
     # resistance is the layout's own: every level of the G, S, D and CG feeds is an array of cuts.
     # Each added fF on G (to S, VSS, and twice over to DM by Miller) moves the input match by about
     # 0.25 % of Ct, so the feeds keep away from S, DM and the tap rail where they run along M1.
-    channel = Channel(8.6)
+    channel = Channel(10.3)
     pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
     # M1: gate bars contacted at both ends, joined at both sides
     xm1 = 13.5
@@ -460,53 +487,113 @@ def build(path):
     vias(VIA[2], xm1, 0.45, xm1 + w1, 1.9)
     vias(VIA[3], xm1, 0.05, xm1 + w1, 1.9)
     vias(VIA[4], xm1, 0.05, xm1 + w1, 1.9)
-    channel.riser("S", xm1 + 1.15, 0.05, 1.9)
-    # DM: M2 sits on M1's drains, finger on finger; a Metal2 bar joins the drains and Metal2 risers
-    # take it to M2's sources. No plate: it doubled DM's capacitance to S and D.
-    m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(MOS["M2"][1]), "l": um(MOS["M2"][2]), "ng": str(MOS["M2"][3])})
-    w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    # S rises from Cext's Metal3 plate, left of the cascode row, which covers M1's right end
+    channel.riser("S", 10.0, 5.5, 6.5)
+    # LEFT OF THE ISLAND'S TOP, over the channel: CB3, then CGH, whose top plate sits over GH's bar
+    x, left = 0.0, {}
+    for name in LEFT:
+        left[name] = x
+        pins, x = capacitor(name, x, channel.top + 0.5, flip=name == "CB3")  # IB's pad nearest its track's far end
+        for net, cx, y0, y1, width in pins:
+            drop(channel, net, cx, y0, y1, width, None)
+            if net == "GH":
+                xgh = cx
+    # THE SPLIT CASCODE: M2A, M2B and M2S in one row of 3 um fingers on M1's drains (cascode_fingers),
+    # all of one orientation, and a dummy finger past each end, two poly pitches out, all on VSS as the
+    # rows' dummies are (the kit's LVS drops a device whose terminals are all on one net).
+    order = cascode_fingers()
+    gates = [CASCODE[name][0] for name in order]
+    strips = ["DM" if k % 2 == 0 else CASCODE[order[k - 1]][1] for k in range(1, len(order) + 2)]
+    m2 = layout.create_cell("nmos", "SG13_dev", {"w": um(FINGER[0] * len(order)), "l": um(FINGER[1]), "ng": str(len(order))})
     s2 = [b.center().x for b in boxes(m2, METAL[1])]
-    first = (len(s1) - len(s2)) // 2 | 1  # an odd strip of M1, a drain
-    xm2 = snap(s1[first] - s2[0])
+    assert len(s2) == len(strips)
+    xm2 = snap(s1[3] - s2[1])  # strip on strip: DM's strips on M1's drains
     top.insert(db.DCellInstArray(m2.cell_index(), db.DTrans(db.DVector(xm2, 4.3))))
     s2 = [cx + xm2 for cx in s2]
     f2 = [b.moved(xm2, 4.3) for b in boxes(m2, POLY)]
+    w2 = m2.dbbox_per_layer(layout.layer(*ACTIV)).width()
+    dummies = []
+    for xdum in (xm2 - 0.21 - 0.81, xm2 + w2 + 0.21):
+        cell = pcell("nmos", db.DTrans(db.DVector(snap(xdum), 4.3)), w=um(FINGER[0]), l=um(FINGER[1]), ng=1)
+        (f,) = [b.moved(snap(xdum), 4.3) for b in boxes(cell, POLY)]
+        cx = f.center().x
+        put(POLY, f.left, f.top - 0.01, f.right, 7.52)
+        put(POLY, cx - 0.15, 7.52, cx + 0.15, 7.82)
+        put(CONT, cx - 0.08, 7.59, cx + 0.08, 7.75)
+        put(METAL[1], snap(xdum) + 0.07, 6.9, snap(xdum) + 0.74, 8.4)  # both strips onto the gate head
+        stack(cx - 0.15, 7.9, cx + 0.15, 8.4, 1, 5)
+        channel.riser("VSS", cx, 7.9, 8.4, level=5, width=0.3)
+        dummies.append(cx)
+    xr = s2[-1] + 0.13
+    # DM: M1's drains and the cascode's sources on a bar of Metal2 to Metal4. The row runs 24 um past M1,
+    # so up to 0.45 of M1's current (2.7 mA at 6 mA) runs along the bar at M1's end: three levels of
+    # 0.55 um. Past G's side join the bar widens down to 1.6 um; over M1 it keeps off G's upper bar.
     # Strips stay 0.16 um (wider ones add to the finger-to-finger capacitance) but where the current
-    # needs more at 1 mA/um: 0.2 mA a drain strip of M1's, 0.3 mA a source strip of M2's, at 6 mA.
-    # The five outer drains' 1 mA runs along the bar, 0.55 um.
-    put(METAL[2], xm1, 2.4, xm1 + w1, 2.95)
+    # needs more at 1 mA/um: 0.2 mA a drain strip of M1's, 0.12 mA a source strip of the cascode's.
+    for level in (2, 3, 4):
+        put(METAL[level], xm1, 2.4, xr, 2.95)
+        put(METAL[level], gr + 0.6, 2.4, xr, 4.0)
+        if level < 4:
+            vias(VIA[level], xm1, 2.4, gr + 0.3, 2.95)
+            vias(VIA[level], gr + 0.6, 2.4, xr, 4.0)
     for cx in s1[1::2]:
         put(METAL[1], cx - 0.13, 2.0, cx + 0.13, 2.95)
         vias(VIA[1], cx - 0.1, 2.4, cx + 0.1, 2.95)
-    for cx in s2[0::2]:
-        put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.7)
-        put(METAL[2], cx - 0.13, 2.4, cx + 0.13, 5.35)
-        vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
-    for cx in s2[1::2]:
-        put(METAL[1], cx - 0.13, 5.65, cx + 0.13, 7.3)
-        vias(VIA[1], cx - 0.1, 5.65, cx + 0.1, 7.3)
-    # D: Metal2 and Metal3 straps and a 2 um Metal3 riser from their middle
-    xd = snap(xm2 + w2 / 2)
-    put(METAL[2], xm2, 5.65, xm2 + w2, 7.25)
-    put(METAL[3], xm2, 5.65, xm2 + w2, 7.25)
-    vias(VIA[2], xm2, 5.65, xm2 + w2, 7.25)
-    channel.riser("D", xd, 5.65, 7.25, width=2.0)
-    # CG: gate bar on top, 0.77 um Metal1, and past M2's end a stack of every level under a
-    # TopMetal1 line straight up to CCG's top plate (drawn with the passives). Nothing of CG runs
-    # along D's straps.
-    for f in f2:
+    # D AND THE STEERING FEED: two straps over the drains' upper half, VDD nearer the sources, each
+    # strip through Via1 to its own strap and under the other. VDD carries 3/4 of the core current in
+    # low gain (4.5 mA at 6 mA): Metal2 to Metal5, two cuts a strip, TopVia1 all along into TopMetal1
+    # pads and TopVia2 into the VDD port's TopMetal2 bus. D keeps Metal2 and Metal3 (the pin) so that
+    # it adds little to the output's capacitance, and rises on a 2 um Metal5 line to its track.
+    straps = {"VDD": (5.65, 6.47), "D": (6.72, 7.3)}
+    for cx, net in zip(s2, strips):
+        if net == "DM":
+            put(METAL[1], cx - 0.13, 4.3, cx + 0.13, 5.7)
+            put(METAL[2], cx - 0.13, 2.4, cx + 0.13, 5.35)
+            vias(VIA[1], cx - 0.1, 4.3, cx + 0.1, 5.35)
+        else:
+            put(METAL[1], cx - 0.13, 5.65, cx + 0.13, 7.3)
+            vias(VIA[1], cx - 0.1, straps[net][0], cx + 0.1, straps[net][1])
+    for net, (y0, y1) in straps.items():
+        xs = [cx for cx, other in zip(s2, strips) if other == net]
+        stack(min(xs) - 0.13, y0, max(xs) + 0.13, y1, 2, 5 if net == "VDD" else 3)
+    xd = min((cx for cx, net in zip(s2, strips) if net == "D"), key=lambda cx: abs(cx - (xm2 + 16.0)))
+    stack(xd - 1.0, 6.72, xd + 1.0, 7.3, 3, 5)
+    channel.riser("D", xd, 6.72, 7.3, level=5, width=2.0)
+    # GATES: each finger's own contacted head and a Metal1 stub up to its net's bar, which is strapped on
+    # Metal2 to Metal4 with a cut at every stub and arrays between the levels (review E1). Each bar is fed
+    # from its MIM's top plate by TopMetal1 onto a Metal5 pad over the three bars, through TopVia1 and
+    # Via4 into its own bar: GH in the row under CGH's plate, CG and GL past its right end.
+    bars = {"CG": (7.9, 8.4), "GH": (8.7, 9.2), "GL": (9.5, 10.0)}
+    x0 = snap(left["CGH"] + 0.6 + CAP["CGH"] + 1.2)  # CGH's TopMetal1 plate ends 0.54 um inside the MIM
+    xgl = max(x0 + 5.6, snap(dummies[1] + 0.75))  # 1.7 um of TopMetal1 past CG's, 0.6 um of Metal5 past the dummy's
+    columns = {"GH": (snap(xgh - 1.5), snap(xgh + 1.5)), "CG": (x0, x0 + 3.9), "GL": (xgl, xgl + 3.0)}
+    for f, net in zip(f2, gates):
+        cx = f.center().x
         put(POLY, f.left, f.top - 0.01, f.right, 7.52)
-    put(POLY, f2[0].center().x - 0.15, 7.52, f2[-1].center().x + 0.15, 7.82)
-    for f in f2:
-        put(CONT, f.center().x - 0.08, 7.59, f.center().x + 0.08, 7.75)
-    xcg = (snap(xm2 + w2 + 0.3), 43.0)  # TopMetal1 to x - 4 keeps 1.64 um from CB3's top plate
-    put(METAL[1], xm2, 7.52, xcg[1], 8.29)
-    stack(xcg[0], 7.52, xcg[1], 9.5, 1, 5)  # Metal4 stops 0.3 um under D's track
-    put(METAL[5], xcg[1] - 4.0, 7.52, xcg[1], 10.4)
-    put(TOPMETAL1, xcg[1] - 4.0, 7.5, xcg[1], 10.9)
-    vias(TOPVIA1, xcg[1] - 3.68, 7.82, xcg[1] - 0.32, 10.4, 0.42, 0.84, 0.1)
-    channel.riser("CG", xcg[1] - 1.5, 7.52, 10.4, level=5, width=1.0)
-    island = xm1 + w1 + 0.6
+        put(POLY, cx - 0.15, 7.52, cx + 0.15, 7.82)
+        put(CONT, cx - 0.08, 7.59, cx + 0.08, 7.75)
+        y0, y1 = bars[net]
+        put(METAL[1], cx - 0.13, 7.52, cx + 0.13, y1)
+        vias(VIA[1], cx - 0.1, y0, cx + 0.1, y1)
+    for net, (y0, y1) in bars.items():
+        xs = [f.center().x for f, other in zip(f2, gates) if other == net]
+        c0, c1 = columns[net]
+        stack(min(min(xs) - 0.13, c0), y0, max(max(xs) + 0.13, c1), y1, 2, 4)
+        put(METAL[5], c0, 7.9, c1, 10.0)
+        channel.lines.append((5, net, c0, c1, 7.9, 10.0))
+        vias(VIA[4], c0, y0, c1, y1)
+        vias(TOPVIA1, c0 + 0.32, 8.22, c1 - 0.32, 9.68, 0.42, 0.84, 0.1)
+        put(TOPMETAL1, c0, 7.9, c1, 10.0)
+    put(TOPMETAL1, columns["GH"][0], 7.9, columns["GH"][1], channel.top + 1.0)  # to CGH's top plate pad
+    channel.riser("CG", sum(columns["CG"]) / 2, 7.9, 10.0, level=5, width=1.0)  # MRC's gate, the drivers
+    # VDD: TopMetal1 pads along the row clear of the gate columns, on the TopMetal2 bus
+    vdd_x = [x for x, net in zip(s2, strips) if net == "VDD"]
+    pads = [(min(vdd_x) - 0.13, columns["GH"][0] - 1.7), (columns["GH"][1] + 1.7, min(max(vdd_x) + 0.13, columns["CG"][0] - 1.7))]
+    for a, b in pads:
+        put(TOPMETAL1, a, 5.0, b, 7.0)
+        vias(TOPVIA1, a + 0.32, 5.65, b - 0.32, 6.47, 0.42, 0.84, 0.1)
+        vias(TOPVIA2, a, 5.0, b, 7.0, 0.9, 1.96, 0.5)
+    island = max(gr, xr, columns["GL"][1]) + 0.6
 
     # NMOS ROW
     nrow = Row(0.0, False, "VSS", island + 1.2, 0.0)
@@ -563,24 +650,35 @@ def build(path):
             pins, x = capacitor(name, x, ytop)
             for net, cx, y0, y1, width in pins:
                 drop(channel, net, cx, y0, y1, width, vdd_rail)
-                if name == "CCG" and net == "CG":  # CG's TopMetal1 line: up from M2, along over the P row
-                    yt = ytop + 0.2 - 1.7  # 1.7 um under the passives' pads
-                    put(TOPMETAL1, xcg[1] - 4.0, 7.5, xcg[1], yt)
-                    put(TOPMETAL1, xcg[1] - 4.0, yt - 3.0, cx + 0.85, yt)
-                    put(TOPMETAL1, cx - 0.85, yt - 3.0, cx + 0.85, ytop + 0.7)
-    x = 0.0
-    for name in LEFT:
-        pins, x = capacitor(name, x, channel.top + 0.5, flip=True)  # IB's pad nearest its track's far end
-        for net, cx, y0, y1, width in pins:
-            drop(channel, net, cx, y0, y1, width, vdd_rail)
+                # CG's and GL's TopMetal1 lines: up past the row's right end, along over the P row in two
+                # lanes (CG's under the passives' pads, GL's under CG's) and up to the plate's pad
+                yt = ytop + 0.2 - 1.7  # 1.7 um under the passives' pads
+                lanes = {"CG": (yt - 3.0, yt), "GL": (yt - 6.7, yt - 4.7)}
+                if (name, net) in (("CCG", "CG"), ("CGL", "GL")):
+                    c0, c1 = columns[net]
+                    l0, l1 = lanes[net]
+                    put(TOPMETAL1, c0, 7.9, c1, l1)
+                    put(TOPMETAL1, c0, l0, cx + 0.85, l1)
+                    put(TOPMETAL1, cx - 0.85, l0, cx + 0.85, ytop + 0.7)
+                    if net == "CG":
+                        lx = cx + 0.85 + 1.7
+    # VDD: the TopMetal2 bus from over the steering strap lands on the P row's rail past CG's lane,
+    # TopVia2 and TopVia1 into a stack on the rail
+    put(TOPMETAL2, pads[0][0], 4.9, lx + 3.0, 7.1)
+    put(TOPMETAL2, lx, 4.9, lx + 3.0, yp + 2.25)
+    put(TOPMETAL1, lx, yp - 0.2, lx + 3.0, yp + 2.25)
+    vias(TOPVIA2, lx, yp - 0.2, lx + 3.0, yp + 2.25, 0.9, 1.96, 0.5)
+    put(METAL[5], lx, yp + 0.3, lx + 3.0, vdd_rail[1] - 0.1)
+    vias(TOPVIA1, lx + 0.32, yp + 0.3, lx + 2.68, yp + 1.75, 0.42, 0.84, 0.1)
+    stack(lx + 0.2, vdd_rail[0] + 0.1, lx + 2.8, vdd_rail[1] - 0.1, 2, 5)
     # RESISTOR UNITS BELOW: under the reference pair, pads face up
     width = (len(UNITS) + 2) * (0.7 + UNIT[1])
     units(channel, snap(at["MN1"] - width / 2), RAIL[0] - 1.5)
 
     channel.draw()
     # PORTS: the RF ones on their widest metal, the others at their track's left end
-    labels = {"G": (126, 9.0, -2.5), "S": (67, 5.0, -3.0), "D": (30, xd, 6.5),
-              "VSS": (10, island + 1.0, sum(RAIL) / 2), "VDD": (10, island + 1.0, sum(vdd_rail[:2]) / 2)}
+    labels = {"G": (126, 9.0, -2.5), "S": (67, 5.0, -3.0), "D": (30, xd, 7.0),
+              "VSS": (10, island + 1.0, sum(RAIL) / 2), "VDD": (134, pads[0][0] + 2.0, 6.0)}
     for net in PORTS:
         labels.setdefault(net, (50, min(channel.xs[net]) + 0.05, channel.y[net]))
     for net, (level, x, y) in labels.items():
