@@ -136,7 +136,10 @@ class Nets:
         return net, pins
 
     def devices(self):
-        """MOS devices: an Activ polygon crossed by GatPoly, split by the net of its gate contacts."""
+        """MOS devices: the channels of one Activ polygon under GatPoly, split by the net of their gate
+        contacts; each device's diffusion terminals are the contacts in the pieces of diffusion (Activ
+        less GatPoly) that touch its own channels, so fingers of several devices interleaved on one
+        diffusion come apart."""
         shapes = self.top.begin_shapes_rec
         activ = kdb.Region(shapes(self.layout.layer(*ACTIV))).merged()
         poly = kdb.Region(shapes(self.layout.layer(*GATPOLY))).merged()
@@ -151,18 +154,21 @@ class Nets:
             gates = poly.overlapping(area)
             if gates.is_empty():
                 continue
+            diffusion = conts.overlapping(area).not_overlapping(poly)
+            pieces = (area - poly).merged()
             by_net = {}
             for gate in gates.each():
                 gate_region = kdb.Region(gate)
                 on_gate = conts.overlapping(gate_region).not_overlapping(activ)
-                gate_area = (area & gate_region).area()
+                channel = area & gate_region
                 for net, cuts in _split(on_gate, net_of_cont).items():
-                    entry = by_net.setdefault(net.cluster_id, [net, 0, kdb.Region()])
-                    entry[1] += gate_area
+                    entry = by_net.setdefault(net.cluster_id, [net, 0, kdb.Region(), kdb.Region()])
+                    entry[1] += channel.area()
                     entry[2] += cuts
-            diffusion = _split(conts.overlapping(area).not_overlapping(poly), net_of_cont)
-            for net, gate_area, cuts in by_net.values():
-                found.append(Device(index, net, gate_area * self.dbu ** 2, cuts, diffusion))
+                    entry[3] += channel
+            for net, gate_area, cuts, channels in by_net.values():
+                terminals = _split(diffusion.overlapping(pieces.interacting(channels)), net_of_cont)
+                found.append(Device(index, net, gate_area * self.dbu ** 2, cuts, terminals))
         return found
 
 
@@ -562,6 +568,11 @@ def path(nets, net, name, a, b, kit=TYPICAL, step_um=H_UM):
 
 
 # THE RF FEEDS OF LNA_CORE
+# DC paths judged for current density: current key, path. S feeds M1's sources; DM runs from M1's drains
+# to the cascode's sources; D from the pin to M2A's and M2B's drains; STEER from the VDD pin to M2S's
+# drains, which carry 3/4 of the core current in low gain.
+EM_PATHS = (("S", "source"), ("DM", "dm"), ("D", "drain"), ("STEER", "steer"))
+
 def largest(devices, what):
     if not devices:
         raise FeedError(f"no transistor {what}")
@@ -569,11 +580,17 @@ def largest(devices, what):
 
 
 def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
-    """rf_*_ohm of the four feeds, and em_ratio of M1's DC path for currents {"S", "DM", "D"} in mA."""
+    """rf_*_ohm of the RF feeds and em_ratio of the DC paths, for currents {"S", "DM", "D", "STEER"} in mA.
+
+    M1 is the largest transistor gated by G, DM its drain net. The cascode is every other transistor with
+    a terminal on DM and its gate elsewhere: two on D (M2A, the smaller, always on, gated by CG; M2B
+    on GH) and one on VDD (M2S, the steering device, on GL). Each cascode gate is fed from the largest
+    MIM top plate on its net."""
     nets = Nets(layout, cell)
     g_net, g_pins = nets.pin("G")
     s_net, s_pins = nets.pin("S")
     d_net, d_pins = nets.pin("D")
+    vdd_net, vdd_pins = nets.pin("VDD")
     devices = nets.devices()
     m1 = largest([d for d in devices if d.gate.cluster_id == g_net.cluster_id], "has its gate on G's net")
     if not m1.on(s_net):
@@ -582,21 +599,28 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
     if len(drains1) != 1:
         raise FeedError(f"M1 has {len(drains1)} diffusion nets besides S, not one")
     dm_net = drains1[0]
-    m2 = largest([d for d in devices if d.activ != m1.activ and d.on(dm_net)
-                  and d.gate.cluster_id != dm_net.cluster_id], "has its source on M1's drain net")
-    cg_net = m2.gate
-    if not m2.on(d_net):
-        raise FeedError("D's net reaches no drain contact of M2")
-    plates = nets.shapes(cg_net, "MIM")
-    if plates.is_empty():
-        raise FeedError("no MIM top plate on M2's gate net (CCG)")
-    plate = max(plates.each(), key=lambda polygon: polygon.area())
-    vmim = nets.shapes(cg_net, "Vmim").interacting(kdb.Region(plate))
+    cascode = [d for d in devices if d.activ != m1.activ and d.on(dm_net) and d.gate.cluster_id != dm_net.cluster_id]
+    on_d = sorted((d for d in cascode if d.on(d_net)), key=lambda device: device.gate_area)
+    steer = [d for d in cascode if d.on(vdd_net)]
+    if len(on_d) != 2 or len(steer) != 1:
+        raise FeedError(f"the cascode on M1's drain net has {len(on_d)} transistors on D and {len(steer)} on VDD, "
+                        "not two (M2A, M2B) and one (M2S)")
+    parts = {"M2A": on_d[0], "M2B": on_d[1], "M2S": steer[0]}
+    if len({device.gate.cluster_id for device in parts.values()}) != 3:
+        raise FeedError("M2A, M2B and M2S do not have three gate nets")
+    plates = {}
+    for name, device in parts.items():
+        mims = nets.shapes(device.gate, "MIM")
+        if mims.is_empty():
+            raise FeedError(f"no MIM top plate on {name}'s gate net")
+        plate = max(mims.each(), key=lambda polygon: polygon.area())
+        plates[name] = (plate, nets.shapes(device.gate, "Vmim").interacting(kdb.Region(plate)))
     if log:
         log(f"M1: gate {m1.gate_area:.2f} um2, {m1.gate_contacts.count()} gate and "
-            f"{m1.contacts(s_net).count()} source contacts; M2: gate {m2.gate_area:.2f} um2, "
-            f"{m2.gate_contacts.count()} gate and {m2.contacts(d_net).count()} drain contacts; "
-            f"CCG plate {plate.area() * nets.dbu ** 2:.1f} um2 with {vmim.count()} Vmim")
+            f"{m1.contacts(s_net).count()} source contacts; "
+            + "; ".join(f"{name}: gate {device.gate_area:.2f} um2, {device.gate_contacts.count()} gate contacts, "
+                        f"plate {plates[name][0].area() * nets.dbu ** 2:.1f} um2 with {plates[name][1].count()} Vmim"
+                        for name, device in parts.items()))
 
     def pin(label, pins):
         levels = {level for level, _ in pins}
@@ -607,27 +631,42 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
             region += part
         return Terminal(f"{label} pin", levels.pop(), region)
 
+    def gate(name, label):
+        plate, vmim = plates[name]
+        return path(nets, parts[name].gate, f"{label} feed", Terminal(f"{name}'s plate", "TopMetal1", vmim, 0),
+                    Terminal(f"{name} gate contacts", "Metal1", parts[name].gate_contacts, poly), kit, step_um)
+
     poly, diffusion = kit["poly_contact"], kit["diffusion_contact"]
+    # a strip between two fingers of different devices is a terminal of both: each contact once
+    d_contacts = (parts["M2A"].contacts(d_net) + parts["M2B"].contacts(d_net)).merged()
+    dm_contacts = kdb.Region()
+    for device in parts.values():
+        dm_contacts += device.contacts(dm_net)
+    dm_contacts.merge()
     paths = {
         "gate": path(nets, g_net, "G feed", pin("G", g_pins),
                      Terminal("M1 gate contacts", "Metal1", m1.gate_contacts, poly), kit, step_um),
         "source": path(nets, s_net, "S feed", pin("S", s_pins),
                        Terminal("M1 source contacts", "Metal1", m1.contacts(s_net), diffusion), kit, step_um),
         "drain": path(nets, d_net, "D feed", pin("D", d_pins),
-                      Terminal("M2 drain contacts", "Metal1", m2.contacts(d_net), diffusion), kit, step_um),
-        "cascode_gate": path(nets, cg_net, "CG feed", Terminal("CCG top plate", "TopMetal1", vmim, 0),
-                             Terminal("M2 gate contacts", "Metal1", m2.gate_contacts, poly), kit, step_um),
+                      Terminal("M2A and M2B drain contacts", "Metal1", d_contacts, diffusion), kit, step_um),
+        "steer": path(nets, vdd_net, "Steering feed", pin("VDD", vdd_pins),
+                      Terminal("M2S drain contacts", "Metal1", parts["M2S"].contacts(vdd_net), diffusion), kit, step_um),
+        "cascode_gate": gate("M2A", "CG"),
+        "gh_gate": gate("M2B", "GH"),
+        "gl_gate": gate("M2S", "GL"),
         "dm": path(nets, dm_net, "DM path", Terminal("M1 drain contacts", "Metal1", m1.contacts(dm_net), diffusion),
-                   Terminal("M2 source contacts", "Metal1", m2.contacts(dm_net), diffusion), kit, step_um),
+                   Terminal("cascode source contacts", "Metal1", dm_contacts, diffusion), kit, step_um),
     }
-    figures = {f"rf_{name}_ohm": paths[name].ohm for name in ("gate", "source", "drain", "cascode_gate")}
+    figures = {f"rf_{name}_ohm": paths[name].ohm
+               for name in ("gate", "source", "drain", "cascode_gate", "gh_gate", "gl_gate", "steer")}
     if log:
         for p in paths.values():
             log(f"{p.name} ({p.a.name} to {p.b.name}): {p.ohm:.3f} ohm, {p.nodes} mesh nodes; "
                 + ", ".join(f"{name} {value:.3f}" for name, value in p.shares().items() if value >= 0.0005))
     worst_all = None
     ratios = {}
-    for key, name in (("S", "source"), ("DM", "dm"), ("D", "drain")):
+    for key, name in EM_PATHS:
         found = paths[name].density(currents[key])
         if not found:
             raise FeedError(f"{paths[name].name}: no wire or cut to judge")
@@ -643,8 +682,8 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
         if worst_all is None or ratio > worst_all:
             worst_all = ratio
     figures["em_ratio"] = worst_all
-    for key in ("S", "DM", "D"):
+    for key, _ in EM_PATHS:
         figures[f"em_ratio_{key.lower()}"] = ratios[key]
-    for key in ("S", "DM", "D"):
+    for key, _ in EM_PATHS:
         figures[f"em_current_{key.lower()}_ma"] = currents[key]
     return figures

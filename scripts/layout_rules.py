@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from feed_resistance import FeedError, feeds
+from feed_resistance import EM_PATHS, FeedError, feeds
 
 # LAYERS
 ACTIV = (1, 0)
@@ -41,8 +41,8 @@ SEARCH_FACTOR = 2.0  # least spacing is looked for out to twice the rule
 METAL_LAYERS = (8, 10, 30, 50, 67, 126, 134)
 
 # RF FEEDS: series resistance and current density by a resistor mesh (scripts/feed_resistance.py);
-# the currents (mA) of M1's DC path come in on the command line
-FEED_CURRENTS = ("S", "DM", "D")
+# the greatest DC currents (mA) of M1's path and of the steering feed come in on the command line
+FEED_CURRENTS = tuple(key for key, _ in EM_PATHS)
 
 
 class LayoutError(Exception):
@@ -195,7 +195,7 @@ def measure(gds, cell_name, netlist=None, currents=None):
 
 
 def feed_currents(words):
-    """NAME=mA words: one positive current for each of S, DM and D, or None when none is given."""
+    """NAME=mA words: one positive current for each of S, DM, D and STEER, or None when none is given."""
     if not words:
         return None
     currents = {}
@@ -222,7 +222,8 @@ def main():
     parser.add_argument("cell")
     parser.add_argument("--netlist", help="netlist whose .subckt gives the ports that must be labelled")
     parser.add_argument("--current", action="append", metavar="NAME=mA",
-                        help="DC current of M1's path S, DM or D (all three): measures the RF feeds")
+                        help="greatest DC current of M1's path S, DM or D, or of the steering feed STEER "
+                             "(all four): measures the RF feeds")
     arguments = parser.parse_args()
     try:
         currents = feed_currents(arguments.current)

@@ -69,7 +69,8 @@ def run_script(*arguments):
                           capture_output=True, text=True)
 
 
-CURRENTS = ["--current", "S=6.8", "--current", "DM=6", "--current", "D=6"]
+CURRENTS = ["--current", "S=6.8", "--current", "DM=6", "--current", "D=6", "--current", "STEER=4.5"]
+ONE_MA = {"S": 1.0, "DM": 1.0, "D": 1.0, "STEER": 1.0}
 
 
 def figures_of(result):
@@ -291,12 +292,14 @@ def test_pieces_joined_off_the_mesh_fail(tmp_path):
         pad_path(tmp_path, d, None, end(6, (5, 0, 6, 2)))
 
 
-# A SMALL CORE: M1 and M2 with their feeds, one cut of each level
+# A SMALL CORE: M1 and the split cascode with their feeds, one cut of each level
 
-def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D"), g_via2=True, decoy=True):
-    """M1 (gate 0.2 x 2 um) with its gate contacts on a poly head, sources left and drains right;
-    M2 above it, its sources on M1's drain strip; G from TopMetal1, S from Metal5, D from Metal3,
-    CCG a MIM on M2's gate through Vmim. Each feed: one cut of each level it passes."""
+def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D", "VDD"), g_via2=True, decoy=True):
+    """M1 (gate 0.2 x 2 um) with its gate contacts on a poly head, sources left and drains right; the
+    cascode above it on one diffusion, fingers left to right M2A (0.2 um), M2B (0.3 um), M2S (0.2 um)
+    between strips DM, D, DM, VDD; the first DM strip on M1's drain strip, the second joined to it by
+    Metal2 through one Via1 at each end. G from TopMetal1, S from Metal5, D and VDD from Metal3; each
+    cascode gate from its own MIM through Vmim. Each feed: one cut of each level it passes."""
     d = Drawing()
     # M1
     d.box(ACTIV, 0, 0, 4, 2)
@@ -321,29 +324,37 @@ def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D"), g
     # S: the source strip down to a stack, Metal5 with the label
     d.box(METAL[1], 0.35, -3, 0.81, 1.85)
     d.stack(0, -3, 1, -2, 1, 5)
-    # DM: one Metal1 strip over M1's drain contacts and M2's source contacts
+    # DM: one Metal1 strip over M1's drain contacts and M2A's source contacts
     d.box(METAL[1], 3.15, 0.15, 3.61, 5.85)
-    # M2
-    d.box(ACTIV, 3.0, 4.0, 5.8, 6.0)
-    d.box(POLY, 4.3, 3.8, 4.5, 6.8)
-    d.box(POLY, 4.0, 6.4, 4.8, 6.8)
-    d.box(CONT, 4.32, 6.52, 4.48, 6.68)
+    # THE CASCODE: fingers at x 4.3, 6.25 and 8.3, strips at x 3.3 (DM), 5.3 (D), 7.3 (DM), 9.3 (VDD)
+    d.box(ACTIV, 3.0, 4.0, 9.6, 6.0)
+    for x0, x1 in ((4.3, 4.5), (6.25, 6.55), (8.3, 8.5)):
+        d.box(POLY, x0, 3.8, x1, 6.8)
+        centre = (x0 + x1) / 2
+        d.box(POLY, centre - 0.4, 6.4, centre + 0.4, 6.8)
+        d.box(CONT, centre - 0.08, 6.52, centre + 0.08, 6.68)
     for k in range(strip_contacts):
         y = 4.3 + 0.4 * k
-        d.box(CONT, 3.3, y, 3.46, y + 0.16)  # source
-        d.box(CONT, 5.3, y, 5.46, y + 0.16)  # drain
-    # D: the drain strip to a stack, Metal3 with the label
-    d.box(METAL[1], 5.15, 4.15, 5.61, 5.85)
-    d.box(METAL[1], 5.15, 4.15, 7.5, 5.15)
-    d.stack(6.5, 4.15, 7.5, 5.15, 1, 3)
-    # CG: M2's gate head to a stack, TopMetal1 over a MIM through Vmim
-    d.box(METAL[1], 4.0, 6.35, 9.0, 6.85)
-    d.stack(8, 6.35, 9, 7.35, 1, 5)
-    d.cut(5, 8.5, 6.85)
-    d.box(METAL[6], 7.5, 5.0, 14.0, 9.0)
-    d.box(MIM, 10, 5.5, 13.5, 8.5)
-    for x in (10.5, 11.5, 12.5):
-        d.box(VMIM, x - 0.21, 6.79, x + 0.21, 7.21)
+        for x in (3.3, 5.3, 7.3, 9.3):
+            d.box(CONT, x, y, x + 0.16, y + 0.16)
+    # the second DM strip: Metal2 over to the first, one Via1 at each end
+    d.box(METAL[1], 7.15, 3.3, 7.61, 5.85)
+    d.box(METAL[2], 3.15, 3.3, 7.61, 3.7)
+    d.cut(1, 3.38, 3.5)
+    d.cut(1, 7.38, 3.5)
+    # D and VDD: each drain strip down to a stack, Metal3 with the label
+    for x, net in ((5.3, "D"), (9.3, "VDD")):
+        d.box(METAL[1], x - 0.15, 2.5, x + 0.31, 5.85)
+        d.stack(x - 0.4, 1.5, x + 0.6, 2.5, 1, 3)
+    # the gates: each head's Metal1 up to a stack, TopMetal1 over its MIM through Vmim
+    for x in (4.4, 6.4, 8.4):
+        d.box(METAL[1], x - 0.3, 6.35, x + 0.3, 8.0)
+        d.stack(x - 0.5, 8.0, x + 0.5, 9.0, 1, 5)
+        d.cut(5, x, 8.5)
+        d.box(METAL[6], x - 0.8, 7.5, x + 0.8, 14.0)
+        d.box(MIM, x - 0.6, 10.0, x + 0.6, 13.5)
+        for y in (10.5, 11.5, 12.5):
+            d.box(VMIM, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     if decoy:  # a smaller transistor with its gate on G too
         d.box(ACTIV, -1.5, 4.0, -0.5, 5.0)
         d.box(POLY, -1.1, 3.8, -0.9, 5.8)
@@ -351,7 +362,8 @@ def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D"), g
         d.box(CONT, -1.08, 5.52, -0.92, 5.68)
         d.box(METAL[1], -2.6, 3.0, -2.3, 5.85)
         d.box(METAL[1], -2.6, 5.35, -0.7, 5.85)
-    places = {"G": (METAL[6], -2.5, 2.85), "S": (METAL[5], 0.5, -2.5), "D": (METAL[3], 7.0, 4.65)}
+    places = {"G": (METAL[6], -2.5, 2.85), "S": (METAL[5], 0.5, -2.5), "D": (METAL[3], 5.4, 2.0),
+              "VDD": (METAL[3], 9.4, 2.0)}
     for name in labels:
         layer, x, y = places[name]
         d.text(layer, name, x, y)
@@ -361,7 +373,7 @@ def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D"), g
 def mini_feeds(tmp_path, kit=fr.TYPICAL, currents=None, **options):
     layout, cell = load(mini_core(tmp_path / "core.gds", **options))
     lines = []
-    figures = fr.feeds(layout, cell, currents or {"S": 1.0, "DM": 1.0, "D": 1.0}, kit=kit, log=lines.append)
+    figures = fr.feeds(layout, cell, currents or ONE_MA, kit=kit, log=lines.append)
     return figures, lines
 
 
@@ -372,15 +384,20 @@ def test_contact_array_to_device_terminal(tmp_path, gate_contacts, strip_contact
     assert figures["rf_gate_ohm"] == pytest.approx(STACK + POLY_CONTACT / gate_contacts, rel=1e-5)
     assert figures["rf_source_ohm"] == pytest.approx(36 + DIFFUSION_CONTACT / strip_contacts, rel=1e-5)
     assert figures["rf_drain_ohm"] == pytest.approx(18 + DIFFUSION_CONTACT / strip_contacts, rel=1e-5)
-    assert figures["rf_cascode_gate_ohm"] == pytest.approx(STACK + POLY_CONTACT, rel=1e-5)
+    assert figures["rf_steer_ohm"] == pytest.approx(18 + DIFFUSION_CONTACT / strip_contacts, rel=1e-5)
+    for name in ("rf_cascode_gate_ohm", "rf_gh_gate_ohm", "rf_gl_gate_ohm"):
+        assert figures[name] == pytest.approx(STACK + POLY_CONTACT, rel=1e-5), name
+    # DM: M1's drains, then M2A's sources beside them in parallel with M2B's and M2S's past two Via1
+    strip = DIFFUSION_CONTACT / strip_contacts
     dm = re.search(r"DM path \(.*?\): ([\d.]+) ohm", "\n".join(lines)).group(1)
-    assert float(dm) == pytest.approx(2 * DIFFUSION_CONTACT / strip_contacts, abs=2e-3)
+    assert float(dm) == pytest.approx(strip + 1 / (1 / strip + 1 / (18 + strip)), abs=2e-3)
 
 
 def test_core_with_typical_metal(tmp_path):
     figures, _ = mini_feeds(tmp_path, strip_contacts=4, gate_contacts=4)
     exact, _ = mini_feeds(tmp_path, kit=CUTS_ONLY, strip_contacts=4, gate_contacts=4)
-    for name in ("rf_gate_ohm", "rf_source_ohm", "rf_drain_ohm", "rf_cascode_gate_ohm"):
+    for name in ("rf_gate_ohm", "rf_source_ohm", "rf_drain_ohm", "rf_cascode_gate_ohm", "rf_gh_gate_ohm",
+                 "rf_gl_gate_ohm", "rf_steer_ohm"):
         # the metal of a few um of 0.5 um strips adds under 2 ohm
         assert exact[name] < figures[name] < exact[name] + 2.0, name
 
@@ -397,10 +414,10 @@ def test_shares_add_up(tmp_path):
 
     fr.Path._solve = keep
     try:
-        fr.feeds(layout, cell, {"S": 1.0, "DM": 1.0, "D": 1.0})
+        fr.feeds(layout, cell, ONE_MA)
     finally:
         fr.Path._solve = original
-    assert len(paths) == 5
+    assert len(paths) == 8
     for path in paths:
         shares = path.shares()
         assert sum(shares.values()) == pytest.approx(path.ohm, rel=1e-6), path.name
@@ -410,24 +427,30 @@ def test_shares_add_up(tmp_path):
 
 
 def test_core_current_density(tmp_path):
-    # S and D: all the current through single cuts, 0.4 mA each; DM: along a 0.46 um Metal1 strip
-    figures, lines = mini_feeds(tmp_path, currents={"S": 0.8, "DM": 0.46, "D": 0.2}, strip_contacts=4)
+    # S, D and STEER: all the current through single cuts, 0.4 mA each; DM: along a 0.46 um Metal1 strip
+    figures, lines = mini_feeds(tmp_path, currents={"S": 0.8, "DM": 0.46, "D": 0.2, "STEER": 0.3}, strip_contacts=4)
     assert figures["em_ratio_s"] == pytest.approx(2.0, rel=1e-6)
     assert figures["em_ratio_dm"] == pytest.approx(1.0, rel=1e-3)
     assert figures["em_ratio_d"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["em_ratio_steer"] == pytest.approx(0.75, rel=1e-6)
     assert figures["em_ratio"] == pytest.approx(2.0, rel=1e-6)
-    assert (figures["em_current_s_ma"], figures["em_current_dm_ma"], figures["em_current_d_ma"]) == (0.8, 0.46, 0.2)
+    assert (figures["em_current_s_ma"], figures["em_current_dm_ma"], figures["em_current_d_ma"],
+            figures["em_current_steer_ma"]) == (0.8, 0.46, 0.2, 0.3)
+    assert any(line.startswith("em STEER at 0.3 mA: worst 0.750") for line in lines)
     assert any(line.startswith("em DM at 0.46 mA: worst") and "Metal1 cross-section y = " in line for line in lines)
 
 
 def test_core_script_prints_feeds(tmp_path):
     gds = mini_core(tmp_path / "core.gds")
     figures = figures_of(run_script(str(gds), "top", *CURRENTS))
-    for name in ("rf_gate_ohm", "rf_source_ohm", "rf_drain_ohm", "rf_cascode_gate_ohm", "em_ratio",
-                 "em_ratio_s", "em_ratio_dm", "em_ratio_d"):
+    for name in ("rf_gate_ohm", "rf_source_ohm", "rf_drain_ohm", "rf_cascode_gate_ohm", "rf_gh_gate_ohm",
+                 "rf_gl_gate_ohm", "rf_steer_ohm", "em_ratio", "em_ratio_s", "em_ratio_dm", "em_ratio_d",
+                 "em_ratio_steer"):
         assert figures[name] > 0, name
     assert figures["em_ratio_s"] == pytest.approx(6.8 / 0.4, rel=1e-3)
-    assert (figures["em_current_s_ma"], figures["em_current_dm_ma"], figures["em_current_d_ma"]) == (6.8, 6.0, 6.0)
+    assert figures["em_ratio_steer"] == pytest.approx(4.5 / 0.4, rel=1e-3)
+    assert (figures["em_current_s_ma"], figures["em_current_dm_ma"], figures["em_current_d_ma"],
+            figures["em_current_steer_ma"]) == (6.8, 6.0, 6.0, 4.5)
     assert "lub_nplus_um2" in figures
 
 
@@ -448,17 +471,19 @@ def bad_cores(tmp_path):
         "missing": tmp_path / "missing.gds",
         "empty": empty,
         "garbled": garbled,
-        "no_d_label": mini_core(tmp_path / "nod.gds", labels=("G", "S")),
-        "no_g_label": mini_core(tmp_path / "nog.gds", labels=("S", "D")),
+        "no_d_label": mini_core(tmp_path / "nod.gds", labels=("G", "S", "VDD")),
+        "no_g_label": mini_core(tmp_path / "nog.gds", labels=("S", "D", "VDD")),
+        "no_vdd_label": mini_core(tmp_path / "novdd.gds", labels=("G", "S", "D")),
         "g_reaches_no_gate": mini_core(tmp_path / "broken.gds", g_via2=False, decoy=False),
     }
 
 
-@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no_d_label", "no_g_label", "g_reaches_no_gate"])
+@pytest.mark.parametrize("case", ["missing", "empty", "garbled", "no_d_label", "no_g_label", "no_vdd_label",
+                                  "g_reaches_no_gate"])
 def test_bad_core_fails(tmp_path, case):
     gds = bad_cores(tmp_path)[case]
     with pytest.raises(LayoutError):
-        layout_rules.measure(gds, "top", currents={"S": 6.8, "DM": 6.0, "D": 6.0})
+        layout_rules.measure(gds, "top", currents={"S": 6.8, "DM": 6.0, "D": 6.0, "STEER": 4.5})
     result = run_script(str(gds), "top", *CURRENTS)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -475,11 +500,12 @@ def test_label_on_no_shape_fails(tmp_path):
 
 
 @pytest.mark.parametrize("currents", [
-    ["--current", "S=6.8", "--current", "DM=6"],
-    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=-1"],
-    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=six"],
-    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=6", "--current", "X=1"],
-    ["--current", "S=6.8", "--current", "S=6", "--current", "DM=6", "--current", "D=6"],
+    ["--current", "S=6.8", "--current", "DM=6", "--current", "STEER=4.5"],
+    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=6"],
+    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=-1", "--current", "STEER=4.5"],
+    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=six", "--current", "STEER=4.5"],
+    ["--current", "S=6.8", "--current", "DM=6", "--current", "D=6", "--current", "STEER=4.5", "--current", "X=1"],
+    ["--current", "S=6.8", "--current", "S=6", "--current", "DM=6", "--current", "D=6", "--current", "STEER=4.5"],
 ])
 def test_bad_currents_fail(tmp_path, currents):
     result = run_script(str(mini_core(tmp_path / "core.gds")), "top", *currents)

@@ -306,3 +306,23 @@ def test_ports_bad_netlist_fails(tmp_path, text):
     result = run_script(str(gds), "top", "--netlist", str(spice))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# FEED CURRENTS: one for each DC path that the feeds judge, the steering feed's among them
+
+def test_feed_currents_read():
+    words = ["S=6.8", "dm=6", "D=6.0", "steer=4.5"]
+    assert layout_rules.feed_currents(words) == {"S": 6.8, "DM": 6.0, "D": 6.0, "STEER": 4.5}
+    assert layout_rules.feed_currents(None) is None
+    assert layout_rules.FEED_CURRENTS == ("S", "DM", "D", "STEER")
+
+
+@pytest.mark.parametrize("words", [
+    ["S=6.8", "DM=6", "D=6"],
+    ["S=6.8", "DM=6", "D=6", "STEER=0"],
+    ["S=6.8", "DM=6", "D=6", "STEER=nan"],
+    ["S=6.8", "DM=6", "D=6", "STEER=4.5", "STEER=4"],
+])
+def test_feed_currents_steer_needed(words):
+    with pytest.raises(LayoutError):
+        layout_rules.feed_currents(words)
