@@ -660,3 +660,36 @@ test of logic that ignores EN runs the cosim bench around the model and failed w
 "build/lna.osdi is missing", since on a clean clone only the ``signoff`` target built the
 model and ``pytest`` runs before it. In the work tree the file was left from earlier
 builds. Fix: ``pytest`` depends on ``build/lna.osdi`` in the Makefile.
+
+Drawn split cascode
+-------------------
+
+``layout/lna_core.py`` draws M2A, M2B and M2S (15/45/45 fingers of 3 um) in one row on
+M1's drains. Two neighbouring fingers share a drain strip, so a pair may not mix M2S (drain
+VDD) with M2A or M2B (drain D): a unit repeated as A B B B S S S pairs S with A at every
+unit's end. The row is the mirrored unit A B B B S S S S S S B B B A seven times and the
+half unit S S S B B B A at the left end, whose first S is alone on the end drain strip.
+Two failures on the way:
+
+- First LVS (``signoff run signoff/lna_core.toml --only drc,lvs``): "sg13_lv_nmos: 30 in
+  the layout, 28 in the schematic", port VDD with 2 extra source/drain, DM unmatched. Cause:
+  the end dummies shared the row's diffusion, gate on VSS and both strips on the strip they
+  shared (VDD at the left, DM at the right); the kit's LVS drops a dummy only when all its
+  terminals are on one net. Fix: each dummy a one-finger device of its own two poly pitches
+  past the row's end, gate and strips on VSS, as the rows' dummies are. DRC and LVS then
+  passed.
+- First ``rf_drain_ohm`` of the split core, 0.451 ohm, low: a D strip between an M2A and an
+  M2B finger is a terminal of both, and the union of the two devices' contacts held each of
+  its contacts twice. The mini core of ``tests/test_feed_resistance.py`` (M2A and M2B on one
+  D strip) read 26.5 ohm against the 35.0 of one cut of Via1 and Via2 and one contact. Fix:
+  the union is merged; 0.469 ohm (the DM path's sources likewise, 0.579 to 0.588 ohm).
+
+At tt with the drawn core extracted (``signoff sim signoff/lna.toml sparam noise --corner
+tt``, Lg 9.3 nH as set for the single-cascode core): gain 18.60 dB, S11 -21.1 dB, low gain
+6.82 dB with S11 -16.5 dB, gain step 11.77 dB, NF 2.07 dB, low-gain NF 6.45 dB; the core's
+rows all met (``signoff sim signoff/lna_core.toml core rules --corner tt``): rf_drain 0.469,
+rf_cascode_gate 4.53, rf_gain_high_gate 3.15, rf_gain_low_gate 5.17, rf_steer 0.533 ohm,
+em_ratio 0.874 (DM, at an M1 drain strip's Metal1 next to M1's right end). The cell grew from
+185.8 um x 73.4 um (13632 um2) to 223.8 um x 77.5 um (17333 um2): the cascode row runs 24 um
+past M1, the feed columns of CG and GL and the drivers widen the rows, and the gate bars
+and four tracks raise the channel.

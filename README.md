@@ -25,7 +25,7 @@ kit's stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rs
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core is 185.8 um x 73.4 um (`lna_core.area_um2` = 13632); the inductors Lg,
+The drawn core is 223.8 um x 77.5 um (`lna_core.area_um2` = 17333); the inductors Lg,
 Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside it.
 
 ## Block diagram
