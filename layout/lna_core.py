@@ -420,7 +420,7 @@ def cascode_fingers():
     device's centroid is the unit's centre, so a linear gradient along the row moves the three alike
     and the low-gain ratio M2A : M2S and the high-gain sum M2A + M2B hold. An odd number of units
     leaves one half unit, drawn reversed at the left end, S S S B B B A, whose first S is alone on the
-    end drain strip that the dummy shares (its centroid is 0.4 finger off the others', 0.2 um)."""
+    end drain strip: M2A's centroid then lies a third of a finger (0.17 um) off M2S's."""
     unit = math.gcd(*(count for _, _, count in CASCODE.values()))
     half = [name for name, (_, _, count) in CASCODE.items() for _ in range(count // unit)]
     fingers = half[::-1] * (unit % 2) + (half + half[::-1]) * (unit // 2)
