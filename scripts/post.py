@@ -289,6 +289,81 @@ def measure_powerdown(arguments, folder):
     figure("wake_us", max(seconds, burst) * 1e6)
 
 
+GAINSTEP_TIMELINE = {"burst_length": 1, "reference": 1, "gain_fall": 1, "fall_bursts": 3,
+                     "gain_rise": 1, "rise_bursts": 3}
+
+
+def settling_offset(offsets, gains, band):
+    """Earliest burst offset from which that burst and every later one lie within band of
+    the last burst's gain; the last burst sets the final value, so a gain out of band at
+    every burst before it settles at the last burst's offset."""
+    final = gains[-1]
+    settled = offsets[-1]
+    for offset, gain in reversed(list(zip(offsets[:-1], gains[:-1]))):
+        if abs(gain - final) > band:
+            break
+        settled = offset
+    return settled
+
+
+def measure_gainstep(arguments, folder):
+    # GAIN falls, then rises; after each edge, bursts at rising offsets, the last the new
+    # gain's final value. A reference burst before the fall holds the high gain.
+    names = ["v(rf_in)", "v(rf_out)"]
+    time, columns = transient(folder, "gs.txt", names)
+    vin, vout = (real_column(values, name) for values, name in zip(columns, names))
+    times = rfmeas.read_timeline(folder / "gainstep_windows.txt", GAINSTEP_TIMELINE)
+    length = times["burst_length"]
+    if not arguments.band > 0:
+        raise MeasurementError("--band must be positive")
+    fall, rise = times["gain_fall"], times["gain_rise"]
+    fall_bursts, rise_bursts = times["fall_bursts"], times["rise_bursts"]
+    # every burst on the side of its edge, the bursts in order, the last of the fall's
+    # before the rise: a timeline that breaks this is a bench fault, not a pass
+    starts = [times["reference"], fall, *fall_bursts, rise, *rise_bursts]
+    if not all(later > earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasurementError("the gain-step timeline must run: reference burst, GAIN "
+                               "falling, its bursts in order, GAIN rising, its bursts in order")
+    if not (times["reference"] + length <= fall and fall_bursts[-1] + length <= rise):
+        raise MeasurementError("a burst overlaps the GAIN edge after it")
+    limit = arguments.limit_us * 1e-6
+    for edge, bursts in ((fall, fall_bursts), (rise, rise_bursts)):
+        if not bursts[-1] - edge > limit:
+            raise MeasurementError(f"the final burst, {(bursts[-1] - edge) * 1e6:.4g} us after "
+                                   f"its edge, is not past the {arguments.limit_us:g} us "
+                                   "limit: it cannot stand for the settled gain")
+
+    def gain(start):
+        return rfmeas.voltage_gain_db(time, vin, vout, arguments.f0, start, start + length)
+
+    high = gain(times["reference"])
+    figure("gain_hi_db", high)
+    settle = []
+    previous = high
+    for name, edge, bursts, sign in (("fall", fall, fall_bursts, 1), ("rise", rise, rise_bursts, -1)):
+        offsets = [start - edge for start in bursts]
+        gains = [gain(start) for start in bursts]
+        for offset, value in zip(offsets, gains):
+            figure(f"{name}_gain_{round(offset * 1e9):d}ns_db", value)
+        # the settled step, high gain less low gain: before and after the fall, or after
+        # and before the rise
+        step = sign * (previous - gains[-1])
+        figure(f"{name}_step_db", step)
+        if not step >= arguments.min_step_db:
+            raise MeasurementError(
+                f"GAIN {name}ing moved the gain by {step:+.3g} dB (high less low), under "
+                f"{arguments.min_step_db:g} dB: no gain step to time")
+        seconds = settling_offset(offsets, gains, arguments.band)
+        if seconds > limit:
+            note(f"GAIN {name}ing: the gain {offsets[-2] * 1e6:.3g} us after the edge is "
+                 f"{gains[-2] - gains[-1]:+.3g} dB from its final {gains[-1]:.4g} dB, "
+                 f"outside {arguments.band:g} dB; the final burst's time is reported")
+        figure(f"{name}_settle_us", seconds * 1e6)
+        settle.append(seconds)
+        previous = gains[-1]
+    figure("gain_settle_us", max(settle) * 1e6)
+
+
 WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
                  "sw_det", "sw_rep", "det_en"]
 WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
@@ -616,6 +691,18 @@ def parse(argv):
                            help="least final core current of a started bias (mA)")
     powerdown.add_argument("--f0", type=float, default=2.44e9)
 
+    gainstep = command("gainstep", "gain settling after GAIN's edges from gs.txt and its "
+                                   "timeline gainstep_windows.txt")
+    gainstep.add_argument("--band", type=float, default=0.5,
+                          help="settling band around each edge's final burst gain (dB)")
+    gainstep.add_argument("--limit-us", type=float, default=0.2,
+                          help="the gain_settle row's limit; each final burst must come after "
+                               "it to stand for the settled gain (us)")
+    gainstep.add_argument("--min-step-db", type=float, default=1.0,
+                          help="least settled step, high gain less low gain, that has an "
+                               "edge to time (dB)")
+    gainstep.add_argument("--f0", type=float, default=2.44e9)
+
     whole = command("whole", "mode checks of the whole-circuit run, power-down included, from "
                              "whole.txt and its timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
@@ -651,6 +738,7 @@ MEASUREMENTS = {
     "power": measure_power,
     "whole": measure_whole,
     "powerdown": measure_powerdown,
+    "gainstep": measure_gainstep,
 }
 
 
