@@ -1,4 +1,4 @@
-LNA whole circuit with its logic: normal mode, power-down, detector and bias replica modes, the exit, EN falling in test mode
+LNA whole circuit with its logic: normal mode, power-down, detector and bias replica modes, the exit, the gain step, EN falling in test mode
 .include ../design/lna.sp
 
 * TIMELINE
@@ -73,11 +73,20 @@ LNA whole circuit with its logic: normal mode, power-down, detector and bias rep
 .param tone3 = {exit_b + 2}
 .param gain3_a = {tone3 + 5}
 .param gain3_b = {gain3_a + tg}
-* EN falling in test mode: TEST_EN rises again, SEL still high, so the logic re-enters
-* replica mode and closes SW_REP 10 edges after the sample; EN falls two edges later with
-* the tester's force still on, and the clock stops after its next edge. The switches are
-* judged from 5 ns after EN to the end, the off window as in normal mode.
-.param n_ten2 = {next_edge(gain3_b + 1)}
+* Gain step in normal mode: GAIN falls on the input grid after the exit's gain window and
+* stays low to the end of the run. Two bursts of 25 periods of 2.44 GHz (10.25 ns), at the
+* edge + 0.1 us and + 0.2 us, the gain_settle row's limit; each reaches full amplitude
+* 2 ns before its window, as in the gainstep bench
+.param tb = {25/2.44}
+.param n_gl = {next_edge(gain3_b + 1)}
+.param gl_fall = {e(n_gl) - 4.75}
+.param lo1_a = {gl_fall + 100}
+.param lo2_a = {gl_fall + 200}
+* EN falling in test mode, in low gain: TEST_EN rises again, SEL still high, so the logic
+* re-enters replica mode and closes SW_REP 10 edges after the sample; EN falls two edges
+* later with the tester's force still on, and the clock stops after its next edge. The
+* switches are judged from 5 ns after EN to the end, the off window as in normal mode.
+.param n_ten2 = {next_edge(lo2_a + tb + 1)}
 .param ten_rise2 = {e(n_ten2) - 4.75}
 .param arm_a = {q(n_ten2 + 10)}
 .param tm_fall = {e(n_ten2 + 12) - 4.75}
@@ -107,8 +116,8 @@ RSEL sel_drv sel 1k
 VEN en_drv 0 pwl(0 {vdd} {pd_fall*1n} {vdd} {(pd_fall + 1)*1n} 0 {pd_rise*1n} 0
 + {(pd_rise + 1)*1n} {vdd} {tm_fall*1n} {vdd} {(tm_fall + 1)*1n} 0)
 REN en_drv en 1k
-* GAIN high: the specification's rows are in high gain
-VGAIN gain_drv 0 {vdd}
+* GAIN high for the specification's rows until the gain step, then low to the end
+VGAIN gain_drv 0 pwl(0 {vdd} {gl_fall*1n} {vdd} {(gl_fall + 1)*1n} 0)
 RGAIN gain_drv gain 1k
 
 * TONE
@@ -117,7 +126,9 @@ RGAIN gain_drv gain 1k
 VENV env 0 pwl(0 0 {tone1*1n} 0 {(tone1 + 1)*1n} 1 {gain1_b*1n} 1 {(gain1_b + 1)*1n} 0
 + {tone_w*1n} 0 {(tone_w + 1)*1n} 1 {wake_b*1n} 1 {(wake_b + 1)*1n} 0
 + {tone2*1n} 0 {(tone2 + 1)*1n} 1 {on_b*1n} 1 {(on_b + 1)*1n} 0
-+ {tone3*1n} 0 {(tone3 + 1)*1n} 1 {gain3_b*1n} 1 {(gain3_b + 1)*1n} 0)
++ {tone3*1n} 0 {(tone3 + 1)*1n} 1 {gain3_b*1n} 1 {(gain3_b + 1)*1n} 0
++ {(lo1_a - 3)*1n} 0 {(lo1_a - 2)*1n} 1 {(lo1_a + tb)*1n} 1 {(lo1_a + tb + 1)*1n} 0
++ {(lo2_a - 3)*1n} 0 {(lo2_a - 2)*1n} 1 {(lo2_a + tb)*1n} 1 {(lo2_a + tb + 1)*1n} 0)
 BTONE emf 0 v = 0.02 * v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 RS emf rf_in 50
 CL rf_out 0 150f
@@ -162,6 +173,10 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 .csparam exit_b = {exit_b}
 .csparam gain3_a = {gain3_a}
 .csparam gain3_b = {gain3_b}
+.csparam tb = {tb}
+.csparam gl_fall = {gl_fall}
+.csparam lo1_a = {lo1_a}
+.csparam lo2_a = {lo2_a}
 .csparam ten_rise2 = {ten_rise2}
 .csparam arm_a = {arm_a}
 .csparam tm_fall = {tm_fall}
@@ -209,6 +224,9 @@ echo "rep $&rep_a $&rep_b" >> whole_windows.txt
 echo "test_en_fall $&ten_fall" >> whole_windows.txt
 echo "exit $&exit_a $&exit_b" >> whole_windows.txt
 echo "exit_tone $&gain3_a $&gain3_b" >> whole_windows.txt
+echo "gain_fall $&gl_fall" >> whole_windows.txt
+echo "low_bursts $&lo1_a $&lo2_a" >> whole_windows.txt
+echo "low_burst_length $&tb" >> whole_windows.txt
 echo "tm_test_en_rise $&ten_rise2" >> whole_windows.txt
 echo "tm_armed $&arm_a $&tm_fall" >> whole_windows.txt
 echo "tm_en_fall $&tm_fall" >> whole_windows.txt

@@ -371,6 +371,7 @@ WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
                   "wake_tone": 2,
                   "test_en_rise": 1, "det_off": 2, "det_on": 2, "sel_rise": 1, "rep": 2,
                   "test_en_fall": 1, "exit": 2, "exit_tone": 2,
+                  "gain_fall": 1, "low_bursts": 2, "low_burst_length": 1,
                   "tm_test_en_rise": 1, "tm_armed": 2, "tm_en_fall": 1, "tm_clock_stop": 1,
                   "tm_switches": 2, "tm_off": 2}
 DETECTOR_WARM_UP = 250e-9
@@ -423,6 +424,19 @@ def measure_whole(arguments, folder):
     if wake[0] - rise > arguments.wake_limit_us * 1e-6 + 1e-12:
         raise MeasurementError(f"the wake burst starts {(wake[0] - rise) * 1e6:.4g} us after EN "
                                f"rises, past the {arguments.wake_limit_us:g} us limit")
+    # The gain step: GAIN falls after the exit's gain window, both low-gain bursts lie
+    # within the gain_settle row's limit of the edge and end before TEST_EN rises again
+    gain_fall, low_bursts, low_length = (times["gain_fall"], times["low_bursts"],
+                                         times["low_burst_length"])
+    if not (times["exit_tone"][1] < gain_fall < low_bursts[0] < low_bursts[0] + low_length
+            <= low_bursts[1] < low_bursts[1] + low_length < times["tm_test_en_rise"]):
+        raise MeasurementError("the gain-step timeline must run, between the exit's gain window "
+                               "and TEST_EN's second rise, GAIN falling, then the two low-gain "
+                               "bursts")
+    if low_bursts[1] - gain_fall > arguments.gain_settle_limit_us * 1e-6 + 1e-12:
+        raise MeasurementError(f"the second low-gain burst starts "
+                               f"{(low_bursts[1] - gain_fall) * 1e6:.4g} us after GAIN falls, "
+                               f"past the {arguments.gain_settle_limit_us:g} us limit")
     tm_fall, tm_off = times["tm_en_fall"], times["tm_off"]
     if not (times["exit_tone"][1] < times["tm_test_en_rise"] < times["tm_armed"][0]
             < times["tm_armed"][1] <= tm_fall < times["tm_switches"][0]
@@ -566,7 +580,26 @@ def measure_whole(arguments, folder):
           f"gain {exit_gain:.4g} dB against {gain:.4g} dB, limit "
           f"{arguments.exit_gain_tolerance:g} dB")
 
-    # EN FALLING IN TEST MODE: replica mode entered again, the tester's force on; the
+    # GAIN STEP in normal mode: the later burst against the first normal window's gain, and
+    # the earlier against the later
+    low_gains = [rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"], arguments.f0,
+                                        start, start + low_length) for start in low_bursts]
+    figure("low_gain_early_db", low_gains[0])
+    figure("low_gain_db", low_gains[1])
+    step = gain - low_gains[1]
+    figure("low_step_db", step)
+    low_step_min, low_step_max = arguments.low_step_db
+    check("low_step", low_step_min <= step <= low_step_max,
+          f"low gain {low_gains[1]:.4g} dB {(low_bursts[1] - gain_fall) * 1e6:.3g} us after GAIN "
+          f"falls, {step:.4g} dB under {gain:.4g} dB, limit {low_step_min:g} to "
+          f"{low_step_max:g} dB")
+    figure("low_settle_db", low_gains[0] - low_gains[1])
+    check("low_settle", abs(low_gains[0] - low_gains[1]) <= arguments.low_settle_tolerance,
+          f"low gain {low_gains[0]:.4g} dB {(low_bursts[0] - gain_fall) * 1e6:.3g} us after GAIN "
+          f"falls against {low_gains[1]:.4g} dB at {(low_bursts[1] - gain_fall) * 1e6:.3g} us, "
+          f"limit {arguments.low_settle_tolerance:g} dB")
+
+    # EN FALLING IN TEST MODE, in low gain: replica mode entered again, the tester's force on; the
     # supply current less the core's against the normal off window's is the detector's
     # and the replica's
     armed = rfmeas.window_extremes(time, wave["sw_rep"], *times["tm_armed"],
@@ -722,6 +755,13 @@ def parse(argv):
                        help="latest start of the wake burst after EN rises (us)")
     whole.add_argument("--wake-gain-tolerance", type=float, default=0.5,
                        help="gain of the wake burst against the first normal window (dB)")
+    whole.add_argument("--low-step-db", nargs=2, type=float, default=[10.0, 14.0],
+                       metavar=("LEAST", "MOST"),
+                       help="first normal window's gain less the low-gain burst's (dB)")
+    whole.add_argument("--low-settle-tolerance", type=float, default=0.5,
+                       help="the two low-gain bursts' gains against each other (dB)")
+    whole.add_argument("--gain-settle-limit-us", type=float, default=0.2,
+                       help="latest start of the second low-gain burst after GAIN falls (us)")
     whole.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
     whole.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
     whole.add_argument("--f0", type=float, default=2.44e9)

@@ -348,33 +348,47 @@ def test_garbled_calibration_fails(tmp_path):
 # The timeline that benches/whole.sp writes (ns). After the first gain window comes a
 # power-down cycle in normal mode; the test modes follow it SHIFT later than they did
 # without it (a whole number of 31.25 ns clock periods and of the 30 ns "period" of the
-# partial-periods case), and EN falls in replica mode, entered again, at the end.
+# partial-periods case). After the exit's gain window GAIN falls on the input grid, with
+# low-gain bursts at + 0.1 us and + 0.2 us, and EN falls in replica mode, entered again,
+# LATE_SHIFT (seven clock periods) later than it did without the gain step.
 SHIFT = 3750.0
+LATE_SHIFT = 218.75
 EARLY = {"clock": (31.25, 24), "base": (55.25, 117.75), "normal_tone": (124.75, 149.75),
          "pd_en_fall": (152,), "pd_clock_stopped": (187.5, 1156.25), "pd_off": (652, 1152),
          "pd_en_rise": (1214.75,), "wake_tone": (3214.75, 3239.75)}
 TEST_MODES = {"test_en_rise": (152,), "det_off": (680.25, 742.75), "det_on": (944.75, 969.75),
               "sel_rise": (995.75,), "rep": (1211.5, 1274), "test_en_fall": (1277,),
               "exit": (1492.75, 1555.25), "exit_tone": (1562.25, 1587.25)}
-LATE = {"tm_test_en_rise": (5339.5,), "tm_armed": (5680.25, 5714.5), "tm_en_fall": (5714.5,),
-        "tm_clock_stop": (5750,), "tm_switches": (5719.5, 6717.5), "tm_off": (6214.5, 6714.5)}
+GAIN_FALL = 5339.5
+LOW_BURSTS = (GAIN_FALL + 100, GAIN_FALL + 200)
+LOW_LENGTH = 25 / 2.44
+GAIN_STEP = {"gain_fall": (GAIN_FALL,), "low_bursts": LOW_BURSTS,
+             "low_burst_length": (LOW_LENGTH,)}
+LATE = {name: tuple(value + LATE_SHIFT for value in values) for name, values in
+        {"tm_test_en_rise": (5339.5,), "tm_armed": (5680.25, 5714.5), "tm_en_fall": (5714.5,),
+         "tm_clock_stop": (5750,), "tm_switches": (5719.5, 6717.5),
+         "tm_off": (6214.5, 6714.5)}.items()}
 WHOLE_TIMELINE = {**EARLY, **{name: tuple(value + SHIFT for value in values)
-                              for name, values in TEST_MODES.items()}, **LATE}
-END_NS = 6717.5
+                              for name, values in TEST_MODES.items()}, **GAIN_STEP, **LATE}
+END_NS = 6717.5 + LATE_SHIFT
+# the low-gain bursts reach full amplitude 2 ns before their windows
 TONES_NS = [(119.75, 149.75), (3209.75, 3239.75), (744.75 + SHIFT, 969.75 + SHIFT),
-            (1557.25 + SHIFT, 1587.25 + SHIFT)]
-# the clock runs edges 0 to 5 and 37 to 183, and stands low while EN is low in normal
+            (1557.25 + SHIFT, 1587.25 + SHIFT),
+            *((start - 2, start + LOW_LENGTH + 0.5) for start in LOW_BURSTS)]
+HIGH_DB = 20.0
+LOW_STEP_DB = 12.0
+# the clock runs edges 0 to 5 and 37 to 190, and stands low while EN is low in normal
 # mode and after EN falls in test mode
-EDGE_NS = 0.5 + 31.25 * np.concatenate((np.arange(6), np.arange(37, 184)))
+EDGE_NS = 0.5 + 31.25 * np.concatenate((np.arange(6), np.arange(37, 191)))
 DET_EN_NS = (219.25 + SHIFT, 1406.75 + SHIFT)
 SW_DET_NS = (469.25 + SHIFT, 1063.0 + SHIFT)
 SW_REP_NS = (1125.5 + SHIFT, 1344.25 + SHIFT)
 # replica mode entered again: the enables two edges after the sample, SW_REP eight later;
 # all three fall 1 ns after EN
-TM_DET_EN_NS = (5406.75, 5715.5)
-TM_SW_REP_NS = (5656.75, 5715.5)
+TM_DET_EN_NS = (5406.75 + LATE_SHIFT, 5715.5 + LATE_SHIFT)
+TM_SW_REP_NS = (5656.75 + LATE_SHIFT, 5715.5 + LATE_SHIFT)
 # EN low: normal mode's off span and the test-mode one to the end
-OFF_NS = [(153.0, 1215.75), (5715.5, END_NS + 1)]
+OFF_NS = [(153.0, 1215.75), (5715.5 + LATE_SHIFT, END_NS + 1)]
 DET_TAU_NS = 40.0
 I_CORE = 3.2e-3
 REP_DRAW = 8  # the replica's fingers of M1, whose current also leaves through Ls
@@ -389,9 +403,9 @@ def ramp(time_ns, start, stop, high=1.2):
 
 def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, timeline=None,
                 process="tt", i_off=I_OFF):
-    """A whole run of known answers: 20 dB of gain, an 80 uA detector that settles with
-    tau = 40 ns after DET_EN, a replica of I_M1/60, 1 mA logic spikes at every clock edge,
-    and 0.1 uA of supply current while EN is low."""
+    """A whole run of known answers: 20 dB of gain, 12 dB less after GAIN falls, an 80 uA
+    detector that settles with tau = 40 ns after DET_EN, a replica of I_M1/60, 1 mA logic
+    spikes at every clock edge, and 0.1 uA of supply current while EN is low."""
     tone_grid = [jittered_time(start * 1e-9, stop * 1e-9, 1 / (45 * F0), seed=12 + index) * 1e9
                  for index, (start, stop) in enumerate(TONES_NS)]
     corners = [EDGE_NS, EDGE_NS + 0.3, EDGE_NS + 0.6]
@@ -413,6 +427,12 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     wake_scale = 10 ** (-0.6 / 20) if plant == "wake_gain" else 1.0
     out_amplitude = 0.08 * (1 + (wake_scale - 1) * between(3000, 3500)
                             + (exit_scale - 1) * between(1500 + SHIFT, 1600 + SHIFT))
+    # low gain from GAIN's fall: 12 dB under, 15 dB with low_step planted; the early burst
+    # 0.7 dB over the later one with low_settle planted
+    low_db = -15.0 if plant == "low_step" else -LOW_STEP_DB
+    early_db = low_db + (0.7 if plant == "low_settle" else 0.0)
+    out_amplitude *= (1 + (10 ** (early_db / 20) - 1) * between(GAIN_FALL, LOW_BURSTS[1] - 20)
+                      + (10 ** (low_db / 20) - 1) * between(LOW_BURSTS[1] - 20, END_NS + 2))
     det_en = ramp(time_ns, *DET_EN_NS)
     rise = DET_EN_NS[0] + 0.5
     tau = 200.0 if plant == "detref_settle" else DET_TAU_NS
@@ -420,7 +440,7 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     det_en += ramp(time_ns, *TM_DET_EN_NS)
     detector += (2e-6 if plant == "exit_idet" else 0.2e-6) * between(1450 + SHIFT, 1601 + SHIFT)
     detector += I_DET * between(TM_DET_EN_NS[0] + 1, TM_DET_EN_NS[1])
-    tm_rep_off = 5900.0 if plant == "en_fall_switches" else TM_SW_REP_NS[1]
+    tm_rep_off = 5900.0 + LATE_SHIFT if plant == "en_fall_switches" else TM_SW_REP_NS[1]
     tm_replica = (0 if plant == "en_fall_armed" else I_CORE / 60) * between(TM_SW_REP_NS[0],
                                                                           TM_SW_REP_NS[1])
     replica = I_CORE / 60 * between(SW_DET_NS[1], DET_EN_NS[1]) + tm_replica
@@ -509,13 +529,19 @@ def test_whole_all_checks_pass(tmp_path, capsys):
     assert figures["en_fall_itest_na"] == pytest.approx(2.0, abs=1e-3)
     assert figures["en_fall_irest_ua"] == pytest.approx(0.0, abs=1e-6)
     assert figures["en_fall_supply_ua"] == pytest.approx(0.1, abs=1e-6)
+    # the gain step: both low-gain bursts 12 dB under the first normal window
+    assert figures["low_gain_early_db"] == pytest.approx(HIGH_DB - LOW_STEP_DB, abs=0.01)
+    assert figures["low_gain_db"] == pytest.approx(HIGH_DB - LOW_STEP_DB, abs=0.01)
+    assert figures["low_step_db"] == pytest.approx(LOW_STEP_DB, abs=0.01)
+    assert figures["low_settle_db"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("plant", ["normal_vtest", "pd_supply", "pd_vtest", "wake_gain",
                                    "detref_settle", "det_delta", "det_gain",
                                    "rep_current", "sw_overlap", "exit_itest", "exit_switches",
                                    "exit_idet", "exit_gain", "en_fall_armed", "en_fall_switches",
-                                   "en_fall_itest", "en_fall_irest", "en_fall_supply"])
+                                   "en_fall_itest", "en_fall_irest", "en_fall_supply",
+                                   "low_step", "low_settle"])
 def test_whole_counts_one_planted_fault(tmp_path, capsys, plant):
     options = {"det_delta": {"step": 0.015, "delta_v_tt": 0.015},
                "det_gain": {"step": 0.05 * 10 ** 0.4}}.get(plant, {})
@@ -597,7 +623,13 @@ def test_whole_garbled_timeline_fails(tmp_path, capsys, damage, message):
     # the clock restarted inside the off window
     ({"pd_clock_stopped": (187.5, 900)}, "the power-down timeline"),
     # the clock still running when the test-mode off window starts
-    ({"tm_clock_stop": (6300,)}, "the test-mode power-down timeline"),
+    ({"tm_clock_stop": (6300 + LATE_SHIFT,)}, "the test-mode power-down timeline"),
+    # the second low-gain burst 5 ns past the gain_settle row's 0.2 us
+    ({"low_bursts": (LOW_BURSTS[0], GAIN_FALL + 205)}, "past the 0.2 us limit"),
+    # GAIN falling inside the exit's gain window
+    ({"gain_fall": (5330.0,)}, "the gain-step timeline"),
+    # the second burst running into TEST_EN's second rise
+    ({"tm_test_en_rise": (LOW_BURSTS[1] + 5,)}, "the gain-step timeline"),
 ])
 def test_whole_power_down_timeline_out_of_order_fails(tmp_path, capsys, change, message):
     code, figures, error = run_post(write_whole(tmp_path, timeline={**WHOLE_TIMELINE, **change}),
