@@ -660,3 +660,22 @@ test of logic that ignores EN runs the cosim bench around the model and failed w
 "build/lna.osdi is missing", since on a clean clone only the ``signoff`` target built the
 model and ``pytest`` runs before it. In the work tree the file was left from earlier
 builds. Fix: ``pytest`` depends on ``build/lna.osdi`` in the Makefile.
+
+Gain step in the whole run
+--------------------------
+
+The plan put the whole run's GAIN edge at the end of the run, after every existing check.
+There the macro is off: EN has fallen in test mode and the last 0.5 us are the test-mode
+off window, so bursts after that edge would read no gain, and waking the macro again costs
+a 2 us clocked wake-up. Fix: GAIN falls in normal mode after the exit's gain window, with
+bursts of 25 periods at the edge + 0.1 us and + 0.2 us, and stays low, so EN falls in test
+mode in low gain (commit e2ba96e). At tt on the schematic (``signoff sim ... whole
+--schematic``) the run took 39 741 time points and 551 s against 35 624 points and 489 s
+before; the 219 ns added hold about 4 300 points, 3 100 of them in the two bursts and the
+rest the clock's edges. Every figure before the edge came out the same to the printed
+digit; the low-gain bursts read 5.900 and 5.900 dB against 18.213 dB.
+
+The first gainstep deck turned each burst on 4 ns before its window: 13 417 points, 175 s
+at tt on the schematic. In that run, windows starting 1 to 3 ns after the tone reached full
+amplitude read the same gain within 0.001 dB, so the tone now reaches full amplitude 2 ns
+before its window: 11 953 points, 146 s.
