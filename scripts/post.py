@@ -295,6 +295,81 @@ def measure_powerdown(arguments, folder):
     figure("wake_us", max(seconds, burst) * 1e6)
 
 
+GAINSTEP_TIMELINE = {"burst_length": 1, "reference": 1, "gain_fall": 1, "fall_bursts": 3,
+                     "gain_rise": 1, "rise_bursts": 3}
+
+
+def settling_offset(offsets, gains, band):
+    """Earliest burst offset from which that burst and every later one lie within band of
+    the last burst's gain; the last burst sets the final value, so a gain out of band at
+    every burst before it settles at the last burst's offset."""
+    final = gains[-1]
+    settled = offsets[-1]
+    for offset, gain in reversed(list(zip(offsets[:-1], gains[:-1]))):
+        if abs(gain - final) > band:
+            break
+        settled = offset
+    return settled
+
+
+def measure_gainstep(arguments, folder):
+    # GAIN falls, then rises; after each edge, bursts at rising offsets, the last the new
+    # gain's final value. A reference burst before the fall holds the high gain.
+    names = ["v(rf_in)", "v(rf_out)"]
+    time, columns = transient(folder, "gs.txt", names)
+    vin, vout = (real_column(values, name) for values, name in zip(columns, names))
+    times = rfmeas.read_timeline(folder / "gainstep_windows.txt", GAINSTEP_TIMELINE)
+    length = times["burst_length"]
+    if not arguments.band > 0:
+        raise MeasurementError("--band must be positive")
+    fall, rise = times["gain_fall"], times["gain_rise"]
+    fall_bursts, rise_bursts = times["fall_bursts"], times["rise_bursts"]
+    # every burst on the side of its edge, the bursts in order, the last of the fall's
+    # before the rise: a timeline that breaks this is a bench fault, not a pass
+    starts = [times["reference"], fall, *fall_bursts, rise, *rise_bursts]
+    if not all(later > earlier for earlier, later in zip(starts, starts[1:])):
+        raise MeasurementError("the gain-step timeline must run: reference burst, GAIN "
+                               "falling, its bursts in order, GAIN rising, its bursts in order")
+    if not (times["reference"] + length <= fall and fall_bursts[-1] + length <= rise):
+        raise MeasurementError("a burst overlaps the GAIN edge after it")
+    limit = arguments.limit_us * 1e-6
+    for edge, bursts in ((fall, fall_bursts), (rise, rise_bursts)):
+        if not bursts[-1] - edge > limit:
+            raise MeasurementError(f"the final burst, {(bursts[-1] - edge) * 1e6:.4g} us after "
+                                   f"its edge, is not past the {arguments.limit_us:g} us "
+                                   "limit: it cannot stand for the settled gain")
+
+    def gain(start):
+        return rfmeas.voltage_gain_db(time, vin, vout, arguments.f0, start, start + length)
+
+    high = gain(times["reference"])
+    figure("gain_hi_db", high)
+    settle = []
+    previous = high
+    for name, edge, bursts, sign in (("fall", fall, fall_bursts, 1), ("rise", rise, rise_bursts, -1)):
+        offsets = [start - edge for start in bursts]
+        gains = [gain(start) for start in bursts]
+        for offset, value in zip(offsets, gains):
+            figure(f"{name}_gain_{round(offset * 1e9):d}ns_db", value)
+        # the settled step, high gain less low gain: before and after the fall, or after
+        # and before the rise
+        step = sign * (previous - gains[-1])
+        figure(f"{name}_step_db", step)
+        if not step >= arguments.min_step_db:
+            raise MeasurementError(
+                f"GAIN {name}ing moved the gain by {step:+.3g} dB (high less low), under "
+                f"{arguments.min_step_db:g} dB: no gain step to time")
+        seconds = settling_offset(offsets, gains, arguments.band)
+        if seconds > limit:
+            note(f"GAIN {name}ing: the gain {offsets[-2] * 1e6:.3g} us after the edge is "
+                 f"{gains[-2] - gains[-1]:+.3g} dB from its final {gains[-1]:.4g} dB, "
+                 f"outside {arguments.band:g} dB; the final burst's time is reported")
+        figure(f"{name}_settle_us", seconds * 1e6)
+        settle.append(seconds)
+        previous = gains[-1]
+    figure("gain_settle_us", max(settle) * 1e6)
+
+
 WHOLE_COLUMNS = ["v(rf_in)", "v(rf_out)", "v(test)", "i_vdd", "i_ls", "i_test",
                  "sw_det", "sw_rep", "det_en"]
 WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
@@ -302,6 +377,7 @@ WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
                   "wake_tone": 2,
                   "test_en_rise": 1, "det_off": 2, "det_on": 2, "sel_rise": 1, "rep": 2,
                   "test_en_fall": 1, "exit": 2, "exit_tone": 2,
+                  "gain_fall": 1, "low_bursts": 2, "low_burst_length": 1,
                   "tm_test_en_rise": 1, "tm_armed": 2, "tm_en_fall": 1, "tm_clock_stop": 1,
                   "tm_switches": 2, "tm_off": 2}
 DETECTOR_WARM_UP = 250e-9
@@ -354,6 +430,19 @@ def measure_whole(arguments, folder):
     if wake[0] - rise > arguments.wake_limit_us * 1e-6 + 1e-12:
         raise MeasurementError(f"the wake burst starts {(wake[0] - rise) * 1e6:.4g} us after EN "
                                f"rises, past the {arguments.wake_limit_us:g} us limit")
+    # The gain step: GAIN falls after the exit's gain window, both low-gain bursts lie
+    # within the gain_settle row's limit of the edge and end before TEST_EN rises again
+    gain_fall, low_bursts, low_length = (times["gain_fall"], times["low_bursts"],
+                                         times["low_burst_length"])
+    if not (times["exit_tone"][1] < gain_fall < low_bursts[0] < low_bursts[0] + low_length
+            <= low_bursts[1] < low_bursts[1] + low_length < times["tm_test_en_rise"]):
+        raise MeasurementError("the gain-step timeline must run, between the exit's gain window "
+                               "and TEST_EN's second rise, GAIN falling, then the two low-gain "
+                               "bursts")
+    if low_bursts[1] - gain_fall > arguments.gain_settle_limit_us * 1e-6 + 1e-12:
+        raise MeasurementError(f"the second low-gain burst starts "
+                               f"{(low_bursts[1] - gain_fall) * 1e6:.4g} us after GAIN falls, "
+                               f"past the {arguments.gain_settle_limit_us:g} us limit")
     tm_fall, tm_off = times["tm_en_fall"], times["tm_off"]
     if not (times["exit_tone"][1] < times["tm_test_en_rise"] < times["tm_armed"][0]
             < times["tm_armed"][1] <= tm_fall < times["tm_switches"][0]
@@ -497,7 +586,26 @@ def measure_whole(arguments, folder):
           f"gain {exit_gain:.4g} dB against {gain:.4g} dB, limit "
           f"{arguments.exit_gain_tolerance:g} dB")
 
-    # EN FALLING IN TEST MODE: replica mode entered again, the tester's force on; the
+    # GAIN STEP in normal mode: the later burst against the first normal window's gain, and
+    # the earlier against the later
+    low_gains = [rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"], arguments.f0,
+                                        start, start + low_length) for start in low_bursts]
+    figure("low_gain_early_db", low_gains[0])
+    figure("low_gain_db", low_gains[1])
+    step = gain - low_gains[1]
+    figure("low_step_db", step)
+    low_step_min, low_step_max = arguments.low_step_db
+    check("low_step", low_step_min <= step <= low_step_max,
+          f"low gain {low_gains[1]:.4g} dB {(low_bursts[1] - gain_fall) * 1e6:.3g} us after GAIN "
+          f"falls, {step:.4g} dB under {gain:.4g} dB, limit {low_step_min:g} to "
+          f"{low_step_max:g} dB")
+    figure("low_settle_db", low_gains[0] - low_gains[1])
+    check("low_settle", abs(low_gains[0] - low_gains[1]) <= arguments.low_settle_tolerance,
+          f"low gain {low_gains[0]:.4g} dB {(low_bursts[0] - gain_fall) * 1e6:.3g} us after GAIN "
+          f"falls against {low_gains[1]:.4g} dB at {(low_bursts[1] - gain_fall) * 1e6:.3g} us, "
+          f"limit {arguments.low_settle_tolerance:g} dB")
+
+    # EN FALLING IN TEST MODE, in low gain: replica mode entered again, the tester's force on; the
     # supply current less the core's against the normal off window's is the detector's
     # and the replica's
     armed = rfmeas.window_extremes(time, wave["sw_rep"], *times["tm_armed"],
@@ -624,6 +732,18 @@ def parse(argv):
                            help="least final core current of a started bias (mA)")
     powerdown.add_argument("--f0", type=float, default=2.44e9)
 
+    gainstep = command("gainstep", "gain settling after GAIN's edges from gs.txt and its "
+                                   "timeline gainstep_windows.txt")
+    gainstep.add_argument("--band", type=float, default=0.5,
+                          help="settling band around each edge's final burst gain (dB)")
+    gainstep.add_argument("--limit-us", type=float, default=0.2,
+                          help="the gain_settle row's limit; each final burst must come after "
+                               "it to stand for the settled gain (us)")
+    gainstep.add_argument("--min-step-db", type=float, default=1.0,
+                          help="least settled step, high gain less low gain, that has an "
+                               "edge to time (dB)")
+    gainstep.add_argument("--f0", type=float, default=2.44e9)
+
     whole = command("whole", "mode checks of the whole-circuit run, power-down included, from "
                              "whole.txt and its timeline whole_windows.txt")
     whole.add_argument("--n-rep", type=float, required=True, help="core to replica ratio")
@@ -643,6 +763,13 @@ def parse(argv):
                        help="latest start of the wake burst after EN rises (us)")
     whole.add_argument("--wake-gain-tolerance", type=float, default=0.5,
                        help="gain of the wake burst against the first normal window (dB)")
+    whole.add_argument("--low-step-db", nargs=2, type=float, default=[10.0, 14.0],
+                       metavar=("LEAST", "MOST"),
+                       help="first normal window's gain less the low-gain burst's (dB)")
+    whole.add_argument("--low-settle-tolerance", type=float, default=0.5,
+                       help="the two low-gain bursts' gains against each other (dB)")
+    whole.add_argument("--gain-settle-limit-us", type=float, default=0.2,
+                       help="latest start of the second low-gain burst after GAIN falls (us)")
     whole.add_argument("--temp", type=float, help="Celsius (default: $SIGNOFF_TEMP)")
     whole.add_argument("--vdd", type=float, help="V (default: $SIGNOFF_VDD)")
     whole.add_argument("--f0", type=float, default=2.44e9)
@@ -659,6 +786,7 @@ MEASUREMENTS = {
     "power": measure_power,
     "whole": measure_whole,
     "powerdown": measure_powerdown,
+    "gainstep": measure_gainstep,
 }
 
 
