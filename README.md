@@ -10,7 +10,10 @@ check the gain with one CW tone and a DC meter. A small synchronous block sequen
 test mode. A power-down pin EN turns the whole macro off (the reference, the core, the
 detector and the replica; the logic held in reset) and wakes it within about 0.6 us; the
 off current with the clock stopped and the wake-up time are rows of the sign-off at every
-corner.
+corner. A gain pin GAIN selects low gain for strong signals: the cascode is split, and in
+low gain three quarters of M1's signal current is steered to VDD, a step of about 12 dB
+with M1's bias and the input match unchanged; the step, the low-gain match, noise,
+stability and compression, and the time a gain change takes are rows at every corner.
 
 The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
 `layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
@@ -32,7 +35,8 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 ```
  RF_IN --| CB |-- Lg --+------------ G  +---------------- lna_core ----------------+
- (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, M2 cascode (gate at VDD, damped) |-- D --+-- RF_OUT
+ (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
+                       |                | (split by GAIN: steering in low gain)      |       |
                        +----------------| Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
                                         | M1 replica (1:60) for the test pin         |       +-- VDD
               S -- Ls Q=10 -- VSS       | lna_det: MIM tap > squaring pair > RC      |
@@ -56,6 +60,7 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 | CLK | digital | 32 MHz system clock; normal mode needs no clock |
 | RST_N | digital | low: asynchronous reset to normal mode |
 | EN | digital, 0/VDD | 1: on. 0: power-down (bias reference, core, detector and replica off, TEST high impedance, the logic held in reset); asynchronous, needs no clock |
+| GAIN | digital, 0/VDD | 1: high gain, the specification's rows. 0: low gain, about 12 dB less, for strong signals; asynchronous, needs no clock |
 
 ## Results
 
