@@ -180,7 +180,7 @@ VON on 0 {{vdd}}
 * Ports end in 0.1 ohm, noiseless, behind a 1 F block; 1 H chokes carry the DC
 * through copies of Ls and the tank, so the core sits at its amplifier bias
 XBIAS vdd 0 vdd ib lna_bias
-XCORE vdd 0 g s d ib 0 vdet 0 irep lna_core
+XCORE vdd 0 g s d ib 0 vdet 0 irep vdd lna_core
 RTG g gx {R_TERMINATION} noisy=0
 CTG gx gy 1
 VG gy 0 dc 0 ac 0
@@ -234,7 +234,7 @@ def sweep_deck(head, top, vg0):
 {head}
 VDD vdd 0 {{vdd}}
 XBIAS vdd 0 vdd ib lna_bias
-XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep lna_core
+XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep vdd lna_core
 VG g 0 {vg0:.6g}
 {feeds(top, "")}
 
@@ -253,7 +253,7 @@ def knee_deck(head, top, vg0, vd0):
 {head}
 VDD vdd 0 {{vdd}}
 XBIAS vdd 0 vdd ib lna_bias
-XCORE vdd 0 g sfeed d ib 0 vdet 0 irep lna_core
+XCORE vdd 0 g sfeed d ib 0 vdet 0 irep vdd lna_core
 VG g 0 {vg0:.6g}
 VD d 0 {vd0:.6g}
 {renamed(instance(top, "XLS"), "XFLS", {"S": "sfeed"})}
@@ -285,7 +285,7 @@ def pin_deck(head, top, source):
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
 XBIAS vdd 0 vdd ib lna_bias
-XCORE vdd 0 g sfeed dchoke ib {core_controls} irep lna_core
+XCORE vdd 0 g sfeed dchoke ib {core_controls} irep vdd lna_core
 XMUX vdd 0 vdet irep test {mux_controls} lna_mux
 VT test 0 {REPLICA_FORCE}
 {feeds(top, "")}
@@ -307,7 +307,7 @@ VDD vdd 0 {{vdd}}
 * Supply up throughout; EN low, then up at {edge * 1e6:g} us
 VEN en 0 pwl(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + WAKE_RISE:g} {{vdd}})
 XBIAS vdd 0 en ib lna_bias
-XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep lna_core
+XCORE vdd 0 g sfeed dchoke ib 0 vdet 0 irep vdd lna_core
 * The gate settles through RG into CB, which the top returns to VSS through the source
 {renamed(instance(top, "XCB"), "XWCB", {"N1": "g"})}
 {feeds(top, "")}
@@ -408,7 +408,7 @@ def detector_deck(head, vd0):
 VDD vdd 0 {{vdd}}
 VON on 0 {{vdd}}
 XBIAS vdd 0 vdd ib lna_bias
-XCORE vdd 0 g 0 d ib on vdet 0 irep lna_core
+XCORE vdd 0 g 0 d ib on vdet 0 irep vdd lna_core
 * RF_OUT held at its bias; the tone starts at {DETECTOR_TONE * 1e9:g} ns
 VDRV d 0 sin({vd0:.6g} {DETECTOR_AMPLITUDE} {F0:g} {DETECTOR_TONE:g})
 
@@ -509,12 +509,14 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {{vdd}}
 REN en_drv en 1k
+VGAIN gain_drv 0 {{vdd}}
+RGAIN gain_drv gain 1k
 VS src 0 dc 0 ac 1
 RS src rf_in 50
 CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale
