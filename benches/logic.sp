@@ -135,10 +135,11 @@ AOUT [d_det_en d_rep_en d_sw_det d_sw_rep] [det_en rep_en sw_det sw_rep] pin_out
 .model pin_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 
 * AMPLIFIER MODEL
+* GAIN tied high: the logic does not drive it, and the checks are made in high gain
 VRFS rf_src 0 0
 RRFS rf_src rf_in 50
 CL rf_out 0 150f
-NLNA vdd 0 rf_in rf_out test det_en rep_en sw_det sw_rep en lna_va
+NLNA vdd 0 rf_in rf_out test det_en rep_en sw_det sw_rep en vdd lna_va
 .model lna_va lna_model
 
 * TESTER

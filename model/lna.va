@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN);
+module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN);
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
-    input DET_EN, REP_EN, SW_DET, SW_REP, EN;
-    electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN;
+    input DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
+    electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
     electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc, xb;
 
     // DEFAULTS
@@ -54,6 +54,39 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_out = 195.5e-15;        // D: M2, detector tap, wiring, Rdq's own
     parameter real g_out = 15.6e-6;
 
+    // LOW GAIN: THE CORE WITH GAIN AT VSS, FROM ITS PORT ADMITTANCES AT 2.44 GHZ
+    // Defaults from the model bench's model_parameters.txt at tt on the schematic core
+    // (signoff sim signoff/lna.toml model --corner tt --schematic, commit COMMIT): the drawn
+    // core has no gain step yet. The high-gain defaults above are the extracted core's.
+    // M1 is unchanged, so the source side keeps gm, c_m, gmb and c_mb; M2S steers the
+    // rest of M1's current to VDD. a_dc and a_sig are the shares that still reach D,
+    // read from the block run with GAIN low: a_dc = I_D / I_S (DC), a_sig = Re(gm_D) / gm
+    // (gm_D the G-S to D transconductance of that run). The D-side phase and body
+    // terms and every branch of the core are fitted anew in that run.
+    parameter real a_dc = 0.2490 from [0:1];      // DC share of I_core into D
+    parameter real a_sig = 0.2548 from [0:1];     // signal share of M1's gm into D
+    parameter real c_m_lo = -79.28e-15;       // D-side transconductance's phase
+    parameter real gmb_lo = 1.437e-3;         // D-side body transconductance
+    parameter real c_mb_lo = 6.01e-15;
+    parameter real c_t_lo = 360.7e-15;
+    parameter real g_gs_lo = 0.1636e-3;
+    parameter real c_gd_lo = 1.25e-15;        // G to D through M2A alone
+    parameter real g_gd_lo = 1.73e-6;
+    parameter real v_d0_lo = 1.1904;          // RF_OUT nearer VDD: a quarter of I_core in the load
+    parameter real c_g_lo = 66.8e-15;
+    parameter real g_g_lo = 0.1046e-3;
+    parameter real c_s_lo = 295.9e-15;
+    parameter real g_s_lo = 0.6276e-3;
+    parameter real c_sg_lo = -250.9e-15;
+    parameter real g_sg_lo = -0.5271e-3;
+    parameter real c_ds_lo = -0.18e-15;
+    parameter real g_ds_lo = 34.3e-6;
+    parameter real v_ds0_lo = 1.1882;
+    parameter real c_out_lo = 159.4e-15;      // D with the top's wiring
+    parameter real g_out_lo = 321.5e-6;       // M2A's r_o, its source held by M2S
+    parameter real i_nd2_lo = 1.562e-22 from [0:inf);
+    parameter real i_ng2_lo = 3.08e-24 from [0:inf);
+
     // POWER-DOWN: THE CORE'S BIAS AGAINST EN
     // tau_wake and n_gm from the same command at commit 5f6ee52 (wake.sp, sweep.sp)
     parameter real tau_wake = 0.1749e-6 from (0:inf);    // 63 % of I_core after EN rises
@@ -81,7 +114,10 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
     real vgs, vsb, vdd, en_on, x_b, x_p, k_gm, en_det, en_rep, sw_det, sw_rep, kt4;
-    real x, x0, f0, knee, i_det, w_fol;
+    real x, x0, f0, knee, i_det, w_fol, i_nl;
+    real k_g, a_i, a_g, b_c_m, b_gmb, b_c_mb, b_c_t, b_g_gs, b_c_gd, b_g_gd, b_v_d0;
+    real b_c_g, b_g_g, b_c_s, b_g_s, b_c_sg, b_g_sg, b_c_ds, b_g_ds, b_v_ds0;
+    real b_c_out, b_g_out, b_i_nd2, b_i_ng2;
 
     analog begin
         kt4 = 4 * `P_K * $temperature;
@@ -116,6 +152,36 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         x_p = 0.5 * (x_b + sqrt(x_b * x_b + 1e-12));
         k_gm = pow(x_p, n_gm);
 
+        // GAIN
+        // k_g = 1 in high gain, 0 in low gain. Each branch of the core is the blend
+        // k_g p + (1 - k_g) p_lo of its two fits. M1's current leaves S whole; the
+        // shares a_i (DC) and a_g (signal) of it reach D, and the rest comes from VDD
+        // through M2S. High gain: a_i = a_g = 1 and no current is steered.
+        k_g = 0.5 * (1 + tanh((V(GAIN, VSS) - 0.5 * vdd) / v_ctl));
+        a_i = k_g + (1 - k_g) * a_dc;
+        a_g = k_g + (1 - k_g) * a_sig;
+        b_c_m = k_g * c_m + (1 - k_g) * c_m_lo;
+        b_gmb = k_g * gmb + (1 - k_g) * gmb_lo;
+        b_c_mb = k_g * c_mb + (1 - k_g) * c_mb_lo;
+        b_c_t = k_g * c_t + (1 - k_g) * c_t_lo;
+        b_g_gs = k_g * g_gs + (1 - k_g) * g_gs_lo;
+        b_c_gd = k_g * c_gd + (1 - k_g) * c_gd_lo;
+        b_g_gd = k_g * g_gd + (1 - k_g) * g_gd_lo;
+        b_v_d0 = k_g * v_d0 + (1 - k_g) * v_d0_lo;
+        b_c_g = k_g * c_g + (1 - k_g) * c_g_lo;
+        b_g_g = k_g * g_g + (1 - k_g) * g_g_lo;
+        b_c_s = k_g * c_s + (1 - k_g) * c_s_lo;
+        b_g_s = k_g * g_s + (1 - k_g) * g_s_lo;
+        b_c_sg = k_g * c_sg + (1 - k_g) * c_sg_lo;
+        b_g_sg = k_g * g_sg + (1 - k_g) * g_sg_lo;
+        b_c_ds = k_g * c_ds + (1 - k_g) * c_ds_lo;
+        b_g_ds = k_g * g_ds + (1 - k_g) * g_ds_lo;
+        b_v_ds0 = k_g * v_ds0 + (1 - k_g) * v_ds0_lo;
+        b_c_out = k_g * c_out + (1 - k_g) * c_out_lo;
+        b_g_out = k_g * g_out + (1 - k_g) * g_out_lo;
+        b_i_nd2 = k_g * i_nd2 + (1 - k_g) * i_nd2_lo;
+        b_i_ng2 = k_g * i_ng2 + (1 - k_g) * i_ng2_lo;
+
         // CORE
         // Linear about its operating point, with M1's square and cube on top; vgs and
         // vsb are deviations, since the gate's bias is inside the block. I_core across
@@ -127,36 +193,44 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         vsb = V(s, VSS);
 
         // KNEE
-        // The drain current scales with f(x) = x / (1 + |x|^n)^(1/n), x = V(D, S)/v_knee,
-        // from a DC sweep of the core's drain. Taken relative to the bias point and less
-        // its slope there, since g_ds already carries the small-signal output conductance.
+        // The drain current into D scales with f(x) = x / (1 + |x|^n)^(1/n),
+        // x = V(D, S)/v_knee, from a DC sweep of the core's drain in high gain. Taken
+        // relative to the bias point and less its slope there, since g_ds already carries
+        // the small-signal output conductance.
         x = V(RF_OUT, s) / v_knee;
-        x0 = v_ds0 / v_knee;
+        x0 = b_v_ds0 / v_knee;
         f0 = x0 / pow(1 + pow(x0, n_knee), 1 / n_knee);
         knee = (x / pow(1 + pow(abs(x), n_knee), 1 / n_knee)
                 - pow(1 + pow(x0, n_knee), -1 / n_knee - 1) * (x - x0)) / f0;
         I(vac, VSS) <+ ddt(c_norm * (V(vac, VSS) - vgs));
         I(vac, VSS) <+ c_norm * V(vac, VSS) / tau_nl;
-        I(g, s) <+ g_gs * vgs;
-        I(g, s) <+ ddt(c_t * vgs);
-        I(g, RF_OUT) <+ k_gm * g_gd * (V(g, RF_OUT) + v_d0);
-        I(g, RF_OUT) <+ ddt(c_gd * V(g, RF_OUT));
-        I(g, VSS) <+ g_g * V(g, VSS);
-        I(g, VSS) <+ ddt(c_g * V(g, VSS));
-        I(s, VSS) <+ g_s * vsb;
-        I(s, VSS) <+ ddt(c_s * vsb);
-        I(s, VSS) <+ g_sg * V(g, VSS);
-        I(s, VSS) <+ ddt(c_sg * V(g, VSS));
-        I(RF_OUT, s) <+ knee * (x_b * i_core + k_gm * (gm * vgs - gmb * vsb));
-        I(RF_OUT, s) <+ knee * k_gm * (g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS));
-        I(RF_OUT, s) <+ x_b * g_ds * (V(RF_OUT, s) - v_ds0);
-        I(RF_OUT, s) <+ ddt(k_gm * c_m * vgs);
-        I(RF_OUT, s) <+ -ddt(k_gm * c_mb * vsb);
-        I(RF_OUT, s) <+ ddt(c_ds * V(RF_OUT, s));
-        I(RF_OUT, VDD) <+ g_out * V(RF_OUT, VDD);
-        I(RF_OUT, VDD) <+ ddt(c_out * V(RF_OUT, VDD));
-        I(RF_OUT, s) <+ white_noise(k_gm * i_nd2, "channel");
-        I(g, VSS) <+ white_noise(i_ng2, "gate");
+        i_nl = g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS);
+        I(g, s) <+ b_g_gs * vgs;
+        I(g, s) <+ ddt(b_c_t * vgs);
+        I(g, RF_OUT) <+ k_gm * b_g_gd * (V(g, RF_OUT) + b_v_d0);
+        I(g, RF_OUT) <+ ddt(b_c_gd * V(g, RF_OUT));
+        I(g, VSS) <+ b_g_g * V(g, VSS);
+        I(g, VSS) <+ ddt(b_c_g * V(g, VSS));
+        I(s, VSS) <+ b_g_s * vsb;
+        I(s, VSS) <+ ddt(b_c_s * vsb);
+        I(s, VSS) <+ b_g_sg * V(g, VSS);
+        I(s, VSS) <+ ddt(b_c_sg * V(g, VSS));
+        // Into D: the shares of M1's current
+        I(RF_OUT, s) <+ knee * (a_i * x_b * i_core + k_gm * (a_g * gm * vgs - b_gmb * vsb));
+        I(RF_OUT, s) <+ knee * k_gm * a_g * i_nl;
+        I(RF_OUT, s) <+ x_b * b_g_ds * (V(RF_OUT, s) - b_v_ds0);
+        I(RF_OUT, s) <+ ddt(k_gm * b_c_m * vgs);
+        I(RF_OUT, s) <+ -ddt(k_gm * b_c_mb * vsb);
+        I(RF_OUT, s) <+ ddt(b_c_ds * V(RF_OUT, s));
+        // Steered to VDD through M2S: the rest of M1's current, so S sees it whole
+        I(VDD, s) <+ (1 - a_i) * x_b * i_core + k_gm * ((1 - a_g) * gm * vgs - (gmb - b_gmb) * vsb);
+        I(VDD, s) <+ k_gm * (1 - a_g) * i_nl;
+        I(VDD, s) <+ ddt(k_gm * (c_m - b_c_m) * vgs);
+        I(VDD, s) <+ -ddt(k_gm * (c_mb - b_c_mb) * vsb);
+        I(RF_OUT, VDD) <+ b_g_out * V(RF_OUT, VDD);
+        I(RF_OUT, VDD) <+ ddt(b_c_out * V(RF_OUT, VDD));
+        I(RF_OUT, s) <+ white_noise(k_gm * b_i_nd2, "channel");
+        I(g, VSS) <+ white_noise(b_i_ng2, "gate");
 
         // TANK
         V(VDD, ldm) <+ ddt(l_d * I(VDD, ldm));

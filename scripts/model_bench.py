@@ -12,7 +12,7 @@ import numpy as np
 
 import model_fit
 import rfmeas
-from model_fit import FitError
+from model_fit import FitError, D, G
 from rfmeas import MeasurementError
 
 PROJECT_ROOT = Path(__file__).resolve().parents[1]
@@ -229,6 +229,56 @@ wrdata passives.txt {passive_columns}
 """
 
 
+def low_gain_deck(head, top):
+    drives = []
+    for port in model_fit.PORTS:
+        drives += [f"alter v{port} ac=1", f"ac lin 1 {F0:g} {F0:g}",
+                   f"wrdata y_lo_{port}.txt v(g) v(s) v(d) i(vg) i(vs) i(vd)",
+                   f"alter v{port} ac=0"]
+    noise = []
+    for port in model_fit.PORTS:
+        noise += [f"noise v({port}) vg lin 1 {F0:g} {F0:g}",
+                  f"wrdata noise_lo_{port}.txt onoise_spectrum"]
+    return f"""model blocks: core admittances and noise in low gain
+{head}
+VDD vdd 0 {{vdd}}
+
+* CORE WITH ITS BIAS, GAIN AT VSS
+* As in blocks.sp; VIS meters the current out of S, VID the current into D
+XBIAS vdd 0 vdd ib lna_bias
+XCORE vdd 0 g s d ib 0 vdet 0 irep 0 lna_core
+RTG g gx {R_TERMINATION} noisy=0
+CTG gx gy 1
+VG gy 0 dc 0 ac 0
+RTS s sx {R_TERMINATION} noisy=0
+CTS sx sy 1
+VS sy 0 dc 0 ac 0
+LCS s smeter 1
+VIS smeter sfeed 0
+RTD d dx {R_TERMINATION} noisy=0
+CTD dx dy 1
+VD dy 0 dc 0 ac 0
+LCD dchoke d 1
+{feeds(top, "")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vds0_lo = v(d) - v(s)
+let id_lo = i(vid)
+let is_lo = i(vis)
+echo "vds0_lo = $&vds0_lo"
+echo "vd0_lo = $&v(d)"
+echo "id_lo = $&id_lo"
+echo "is_lo = $&is_lo"
+{chr(10).join(drives)}
+{chr(10).join(noise)}
+.endc
+.end
+"""
+
+
 def sweep_deck(head, top, vg0):
     return f"""model blocks: drain current against M1's gate voltage
 {head}
@@ -400,6 +450,34 @@ def fit_blocks(folder):
     return core, noise, passives, bias, cubic, knee, n_gm, values
 
 
+def fit_low_gain(folder, core, icore):
+    """The low-gain branches, shares and noise from low_gain_deck's run."""
+    values = model_fit.read_values(folder / "low_gain.log",
+                                   ["vds0_lo", "vd0_lo", "id_lo", "is_lo"])
+    voltages = np.zeros((3, 3), dtype=complex)
+    currents = np.zeros((3, 3), dtype=complex)
+    for column, port in enumerate(model_fit.PORTS):
+        phasors = model_fit.complex_at(folder / f"y_lo_{port}.txt",
+                                       ["v(g)", "v(s)", "v(d)", "i(vg)", "i(vs)", "i(vd)"], F0)
+        voltages[:, column] = [phasors[f"v({p})"] for p in model_fit.PORTS]
+        currents[:, column] = [-phasors[f"i(v{p})"] for p in model_fit.PORTS]
+    admittance = model_fit.admittance_matrix(voltages, currents)
+    low, share = model_fit.steered_core_parameters(admittance, core, OMEGA)
+    noise_voltage = []
+    for port in model_fit.PORTS:
+        table = rfmeas.read_wrdata(folder / f"noise_lo_{port}.txt")
+        noise_voltage.append(float(abs(rfmeas.value_at(
+            table.scale, table.column("onoise_spectrum"), F0, f"noise_lo_{port}.txt"))))
+    noise = model_fit.short_circuit_noise(admittance, R_TERMINATION, noise_voltage)
+    a_dc = model_fit.dc_share(values["id_lo"], values["is_lo"])
+    low.update({"a_sig": share, "a_dc": a_dc, "v_ds0_lo": values["vds0_lo"],
+                "v_d0_lo": values["vd0_lo"], "i_nd2_lo": noise[D], "i_ng2_lo": noise[G]})
+    note(f"low gain: {100 * share:.2f} % of gm and {100 * a_dc:.2f} % of the DC reach D; "
+         f"the current out of S is {values['is_lo'] * 1e3:.4g} mA against "
+         f"{icore * 1e3:.4g} mA into D in high gain")
+    return low
+
+
 def detector_deck(head, vd0):
     period = 1 / F0
     end = DETECTOR_ON[1]
@@ -449,7 +527,15 @@ RS src rf_in {R_SOURCE:g} noisy=0
 CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
-N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd lna_fit
+N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd vdd lna_fit
+
+* LOW GAIN, a copy with GAIN at VSS
+VSL srcl 0 dc 0 ac 1
+RSL srcl rf_inl {R_SOURCE:g} noisy=0
+CLL rf_outl 0 150f
+RTESTL testl 0 1meg
+CTESTL testl 0 2p
+N3 vdd 0 rf_inl rf_outl testl 0 0 0 0 vdd 0 lna_fit
 
 * TWO TONES, a copy of the amplifier
 VT1 emf1 0 sin(0 {amplitude:.6g} {TWO_TONES[0]:g})
@@ -457,14 +543,14 @@ VT2 emf2 emf1 sin(0 {amplitude:.6g} {TWO_TONES[1]:g})
 RS2 emf2 rf_in2 {R_SOURCE:g}
 CL2 rf_out2 0 150f
 RTEST2 test2 0 1meg
-N2 vdd 0 rf_in2 rf_out2 test2 0 0 0 0 vdd lna_fit
+N2 vdd 0 rf_in2 rf_out2 test2 0 0 0 0 vdd vdd lna_fit
 
 .control
 pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
 ac lin 81 2.36e9 2.52e9
-wrdata model_ac.txt v(rf_in) v(rf_out)
+wrdata model_ac.txt v(rf_in) v(rf_out) v(rf_inl) v(rf_outl)
 noise v(rf_out) vs lin 1 {F0:g} {F0:g}
 wrdata model_noise.txt onoise_spectrum
 tran 5p {IIP3_WINDOW[1]:g} 0 5p
@@ -488,7 +574,17 @@ def model_figures(folder):
     tones = rfmeas.tone_phasors(tran.scale, tran.column("v(rf_out2)"),
                                 list(TWO_TONES) + list(IM3), *IIP3_WINDOW)
     iip3 = rfmeas.iip3_dbm(TONE_DBM, *tones)[0]
-    return gain, nf, s11, iip3
+    low = ac_figures(ac, "v(rf_inl)", "v(rf_outl)", "model low gain")
+    return gain, nf, s11, iip3, low
+
+
+def ac_figures(ac, input_column, output_column, what):
+    """Gain at 2.44 GHz and worst S11 in the band of one .ac run (source EMF 1 V)."""
+    rf_in, rf_out = ac.column(input_column), ac.column(output_column)
+    gain = 20 * math.log10(abs(rfmeas.value_at(ac.scale, rf_out / rf_in, F0, what)))
+    s11_db = 20 * np.log10(np.abs(2 * rf_in - 1))
+    s11 = -rfmeas.minimum_in_band(ac.scale, -s11_db, *BAND)[0]
+    return gain, s11
 
 
 # (d) THE TRANSISTOR AMPLIFIER
@@ -523,6 +619,10 @@ set wr_singlescale
 set wr_vecnames
 ac lin 81 2.36e9 2.52e9
 wrdata amp_ac.txt v(rf_in) v(rf_out)
+* LOW GAIN: the operating point is solved again with GAIN at VSS
+alter vgain dc = 0
+ac lin 81 2.36e9 2.52e9
+wrdata amp_ac_lo.txt v(rf_in) v(rf_out)
 .endc
 .end
 """
@@ -534,7 +634,9 @@ def amplifier_figures(folder):
     gain = 20 * math.log10(abs(rfmeas.value_at(ac.scale, rf_out / rf_in, F0, "amplifier gain")))
     s11_db = 20 * np.log10(np.abs(2 * rf_in - 1))
     s11 = -rfmeas.minimum_in_band(ac.scale, -s11_db, *BAND)[0]
-    return gain, s11
+    low = ac_figures(rfmeas.read_wrdata(folder / "amp_ac_lo.txt", min_points=3),
+                     "v(rf_in)", "v(rf_out)", "amplifier low gain")
+    return gain, s11, low
 
 
 def compile_model(folder):
@@ -575,12 +677,14 @@ def main():
     for source in PIN_SOURCES:
         run_ngspice(folder, f"{source}.sp", pin_deck(head, top, source))
     run_ngspice(folder, "wake.sp", wake_deck(head, top))
+    run_ngspice(folder, "low_gain.sp", low_gain_deck(head, top))
     core, noise, passives, bias, cubic, knee, n_gm, values = fit_blocks(folder)
+    low = fit_low_gain(folder, core, values["icore"])
     tau_wake = fit_wake(folder, values["icore"])
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])
     parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic,
-                                            knee, {"tau_wake": tau_wake, "n_gm": n_gm})
+                                            knee, {"tau_wake": tau_wake, "n_gm": n_gm}, low)
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in sorted(parameters.items())))
 
@@ -589,18 +693,24 @@ def main():
     deck = model_deck(osdi, parameters, float(environment["SIGNOFF_VDD"]),
                       float(environment["SIGNOFF_TEMP"]))
     run_ngspice(folder, "model.sp", deck)
-    gain, nf, s11, iip3 = model_figures(folder)
-    equations = 20 * math.log10(abs(model_fit.linear_gain(parameters, F0)[0]))
-    if abs(gain - equations) > EQUATION_TOLERANCE:
-        raise BenchError(f"the compiled model gives {gain:.3f} dB where its equations give "
-                         f"{equations:.3f} dB: OpenVAF or ngspice lost a term")
+    gain, nf, s11, iip3, (gain_lo, s11_lo) = model_figures(folder)
+    for control, compiled in ((1.0, gain), (0.0, gain_lo)):
+        equations = 20 * math.log10(abs(model_fit.linear_gain(parameters, F0,
+                                                              control=control)[0]))
+        if abs(compiled - equations) > EQUATION_TOLERANCE:
+            raise BenchError(f"the compiled model gives {compiled:.3f} dB where its equations "
+                             f"give {equations:.3f} dB ({'high' if control else 'low'} gain): "
+                             "OpenVAF or ngspice lost a term")
 
     # (d) the transistors
     run_ngspice(folder, "amplifier.sp", amplifier_deck(head, top))
-    gain_transistor, s11_transistor = amplifier_figures(folder)
+    gain_transistor, s11_transistor, (gain_lo_transistor, s11_lo_transistor) = \
+        amplifier_figures(folder)
     note(f"transistors: gain {gain_transistor:.3f} dB, S11 {s11_transistor:.2f} dB; "
          f"model: gain {gain:.3f} dB, S11 {s11:.2f} dB, NF {nf:.2f} dB, IIP3 {iip3:.1f} dBm "
          "(two-tone model transient)")
+    note(f"low gain: transistors: gain {gain_lo_transistor:.3f} dB, S11 "
+         f"{s11_lo_transistor:.2f} dB; model: gain {gain_lo:.3f} dB, S11 {s11_lo:.2f} dB")
     note(f"run time {time.monotonic() - started:.0f} s")
 
     figure("gain_error_db", abs(gain - gain_transistor))
@@ -609,6 +719,10 @@ def main():
     figure("s11_db", s11)
     figure("iip3_dbm", iip3)
     figure("wake_tau_us", 1e6 * tau_wake)
+    figure("gain_lo_error_db", abs(gain_lo - gain_lo_transistor))
+    figure("gain_lo_db", gain_lo)
+    figure("gain_lo_transistor_db", gain_lo_transistor)
+    figure("s11_lo_db", s11_lo)
 
 
 if __name__ == "__main__":

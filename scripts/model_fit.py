@@ -115,6 +115,90 @@ def core_parameters(admittance, omega):
     return parameters, residual
 
 
+# LOW GAIN
+
+# The branches of the core that are fitted again with GAIN low; each has a '_lo' twin
+LOW_GAIN_BRANCHES = ("c_m", "gmb", "c_mb", "g_gs", "c_t", "g_gd", "c_gd", "g_g", "c_g",
+                     "g_s", "c_s", "g_sg", "c_sg", "g_ds", "c_ds", "g_out", "c_out")
+
+
+def steered_core_parameters(admittance, high, omega):
+    """The core's branches in low gain from its Y matrix (G, S, D) with GAIN low.
+
+    M1 is biased as in high gain, so its transconductances gm + jw c_m and
+    gmb + jw c_mb (from the high-gain fit, 'high') still act at S. Only a share of that
+    current reaches D; the rest is steered to VDD, which is ground for the ports. The
+    share a_sig = Re(gm_D) / gm, where gm_D = Y_DG - Y_GD is the G-S to D
+    transconductance of this run, and the D side's phase and body terms are c_m_lo and
+    gmb_lo + jw c_mb_lo. The passive branches are found as in core_parameters. Returns
+    the '_lo' parameters and a_sig.
+    """
+    y = np.asarray(admittance, dtype=complex)
+    if y.shape != (3, 3) or not np.all(np.isfinite(y)):
+        raise FitError("the core's Y matrix is not a finite 3 x 3 matrix")
+    if not omega > 0:
+        raise FitError("frequency must be positive")
+    for name in ("gm", "c_m", "gmb", "c_mb"):
+        if not math.isfinite(high.get(name, math.nan)):
+            raise FitError(f"the high-gain fit has no finite {name}")
+    if not high["gm"] > 0:
+        raise FitError("the high-gain transconductance is not positive")
+    gm = high["gm"] + 1j * omega * high["c_m"]
+    gmb = high["gmb"] + 1j * omega * high["c_mb"]
+    y_gd = -y[G, D]
+    y_gs = -y[G, S]
+    y_g0 = y[G].sum()
+    y_ds = -y[S, D]
+    gm_d = y[D, G] - y[G, D]
+    gmb_d = -y[D, S] - gm_d - y_ds
+    y_d0 = y[D, D] - y_ds - y_gd
+    y_sg = y[S, G] + y_gs + gm
+    y_s0 = y[S, S] - (y_gs + y_ds + gm + gmb)
+    share = gm_d.real / high["gm"]
+    if not 0 < share <= 1:
+        raise FitError(f"the share of gm that reaches D in low gain is {share:.3g}, "
+                       "outside (0, 1]")
+    low = {
+        "c_m": gm_d.imag / omega, "gmb": gmb_d.real, "c_mb": gmb_d.imag / omega,
+        "g_gs": y_gs.real, "c_t": y_gs.imag / omega,
+        "g_gd": y_gd.real, "c_gd": y_gd.imag / omega,
+        "g_g": y_g0.real, "c_g": y_g0.imag / omega,
+        "g_s": y_s0.real, "c_s": y_s0.imag / omega,
+        "g_sg": y_sg.real, "c_sg": y_sg.imag / omega,
+        "g_ds": y_ds.real, "c_ds": y_ds.imag / omega,
+        "g_out": y_d0.real, "c_out": y_d0.imag / omega,
+    }
+    return {f"{name}_lo": value for name, value in low.items()}, share
+
+
+def dc_share(drain, source):
+    """The share of the DC current out of S that reaches D (both in A, positive)."""
+    if not (math.isfinite(drain) and math.isfinite(source)):
+        raise FitError("the DC currents are not finite")
+    if not (drain > 0 and source > 0):
+        raise FitError(f"the DC currents into D ({drain:g} A) and out of S ({source:g} A) "
+                       "must be positive")
+    share = drain / source
+    if share > 1 + 1e-3:
+        raise FitError(f"D takes {share:.4g} of the current out of S: more than all of it")
+    return min(share, 1.0)
+
+
+def blended(parameters, control):
+    """The core's branches at a gain control k_g from 1 (high gain) to 0 (low gain), as
+    model/lna.va blends them; the D side's gm is a_g gm with a_g = k_g + (1 - k_g) a_sig."""
+    if not 0 <= control <= 1:
+        raise FitError(f"gain control {control:g} outside [0, 1]")
+    p = dict(parameters)
+    if control == 1:
+        p["a_g"] = 1.0
+        return p
+    for name in LOW_GAIN_BRANCHES:
+        p[name] = control * parameters[name] + (1 - control) * parameters[f"{name}_lo"]
+    p["a_g"] = control + (1 - control) * parameters["a_sig"]
+    return p
+
+
 def short_circuit_noise(admittance, termination, voltage_noise):
     """Noise current densities (A^2/Hz) at the ports from the noise voltages (V/rtHz)
     that .noise reads with each port ended in a small noiseless termination (ohm)."""
@@ -344,10 +428,12 @@ def gm_exponent(voltage, current, centre, half_width):
 
 # MODEL EQUATIONS
 
-def linear_gain(parameters, frequency, load=150e-15, source=50.0):
+def linear_gain(parameters, frequency, load=150e-15, source=50.0, control=1.0):
     """V(RF_OUT)/V(RF_IN) and V(RF_IN) per volt of source EMF, from the model's
-    small-signal equations (nodal analysis); a check on the compiled model."""
-    p = parameters
+    small-signal equations (nodal analysis) at gain control k_g = control (1 high gain,
+    0 low gain); a check on the compiled model."""
+    p = blended(parameters, control)
+    high = parameters
     omega = 2 * math.pi * frequency
     rf_in, nb, n1, lgm, g, s, d = range(7)
     matrix = np.zeros((7, 7), dtype=complex)
@@ -376,10 +462,14 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0):
     branch(g, None, p["g_g"] + jw(p["c_g"]))
     branch(s, None, p["g_s"] + jw(p["c_s"]))
     branch(d, None, p["g_out"] + jw(p["c_out"]))
-    gm = p["gm"] + jw(p["c_m"])
-    gmb = p["gmb"] + jw(p["c_mb"])
-    matrix[d, g] += gm
-    matrix[d, s] -= gm + gmb
+    # M1's whole current leaves S; the D side takes the share a_g of gm, and its own
+    # phase and body terms; the rest comes from VDD (ground here)
+    gm = high["gm"] + jw(high["c_m"])
+    gmb = high["gmb"] + jw(high["c_mb"])
+    gm_d = p["a_g"] * high["gm"] + jw(p["c_m"])
+    gmb_d = p["gmb"] + jw(p["c_mb"])
+    matrix[d, g] += gm_d
+    matrix[d, s] -= gm_d + gmb_d
     matrix[s, g] -= gm - p["g_sg"] - jw(p["c_sg"])
     matrix[s, s] += gm + gmb
     excitation = np.zeros(7, dtype=complex)
@@ -390,8 +480,10 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0):
 
 # MODEL PARAMETERS
 
-def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake):
-    """The .va parameters from the fitted pieces; core and passives in SI units."""
+def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake, low=None):
+    """The .va parameters from the fitted pieces; core and passives in SI units. low, if
+    given, holds the low-gain fit: the '_lo' branches of steered_core_parameters with
+    a_sig, a_dc, v_ds0_lo, v_d0_lo, i_nd2_lo and i_ng2_lo."""
     parameters = dict(core)
     parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
     parameters.update({
@@ -411,6 +503,16 @@ def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake):
         "k_det": detector["k_det"], "v_off": detector["v_off"],
         "r_out": detector["r_out"], "c_f": detector["tau_det"] / detector["r_out"],
     })
+    if low is not None:
+        wanted = [f"{name}_lo" for name in LOW_GAIN_BRANCHES] + [
+            "a_sig", "a_dc", "v_ds0_lo", "v_d0_lo", "i_nd2_lo", "i_ng2_lo"]
+        missing = [name for name in wanted if name not in low]
+        if missing:
+            raise FitError(f"the low-gain fit has no {', '.join(missing)}")
+        for name in wanted:
+            parameters[name] = low[name]
+        # the top level's wiring at RF_OUT is the same in both modes
+        parameters["c_out_lo"] = low["c_out_lo"] + passives["c_out_extra"]
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise FitError(f"model parameter {name} is {value}")

@@ -70,7 +70,7 @@ def small_signal(folder, osdi):
 RS src rf_in 50 noisy=0
 CL rf_out 0 150f
 RT test 0 1meg
-N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd lna_typ"""
+N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd vdd lna_typ"""
     control = """ac lin 181 2.0e9 2.9e9
 wrdata ac.txt v(rf_in) v(rf_out)
 noise v(rf_out) vs lin 181 2.0e9 2.9e9
@@ -104,7 +104,7 @@ def tone_runs(folder, osdi, name, powers, frequencies):
         lines.append(f"RS{index} {previous} in{index} 50")
         lines.append(f"CL{index} out{index} 0 150f")
         lines.append(f"RT{index} t{index} 0 1meg")
-        lines.append(f"N{index} vdd 0 in{index} out{index} t{index} 0 0 0 0 vdd lna_typ")
+        lines.append(f"N{index} vdd 0 in{index} out{index} t{index} 0 0 0 0 vdd vdd lna_typ")
         saves.append(f"v(out{index})")
     control = f"""save {' '.join(saves)}
 tran 5p {WINDOW[1]:g} 0 5p
@@ -154,7 +154,7 @@ def detector(folder, osdi):
                   f"CL{index} out{index} 0 150f",
                   f"RT{index} t{index} 0 1meg",
                   f"CT{index} t{index} 0 2p",
-                  f"N{index} vdd 0 in{index} out{index} t{index} vdd 0 vdd 0 vdd lna_typ"]
+                  f"N{index} vdd 0 in{index} out{index} t{index} vdd 0 vdd 0 vdd vdd lna_typ"]
         saves += [f"v(in{index})", f"v(out{index})", f"v(t{index})"]
     control = f"""save {' '.join(saves)}
 tran 10p {DETECTOR_ON[1]:g} 0 10p

@@ -72,6 +72,84 @@ def test_core_parameters_see_a_factor_of_two_and_a_sign():
     assert parameters["c_m"] == pytest.approx(340e-15, rel=1e-9, abs=0)
 
 
+# LOW GAIN: a typed-in low-gain core; M1's gm and gmb act at S, the share a_sig of gm
+# and the D side's own phase and body terms at D
+LOW = {"c_m_lo": -80e-15, "gmb_lo": 1.4e-3, "c_mb_lo": 6e-15, "g_gs_lo": 0.16e-3,
+       "c_t_lo": 360e-15, "g_gd_lo": 2e-6, "c_gd_lo": 1.2e-15, "g_g_lo": 0.1e-3,
+       "c_g_lo": 67e-15, "g_s_lo": 0.63e-3, "c_s_lo": 296e-15, "g_sg_lo": -0.53e-3,
+       "c_sg_lo": -250e-15, "g_ds_lo": 34e-6, "c_ds_lo": -0.2e-15, "g_out_lo": 0.32e-3,
+       "c_out_lo": 160e-15}
+SHARE = 0.255
+
+
+def steered_matrix(core, low, share):
+    """Y of the model's core in low gain (ports G, S, D against ground), by nodal stamps."""
+    passive = {name: low[f"{name}_lo"] for name in
+               ("g_gs", "c_t", "g_gd", "c_gd", "g_g", "c_g", "g_s", "c_s", "g_sg", "c_sg",
+                "g_ds", "c_ds", "g_out", "c_out")}
+    y = core_matrix(dict(core, **passive, gm=0.0, c_m=0.0, gmb=0.0, c_mb=0.0))
+    g, s, d = range(3)
+    gm = branch(core["gm"], core["c_m"])
+    gmb = branch(core["gmb"], core["c_mb"])
+    gm_d = branch(share * core["gm"], low["c_m_lo"])
+    gmb_d = branch(low["gmb_lo"], low["c_mb_lo"])
+    # into D: the share; out of S: M1's whole current (the rest comes from VDD)
+    y[d, g] += gm_d
+    y[d, s] -= gm_d + gmb_d
+    y[s, g] -= gm
+    y[s, s] += gm + gmb
+    return y
+
+
+def test_steered_core_parameters_come_back():
+    low, share = model_fit.steered_core_parameters(steered_matrix(CORE, LOW, SHARE), CORE, OMEGA)
+    assert share == pytest.approx(SHARE, rel=1e-9, abs=0)
+    assert set(low) == set(LOW)
+    for name, value in LOW.items():
+        assert low[name] == pytest.approx(value, rel=1e-9, abs=1e-21), name
+
+
+def test_steered_core_in_high_gain_is_the_core():
+    # with no current steered the low-gain fit is the high-gain one, share 1
+    low, share = model_fit.steered_core_parameters(core_matrix(CORE), CORE, OMEGA)
+    assert share == pytest.approx(1.0, rel=1e-12, abs=0)
+    for name in model_fit.LOW_GAIN_BRANCHES:
+        assert low[f"{name}_lo"] == pytest.approx(CORE[name], rel=1e-9, abs=1e-21), name
+
+
+def test_steered_core_that_cannot_be_fails():
+    with pytest.raises(FitError):   # more gm at D than M1 has
+        model_fit.steered_core_parameters(steered_matrix(CORE, LOW, 1.5), CORE, OMEGA)
+    with pytest.raises(FitError):   # none, or the wrong sign
+        model_fit.steered_core_parameters(steered_matrix(CORE, LOW, -0.1), CORE, OMEGA)
+    with pytest.raises(FitError):
+        model_fit.steered_core_parameters(steered_matrix(CORE, LOW, SHARE),
+                                          dict(CORE, gm=float("nan")), OMEGA)
+    with pytest.raises(FitError):
+        model_fit.steered_core_parameters(np.eye(2), CORE, OMEGA)
+
+
+def test_dc_share():
+    assert model_fit.dc_share(0.8e-3, 3.2e-3) == pytest.approx(0.25, rel=1e-12, abs=0)
+    assert model_fit.dc_share(3.2001e-3, 3.2e-3) == 1.0   # rounding above 1 is held at 1
+    for drain, source in ((4e-3, 3.2e-3), (-1e-3, 3.2e-3), (1e-3, 0.0), (float("nan"), 1e-3)):
+        with pytest.raises(FitError):
+            model_fit.dc_share(drain, source)
+
+
+def test_blended_branches():
+    parameters = dict(CORE, **LOW, a_sig=SHARE)
+    assert model_fit.blended(parameters, 1.0)["c_t"] == CORE["c_t"]
+    low = model_fit.blended(parameters, 0.0)
+    assert low["c_t"] == LOW["c_t_lo"] and low["a_g"] == SHARE
+    half = model_fit.blended(parameters, 0.5)
+    assert half["g_out"] == pytest.approx(0.5 * (CORE["g_out"] + LOW["g_out_lo"]), rel=1e-12)
+    assert half["a_g"] == pytest.approx(0.5 * (1 + SHARE), rel=1e-12)
+    assert half["gm"] == CORE["gm"]     # M1's own gm is not blended
+    with pytest.raises(FitError):
+        model_fit.blended(parameters, 1.5)
+
+
 def test_admittance_matrix_from_three_drives():
     y = core_matrix(CORE)
     generator = np.random.default_rng(3)
@@ -348,6 +426,21 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     assert parameters["v_knee"] == 0.12 and parameters["n_knee"] == 1.1
     assert parameters["tau_wake"] == 0.2e-6
     assert parameters["n_gm"] == 0.66
+    assert "a_sig" not in parameters
+    low = dict(LOW, a_sig=SHARE, a_dc=0.25, v_ds0_lo=1.19, v_d0_lo=1.19, i_nd2_lo=1.5e-22,
+               i_ng2_lo=1e-24)
+    both = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias, detector,
+                                      (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                      {"tau_wake": 0.2e-6, "n_gm": 0.66}, low)
+    # the top's wiring at RF_OUT is added in both modes
+    assert both["c_out_lo"] == pytest.approx(190e-15, rel=1e-12, abs=0)
+    assert both["a_sig"] == SHARE and both["a_dc"] == 0.25 and both["i_nd2_lo"] == 1.5e-22
+    assert both["c_t_lo"] == LOW["c_t_lo"] and both["c_t"] == CORE["c_t"]
+    with pytest.raises(FitError):
+        model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias, detector,
+                                   (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                   {"tau_wake": 0.2e-6, "n_gm": 0.66},
+                                   {k: v for k, v in low.items() if k != "a_dc"})
     with pytest.raises(FitError):
         model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
                                    detector, (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
@@ -375,12 +468,25 @@ def test_linear_gain_of_a_matched_stage():
     assert abs(halved) == pytest.approx(expected / 2, rel=1e-4, abs=0)
 
 
+def test_linear_gain_of_a_matched_stage_in_low_gain():
+    # a quarter of gm reaches the load and nothing else changes: the gain falls by
+    # 20 log 4 and the input match stays
+    resonance = 1 / (2 * math.pi * math.sqrt((9.0e-9 + 0.5e-9) * 400e-15))
+    low = {f"{name}_lo": MATCHED[name] for name in model_fit.LOW_GAIN_BRANCHES}
+    parameters = dict(MATCHED, **low, a_sig=0.25)
+    high, pin_high = model_fit.linear_gain(parameters, resonance, load=0.0)
+    gain, pin = model_fit.linear_gain(parameters, resonance, load=0.0, control=0.0)
+    assert abs(pin) == pytest.approx(abs(pin_high), rel=1e-9, abs=0)
+    assert 20 * math.log10(abs(high / gain)) == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
 def test_compiled_model_follows_its_equations(tmp_path):
     # OpenVAF once dropped a second ddt() of a node within one statement; every
     # term of the compiled model is checked here against linear_gain
     parameters = dict(CORE, c_pin=30e-15, c_b=4e-12, r_b=0.05, c_n1=20e-15, l_g=9.5e-9,
                       r_lg=14.6, l_s=0.45e-9, r_ls=0.69, l_d=9e-9, r_ld=13.8, r_dq=99.0,
-                      i_core=3.2e-3, v_ds0=1.16, v_d0=1.16)
+                      i_core=3.2e-3, v_ds0=1.16, v_d0=1.16, **LOW, a_sig=SHARE, a_dc=0.25,
+                      v_ds0_lo=1.19, v_d0_lo=1.19)
     osdi = tmp_path / "lna.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/lna.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
@@ -392,13 +498,18 @@ VS src 0 dc 0 ac 1
 RS src rf_in 50
 CL rf_out 0 150f
 RT test 0 1meg
-N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd fit
+N1 vdd 0 rf_in rf_out test 0 0 0 0 vdd vdd fit
+VSL srcl 0 dc 0 ac 1
+RSL srcl rf_inl 50
+CLL rf_outl 0 150f
+RTL testl 0 1meg
+NL vdd 0 rf_inl rf_outl testl 0 0 0 0 vdd 0 fit
 .control
 pre_osdi {osdi}
 set wr_singlescale
 set wr_vecnames
 ac lin 3 2.40e9 2.48e9
-wrdata check.txt v(rf_in) v(rf_out)
+wrdata check.txt v(rf_in) v(rf_out) v(rf_inl) v(rf_outl)
 .endc
 .end
 """)
@@ -409,6 +520,11 @@ wrdata check.txt v(rf_in) v(rf_out)
     for frequency, pin, out in zip(table.scale, table.column("v(rf_in)"),
                                    table.column("v(rf_out)")):
         gain, expected_pin = model_fit.linear_gain(parameters, frequency)
+        assert out / pin == pytest.approx(gain, rel=1e-4)
+        assert pin == pytest.approx(expected_pin, rel=1e-4)
+    for frequency, pin, out in zip(table.scale, table.column("v(rf_inl)"),
+                                   table.column("v(rf_outl)")):
+        gain, expected_pin = model_fit.linear_gain(parameters, frequency, control=0.0)
         assert out / pin == pytest.approx(gain, rel=1e-4)
         assert pin == pytest.approx(expected_pin, rel=1e-4)
 
@@ -427,7 +543,7 @@ VS{name} src_{name} 0 dc 0 ac 1
 RS{name} src_{name} in_{name} 50
 CL{name} out_{name} 0 150f
 VT{name} test_{name} 0 0.3
-N{name} vdd_{name} 0 in_{name} out_{name} test_{name} 0 vdd 0 vdd {en} fit""")
+N{name} vdd_{name} 0 in_{name} out_{name} test_{name} 0 vdd 0 vdd {en} vdd fit""")
     (tmp_path / "wake.sp").write_text(f"""compiled model against EN
 .model fit lna_model tau_wake={tau:g} n_gm=0.66
 VDD vdd 0 1.2
