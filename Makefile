@@ -97,6 +97,16 @@ model-records:
 	$(PYTHON) scripts/model_records.py --out build/records
 	echo "make model-records (model/lna.va at its typical defaults) at commit $$(git rev-parse --short HEAD)" > build/records/model_run.txt
 
+# MODEL P1DB: input P1dB in both gain modes at the four locked corners from the model's
+# power sweeps with each corner's fit, checked against transistor tone points at tt and
+# ss_hot (records/model_p1db*.csv, doc/plots/compression.png). The drawn core has no
+# gain step yet, so fits and points come from the schematic core: P1DB_CORE= once it has
+.PHONY: model-p1db
+P1DB_CORE ?= --schematic
+
+model-p1db: build/lna_ctrl.sp build/gds/lna_core.gds
+	$(PYTHON) scripts/model_p1db.py --jobs $(RECORDS_JOBS) $(P1DB_CORE)
+
 # RECORDS AND DATASHEET
 # Transistor records outside CI (frequency sweep at the four corners, tone-level points
 # at typical) and the model's, then the datasheet's plots. The datasheet's tables need a
@@ -105,7 +115,7 @@ RECORDS_JOBS ?= 2
 SIGNOFF_DIR ?= build/signoff/lna
 
 .PHONY: records datasheet
-records: build/lna_ctrl.sp build/gds/lna_core.gds model-records
+records: build/lna_ctrl.sp build/gds/lna_core.gds model-records model-p1db
 	$(PYTHON) scripts/records.py sweep --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels tone --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels twotone --jobs $(RECORDS_JOBS)

@@ -56,7 +56,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
 
     // LOW GAIN: THE CORE WITH GAIN AT VSS, FROM ITS PORT ADMITTANCES AT 2.44 GHZ
     // Defaults from the model bench's model_parameters.txt at tt on the schematic core
-    // (signoff sim signoff/lna.toml model --corner tt --schematic, commit COMMIT): the drawn
+    // (signoff sim signoff/lna.toml model --corner tt --schematic, commit cdf9dbb): the drawn
     // core has no gain step yet. The high-gain defaults above are the extracted core's.
     // M1 is unchanged, so the source side keeps gm, c_m, gmb and c_mb; M2S steers the
     // rest of M1's current to VDD. a_dc and a_sig are the shares that still reach D,

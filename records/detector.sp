@@ -17,6 +17,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+* GAIN high
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * TONE
 * EMF amplitude emf = sqrt(8 R_s P) for an available power P, on from 0.55 us
@@ -32,7 +35,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale

@@ -14,6 +14,9 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+* GAIN high
+VGAIN gain_drv 0 {vdd}
+RGAIN gain_drv gain 1k
 
 * PORTS
 * Noiseless source resistor, as in the noise bench
@@ -23,7 +26,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 * rfeed: resistance added in series between Lg and the core's G port, to price the
 * drawn G feed that the C-only extraction does not see (signoff sim ... --at rfeed=R);

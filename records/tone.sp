@@ -1,6 +1,8 @@
 LNA gain of one tone at 2.44 GHz against its power
 .include ../design/lna.sp
 .param emf=20m
+* GAIN at gain x VDD: 1 high gain, 0 low gain
+.param gain=1
 
 * SUPPLY AND CONTROL
 * Normal mode: RST_N low, clock and test inputs at rest
@@ -15,6 +17,8 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
+VGAIN gain_drv 0 {gain*vdd}
+RGAIN gain_drv gain 1k
 
 * TONE
 * EMF amplitude emf = sqrt(8 R_s P) for an available power P
@@ -24,7 +28,7 @@ CL rf_out 0 150f
 RTEST test 0 1meg
 CTEST test 0 2p
 
-XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en lna
+XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
 set wr_singlescale

@@ -719,6 +719,7 @@ def main():
     figure("s11_db", s11)
     figure("iip3_dbm", iip3)
     figure("wake_tau_us", 1e6 * tau_wake)
+    figure("gain_transistor_db", gain_transistor)
     figure("gain_lo_error_db", abs(gain_lo - gain_lo_transistor))
     figure("gain_lo_db", gain_lo)
     figure("gain_lo_transistor_db", gain_lo_transistor)

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Records outside CI: the model's input P1dB in both gain modes at the locked corners.
+
+The model runs with the parameters that the model bench fits at each corner (its
+model_parameters.txt). One transient holds a copy of the model a power and mode; the
+gain at a power is V(RF_OUT)/V(RF_IN) of the 2.44 GHz tone, and its change is read
+against the model's .ac gain of the same mode. Transistor points (records/tone.sp, one
+run a power and mode) are read against the transistors' .ac gain, which the model bench
+prints at the same corner.
+"""
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+import rfmeas
+from rfmeas import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = Path("build/records")
+CONFIG = "records/lna_records.toml"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+MODES = {"high": 1, "low": 0}          # GAIN at this multiple of VDD
+F0 = 2.44e9
+R_SOURCE = 50.0
+POWERS = np.arange(-40.0, 5.0, 1.0)    # available dBm
+SETTLE = 20e-9                         # the input network before the gain window
+WINDOW = (SETTLE, SETTLE + 100 / F0)
+# Transistor points: a few powers at two corners, both modes
+POINT_CORNERS = ["tt", "ss_hot"]
+POINT_POWERS = [-20.0, -10.0, -5.0]
+TABLE = ROOT / "records/model_p1db.csv"
+POINTS_TABLE = ROOT / "records/model_p1db_points.csv"
+PLOT = ROOT / "doc/plots/compression.png"
+
+
+def emf(power_dbm):
+    """Peak EMF behind 50 ohm for an available power."""
+    return math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (power_dbm / 10))
+
+
+# MEASUREMENT
+
+def p1db_dbm(powers, change_db):
+    """The input power where the gain change from small signal first falls to -1 dB,
+    by linear interpolation between the sweep's points; None if it never does."""
+    powers = np.asarray(powers, dtype=float)
+    change = np.asarray(change_db, dtype=float)
+    if powers.shape != change.shape or powers.ndim != 1 or len(powers) < 2:
+        raise MeasurementError("powers and gain changes must be two lists of one length")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(change))):
+        raise MeasurementError("the power sweep holds NaN or inf")
+    if np.any(np.diff(powers) <= 0):
+        raise MeasurementError("the powers do not rise")
+    if change[0] <= -1:
+        raise MeasurementError(f"the gain is already {change[0]:+.2f} dB off at "
+                               f"{powers[0]:g} dBm: the sweep starts too high")
+    for k in range(1, len(powers)):
+        if change[k] <= -1:
+            return float(powers[k - 1] + (powers[k] - powers[k - 1])
+                         * (-1 - change[k - 1]) / (change[k] - change[k - 1]))
+    return None
+
+
+def change_at(powers, change_db, power):
+    """The gain change at one power of the sweep, which must be one of its points."""
+    matches = np.flatnonzero(np.abs(np.asarray(powers, dtype=float) - power) < 1e-6)
+    if len(matches) != 1:
+        raise MeasurementError(f"{power:g} dBm is not a point of the sweep")
+    return float(np.asarray(change_db)[matches[0]])
+
+
+# MODEL SWEEPS
+
+def corner_conditions():
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    found = {corner["name"]: (float(corner["vdd"]), float(corner["temp"]))
+             for corner in config.get("corner", [])}
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise MeasurementError(f"{CONFIG}: no corner {', '.join(missing)}")
+    return found
+
+
+def read_parameters(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing: the model bench did not fit this corner")
+    parameters = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            parameters[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: '{line}' is not 'name = number'") from None
+    for name in ("gm", "a_sig", "a_dc", "c_t_lo"):
+        if name not in parameters:
+            raise MeasurementError(f"{path}: no {name}")
+    return parameters
+
+
+def sweep_deck(osdi, parameters, vdd, temperature):
+    values = " ".join(f"{name}={value:.6g}" for name, value in sorted(parameters.items()))
+    lines, saves = [], []
+    for mode, level in MODES.items():
+        lines += [f"* {mode.upper()} GAIN: .ac copy, then one copy a power",
+                  f"VA{mode} ea{mode} 0 dc 0 ac 1",
+                  f"RA{mode} ea{mode} ina{mode} {R_SOURCE:g}",
+                  f"CA{mode} outa{mode} 0 150f",
+                  f"RTA{mode} ta{mode} 0 1meg",
+                  f"NA{mode} vdd 0 ina{mode} outa{mode} ta{mode} 0 0 0 0 vdd g{mode} lna_fit",
+                  f"VG{mode} g{mode} 0 {level * vdd:g}"]
+        for index, power in enumerate(POWERS):
+            name = f"{mode}{index}"
+            lines += [f"V{name} e{name} 0 sin(0 {emf(power):.6g} {F0:g})",
+                      f"R{name} e{name} in{name} {R_SOURCE:g}",
+                      f"C{name} out{name} 0 150f",
+                      f"RT{name} t{name} 0 1meg",
+                      f"N{name} vdd 0 in{name} out{name} t{name} 0 0 0 0 vdd g{mode} lna_fit"]
+            saves += [f"v(in{name})", f"v(out{name})"]
+    ac_columns = " ".join(f"v(ina{mode}) v(outa{mode})" for mode in MODES)
+    return f"""model power sweep at 2.44 GHz in both gain modes
+.temp {temperature:g}
+.model lna_fit lna_model {values}
+VDD vdd 0 {vdd:g}
+{chr(10).join(lines)}
+
+.control
+set num_threads=1
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {F0:g} {F0:g}
+wrdata sweep_ac.txt {ac_columns}
+save {' '.join(saves)}
+tran 5p {WINDOW[1]:.6g} 0 5p
+wrdata sweep_tran.txt {' '.join(saves)}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=1800)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.strip().lower().startswith(("error", "fatal"))
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise MeasurementError(f"{name}: ngspice failed, see {log}")
+
+
+def model_sweep(folder, osdi, parameters, vdd, temperature):
+    """Small-signal gain and the gain change at each power, per mode."""
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(folder, "sweep", sweep_deck(osdi, parameters, vdd, temperature))
+    ac = rfmeas.read_wrdata(folder / "sweep_ac.txt")
+    tran = rfmeas.read_wrdata(folder / "sweep_tran.txt", min_points=100)
+    result = {}
+    for mode in MODES:
+        small = 20 * math.log10(abs(rfmeas.value_at(
+            ac.scale, ac.column(f"v(outa{mode})") / ac.column(f"v(ina{mode})"), F0,
+            f"{mode}-gain .ac")))
+        gains = []
+        for index in range(len(POWERS)):
+            gains.append(rfmeas.voltage_gain_db(
+                tran.scale, tran.column(f"v(in{mode}{index})"),
+                tran.column(f"v(out{mode}{index})"), F0, *WINDOW))
+        result[mode] = (small, np.array(gains))
+    return result
+
+
+# TRANSISTOR POINTS
+
+def point_command(schematic, jobs, out):
+    amplitudes = ",".join(f"{emf(power):.6g}" for power in POINT_POWERS)
+    levels = ",".join(str(level) for level in sorted(MODES.values()))
+    return (["signoff", "sim", CONFIG, "tone", "--corner", ",".join(POINT_CORNERS)]
+            + (["--schematic"] if schematic else [])
+            + ["--samples", "0", "--at", f"emf={amplitudes}", "--at", f"gain={levels}",
+               "-j", str(jobs), "--out", str(out)])
+
+
+def read_points(folder):
+    """Tone gains of the transistor runs: {(corner, mode, power): gain_db}."""
+    points = {}
+    for corner in POINT_CORNERS:
+        for mode, level in MODES.items():
+            for power in POINT_POWERS:
+                runs = sorted((folder / "spec" / "tone").glob(
+                    f"{corner}_emf_{emf(power):.6g}_gain_{float(level)}*/tone_point.csv"))
+                if len(runs) != 1:
+                    raise MeasurementError(f"{folder}: {len(runs)} tone runs at {corner}, "
+                                           f"{mode} gain, {power:g} dBm; need one")
+                with runs[0].open() as stream:
+                    header, values = list(csv.reader(stream))
+                row = dict(zip(header, values))
+                if abs(float(row["pin_dbm"]) - power) > 0.01:
+                    raise MeasurementError(f"{runs[0]}: {row['pin_dbm']} dBm, not {power:g}")
+                points[(corner, mode, power)] = float(row["gain_db"])
+    return points
+
+
+# RECORDS
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if head.returncode != 0:
+        raise MeasurementError("not a git checkout: the record needs its commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("+changes" if dirty else "")
+
+
+def write_table(path, comments, header, rows):
+    with path.open("w", newline="") as stream:
+        for line in comments:
+            stream.write(f"# {line}\n")
+        writer = csv.writer(stream)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def plot(sweeps, points, small_transistor, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.6))
+    colours = {"high": "k", "low": "b"}
+    for mode in MODES:
+        small, gains = sweeps["tt"][mode]
+        axis.plot(POWERS, gains, colours[mode] + "-", label=f"{mode} gain, model tt")
+        small, gains = sweeps["ss_hot"][mode]
+        axis.plot(POWERS, gains, colours[mode] + "--", lw=0.9, label=f"{mode} gain, model ss_hot")
+        for corner, marker in (("tt", "o"), ("ss_hot", "s")):
+            if not points:
+                continue
+            axis.plot(POINT_POWERS, [points[(corner, mode, p)] for p in POINT_POWERS],
+                      colours[mode] + marker, fillstyle="none", ls="none",
+                      label=f"transistors {corner}" if mode == "high" else None)
+    axis.set_xlabel("Input power (dBm, available)")
+    axis.set_ylabel("Gain at 2.44 GHz (dB)")
+    axis.grid(True, color="0.8")
+    axis.legend(fontsize=7, loc="lower left", ncol=2)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--schematic", action="store_true",
+                        help="fit and check on the schematic core (until the drawn core has "
+                             "the gain step)")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--fits", help="a model bench run folder to take the fits from "
+                                       "(default: run the model bench at the four corners)")
+    parser.add_argument("--points", help="a tone run folder to take the transistor points "
+                                         "from (default: run them)")
+    arguments = parser.parse_args()
+    started = time.time()
+    out = ROOT / OUT / "p1db"
+    out.mkdir(parents=True, exist_ok=True)
+    commands = []
+
+    if arguments.fits:
+        fits = Path(arguments.fits)
+        commands.append(f"model fits from the model bench's run in {fits}")
+    else:
+        fits = OUT / "p1db_fits"
+        command = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", ",".join(CORNERS),
+                   "-j", str(arguments.jobs), "--out", str(fits)]
+        command += ["--schematic"] if arguments.schematic else []
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / "fits.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasurementError(f"the model bench exited {result.returncode}; see "
+                                   f"{out / 'fits.log'}")
+        commands.append(" ".join(command))
+    fits = ROOT / fits
+    if arguments.points:
+        points_folder = Path(arguments.points)
+        commands.append(f"transistor points from {points_folder}, a run of: " + " ".join(
+            point_command(arguments.schematic, arguments.jobs, points_folder)))
+    else:
+        points_folder = OUT / "p1db_points"
+        command = point_command(arguments.schematic, arguments.jobs, points_folder)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / "points.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasurementError(f"the tone runs exited {result.returncode}; see "
+                                   f"{out / 'points.log'}")
+        commands.append(" ".join(command))
+    points_folder = ROOT / points_folder
+
+    osdi = out / "lna.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/lna.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    conditions = corner_conditions()
+    sweeps, transistor_small = {}, {}
+    rows, curve_rows = [], []
+    for corner in CORNERS:
+        folder = fits / "spec" / "model" / corner
+        parameters = read_parameters(folder / "model_parameters.txt")
+        figures = model_fit.read_values(folder / "command.log",
+                                        ["gain_transistor_db", "gain_lo_transistor_db"])
+        transistor_small[corner] = {"high": figures["gain_transistor_db"],
+                                    "low": figures["gain_lo_transistor_db"]}
+        vdd, temperature = conditions[corner]
+        sweeps[corner] = model_sweep(out / corner, osdi, parameters, vdd, temperature)
+        for mode in MODES:
+            small, gains = sweeps[corner][mode]
+            change = gains - small
+            p1db = p1db_dbm(POWERS, change)
+            rows.append([corner, mode, f"{small:.3f}", f"{transistor_small[corner][mode]:.3f}",
+                         "" if p1db is None else f"{p1db:.2f}",
+                         f"{change[-1]:.3f}"])
+            curve_rows += [[corner, mode, f"{p:g}", f"{g:.4f}", f"{c:.4f}"]
+                           for p, g, c in zip(POWERS, gains, change)]
+
+    points = read_points(points_folder)
+    point_rows = []
+    for corner in POINT_CORNERS:
+        for mode in MODES:
+            small, gains = sweeps[corner][mode]
+            for power in POINT_POWERS:
+                model_change = change_at(POWERS, gains - small, power)
+                transistor_change = points[(corner, mode, power)] - transistor_small[corner][mode]
+                point_rows.append([corner, mode, f"{power:g}",
+                                   f"{points[(corner, mode, power)]:.3f}",
+                                   f"{transistor_change:.3f}", f"{model_change:.3f}",
+                                   f"{model_change - transistor_change:+.3f}"])
+
+    stamp = (f"made by scripts/model_p1db.py at commit {commit()}, "
+             f"{time.strftime('%Y-%m-%d', time.gmtime())}")
+    core = "schematic core" if arguments.schematic else "extracted core"
+    comments = [stamp, f"runs: {'; '.join(commands)} ({core})",
+                f"model gain: V(RF_OUT)/V(RF_IN) of a 2.44 GHz tone, {POWERS[0]:g} to "
+                f"{POWERS[-1]:g} dBm in 1 dB steps, against the model's .ac gain of the mode"]
+    write_table(TABLE, comments + [
+        "p1db_dbm: available input power where the gain has fallen 1 dB; empty if not "
+        f"reached by {POWERS[-1]:g} dBm; change_at_top_db: the change at {POWERS[-1]:g} dBm"],
+        ["corner", "mode", "model_gain_db", "transistor_ac_gain_db", "p1db_dbm",
+         "change_at_top_db"], rows)
+    write_table(POINTS_TABLE, comments + [
+        "transistor change: tone gain (records/tone.sp) less the transistors' .ac gain "
+        "from the model bench at the same corner"],
+        ["corner", "mode", "pin_dbm", "transistor_gain_db", "transistor_change_db",
+         "model_change_db", "model_minus_transistor_db"], point_rows)
+    write_table(ROOT / OUT / "model_p1db_curves.csv", comments,
+                ["corner", "mode", "pin_dbm", "gain_db", "change_db"], curve_rows)
+    plot(sweeps, points, transistor_small, PLOT)
+    (ROOT / OUT / "model_p1db_run.txt").write_text(
+        f"{stamp}, {(time.time() - started) / 60:.1f} min; {'; '.join(commands)}\n")
+    for row in rows:
+        print(", ".join(row))
+    for row in point_rows:
+        print(", ".join(row))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, subprocess.CalledProcessError) as error:
+        print(f"model p1db: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_p1db  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+
+
+def test_p1db_of_a_straight_fall():
+    # the gain falls 0.5 dB a dB above -10 dBm: -1 dB at -8 dBm, between two points
+    powers = np.arange(-20.0, 1.0, 3.0)
+    change = np.where(powers > -10, -0.5 * (powers + 10), 0.0)
+    assert model_p1db.p1db_dbm(powers, change) == pytest.approx(-8.0, abs=1e-12)
+
+
+def test_p1db_after_an_expansion_is_the_first_fall():
+    powers = [-30.0, -20.0, -10.0, 0.0, 10.0]
+    change = [0.0, 0.3, -0.5, -1.5, -0.2]
+    assert model_p1db.p1db_dbm(powers, change) == pytest.approx(-5.0, abs=1e-12)
+
+
+def test_p1db_not_reached_is_none():
+    assert model_p1db.p1db_dbm([-30.0, -20.0, -10.0], [0.0, -0.2, -0.9]) is None
+
+
+def test_p1db_of_a_bad_sweep_fails():
+    for powers, change in (([-30.0, -20.0], [0.0]),                 # lengths differ
+                           ([-20.0, -30.0], [0.0, -2.0]),           # powers fall
+                           ([-30.0, -20.0], [-1.5, -2.0]),          # compressed at the start
+                           ([-30.0, -20.0], [0.0, float("nan")]),
+                           ([-30.0], [0.0])):
+        with pytest.raises(MeasurementError):
+            model_p1db.p1db_dbm(powers, change)
+
+
+def test_change_at_a_point_of_the_sweep():
+    powers = model_p1db.POWERS
+    change = -0.01 * (powers - powers[0])
+    assert model_p1db.change_at(powers, change, -10.0) == pytest.approx(-0.3, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        model_p1db.change_at(powers, change, -10.5)
+
+
+def test_emf_of_an_available_power():
+    # 0 dBm into a matched 50 ohm: 0.2236 V peak across it, twice that at the EMF
+    assert model_p1db.emf(0.0) == pytest.approx(2 * math.sqrt(2 * 50 * 1e-3), rel=1e-12)
+    assert model_p1db.emf(-10.0) == pytest.approx(0.2, rel=1e-12)
+
+
+def test_points_are_read_one_a_run(tmp_path):
+    for corner in model_p1db.POINT_CORNERS:
+        for mode, level in model_p1db.MODES.items():
+            for power in model_p1db.POINT_POWERS:
+                folder = (tmp_path / "spec" / "tone" /
+                          f"{corner}_emf_{model_p1db.emf(power):.6g}_gain_{float(level)}")
+                folder.mkdir(parents=True)
+                gain = (18.0 if level else 6.0) + 0.01 * power
+                (folder / "tone_point.csv").write_text(
+                    f"pin_dbm,gain_db\n{power - 0.001:.6g},{gain:.6g}\n")
+    points = model_p1db.read_points(tmp_path)
+    assert points[("ss_hot", "low", -5.0)] == pytest.approx(5.95, abs=1e-9)
+    assert points[("tt", "high", -20.0)] == pytest.approx(17.8, abs=1e-9)
+    missing = next((tmp_path / "spec" / "tone").glob("tt_*gain_0.0")) / "tone_point.csv"
+    missing.unlink()
+    with pytest.raises(MeasurementError):
+        model_p1db.read_points(tmp_path)
