@@ -246,6 +246,19 @@ reads about 2 dB lower at -25 dBm a tone, and its agreement there rests on the s
 its knee rather than on the measured curvature (``doc/design_notes.rst``, Model without
 compression), so use the transistor figures for linearity.
 
+.. image:: plots/compression.png
+   :alt: gain against input power in high and low gain
+
+Gain at 2.44 GHz against the tone's available power in both gain modes at tt and ss_hot:
+the model with each corner's fit (``make model-p1db``) and transistor points
+(``records/tone.sp``), both on the schematic core, which has the gain step that the drawn
+core does not have yet. At tt the transistors' gain falls 1.07 dB at -10 dBm in high gain,
+and 0.59 dB at -10 dBm and 1.81 dB at -5 dBm in low gain (input P1dB about -8.3 dBm by
+interpolation between the points). The model holds its low-gain gain up to about +1 dBm
+and its high-gain gain to -8.2 dBm, which the transistors do not (``doc/design_notes.rst``,
+Model P1dB in low gain): use the transistor points for compression
+(``records/model_p1db_points.csv``).
+
 .. image:: plots/detector.png
    :alt: detector step at TEST against tone power
 

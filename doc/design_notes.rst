@@ -660,3 +660,46 @@ test of logic that ignores EN runs the cosim bench around the model and failed w
 "build/lna.osdi is missing", since on a clean clone only the ``signoff`` target built the
 model and ``pytest`` runs before it. In the work tree the file was left from earlier
 builds. Fix: ``pytest`` depends on ``build/lna.osdi`` in the Makefile.
+
+Model in low gain: decks without the GAIN port
+----------------------------------------------
+
+With GAIN added to ``lna_core`` and ``lna`` (commit c2c964c) the model bench's block and
+amplifier decks, and the four record decks under ``records/``, still instantiated the
+cells without it, and ngspice stopped on the port count. The bench's first fix also wrote
+``{vdd}`` inside a Python f-string, which failed with "NameError: name 'vdd'". Fix
+(commits 0124e41, ba0f5fa): every block deck ties GAIN high, the amplifier deck drives it
+and solves again with GAIN low, ``records/tone.sp`` takes it as a parameter and the other
+record decks tie it high.
+
+The low-gain model (commit cdf9dbb) keeps M1's gm and gmb at S and lets the shares a_dc
+(DC, I_D / I_S) and a_sig (Re gm_D / gm) reach D, the rest steered to VDD; every other
+branch of the core is fitted again from a block run with GAIN low. ``signoff sim
+signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold --schematic``: a_sig 0.255,
+a_dc 0.249 at tt; low-gain gain 5.856, 6.882, 4.868, 4.175 dB against the transistors'
+5.854, 6.877, 4.867, 4.174 dB (gain_lo_error_db at most 0.0052).
+
+Model P1dB in low gain
+----------------------
+
+Open. The model's power sweeps (``make model-p1db``, schematic core, records/model_p1db.csv)
+put the input P1dB in low gain at +0.9 to +1.4 dBm at the four corners, where the
+transistor tone points at tt read -0.59 dB at -10 dBm and -1.81 dB at -5 dBm (about
+-8 dBm): the model is about 9 dB optimistic. Its low-gain gain rises by 0.37 dB at
+-10 dBm and 0.77 dB at -5 dBm. In high gain it is about 2 dB optimistic (-8.2 dBm
+against a transistor point of -1.07 dB at -10 dBm at tt).
+
+Cause, from a hand run of records/tone.sp at tt, -10 dBm, low gain with the inner nodes
+saved (each fundamental against the .ac response times the EMF): vgs is linear
+(0.293 V, -0.04 dB), the output voltage falls 0.10 dB and the input pin's voltage rises
+0.49 dB; M1's drain node DM, inside the cascode, swings 0.30 V and falls 1.65 dB. There
+gm vgs is about three times M1's bias current. The candidate, not yet shown by a run, is
+DM's swing taking M1 towards triode at the current's peaks, in both modes. The model has
+no DM node: its only large-signal
+terms are M1's cubic from a +-50 mV gate sweep (expansive at the bias) and the knee at
+RF_OUT, which low gain barely reaches, so its D current grows by 0.51 dB where the
+transistors' shrinks. A hand run with M1's cubic replaced by an EKV-like law fitted to a
+gate sweep from -0.3 to +0.15 V about the bias (rms 1.2 % of the current) still expanded
+in low gain (+0.26 dB at -10 dBm at the output; P1dB +2.5 dBm at tt) and was not kept.
+A fix needs the DM node (M1 under a cascode whose share splits at DM) with M1's Vds in
+its current; until then the transistor points are the figures to use for linearity.
