@@ -14,9 +14,8 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
-* GAIN: high gain unless the record sets gain_on = 0
-.param gain_on = 1
-VGAIN gain_drv 0 {gain_on*vdd}
+* GAIN high
+VGAIN gain_drv 0 {vdd}
 RGAIN gain_drv gain 1k
 
 * PORTS

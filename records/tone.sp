@@ -1,6 +1,8 @@
 LNA gain of one tone at 2.44 GHz against its power
 .include ../design/lna.sp
 .param emf=20m
+* GAIN at gain x VDD: 1 high gain, 0 low gain
+.param gain=1
 
 * SUPPLY AND CONTROL
 * Normal mode: RST_N low, clock and test inputs at rest
@@ -15,9 +17,7 @@ VSEL sel_drv 0 0
 RSEL sel_drv sel 1k
 VEN en_drv 0 {vdd}
 REN en_drv en 1k
-* GAIN: high gain unless the record sets gain_on = 0
-.param gain_on = 1
-VGAIN gain_drv 0 {gain_on*vdd}
+VGAIN gain_drv 0 {gain*vdd}
 RGAIN gain_drv gain 1k
 
 * TONE
