@@ -11,7 +11,8 @@ lets a production tester check the gain with one CW tone and a DC meter: a MOS s
 detector or a replica of the bias current is switched to one pin. A small synchronous
 block sequences the test mode; normal mode needs no clock. A power-down pin EN turns the
 whole macro off to well under 1 uA with the clock stopped, and wakes it within about
-0.6 us.
+0.6 us. A gain pin GAIN gives a low-gain mode about 12 dB down for strong signals, with
+the same input match and bias.
 
 Block diagram
 -------------
@@ -19,7 +20,8 @@ Block diagram
 ::
 
    RF_IN --| CB |-- Lg --+------------ G  +---------------- lna_core ----------------+
-   (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, M2 cascode (gate at VDD, damped) |-- D --+-- RF_OUT
+   (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
+                         |                | (split by GAIN: steering in low gain)      |       |
                          +----------------| Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
                                           | M1 replica (1:60) for the test pin         |       +-- VDD
                 S -- Ls Q=10 -- VSS       | lna_det: MIM tap > squaring pair > RC      |
@@ -29,8 +31,8 @@ Block diagram
     EN > (reset) (2-flop synchronisers,            lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
                  break-before-make)                 off while EN = 0) < EN
 
-The drawn core (``lna_core``: M1, M2, Cext, the M3 mirror, the bias replica and the
-detector) is a hard layout. The inductors Lg, Ls and Ld are lumped Q = 10 models in every
+The drawn core (``lna_core``: M1, the split cascode and its gate drivers, Cext, the M3
+mirror, the bias replica and the detector) is a hard layout. The inductors Lg, Ls and Ld are lumped Q = 10 models in every
 simulation, because the kit has no inductor model; the integrator draws them (see Area).
 
 Pins
@@ -51,6 +53,8 @@ RST_N      digital         low: asynchronous reset to normal mode
 EN         digital, 0/VDD  1: on. 0: power-down (bias reference, core, detector and replica
                            off, TEST high impedance, the logic held in reset); asynchronous,
                            needs no clock
+GAIN       digital, 0/VDD  1: high gain (the specification's figures). 0: low gain, about
+                           12 dB less, same match; asynchronous, needs no clock
 =========  ==============  ==================================================================
 
 Operating conditions
