@@ -15,11 +15,13 @@ low gain three quarters of M1's signal current is steered to VDD, a step of abou
 with M1's bias and the input match unchanged; the step, the low-gain match, noise,
 stability and compression, and the time a gain change takes are rows at every corner.
 
-The core (M1, M2, Cext, the M3 mirror, the bias replica and the detector) is drawn by
+The core (M1, the split cascode and its gate drivers, Cext, the M3 mirror, the bias
+replica and the detector) is drawn by
 `layout/lna_core.py`, clean in the kit's DRC and LVS, and every bench simulates its
 C-only extraction. Since that extraction sees no wiring resistance, the project's rule
-script measures the drawn RF feeds from the GDS with a resistor mesh (G, S, D and the
-cascode gate, and the current density of M1's DC path) as rows of the core's sign-off. The corners are closed on the extracted core. A Verilog-A model
+script measures the drawn RF feeds from the GDS with a resistor mesh (G, S, D, the three
+cascode gate lines and the steering feed to VDD, and the current density of M1's DC path
+and of the steering feed) as rows of the core's sign-off. The corners are closed on the extracted core. A Verilog-A model
 (`model/lna.va`, compiled by OpenVAF) takes its parameters from block runs at each
 corner and follows the transistors' gain; the control logic has its own self-checking
 bench around that model, a reset test on its kit-cell netlist, and a run through the
