@@ -98,11 +98,12 @@ model-records:
 	echo "make model-records (model/lna.va at its typical defaults) at commit $$(git rev-parse --short HEAD)" > build/records/model_run.txt
 
 # MODEL P1DB: input P1dB in both gain modes at the four locked corners from the model's
-# power sweeps with each corner's fit, checked against transistor tone points at tt and
-# ss_hot (records/model_p1db*.csv, doc/plots/compression.png). The drawn core has no
-# gain step yet, so fits and points come from the schematic core: P1DB_CORE= once it has
+# power sweeps with each corner's fit, checked against transistor tone points at the same
+# corners, with the transistors' own P1dB from those points (records/model_p1db*.csv,
+# doc/plots/compression.png). Fits and points use the drawn core, extracted, as CI does;
+# P1DB_CORE=--schematic runs both on the schematic core
 .PHONY: model-p1db
-P1DB_CORE ?= --schematic
+P1DB_CORE ?=
 
 model-p1db: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/model_p1db.py --jobs $(RECORDS_JOBS) $(P1DB_CORE)

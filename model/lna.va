@@ -6,7 +6,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
     input DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
     electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
-    electrical n1, nb, lgm, g, s, lsm, ldm, vac, tap, vrc, xb;
+    electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, tap, vrc, xb;
 
     // DEFAULTS
     // The typical fit, written in by hand from the model bench's model_parameters.txt
@@ -32,9 +32,37 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_m = -340.9e-15;
     parameter real gmb = 5.694e-3;           // body: i_D falls by gmb vsb
     parameter real c_mb = 52.1e-15;
-    parameter real g2 = 0.1039;              // square of the drain current (A/V^2)
-    parameter real g3 = 0.06487;             // cube of the drain current (A/V^3)
-    parameter real tau_nl = 1e-6 from (0:inf);   // the square and cube act above 160 kHz
+    parameter real tau_nl = 1e-6 from (0:inf);   // the large-signal terms act above 160 kHz
+
+    // LARGE SIGNAL: M1 UNDER THE CASCODE, FROM DC SWEEPS OF THE DEVICES AT THE CORNER
+    // M1: i1 = i_s1 L^2 / (1 + th1 L) * f(vds1 / v_k), L = ln(1 + exp((vgs1 + sig1 vds1
+    // - v_t1) / v_n1)), v_k = v_k0 + v_k1 v_n1 L: the channel's charge with velocity
+    // saturation, DIBL as a gate shift, and a knee that moves out with the overdrive
+    parameter real v_gs0 = 0.5787;           // M1's V(G, S) at the fit
+    parameter real v_ds10 = 0.5655;          // M1's V(DM, S) at the fit
+    parameter real i_s1 = 0.731e-3 from (0:inf);
+    parameter real v_t1 = 0.4622;
+    parameter real v_n1 = 0.0743 from (0:inf);
+    parameter real th1 = 0 from [0:inf);
+    parameter real sig1 = 0.0563 from [0:inf);
+    parameter real v_k0 = 0.0418 from (0:inf);
+    parameter real v_k1 = 0.274 from [0:inf);
+    parameter real m_k = 2.09 from [1:inf);
+    // The laws' square and cube at the bias fall short of the core's (a DC sweep of the
+    // core's gate, +-50 mV about the bias, as the cubic before the laws): the rest, d_g2
+    // and d_g3, added to M1's current, acts within about +-w_nl of the bias, where the
+    // two-tone test tones sit, and fades beyond it
+    parameter real d_g2 = 0;                 // A/V^2
+    parameter real d_g3 = 0;                 // A/V^3
+    parameter real w_nl = 0.1 from (0:inf);
+    // Cascode: the fingers on (60 in either mode) with their gates on CG, against DM:
+    // i2 = i_s2 L^2 / (1 + th2 L), L = ln(1 + exp((v_p2 - V(DM)) / v_n2))
+    parameter real v_dm0 = 0.5678;           // DM's DC voltage at the fit
+    parameter real i_s2 = 0.715e-3 from (0:inf);
+    parameter real v_p2 = 0.699;
+    parameter real v_n2 = 0.0660 from (0:inf);
+    parameter real th2 = 0 from [0:inf);
+    parameter real c_dm = 300e-15 from (0:inf);    // DM to AC ground: M1's drain, the cascode's source, wiring
     parameter real v_knee = 0.1209 from (0:inf);     // cascode knee: M2, then M1, leave saturation
     parameter real n_knee = 1.121 from [1:inf);      // sharpness of the knee
     parameter real c_t = 382.3e-15;          // Ct = Cgs + Cext + Miller Cgd
@@ -113,8 +141,30 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real i_fol = 33.14e-6 from (0:inf);   // follower's bias, the most it sources
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
+    // M1's channel current against V(G, S) and V(D, S)
+    analog function real m1_current;
+        input vg, vd, i_s, v_t, v_n, th, sig, v_k0, v_k1, m;
+        real vg, vd, i_s, v_t, v_n, th, sig, v_k0, v_k1, m, l, vk, xk;
+        begin
+            l = ln(1 + exp((vg + sig * vd - v_t) / v_n));
+            vk = v_k0 + v_k1 * v_n * l;
+            xk = vd / vk;
+            m1_current = i_s * l * l / (1 + th * l) * xk / pow(1 + pow(abs(xk), m), 1 / m);
+        end
+    endfunction
+
+    // The cascode's current against its source voltage, gates and drains at their bias
+    analog function real cascode_current;
+        input vs, i_s, v_p, v_n, th;
+        real vs, i_s, v_p, v_n, th, l;
+        begin
+            l = ln(1 + exp((v_p - vs) / v_n));
+            cascode_current = i_s * l * l / (1 + th * l);
+        end
+    endfunction
+
     real vgs, vsb, vdd, en_on, x_b, x_p, k_gm, en_det, en_rep, sw_det, sw_rep, kt4;
-    real x, x0, f0, knee, i_det, w_fol, i_nl;
+    real x, x0, f0, knee, i_det, w_fol, i_nl, vgs1, vds1, i1, i1_0, g_1, g_d1, h;
     real k_g, a_i, a_g, b_c_m, b_gmb, b_c_mb, b_c_t, b_g_gs, b_c_gd, b_g_gd, b_v_d0;
     real b_c_g, b_g_g, b_c_s, b_g_s, b_c_sg, b_g_sg, b_c_ds, b_g_ds, b_v_ds0;
     real b_c_out, b_g_out, b_i_nd2, b_i_ng2;
@@ -202,9 +252,37 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         f0 = x0 / pow(1 + pow(x0, n_knee), 1 / n_knee);
         knee = (x / pow(1 + pow(abs(x), n_knee), 1 / n_knee)
                 - pow(1 + pow(x0, n_knee), -1 / n_knee - 1) * (x - x0)) / f0;
+
+        // M1 AND DM
+        // vac and sac are vgs and V(S) high-passed: the block's own bias sets M1's
+        // operating point (v_gs0, v_ds10), which the linear branches' DC does not hold.
+        // DM is M1's drain under the cascode, as a deviation from v_dm0: M1's current
+        // i1 leaves it, the cascode's current i2 arrives, c_dm holds it. At the current's
+        // peaks DM falls by the cascode's rising Vgs and M1's Vds nears its knee. M1's
+        // current less its own first order about the bias, i_nl, adds to the linear
+        // branches, which carry the small signal as fitted.
         I(vac, VSS) <+ ddt(c_norm * (V(vac, VSS) - vgs));
         I(vac, VSS) <+ c_norm * V(vac, VSS) / tau_nl;
-        i_nl = g2 * V(vac, VSS) * V(vac, VSS) + g3 * V(vac, VSS) * V(vac, VSS) * V(vac, VSS);
+        I(sac, VSS) <+ ddt(c_norm * (V(sac, VSS) - vsb));
+        I(sac, VSS) <+ c_norm * V(sac, VSS) / tau_nl;
+        vgs1 = v_gs0 + V(vac, VSS);
+        vds1 = v_ds10 + V(dm, VSS) - V(sac, VSS);
+        i1 = m1_current(vgs1, vds1, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k);
+        i1_0 = m1_current(v_gs0, v_ds10, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k);
+        h = 1e-4;
+        g_1 = (m1_current(v_gs0 + h, v_ds10, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k)
+               - m1_current(v_gs0 - h, v_ds10, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k))
+              / (2 * h);
+        g_d1 = (m1_current(v_gs0, v_ds10 + h, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k)
+                - m1_current(v_gs0, v_ds10 - h, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k))
+               / (2 * h);
+        I(dm, VSS) <+ ddt(c_dm * V(dm, VSS));
+        I(dm, VSS) <+ i1 - i1_0;
+        I(dm, VSS) <+ -(cascode_current(v_dm0 + V(dm, VSS), i_s2, v_p2, v_n2, th2)
+                        - cascode_current(v_dm0, i_s2, v_p2, v_n2, th2));
+        i_nl = i1 - i1_0 - g_1 * V(vac, VSS) - g_d1 * (V(dm, VSS) - V(sac, VSS))
+               + (d_g2 + d_g3 * V(vac, VSS)) * V(vac, VSS) * V(vac, VSS)
+                 * exp(-V(vac, VSS) * V(vac, VSS) / (w_nl * w_nl));
         I(g, s) <+ b_g_gs * vgs;
         I(g, s) <+ ddt(b_c_t * vgs);
         I(g, RF_OUT) <+ k_gm * b_g_gd * (V(g, RF_OUT) + b_v_d0);

@@ -30,6 +30,12 @@ SWEEP_STEP = 0.0025
 GM_LAW_SPAN = 0.01     # V either side of the gate bias for gm's law against the current
 KNEE_ABOVE = 0.4       # V of the drain sweep above the bias; it starts at 0
 KNEE_STEP = 0.01
+# Large signal: M1 swept over its gate from 0.4 V under the bias to 0.55 V over and its
+# drain from 0 to 1 V; the cascode over its source from 0 to 0.3 V above DM's bias
+M1_GATE = (-0.4, 0.55, 0.025)
+M1_DRAIN = (0.0, 1.0, 0.02)
+CASCODE_ABOVE = 0.3
+CASCODE_STEP = 0.01
 DETECTOR_AMPLITUDE = 0.08  # V at RF_OUT, about the -30 dBm test tone at 18 dB
 DETECTOR_TONE = 30e-9
 DETECTOR_OFF = (20e-9, 30e-9)
@@ -45,7 +51,7 @@ WAKE_STOP = 3e-6
 WAKE_FINAL = (2.5e-6, 3e-6)
 WAKE_MATCH = 0.01      # the restarted core against the operating point's current
 EQUATION_TOLERANCE = 0.02  # dB between the compiled model and model_fit.linear_gain
-DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic")
+DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic", "sg13_lv_nmos")
 # A failed operating point falls back to a transient one, which can leave a reference
 # in its zero-current state: that is a failed run here
 ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*source stepping failed"
@@ -217,6 +223,8 @@ let rout = -1 / i(vr)
 echo "vg0 = $&v(g)"
 echo "vds0 = $&vds0"
 echo "vd0 = $&v(d)"
+echo "vs0 = $&v(s)"
+echo "vdm0 = $&v(xcore.dm)"
 echo "icore = $&icore"
 echo "rsw = $&rsw"
 echo "rout = $&rout"
@@ -320,6 +328,127 @@ wrdata knee.txt vds id
 """
 
 
+def devices_deck(head, core, vgs0, vd0, vdm0):
+    """M1 and the cascode's fingers on, each alone, swept at DC: M1 over gate and drain
+    with its source at VSS; the cascode (M2A and M2B, gates at CG's DC, which is VDD)
+    over its source with its drain at D's bias."""
+    m1 = renamed(instance(core, "XM1"), "XLM1", {"DM": "d1", "G": "g1"})
+    cascode = [renamed(instance(core, name), f"XL{name[1:]}", {"D": "d2", "CG": "vdd",
+                                                               "GH": "vdd", "DM": "s2"})
+               for name in ("XM2A", "XM2B")]
+    return f"""model blocks: M1 and the cascode at DC
+{head}
+VDD vdd 0 {{vdd}}
+VG1 g1 0 {vgs0:.6g}
+VD1 d1 0 0
+{m1}
+VD2 d2 0 {vd0:.6g}
+VS2 s2 0 {vdm0:.6g}
+{chr(10).join(cascode)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vd1 {M1_DRAIN[0]:g} {M1_DRAIN[1]:g} {M1_DRAIN[2]:g} vg1 {vgs0 + M1_GATE[0]:.6g} {vgs0 + M1_GATE[1]:.6g} {M1_GATE[2]:g}
+let vg = v(g1)
+let id = -i(vd1)
+wrdata m1.txt vg id
+dc vs2 0 {vdm0 + CASCODE_ABOVE:.6g} {CASCODE_STEP:g}
+let id = i(vs2)
+wrdata cascode.txt id
+.endc
+.end
+"""
+
+
+def netlist_subckt(path, name, seen=None):
+    """A subcircuit's lines from a netlist or the files it includes."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen or not path.is_file():
+        raise BenchError(f"{path}: not found while looking for {name}")
+    seen.add(path.resolve())
+    lines = path.read_text().splitlines()
+    if any(line.lower().split()[:2] == [".subckt", name.lower()] for line in lines):
+        return subckt_text(path, name)
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            included = Path(fields[1].strip("'\""))
+            if not included.is_absolute():
+                included = path.parent / included
+            try:
+                return netlist_subckt(included, name, seen)
+            except BenchError:
+                continue
+    raise BenchError(f"{path}: no subcircuit {name}")
+
+
+def dm_deck(head, top, core):
+    """The core as signed off, with DM brought out: DM's admittance with G, S and D held
+    at AC ground, the core at its amplifier bias."""
+    fields = core[0].split()
+    exposed = [" ".join(fields[:1] + ["lna_core_dm"] + fields[2:] + ["DM"])] + core[1:]
+    return f"""model blocks: DM's admittance
+{head}
+{chr(10).join(exposed)}
+VDD vdd 0 {{vdd}}
+XBIAS vdd 0 vdd ib lna_bias
+XCORE vdd 0 g s d ib 0 vdet 0 irep vdd dm lna_core_dm
+RTG g gx {R_TERMINATION} noisy=0
+CTG gx 0 1
+RTS s sx {R_TERMINATION} noisy=0
+CTS sx 0 1
+LCS s sfeed 1
+RTD d dx {R_TERMINATION} noisy=0
+CTD dx 0 1
+LCD dchoke d 1
+IDM 0 dm dc 0 ac 1
+{feeds(top, "")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {F0:g} {F0:g}
+wrdata dm.txt v(dm)
+.endc
+.end
+"""
+
+
+def fit_large_signal(folder, values):
+    """M1's and the cascode's laws, DM's capacitance, and the bias they act about."""
+    vgs0 = values["vg0"] - values["vs0"]
+    vds10 = values["vdm0"] - values["vs0"]
+    m1 = rfmeas.read_wrdata(folder / "m1.txt", min_points=50)
+    law, rms1 = model_fit.m1_law_parameters(m1.column("vg"), m1.scale, m1.column("id"), vgs0,
+                                            vds10)
+    cascode = rfmeas.read_wrdata(folder / "cascode.txt", min_points=20)
+    law2, rms2 = model_fit.cascode_law_parameters(cascode.scale, cascode.column("id"),
+                                                  values["vdm0"])
+    law.update(law2)
+    phasor = model_fit.complex_at(folder / "dm.txt", ["v(dm)"], F0)["v(dm)"]
+    if phasor == 0:
+        raise FitError("dm.txt: DM does not move")
+    y_dm = 1 / phasor
+    if not y_dm.imag > 0:
+        raise FitError(f"DM's admittance {y_dm:.4g} S is not capacitive")
+    law.update({"v_gs0": vgs0, "v_ds10": vds10, "v_dm0": values["vdm0"],
+                "c_dm": y_dm.imag / OMEGA, "w_nl": model_fit.LOCAL_WINDOW})
+    sweep = rfmeas.read_wrdata(folder / "sweep.txt", min_points=9)
+    law["d_g2"], law["d_g3"] = model_fit.local_terms(sweep.scale - values["vg0"],
+                                                     sweep.column("i(vid)"), law, SWEEP_SPAN)
+    # the laws' own bias point against the block's
+    i1 = float(model_fit.m1_current(vgs0, vds10, law))
+    i2 = float(model_fit.cascode_current(values["vdm0"], law))
+    note(f"large signal: M1's law rms {100 * rms1:.2f} %, the cascode's {100 * rms2:.2f} % "
+         f"(of I + {model_fit.LAW_FLOOR * 1e3:g} mA); at the bias M1 {i1 * 1e3:.3f} mA, the "
+         f"cascode {i2 * 1e3:.3f} mA, the core {values['icore'] * 1e3:.3f} mA; DM: "
+         f"{values['vdm0']:.4f} V, {y_dm.real * 1e3:.2f} mS and {y_dm.imag / OMEGA * 1e15:.1f} fF; "
+         f"local square {law['d_g2'] * 1e3:.2f} mA/V^2, cube {law['d_g3'] * 1e3:.2f} mA/V^3")
+    return law
+
+
 # What drives TEST into the tester's force: the figure's name, the deck's title, the
 # core's DET_EN and REP_EN, and the mux's SW_DET and SW_REP
 PIN_SOURCES = {
@@ -390,7 +519,7 @@ def fit_wake(folder, icore):
 
 def fit_blocks(folder):
     values = model_fit.read_values(folder / "blocks.log",
-                                   ["vg0", "vds0", "vd0", "icore", "rsw", "rout"])
+                                   ["vg0", "vds0", "vd0", "vs0", "vdm0", "icore", "rsw", "rout"])
     values.update(model_fit.read_values(folder / "replica.log", ["irep"]))
     values.update(model_fit.read_values(folder / "follower.log", ["ifol"]))
     voltages = np.zeros((3, 3), dtype=complex)
@@ -678,12 +807,19 @@ def main():
         run_ngspice(folder, f"{source}.sp", pin_deck(head, top, source))
     run_ngspice(folder, "wake.sp", wake_deck(head, top))
     run_ngspice(folder, "low_gain.sp", low_gain_deck(head, top))
+    core_lines = subckt_text(PROJECT_ROOT / "design/lna_core.sp", "lna_core")
+    bias_values = model_fit.read_values(log, ["vg0", "vs0", "vdm0"])
+    run_ngspice(folder, "devices.sp", devices_deck(
+        head, core_lines, bias_values["vg0"] - bias_values["vs0"], vd0, bias_values["vdm0"]))
+    run_ngspice(folder, "dm.sp", dm_deck(
+        head, top, netlist_subckt(environment["SIGNOFF_NETLIST"], "lna_core")))
     core, noise, passives, bias, cubic, knee, n_gm, values = fit_blocks(folder)
+    large = fit_large_signal(folder, values)
     low = fit_low_gain(folder, core, values["icore"])
     tau_wake = fit_wake(folder, values["icore"])
     run_ngspice(folder, "detector.sp", detector_deck(head, values["vd0"]))
     detector = fit_detector(folder, values["rout"])
-    parameters = model_fit.model_parameters(core, noise, passives, bias, detector, cubic,
+    parameters = model_fit.model_parameters(core, noise, passives, bias, detector, large,
                                             knee, {"tau_wake": tau_wake, "n_gm": n_gm}, low)
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value:.6g}\n" for name, value in sorted(parameters.items())))

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 import rfmeas
 from rfmeas import MeasurementError
@@ -294,6 +294,126 @@ def knee_parameters(vds, current, v_ds0, above=0.3):
     return float(fit.x[0]), float(fit.x[1]), rms
 
 
+# LARGE SIGNAL: M1 AND THE CASCODE
+
+LAW_TOLERANCE = 0.05   # rms misfit, relative to the current plus LAW_FLOOR, that still passes
+LAW_FLOOR = 0.3e-3     # A: below this the misfit counts as absolute
+NEAR_WEIGHT = 5.0      # weight of the M1 sweep's points about the bias
+LOCAL_WINDOW = 0.1     # V: w_nl, the reach of the local square and cube about the bias
+
+
+def m1_current(vg, vd, p):
+    """M1's channel current as model/lna.va writes it: i_s1 L^2 / (1 + th1 L) f(vd / v_k),
+    L = ln(1 + exp((vg + sig1 vd - v_t1) / v_n1)), v_k = v_k0 + v_k1 v_n1 L,
+    f(x) = x / (1 + |x|^m_k)^(1/m_k)."""
+    vg = np.asarray(vg, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    level = np.logaddexp(0, (vg + p["sig1"] * vd - p["v_t1"]) / p["v_n1"])
+    v_k = p["v_k0"] + p["v_k1"] * p["v_n1"] * level
+    x = vd / v_k
+    return (p["i_s1"] * level ** 2 / (1 + p["th1"] * level)
+            * x / (1 + np.abs(x) ** p["m_k"]) ** (1 / p["m_k"]))
+
+
+def cascode_current(vs, p):
+    """The cascode's current against its source (DM) voltage: i_s2 L^2 / (1 + th2 L),
+    L = ln(1 + exp((v_p2 - vs) / v_n2))."""
+    level = np.logaddexp(0, (p["v_p2"] - np.asarray(vs, dtype=float)) / p["v_n2"])
+    return p["i_s2"] * level ** 2 / (1 + p["th2"] * level)
+
+
+M1_LAW = ("i_s1", "v_t1", "v_n1", "th1", "sig1", "v_k0", "v_k1", "m_k")
+CASCODE_LAW = ("i_s2", "v_p2", "v_n2", "th2")
+
+
+def _law_fit(names, law, start, lower, upper, current, what, weight=1.0):
+    scale = np.abs(current) + LAW_FLOOR
+
+    def misfit(values):
+        return weight * (law(dict(zip(names, values))) - current) / scale
+
+    fit = least_squares(misfit, start, bounds=(lower, upper))
+    rms = float(np.sqrt(np.mean(((law(dict(zip(names, fit.x))) - current) / scale) ** 2)))
+    if not fit.success or not rms <= LAW_TOLERANCE:
+        raise FitError(f"{what}: the law does not fit the swept current (rms {rms:.3g})")
+    return {name: float(value) for name, value in zip(names, fit.x)}, rms
+
+
+def m1_law_parameters(vg, vd, current, vg_bias, vd_bias):
+    """M1's law from a DC sweep of the device over gate and drain voltage (equal-length
+    flat arrays), fitted where the gate is 0.4 V under its bias and above; the points
+    within 0.1 V of the gate's bias and 0.2 V of the drain's weigh NEAR_WEIGHT times."""
+    vg, current = sweep_arrays(vg, current, "M1 sweep")
+    vd, _ = sweep_arrays(vd, current, "M1 sweep")
+    inside = vg >= vg_bias - 0.4
+    if np.count_nonzero(inside) < 50:
+        raise FitError(f"{np.count_nonzero(inside)} M1 sweep points, need 50")
+    if vd[inside].min() > 0.05 or vd[inside].max() < 0.6 or vg.max() < vg_bias + 0.3:
+        raise FitError("the M1 sweep does not reach from the knee to above the bias")
+    if not current[inside].max() > 0:
+        raise FitError("M1 carries no current")
+    near = (np.abs(vg[inside] - vg_bias) <= 0.1) & (np.abs(vd[inside] - vd_bias) <= 0.2)
+    return _law_fit(M1_LAW, lambda p: m1_current(vg[inside], vd[inside], p),
+                    [1e-3, vg_bias - 0.1, 0.07, 0.1, 0.05, 0.05, 0.3, 2.0],
+                    [1e-6, 0.0, 0.01, 0.0, 0.0, 1e-3, 0.0, 1.0],
+                    [1.0, 1.5, 0.3, 10.0, 0.5, 1.0, 5.0, 10.0], current[inside], "M1",
+                    np.where(near, NEAR_WEIGHT, 1.0))
+
+
+def cascode_law_parameters(vs, current, vs_bias):
+    """The cascode's law from a DC sweep of its source voltage with gates and drains at
+    their bias, fitted from 0 V to 0.2 V above the source's bias."""
+    vs, current = sweep_arrays(vs, current, "cascode sweep")
+    inside = vs <= vs_bias + 0.2
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"{np.count_nonzero(inside)} cascode sweep points, need 20")
+    if vs[inside].min() > 0.05 or vs[inside].max() < vs_bias + 0.1:
+        raise FitError("the cascode sweep does not span its source's swing")
+    if not np.all(np.diff(current[np.argsort(vs)]) <= 1e-9):
+        raise FitError("the cascode's current does not fall as its source rises")
+    return _law_fit(CASCODE_LAW, lambda p: cascode_current(vs[inside], p),
+                    [1e-3, vs_bias + 0.1, 0.07, 0.1], [1e-6, -1.0, 0.01, 0.0],
+                    [1.0, 2.0, 0.5, 10.0], current[inside], "cascode")
+
+
+def core_current(vgs, p, d_g2=0.0, d_g3=0.0):
+    """The core's DC drain current from the laws as model/lna.va writes them: M1 at
+    V(G, S) = v_gs0 + vgs (an array) under the cascode, DM solved for at each point,
+    with the local square and cube d_g2, d_g3 on top of M1's law."""
+    vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
+    i1_0 = float(m1_current(p["v_gs0"], p["v_ds10"], p))
+    i2_0 = float(cascode_current(p["v_dm0"], p))
+    currents = []
+    for v in vgs:
+        local = (d_g2 + d_g3 * v) * v * v * math.exp(-v * v / LOCAL_WINDOW ** 2)
+
+        def balance(dm):
+            return (float(m1_current(p["v_gs0"] + v, p["v_ds10"] + dm, p)) - i1_0 + local
+                    - float(cascode_current(p["v_dm0"] + dm, p)) + i2_0)
+
+        low, high = -p["v_ds10"], 1.0
+        if not balance(low) < 0 < balance(high):
+            raise FitError(f"DM has no DC solution at {v:+.3f} V of the gate")
+        dm = brentq(balance, low, high, xtol=1e-12)
+        currents.append(float(cascode_current(p["v_dm0"] + dm, p)) - i2_0 + i1_0)
+    return np.array(currents)
+
+
+def local_terms(vgs, current, p, span, rounds=8, tolerance=1e-3):
+    """d_g2 and d_g3: what M1's law needs on top, within LOCAL_WINDOW of the bias, so
+    that the core's square and cube about the bias (cubic_coefficients over +-span of
+    a DC sweep of the core's gate, vgs about the bias) come out as the sweep's."""
+    _, g2, g3 = cubic_coefficients(vgs, current, 0.0, span)
+    d_g2 = d_g3 = 0.0
+    for _ in range(rounds):
+        _, m2, m3 = cubic_coefficients(vgs, core_current(vgs, p, d_g2, d_g3), 0.0, span)
+        d_g2 += g2 - m2
+        d_g3 += g3 - m3
+        if abs(g2 - m2) <= tolerance * abs(g2) and abs(g3 - m3) <= tolerance * abs(g3):
+            return d_g2, d_g3
+    raise FitError(f"the local square and cube do not settle in {rounds} rounds")
+
+
 # PASSIVES
 
 def series_element(impedance, omega):
@@ -480,10 +600,17 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0, control=1.0):
 
 # MODEL PARAMETERS
 
-def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake, low=None):
-    """The .va parameters from the fitted pieces; core and passives in SI units. low, if
-    given, holds the low-gain fit: the '_lo' branches of steered_core_parameters with
-    a_sig, a_dc, v_ds0_lo, v_d0_lo, i_nd2_lo and i_ng2_lo."""
+LARGE_SIGNAL = M1_LAW + CASCODE_LAW + ("v_gs0", "v_ds10", "v_dm0", "c_dm", "d_g2", "d_g3", "w_nl")
+
+
+def model_parameters(core, noise, passives, bias, detector, large, knee, wake, low=None):
+    """The .va parameters from the fitted pieces; core and passives in SI units. large
+    holds M1's and the cascode's laws with their bias (LARGE_SIGNAL). low, if given,
+    holds the low-gain fit: the '_lo' branches of steered_core_parameters with a_sig,
+    a_dc, v_ds0_lo, v_d0_lo, i_nd2_lo and i_ng2_lo."""
+    missing = [name for name in LARGE_SIGNAL if name not in large]
+    if missing:
+        raise FitError(f"the large-signal fit has no {', '.join(missing)}")
     parameters = dict(core)
     parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
     parameters.update({
@@ -496,13 +623,12 @@ def model_parameters(core, noise, passives, bias, detector, cubic, knee, wake, l
         "r_sw": bias["r_sw"],
         "i_fol": bias["i_fol"],
         "i_nd2": noise[D], "i_ng2": noise[G],
-        "g2": core["gm"] * cubic[1] / cubic[0],
-        "g3": core["gm"] * cubic[2] / cubic[0],
         "v_knee": knee[0], "n_knee": knee[1],
         "tau_wake": wake["tau_wake"], "n_gm": wake["n_gm"],
         "k_det": detector["k_det"], "v_off": detector["v_off"],
         "r_out": detector["r_out"], "c_f": detector["tau_det"] / detector["r_out"],
     })
+    parameters.update({name: large[name] for name in LARGE_SIGNAL})
     if low is not None:
         wanted = [f"{name}_lo" for name in LOW_GAIN_BRANCHES] + [
             "a_sig", "a_dc", "v_ds0_lo", "v_d0_lo", "i_nd2_lo", "i_ng2_lo"]

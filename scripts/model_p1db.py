@@ -6,7 +6,7 @@ model_parameters.txt). One transient holds a copy of the model a power and mode;
 gain at a power is V(RF_OUT)/V(RF_IN) of the 2.44 GHz tone, and its change is read
 against the model's .ac gain of the same mode. Transistor points (records/tone.sp, one
 run a power and mode) are read against the transistors' .ac gain, which the model bench
-prints at the same corner.
+prints at the same corner; their own P1dB is interpolated between the points.
 """
 import argparse
 import csv
@@ -33,8 +33,8 @@ R_SOURCE = 50.0
 POWERS = np.arange(-40.0, 5.0, 1.0)    # available dBm
 SETTLE = 20e-9                         # the input network before the gain window
 WINDOW = (SETTLE, SETTLE + 100 / F0)
-# Transistor points: a few powers at two corners, both modes
-POINT_CORNERS = ["tt", "ss_hot"]
+# Transistor points: a few powers at every corner, both modes
+POINT_CORNERS = CORNERS
 POINT_POWERS = [-20.0, -10.0, -5.0]
 TABLE = ROOT / "records/model_p1db.csv"
 POINTS_TABLE = ROOT / "records/model_p1db_points.csv"
@@ -67,6 +67,16 @@ def p1db_dbm(powers, change_db):
             return float(powers[k - 1] + (powers[k] - powers[k - 1])
                          * (-1 - change[k - 1]) / (change[k] - change[k - 1]))
     return None
+
+
+def transistor_p1db(powers, change_db):
+    """The transistors' P1dB from their tone points, interpolated between the two points
+    that straddle -1 dB, and the points used; (None, text) if no point reaches -1 dB."""
+    p1db = p1db_dbm(powers, change_db)
+    if p1db is None:
+        return None, f"above {powers[-1]:g} (no point at -1 dB)"
+    k = next(k for k in range(1, len(powers)) if change_db[k] <= -1)
+    return p1db, f"{powers[k - 1]:g} and {powers[k]:g}"
 
 
 def change_at(powers, change_db, power):
@@ -237,23 +247,25 @@ def plot(sweeps, points, small_transistor, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    colours = {"high": "k", "low": "b"}
-    for mode in MODES:
-        small, gains = sweeps["tt"][mode]
-        axis.plot(POWERS, gains, colours[mode] + "-", label=f"{mode} gain, model tt")
-        small, gains = sweeps["ss_hot"][mode]
-        axis.plot(POWERS, gains, colours[mode] + "--", lw=0.9, label=f"{mode} gain, model ss_hot")
-        for corner, marker in (("tt", "o"), ("ss_hot", "s")):
-            if not points:
-                continue
-            axis.plot(POINT_POWERS, [points[(corner, mode, p)] for p in POINT_POWERS],
-                      colours[mode] + marker, fillstyle="none", ls="none",
-                      label=f"transistors {corner}" if mode == "high" else None)
-    axis.set_xlabel("Input power (dBm, available)")
-    axis.set_ylabel("Gain at 2.44 GHz (dB)")
-    axis.grid(True, color="0.8")
-    axis.legend(fontsize=7, loc="lower left", ncol=2)
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.6))
+    colours = {"tt": "k", "ss_hot": "r", "ss_cold": "b", "ff_cold": "g"}
+    for axis, mode in zip(axes, MODES):
+        for corner in CORNERS:
+            small, gains = sweeps[corner][mode]
+            axis.plot(POWERS, gains - small, colours[corner] + "-", lw=1,
+                      label=f"model {corner}")
+            if points:
+                axis.plot(POINT_POWERS, [points[(corner, mode, p)] - small_transistor[corner][mode]
+                                         for p in POINT_POWERS],
+                          colours[corner] + "o", fillstyle="none", ls="none",
+                          label=f"transistors {corner}")
+        axis.axhline(-1, color="0.5", lw=0.8, ls=":")
+        axis.set_title(f"{mode} gain", fontsize=9)
+        axis.set_xlabel("Input power (dBm, available)")
+        axis.set_ylim(-4, 1)
+        axis.grid(True, color="0.8")
+    axes[0].set_ylabel("Gain change from .ac at 2.44 GHz (dB)")
+    axes[1].legend(fontsize=6, loc="lower left", ncol=2)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
@@ -263,8 +275,8 @@ def plot(sweeps, points, small_transistor, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--schematic", action="store_true",
-                        help="fit and check on the schematic core (until the drawn core has "
-                             "the gain step)")
+                        help="fit and check on the schematic core (default: the drawn core, "
+                             "extracted, as CI signs off)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--fits", help="a model bench run folder to take the fits from "
                                        "(default: run the model bench at the four corners)")
@@ -336,13 +348,20 @@ def main():
     for corner in POINT_CORNERS:
         for mode in MODES:
             small, gains = sweeps[corner][mode]
+            changes = []
             for power in POINT_POWERS:
                 model_change = change_at(POWERS, gains - small, power)
                 transistor_change = points[(corner, mode, power)] - transistor_small[corner][mode]
+                changes.append(transistor_change)
                 point_rows.append([corner, mode, f"{power:g}",
                                    f"{points[(corner, mode, power)]:.3f}",
-                                   f"{transistor_change:.3f}", f"{model_change:.3f}",
+                                   f"{transistor_change:.3f}",
+                                   f"{points[(corner, mode, power)] - points[(corner, mode, POINT_POWERS[0])]:.3f}",
+                                   f"{model_change:.3f}",
                                    f"{model_change - transistor_change:+.3f}"])
+            p1db, between = transistor_p1db(POINT_POWERS, changes)
+            row = next(r for r in rows if r[0] == corner and r[1] == mode)
+            row += ["" if p1db is None else f"{p1db:.2f}", between]
 
     stamp = (f"made by scripts/model_p1db.py at commit {commit()}, "
              f"{time.strftime('%Y-%m-%d', time.gmtime())}")
@@ -351,15 +370,19 @@ def main():
                 f"model gain: V(RF_OUT)/V(RF_IN) of a 2.44 GHz tone, {POWERS[0]:g} to "
                 f"{POWERS[-1]:g} dBm in 1 dB steps, against the model's .ac gain of the mode"]
     write_table(TABLE, comments + [
-        "p1db_dbm: available input power where the gain has fallen 1 dB; empty if not "
-        f"reached by {POWERS[-1]:g} dBm; change_at_top_db: the change at {POWERS[-1]:g} dBm"],
+        "p1db_dbm: available input power where the model's gain has fallen 1 dB; empty if "
+        f"not reached by {POWERS[-1]:g} dBm; change_at_top_db: the change at {POWERS[-1]:g} dBm",
+        "transistor_p1db_dbm: the transistors' P1dB, interpolated linearly in dB between "
+        "the two tone points (dBm) named in transistor_p1db_between, against their .ac gain"],
         ["corner", "mode", "model_gain_db", "transistor_ac_gain_db", "p1db_dbm",
-         "change_at_top_db"], rows)
+         "change_at_top_db", "transistor_p1db_dbm", "transistor_p1db_between"], rows)
     write_table(POINTS_TABLE, comments + [
         "transistor change: tone gain (records/tone.sp) less the transistors' .ac gain "
-        "from the model bench at the same corner"],
+        "from the model bench at the same corner; transistor_change_from_first_db: less "
+        f"the tone gain at {POINT_POWERS[0]:g} dBm instead"],
         ["corner", "mode", "pin_dbm", "transistor_gain_db", "transistor_change_db",
-         "model_change_db", "model_minus_transistor_db"], point_rows)
+         "transistor_change_from_first_db", "model_change_db", "model_minus_transistor_db"],
+        point_rows)
     write_table(ROOT / OUT / "model_p1db_curves.csv", comments,
                 ["corner", "mode", "pin_dbm", "gain_db", "change_db"], curve_rows)
     plot(sweeps, points, transistor_small, PLOT)

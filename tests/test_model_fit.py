@@ -408,18 +408,92 @@ def test_complex_columns(tmp_path):
         model_fit.complex_at(path, ["v(g)"], 2.44e9)
 
 
-def test_model_parameters_scale_the_cubic_to_the_rf_gm():
+# LARGE SIGNAL
+
+M1 = {"i_s1": 0.8e-3, "v_t1": 0.46, "v_n1": 0.075, "th1": 0.2, "sig1": 0.06, "v_k0": 0.04,
+      "v_k1": 0.28, "m_k": 2.1}
+CASCODE = {"i_s2": 0.7e-3, "v_p2": 0.70, "v_n2": 0.066, "th2": 0.1}
+LARGE = dict(M1, **CASCODE, v_gs0=0.58, v_ds10=0.56, v_dm0=0.56, c_dm=400e-15, d_g2=0.0,
+             d_g3=0.0, w_nl=0.1)
+
+
+def m1_grid():
+    vg, vd = np.meshgrid(np.arange(0.18, 1.13, 0.025), np.arange(0.0, 1.0001, 0.02),
+                         indexing="ij")
+    return vg.ravel(), vd.ravel()
+
+
+def test_m1_law_comes_back():
+    vg, vd = m1_grid()
+    law, rms = model_fit.m1_law_parameters(vg, vd, model_fit.m1_current(vg, vd, M1), 0.58,
+                                           0.56)
+    assert rms < 1e-3
+    # the current, not each parameter, is what the model uses
+    assert model_fit.m1_current(vg, vd, law) == pytest.approx(
+        model_fit.m1_current(vg, vd, M1), rel=1e-2, abs=5e-6)
+    assert law["v_t1"] == pytest.approx(0.46, abs=0.01)
+
+
+def test_m1_law_knee_and_square():
+    # at a drain far above the knee the current is the gate law alone; at 0 V it is 0
+    p = dict(M1, v_k1=0.0, v_k0=1e-3, sig1=0.0, th1=0.0)
+    level = math.log1p(math.exp((0.7 - 0.46) / 0.075))
+    assert float(model_fit.m1_current(0.7, 1.0, p)) == pytest.approx(0.8e-3 * level ** 2,
+                                                                     rel=1e-6)
+    assert float(model_fit.m1_current(0.7, 0.0, M1)) == 0.0
+
+
+def test_m1_law_that_cannot_fit_fails():
+    vg, vd = m1_grid()
+    with pytest.raises(FitError):
+        model_fit.m1_law_parameters(vg, vd, 1e-3 * np.sin(40 * vg) * vd, 0.58, 0.56)
+    inside = vd < 0.3
+    with pytest.raises(FitError, match="knee to above"):
+        model_fit.m1_law_parameters(vg[inside], vd[inside],
+                                    model_fit.m1_current(vg[inside], vd[inside], M1), 0.58, 0.56)
+
+
+def test_cascode_law_comes_back():
+    vs = np.arange(0.0, 0.8601, 0.01)
+    law, rms = model_fit.cascode_law_parameters(vs, model_fit.cascode_current(vs, CASCODE),
+                                                0.56)
+    assert rms < 1e-3
+    assert model_fit.cascode_current(vs, law) == pytest.approx(
+        model_fit.cascode_current(vs, CASCODE), rel=1e-2, abs=5e-6)
+    with pytest.raises(FitError, match="does not fall"):
+        model_fit.cascode_law_parameters(vs, vs * 1e-3, 0.56)
+
+
+def test_core_current_is_the_bias_at_the_bias():
+    # the DC balance of DM returns M1's current at the bias, and the cascode passes it
+    current = model_fit.core_current([0.0], LARGE)
+    assert current[0] == pytest.approx(float(model_fit.m1_current(0.58, 0.56, LARGE)),
+                                       rel=1e-9)
+
+
+def test_local_terms_come_back():
+    # a core sweep made with known local terms gives them back
+    vgs = np.arange(-0.0525, 0.05251, 0.0025)
+    current = model_fit.core_current(vgs, LARGE, 0.02, -0.05)
+    d_g2, d_g3 = model_fit.local_terms(vgs, current, LARGE, 0.05)
+    assert d_g2 == pytest.approx(0.02, rel=1e-2, abs=1e-4)
+    assert d_g3 == pytest.approx(-0.05, rel=1e-2, abs=1e-4)
+    none = model_fit.local_terms(vgs, model_fit.core_current(vgs, LARGE), LARGE, 0.05)
+    assert none == pytest.approx((0.0, 0.0), abs=1e-4)
+
+
+def test_model_parameters_carry_the_large_signal_fit():
     passives = {"c_out_extra": 30e-15, "c_pin": 30e-15, "c_b": 4e-12, "r_b": 0.05,
                 "c_n1": 20e-15, "l_g": 9.5e-9, "r_lg": 14.6, "l_s": 0.45e-9, "r_ls": 0.69,
                 "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0}
     bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3, "i_fol": 33e-6}
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
-                                            detector, (30e-3, 0.1, -0.06),
+                                            detector, LARGE,
                                             (0.12, 1.1, 0.01),
                                             {"tau_wake": 0.2e-6, "n_gm": 0.66})
-    assert parameters["g3"] == pytest.approx(-0.064, rel=1e-12, abs=0)
-    assert parameters["g2"] == pytest.approx(32e-3 * 0.1 / 30e-3, rel=1e-12, abs=0)
+    assert "g2" not in parameters and "g3" not in parameters
+    assert parameters["i_s1"] == M1["i_s1"] and parameters["c_dm"] == 400e-15
     assert parameters["c_out"] == pytest.approx(170e-15, rel=1e-12, abs=0)
     assert parameters["c_f"] == pytest.approx(14e-9 / 120e3, rel=1e-12, abs=0)
     assert parameters["i_nd2"] == 4e-22 and parameters["i_ng2"] == 1e-24
@@ -430,7 +504,7 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     low = dict(LOW, a_sig=SHARE, a_dc=0.25, v_ds0_lo=1.19, v_d0_lo=1.19, i_nd2_lo=1.5e-22,
                i_ng2_lo=1e-24)
     both = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias, detector,
-                                      (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                      LARGE, (0.12, 1.1, 0.01),
                                       {"tau_wake": 0.2e-6, "n_gm": 0.66}, low)
     # the top's wiring at RF_OUT is added in both modes
     assert both["c_out_lo"] == pytest.approx(190e-15, rel=1e-12, abs=0)
@@ -438,12 +512,16 @@ def test_model_parameters_scale_the_cubic_to_the_rf_gm():
     assert both["c_t_lo"] == LOW["c_t_lo"] and both["c_t"] == CORE["c_t"]
     with pytest.raises(FitError):
         model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias, detector,
-                                   (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                   LARGE, (0.12, 1.1, 0.01),
                                    {"tau_wake": 0.2e-6, "n_gm": 0.66},
                                    {k: v for k, v in low.items() if k != "a_dc"})
+    with pytest.raises(FitError, match="large-signal"):
+        model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias, detector,
+                                   {k: v for k, v in LARGE.items() if k != "c_dm"},
+                                   (0.12, 1.1, 0.01), {"tau_wake": 0.2e-6, "n_gm": 0.66})
     with pytest.raises(FitError):
         model_fit.model_parameters(dict(CORE, gm=float("inf")), [0, 0, 0], passives, bias,
-                                   detector, (30e-3, 0.1, -0.06), (0.12, 1.1, 0.01),
+                                   detector, LARGE, (0.12, 1.1, 0.01),
                                    {"tau_wake": 0.2e-6, "n_gm": 0.66})
 
 

@@ -69,3 +69,12 @@ def test_points_are_read_one_a_run(tmp_path):
     missing.unlink()
     with pytest.raises(MeasurementError):
         model_p1db.read_points(tmp_path)
+
+
+def test_transistor_p1db_between_its_points():
+    # -0.2 dB at -10 dBm, -1.8 dB at -5 dBm: -1 dB half-way, at -7.5 dBm
+    p1db, between = model_p1db.transistor_p1db([-20.0, -10.0, -5.0], [0.0, -0.2, -1.8])
+    assert p1db == pytest.approx(-7.5, abs=1e-12)
+    assert between == "-10 and -5"
+    p1db, between = model_p1db.transistor_p1db([-20.0, -10.0, -5.0], [0.0, -0.2, -0.6])
+    assert p1db is None and between.startswith("above -5")
