@@ -9,135 +9,131 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, tap, vrc, xb;
 
     // DEFAULTS
-    // The typical fit, written in by hand from the model bench's model_parameters.txt
-    // (signoff sim signoff/lna.toml model --corner tt, 1.2 V, 27 C, lna_core extracted,
-    // commit 96bb055; v_knee and n_knee from the same command at commit e203f1d); the bench
-    // passes every value again from the corner it judges.
+    // The typical fit, written in from the model bench's model_parameters.txt at tt
+    // (signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1, 1.2 V,
+    // 27 C, lna_core extracted, commit ab4c505), both gain modes and the large-signal
+    // laws; the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
-    parameter real c_pin = 30.0e-15;         // RF_IN pin wiring
+    parameter real c_pin = 30e-15;         // RF_IN pin wiring
     parameter real c_b = 4.064e-12;          // CB, DC block
     parameter real r_b = 0.055 from (0:inf);     // CB series loss
-    parameter real c_n1 = 20.0e-15;          // wiring between CB and Lg
-    parameter real l_g = 9.5e-9 from (0:inf);    // Lg
-    parameter real r_lg = 14.56 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
-    parameter real l_s = 0.45e-9 from (0:inf);   // Ls
-    parameter real r_ls = 0.690 from (0:inf);    // Ls loss
+    parameter real c_n1 = 20e-15;          // wiring between CB and Lg
+    parameter real l_g = 9.3e-9 from (0:inf);    // Lg
+    parameter real r_lg = 14.26 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
+    parameter real l_s = 450e-12 from (0:inf);   // Ls
+    parameter real r_ls = 0.6899 from (0:inf);    // Ls loss
 
     // CORE: M1 UNDER THE CASCODE, FROM ITS PORT ADMITTANCES AT 2.44 GHZ
     // Each branch is a conductance g_ and a capacitance c_; a transcapacitance c_m
     // gives a transconductance its phase
-    parameter real i_core = 3.174e-3;        // DC current of the core, fed by lna_bias
-    parameter real gm = 31.59e-3;            // G-S to D
-    parameter real c_m = -340.9e-15;
-    parameter real gmb = 5.694e-3;           // body: i_D falls by gmb vsb
-    parameter real c_mb = 52.1e-15;
+    parameter real i_core = 0.003236;        // DC current of the core, fed by lna_bias
+    parameter real gm = 0.03169;            // G-S to D
+    parameter real c_m = -450.7e-15;
+    parameter real gmb = 0.005736;           // body: i_D falls by gmb vsb
+    parameter real c_mb = 41.73e-15;
     parameter real tau_nl = 1e-6 from (0:inf);   // the large-signal terms act above 160 kHz
 
     // LARGE SIGNAL: M1 UNDER THE CASCODE, FROM DC SWEEPS OF THE DEVICES AT THE CORNER
     // M1: i1 = i_s1 L^2 / (1 + th1 L) * f(vds1 / v_k), L = ln(1 + exp((vgs1 + sig1 vds1
     // - v_t1) / v_n1)), v_k = v_k0 + v_k1 v_n1 L: the channel's charge with velocity
     // saturation, DIBL as a gate shift, and a knee that moves out with the overdrive
-    parameter real v_gs0 = 0.5787;           // M1's V(G, S) at the fit
-    parameter real v_ds10 = 0.5655;          // M1's V(DM, S) at the fit
-    parameter real i_s1 = 0.731e-3 from (0:inf);
-    parameter real v_t1 = 0.4622;
-    parameter real v_n1 = 0.0743 from (0:inf);
-    parameter real th1 = 0 from [0:inf);
-    parameter real sig1 = 0.0563 from [0:inf);
-    parameter real v_k0 = 0.0418 from (0:inf);
-    parameter real v_k1 = 0.274 from [0:inf);
-    parameter real m_k = 2.09 from [1:inf);
+    parameter real v_gs0 = 0.5786;           // M1's V(G, S) at the fit
+    parameter real v_ds10 = 0.5635;          // M1's V(DM, S) at the fit
+    parameter real i_s1 = 738e-6 from (0:inf);
+    parameter real v_t1 = 0.4606;
+    parameter real v_n1 = 0.07565 from (0:inf);
+    parameter real th1 = 0 from [0:inf);       // at its bound in the tt fit
+    parameter real sig1 = 0.05644 from [0:inf);
+    parameter real v_k0 = 0.04226 from (0:inf);
+    parameter real v_k1 = 0.2744 from [0:inf);
+    parameter real m_k = 2.183 from [1:inf);
     // The laws' square and cube at the bias fall short of the core's (a DC sweep of the
     // core's gate, +-50 mV about the bias, as the cubic before the laws): the rest, d_g2
     // and d_g3, added to M1's current, acts within about +-w_nl of the bias, where the
     // two-tone test tones sit, and fades beyond it
-    parameter real d_g2 = 0;                 // A/V^2
-    parameter real d_g3 = 0;                 // A/V^3
+    parameter real d_g2 = -0.007667;                 // A/V^2
+    parameter real d_g3 = 0.05167;                 // A/V^3
     parameter real w_nl = 0.1 from (0:inf);
     // Cascode: the fingers on (60 in either mode) with their gates on CG, against DM:
     // i2 = i_s2 L^2 / (1 + th2 L), L = ln(1 + exp((v_p2 - V(DM)) / v_n2))
-    parameter real v_dm0 = 0.5678;           // DM's DC voltage at the fit
-    parameter real i_s2 = 0.715e-3 from (0:inf);
-    parameter real v_p2 = 0.699;
-    parameter real v_n2 = 0.0660 from (0:inf);
-    parameter real th2 = 0 from [0:inf);
-    parameter real c_dm = 300e-15 from (0:inf);    // DM to AC ground: M1's drain, the cascode's source, wiring
-    parameter real v_knee = 0.1209 from (0:inf);     // cascode knee: M2, then M1, leave saturation
-    parameter real n_knee = 1.121 from [1:inf);      // sharpness of the knee
-    parameter real c_t = 382.3e-15;          // Ct = Cgs + Cext + Miller Cgd
-    parameter real g_gs = 0.1809e-3;         // input loss across Ct
-    parameter real c_gd = 9.53e-15;          // G to D through the cascode
-    parameter real g_gd = -15.1e-6;
-    parameter real v_d0 = 1.1616;            // DC voltage of RF_OUT at the fit, for g_gd
-    parameter real c_g = 91.8e-15;           // G to VSS: RG, the mirror, wiring
-    parameter real g_g = 0.1533e-3;
-    parameter real c_s = 232.3e-15;          // S to VSS
-    parameter real g_s = 0.3194e-3;
-    parameter real c_sg = -203.8e-15;        // source charge against the gate, beyond Ct
-    parameter real g_sg = -0.4485e-3;
-    parameter real c_ds = 4.77e-15;          // D to S
-    parameter real g_ds = 0.1886e-3;
-    parameter real v_ds0 = 1.1594;           // DC D-S voltage at the fit, for g_ds
-    parameter real c_out = 195.5e-15;        // D: M2, detector tap, wiring, Rdq's own
-    parameter real g_out = 15.6e-6;
+    parameter real v_dm0 = 0.5657;           // DM's DC voltage at the fit
+    parameter real i_s2 = 753.7e-6 from (0:inf);
+    parameter real v_p2 = 0.6975;
+    parameter real v_n2 = 0.06747 from (0:inf);
+    parameter real th2 = 0 from [0:inf);       // at its bound in the tt fit
+    parameter real c_dm = 410e-15 from (0:inf);    // DM to AC ground: M1's drain, the cascode's source, wiring
+    parameter real v_knee = 0.1192 from (0:inf);     // cascode knee: M2, then M1, leave saturation
+    parameter real n_knee = 1.043 from [1:inf);      // sharpness of the knee
+    parameter real c_t = 374.7e-15;          // Ct = Cgs + Cext + Miller Cgd
+    parameter real g_gs = 240.8e-6;         // input loss across Ct
+    parameter real c_gd = 10.39e-15;          // G to D through the cascode
+    parameter real g_gd = -5.491e-6;
+    parameter real v_d0 = 1.161;            // DC voltage of RF_OUT at the fit, for g_gd
+    parameter real c_g = 103e-15;           // G to VSS: RG, the mirror, wiring
+    parameter real g_g = 129.1e-6;
+    parameter real c_s = 401.4e-15;          // S to VSS
+    parameter real g_s = 845.4e-6;
+    parameter real c_sg = -325.8e-15;        // source charge against the gate, beyond Ct
+    parameter real g_sg = -954.5e-6;
+    parameter real c_ds = 4.742e-15;          // D to S
+    parameter real g_ds = 205.2e-6;
+    parameter real v_ds0 = 1.159;           // DC D-S voltage at the fit, for g_ds
+    parameter real c_out = 284e-15;        // D: M2, detector tap, wiring, Rdq's own
+    parameter real g_out = 27.42e-6;
 
     // LOW GAIN: THE CORE WITH GAIN AT VSS, FROM ITS PORT ADMITTANCES AT 2.44 GHZ
-    // Defaults from the model bench's model_parameters.txt at tt on the schematic core
-    // (signoff sim signoff/lna.toml model --corner tt --schematic, commit cdf9dbb): the drawn
-    // core has no gain step yet. The high-gain defaults above are the extracted core's.
     // M1 is unchanged, so the source side keeps gm, c_m, gmb and c_mb; M2S steers the
     // rest of M1's current to VDD. a_dc and a_sig are the shares that still reach D,
     // read from the block run with GAIN low: a_dc = I_D / I_S (DC), a_sig = Re(gm_D) / gm
     // (gm_D the G-S to D transconductance of that run). The D-side phase and body
     // terms and every branch of the core are fitted anew in that run.
-    parameter real a_dc = 0.2490 from [0:1];      // DC share of I_core into D
-    parameter real a_sig = 0.2548 from [0:1];     // signal share of M1's gm into D
-    parameter real c_m_lo = -79.28e-15;       // D-side transconductance's phase
-    parameter real gmb_lo = 1.437e-3;         // D-side body transconductance
-    parameter real c_mb_lo = 6.01e-15;
-    parameter real c_t_lo = 360.7e-15;
-    parameter real g_gs_lo = 0.1636e-3;
-    parameter real c_gd_lo = 1.25e-15;        // G to D through M2A alone
-    parameter real g_gd_lo = 1.73e-6;
-    parameter real v_d0_lo = 1.1904;          // RF_OUT nearer VDD: a quarter of I_core in the load
-    parameter real c_g_lo = 66.8e-15;
-    parameter real g_g_lo = 0.1046e-3;
-    parameter real c_s_lo = 295.9e-15;
-    parameter real g_s_lo = 0.6276e-3;
-    parameter real c_sg_lo = -250.9e-15;
-    parameter real g_sg_lo = -0.5271e-3;
-    parameter real c_ds_lo = -0.18e-15;
-    parameter real g_ds_lo = 34.3e-6;
-    parameter real v_ds0_lo = 1.1882;
-    parameter real c_out_lo = 159.4e-15;      // D with the top's wiring
-    parameter real g_out_lo = 321.5e-6;       // M2A's r_o, its source held by M2S
-    parameter real i_nd2_lo = 1.562e-22 from [0:inf);
-    parameter real i_ng2_lo = 3.08e-24 from [0:inf);
+    parameter real a_dc = 0.2488 from [0:1];      // DC share of I_core into D
+    parameter real a_sig = 0.2579 from [0:1];     // signal share of M1's gm into D
+    parameter real c_m_lo = -86.53e-15;       // D-side transconductance's phase
+    parameter real gmb_lo = 0.001456;         // D-side body transconductance
+    parameter real c_mb_lo = 14e-15;
+    parameter real c_t_lo = 375.1e-15;
+    parameter real g_gs_lo = 243.3e-6;
+    parameter real c_gd_lo = 3.237e-15;        // G to D through M2A alone
+    parameter real g_gd_lo = -9.933e-6;
+    parameter real v_d0_lo = 1.19;          // RF_OUT nearer VDD: a quarter of I_core in the load
+    parameter real c_g_lo = 110.1e-15;
+    parameter real g_g_lo = 133.5e-6;
+    parameter real c_s_lo = 403.6e-15;
+    parameter real g_s_lo = 0.001015;
+    parameter real c_sg_lo = -325.5e-15;
+    parameter real g_sg_lo = -970.6e-6;
+    parameter real c_ds_lo = 2.132e-15;
+    parameter real g_ds_lo = 49.86e-6;
+    parameter real v_ds0_lo = 1.188;
+    parameter real c_out_lo = 272.8e-15;      // D with the top's wiring
+    parameter real g_out_lo = 431.5e-6;       // M2A's r_o, its source held by M2S
+    parameter real i_nd2_lo = 181.5e-24 from [0:inf);
+    parameter real i_ng2_lo = 3.352e-24 from [0:inf);
 
     // POWER-DOWN: THE CORE'S BIAS AGAINST EN
-    // tau_wake and n_gm from the same command at commit 5f6ee52 (wake.sp, sweep.sp)
-    parameter real tau_wake = 0.1749e-6 from (0:inf);    // 63 % of I_core after EN rises
-    parameter real n_gm = 0.6681 from (0:inf);   // gm grows as I_core^n_gm about the bias
+    parameter real tau_wake = 174.5e-9 from (0:inf);    // 63 % of I_core after EN rises
+    parameter real n_gm = 0.6706 from (0:inf);   // gm grows as I_core^n_gm about the bias
 
     // TANK
-    parameter real l_d = 9.0e-9 from (0:inf);    // Ld
-    parameter real r_ld = 13.80 from (0:inf);    // Ld loss, Q = 10 at 2.44 GHz
+    parameter real l_d = 9e-9 from (0:inf);    // Ld
+    parameter real r_ld = 13.8 from (0:inf);    // Ld loss, Q = 10 at 2.44 GHz
     parameter real r_dq = 99.17 from (0:inf);    // Rdq, de-Q rsil
 
     // NOISE: SHORT-CIRCUIT CURRENTS OF THE CORE (A^2/Hz)
-    parameter real i_nd2 = 4.159e-22 from [0:inf);  // channel and cascode, D to S
-    parameter real i_ng2 = 3.66e-24 from [0:inf);   // gate, RG and mirror, G to VSS
+    parameter real i_nd2 = 432.9e-24 from [0:inf);  // channel and cascode, D to S
+    parameter real i_ng2 = 3.339e-24 from [0:inf);   // gate, RG and mirror, G to VSS
 
     // TEST MODE
-    parameter real k_det = 6.913;            // VDET step against A_out^2 (1/V)
-    parameter real v_off = 0.7010;           // VDET with no tone
+    parameter real k_det = 6.868;            // VDET step against A_out^2 (1/V)
+    parameter real v_off = 0.701;           // VDET with no tone
     parameter real r_out = 120.4e3 from (0:inf);     // detector output filter
-    parameter real c_f = 117.4e-15 from (0:inf);     // from the step's time constant
+    parameter real c_f = 120.8e-15 from (0:inf);     // from the step's time constant
     parameter real tau_tap = 6.4e-9 from (0:inf);    // tap high-pass, 25 MHz
     parameter real c_norm = 1e-12 from (0:inf);      // scale of the internal high-pass nodes
-    parameter real r_sw = 1079 from (0:inf);     // mux transmission gate
-    parameter real i_rep = 54.13e-6;         // bias replica, about I_core/60
+    parameter real r_sw = 1074 from (0:inf);     // mux transmission gate
+    parameter real i_rep = 52.27e-6;         // bias replica, about I_core/60
     parameter real i_fol = 33.14e-6 from (0:inf);   // follower's bias, the most it sources
     parameter real v_ctl = 0.05 from (0:inf);    // width of the control switching
 
