@@ -6,7 +6,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
     input DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
     electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
-    electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, tap, vrc, xb;
+    electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, dml, tap, vrc, xb;
 
     // DEFAULTS
     // The typical fit, written in from the model bench's model_parameters.txt at tt
@@ -63,6 +63,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real v_n2 = 0.06747 from (0:inf);
     parameter real th2 = 0 from [0:inf);       // at its bound in the tt fit
     parameter real c_dm = 410e-15 from (0:inf);    // DM to AC ground: M1's drain, the cascode's source, wiring
+    parameter real c_gd1 = 60e-15 from [0:inf);    // G to DM: M1's Cgd and wiring
     parameter real v_knee = 0.1192 from (0:inf);     // cascode knee: M2, then M1, leave saturation
     parameter real n_knee = 1.043 from [1:inf);      // sharpness of the knee
     parameter real c_t = 374.7e-15;          // Ct = Cgs + Cext + Miller Cgd
@@ -160,7 +161,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     endfunction
 
     real vgs, vsb, vdd, en_on, x_b, x_p, k_gm, en_det, en_rep, sw_det, sw_rep, kt4;
-    real x, x0, f0, knee, i_det, w_fol, i_nl, vgs1, vds1, i1, i1_0, g_1, g_d1, h;
+    real x, x0, f0, knee, i_det, w_fol, i_nl, vgs1, vds1, i1, i1_0, g_1, g_d1, h, g_c2;
     real k_g, a_i, a_g, b_c_m, b_gmb, b_c_mb, b_c_t, b_g_gs, b_c_gd, b_g_gd, b_v_d0;
     real b_c_g, b_g_g, b_c_s, b_g_s, b_c_sg, b_g_sg, b_c_ds, b_g_ds, b_v_ds0;
     real b_c_out, b_g_out, b_i_nd2, b_i_ng2;
@@ -272,10 +273,19 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
         g_d1 = (m1_current(v_gs0, v_ds10 + h, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k)
                 - m1_current(v_gs0, v_ds10 - h, i_s1, v_t1, v_n1, th1, sig1, v_k0, v_k1, m_k))
                / (2 * h);
+        g_c2 = (cascode_current(v_dm0 - h, i_s2, v_p2, v_n2, th2)
+                - cascode_current(v_dm0 + h, i_s2, v_p2, v_n2, th2)) / (2 * h);
         I(dm, VSS) <+ ddt(c_dm * V(dm, VSS));
         I(dm, VSS) <+ i1 - i1_0;
         I(dm, VSS) <+ -(cascode_current(v_dm0 + V(dm, VSS), i_s2, v_p2, v_n2, th2)
                         - cascode_current(v_dm0, i_s2, v_p2, v_n2, th2));
+        // DML: DM's first-order response, the same node with the laws' slopes at the bias.
+        // M1's Cgd carries DM's swing back to G; the fitted branches hold its first
+        // order, so only DM's departure from it, V(DM) - V(DML), drives c_gd1 here
+        I(dml, VSS) <+ ddt(c_dm * V(dml, VSS));
+        I(dml, VSS) <+ g_1 * V(vac, VSS) + g_d1 * (V(dml, VSS) - V(sac, VSS));
+        I(dml, VSS) <+ g_c2 * V(dml, VSS);
+        I(g, VSS) <+ ddt(c_gd1 * (V(dml, VSS) - V(dm, VSS)));
         i_nl = i1 - i1_0 - g_1 * V(vac, VSS) - g_d1 * (V(dm, VSS) - V(sac, VSS))
                + (d_g2 + d_g3 * V(vac, VSS)) * V(vac, VSS) * V(vac, VSS)
                  * exp(-V(vac, VSS) * V(vac, VSS) / (w_nl * w_nl));

@@ -386,7 +386,7 @@ def netlist_subckt(path, name, seen=None):
 
 def dm_deck(head, top, core):
     """The core as signed off, with DM brought out: DM's admittance with G, S and D held
-    at AC ground, the core at its amplifier bias."""
+    at AC ground, and the current DM drives into G, the core at its amplifier bias."""
     fields = core[0].split()
     exposed = [" ".join(fields[:1] + ["lna_core_dm"] + fields[2:] + ["DM"])] + core[1:]
     return f"""model blocks: DM's admittance
@@ -396,7 +396,8 @@ VDD vdd 0 {{vdd}}
 XBIAS vdd 0 vdd ib lna_bias
 XCORE vdd 0 g s d ib 0 vdet 0 irep vdd dm lna_core_dm
 RTG g gx {R_TERMINATION} noisy=0
-CTG gx 0 1
+CTG gx gy 1
+VGM gy 0 0
 RTS s sx {R_TERMINATION} noisy=0
 CTS sx 0 1
 LCS s sfeed 1
@@ -410,7 +411,7 @@ IDM 0 dm dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 ac lin 1 {F0:g} {F0:g}
-wrdata dm.txt v(dm)
+wrdata dm.txt v(dm) i(vgm)
 .endc
 .end
 """
@@ -427,14 +428,19 @@ def fit_large_signal(folder, values):
     law2, rms2 = model_fit.cascode_law_parameters(cascode.scale, cascode.column("id"),
                                                   values["vdm0"])
     law.update(law2)
-    phasor = model_fit.complex_at(folder / "dm.txt", ["v(dm)"], F0)["v(dm)"]
-    if phasor == 0:
+    phasors = model_fit.complex_at(folder / "dm.txt", ["v(dm)", "i(vgm)"], F0)
+    if phasors["v(dm)"] == 0:
         raise FitError("dm.txt: DM does not move")
-    y_dm = 1 / phasor
+    y_dm = 1 / phasors["v(dm)"]
     if not y_dm.imag > 0:
         raise FitError(f"DM's admittance {y_dm:.4g} S is not capacitive")
+    # DM's current into G leaves through G's termination and VGM
+    y_gdm = phasors["i(vgm)"] / phasors["v(dm)"]
+    if not y_gdm.imag > 0:
+        raise FitError(f"DM's transadmittance to G {y_gdm:.4g} S is not capacitive")
     law.update({"v_gs0": vgs0, "v_ds10": vds10, "v_dm0": values["vdm0"],
-                "c_dm": y_dm.imag / OMEGA, "w_nl": model_fit.LOCAL_WINDOW})
+                "c_dm": y_dm.imag / OMEGA, "c_gd1": y_gdm.imag / OMEGA,
+                "w_nl": model_fit.LOCAL_WINDOW})
     sweep = rfmeas.read_wrdata(folder / "sweep.txt", min_points=9)
     law["d_g2"], law["d_g3"] = model_fit.local_terms(sweep.scale - values["vg0"],
                                                      sweep.column("i(vid)"), law, SWEEP_SPAN)
@@ -444,7 +450,8 @@ def fit_large_signal(folder, values):
     note(f"large signal: M1's law rms {100 * rms1:.2f} %, the cascode's {100 * rms2:.2f} % "
          f"(of I + {model_fit.LAW_FLOOR * 1e3:g} mA); at the bias M1 {i1 * 1e3:.3f} mA, the "
          f"cascode {i2 * 1e3:.3f} mA, the core {values['icore'] * 1e3:.3f} mA; DM: "
-         f"{values['vdm0']:.4f} V, {y_dm.real * 1e3:.2f} mS and {y_dm.imag / OMEGA * 1e15:.1f} fF; "
+         f"{values['vdm0']:.4f} V, {y_dm.real * 1e3:.2f} mS and {y_dm.imag / OMEGA * 1e15:.1f} fF, "
+         f"{y_gdm.imag / OMEGA * 1e15:.1f} fF to G; "
          f"local square {law['d_g2'] * 1e3:.2f} mA/V^2, cube {law['d_g3'] * 1e3:.2f} mA/V^3")
     return law
 

@@ -600,7 +600,8 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0, control=1.0):
 
 # MODEL PARAMETERS
 
-LARGE_SIGNAL = M1_LAW + CASCODE_LAW + ("v_gs0", "v_ds10", "v_dm0", "c_dm", "d_g2", "d_g3", "w_nl")
+LARGE_SIGNAL = M1_LAW + CASCODE_LAW + ("v_gs0", "v_ds10", "v_dm0", "c_dm", "c_gd1", "d_g2", "d_g3",
+                                       "w_nl")
 
 
 def model_parameters(core, noise, passives, bias, detector, large, knee, wake, low=None):

@@ -413,7 +413,7 @@ def test_complex_columns(tmp_path):
 M1 = {"i_s1": 0.8e-3, "v_t1": 0.46, "v_n1": 0.075, "th1": 0.2, "sig1": 0.06, "v_k0": 0.04,
       "v_k1": 0.28, "m_k": 2.1}
 CASCODE = {"i_s2": 0.7e-3, "v_p2": 0.70, "v_n2": 0.066, "th2": 0.1}
-LARGE = dict(M1, **CASCODE, v_gs0=0.58, v_ds10=0.56, v_dm0=0.56, c_dm=400e-15, d_g2=0.0,
+LARGE = dict(M1, **CASCODE, v_gs0=0.58, v_ds10=0.56, v_dm0=0.56, c_dm=400e-15, c_gd1=60e-15, d_g2=0.0,
              d_g3=0.0, w_nl=0.1)
 
 
