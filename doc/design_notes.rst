@@ -754,24 +754,64 @@ a_dc 0.249 at tt; low-gain gain 5.856, 6.882, 4.868, 4.175 dB against the transi
 Model P1dB in low gain
 ----------------------
 
-Open. The model's power sweeps (``make model-p1db``, schematic core, records/model_p1db.csv)
-put the input P1dB in low gain at +0.9 to +1.4 dBm at the four corners, where the
-transistor tone points at tt read -0.59 dB at -10 dBm and -1.81 dB at -5 dBm (about
--8 dBm): the model is about 9 dB optimistic. Its low-gain gain rises by 0.37 dB at
--10 dBm and 0.77 dB at -5 dBm. In high gain it is about 2 dB optimistic (-8.2 dBm
-against a transistor point of -1.07 dB at -10 dBm at tt).
+The first model in both gain modes (commit cdf9dbb) expanded in low gain where the
+transistors compress: on the schematic core at tt its gain rose 0.37 dB at -10 dBm and
+0.77 dB at -5 dBm against the transistors' -0.59 and -1.81 dB (P1dB +1.4 dBm against
+about -8 dBm), and in high gain it was 1 to 2 dB optimistic. Cause: its only
+large-signal terms were M1's cubic from a +-50 mV gate sweep, expansive at the bias, and
+the knee at RF_OUT, which low gain barely reaches; it had no DM node. A hand run of
+records/tone.sp at tt, -10 dBm, low gain, schematic, showed vgs linear (0.293 V,
+-0.04 dB), DM swinging 0.30 V, the output voltage falling 0.10 dB and the input pin's
+voltage rising 0.49 dB. A hand run with M1's cubic replaced by an EKV-like law over
+-0.3 to +0.15 V still expanded (+0.26 dB at -10 dBm) and was not kept.
 
-Cause, from a hand run of records/tone.sp at tt, -10 dBm, low gain with the inner nodes
-saved (each fundamental against the .ac response times the EMF): vgs is linear
-(0.293 V, -0.04 dB), the output voltage falls 0.10 dB and the input pin's voltage rises
-0.49 dB; M1's drain node DM, inside the cascode, swings 0.30 V and falls 1.65 dB. There
-gm vgs is about three times M1's bias current. The candidate, not yet shown by a run, is
-DM's swing taking M1 towards triode at the current's peaks, in both modes. The model has
-no DM node: its only large-signal
-terms are M1's cubic from a +-50 mV gate sweep (expansive at the bias) and the knee at
-RF_OUT, which low gain barely reaches, so its D current grows by 0.51 dB where the
-transistors' shrinks. A hand run with M1's cubic replaced by an EKV-like law fitted to a
-gate sweep from -0.3 to +0.15 V about the bias (rms 1.2 % of the current) still expanded
-in low gain (+0.26 dB at -10 dBm at the output; P1dB +2.5 dBm at tt) and was not kept.
-A fix needs the DM node (M1 under a cascode whose share splits at DM) with M1's Vds in
-its current; until then the transistor points are the figures to use for linearity.
+Fix (commits ab4c505, f4f2d55; next note): M1 under the cascode as a DM node with laws
+of both devices, and M1's Cgd to DM. The records now follow the extracted core, as CI
+does (``make model-p1db``, ``P1DB_CORE`` empty), with transistor points at all four
+corners. What is left is on the input side (next note).
+
+Model large signal: the DM node
+-------------------------------
+
+``model/lna.va`` now carries M1's drain under the cascode as a node DM: M1's current
+i1(vgs, vds1) leaves it, the cascode's current i2(V(DM)) arrives, c_dm holds it. M1's law
+is an EKV-like charge with velocity saturation, DIBL as a gate shift and a knee that
+moves out with the overdrive (8 parameters); the cascode's is the same charge against its
+source. The model bench fits both at each corner from DC sweeps of the devices alone
+(``devices.sp``: XM1 over gate and drain, XM2A and XM2B over their source with their
+gates at CG's DC), and c_dm and c_gd1 from an .ac run of the signed-off core with DM
+brought out (``dm.sp``). M1's current less its own first order about the bias adds to
+the fitted linear branches, so the small-signal rows and the compiled-against-equations
+check are unchanged: ``signoff sim signoff/lna.toml model --corner
+tt,ss_hot,ss_cold,ff_cold -j 1`` (commit f4f2d55, build/m2_model2) met model, model_s11,
+model_gain and model_gain_lo at every corner (gain error at most 0.001 dB, low-gain
+error at most 0.0014 dB). The laws fit within 1.3 to 3.1 % rms of I + 0.3 mA; DM sits
+at 0.41 to 0.67 V, c_dm 378 to 430 fF, c_gd1 92 to 94 fF.
+
+Three failures on the way, at tt on the extracted core:
+
+- The law alone fits the sweep as a whole but not its curvature at the bias: M1's cube
+  there is 0.051 A/V^3 against the device's 0.125, and the core's (M1 under the
+  cascode at DC) 0.031 against 0.073 of the core's gate sweep. The model's two-tone IIP3
+  fell to 4.18 dBm. Fix: d_g2 and d_g3 on top of M1's law, within about +-0.1 V of the
+  bias (a Gaussian window, so the large-signal law stands beyond it), fitted so that the
+  core's square and cube from the laws equal those of the core's gate sweep
+  (``local_terms``, as the cubic before): IIP3 4.62 dBm. Matching each device's own
+  square and cube instead read 3.27 dBm and was not kept.
+- The transistors' gain against the pin voltage compresses, but their output against the
+  source EMF does not fall that far: at -5 dBm in low gain V(RF_OUT)/EMF moved +0.04 dB
+  from -20 dBm and V(RF_IN)/EMF +0.48 dB (tone runs of the p1db points, tt). The model
+  with the laws followed the output within 0.15 dB but held its input within 0.1 dB.
+  M1's gate capacitance against vgs (160 fF off to 265 fF at +0.5 V, .ac runs of the
+  device, a logistic fit within 0.4 %) moved the input by +0.05 to +0.11 dB and took the
+  IIP3 to 0.4 dBm: not kept. Fix: M1's Cgd to DM (c_gd1, DM's transadmittance to G,
+  94 fF at tt) carries DM's departure from its first-order swing back to G (a second
+  node, DML, holds that first order). The model's low-gain gain now moves +0.01 dB at
+  -10 dBm and -0.18 dB at -5 dBm against the transistors' -0.14 and -0.53, and its IIP3
+  reads 6.65 dBm against 6.81 dBm of the iip3 bench (``signoff sim signoff/lna.toml iip3
+  --corner tt``, build/m2_iip3_tt) and 5.58 dBm for the cubic model with the same fit.
+- The extracted transistors' -20 dBm tone gains sit under their own .ac gain, by 0.19 dB
+  in high gain and 0.09 dB in low gain at tt, where the schematic read 0.03 and -0.01 dB.
+  The records give each point against the .ac gain and against the -20 dBm point; the
+  transistors' P1dB is read against the .ac gain, as the compression bench reads it.
+

@@ -11,7 +11,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     // DEFAULTS
     // The typical fit, written in from the model bench's model_parameters.txt at tt
     // (signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1, 1.2 V,
-    // 27 C, lna_core extracted, commit ab4c505), both gain modes and the large-signal
+    // 27 C, lna_core extracted, commit f4f2d55), both gain modes and the large-signal
     // laws; the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
@@ -63,7 +63,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real v_n2 = 0.06747 from (0:inf);
     parameter real th2 = 0 from [0:inf);       // at its bound in the tt fit
     parameter real c_dm = 410e-15 from (0:inf);    // DM to AC ground: M1's drain, the cascode's source, wiring
-    parameter real c_gd1 = 60e-15 from [0:inf);    // G to DM: M1's Cgd and wiring
+    parameter real c_gd1 = 93.88e-15 from [0:inf);    // G to DM: M1's Cgd and wiring
     parameter real v_knee = 0.1192 from (0:inf);     // cascode knee: M2, then M1, leave saturation
     parameter real n_knee = 1.043 from [1:inf);      // sharpness of the knee
     parameter real c_t = 374.7e-15;          // Ct = Cgs + Cext + Miller Cgd
