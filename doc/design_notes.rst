@@ -810,6 +810,25 @@ Three failures on the way, at tt on the extracted core:
   -10 dBm and -0.18 dB at -5 dBm against the transistors' -0.14 and -0.53, and its IIP3
   reads 6.65 dBm against 6.81 dBm of the iip3 bench (``signoff sim signoff/lna.toml iip3
   --corner tt``, build/m2_iip3_tt) and 5.58 dBm for the cubic model with the same fit.
+- IIP3 against the transistors (two tones of -35 dBm; model: model bench, build/m2_model2;
+  transistors: ``signoff sim signoff/lna.toml iip3``, build/m2_iip3_tt and
+  build/m2_iip3_c; cubic model: the model of commit b0e9bb4 with the same fits, its g2
+  and g3 from each corner's core gate sweep, hand runs of the bench's model deck):
+
+  =========  ===========  ===========  ===========
+  corner     transistors  DM model     cubic model
+  =========  ===========  ===========  ===========
+  tt         6.81         6.65         5.58
+  ss_hot     0.25         4.14         4.33
+  ss_cold    1.37         2.94         2.45
+  ff_cold    5.34         10.13        8.66
+  =========  ===========  ===========  ===========
+
+  Nearer the transistors than the cubic model at tt and ss_hot, farther at ss_cold (by
+  0.5 dB) and ff_cold (by 1.5 dB): open at those two corners. The IIP3 is a
+  near-cancellation of several third-order paths (M1's cube, its square through DM and
+  S, the knee at RF_OUT): single terms moved the tt figure by 2 to 10 dB either way in
+  hand runs, so the model's IIP3 stays a weak figure; the bench's own rows do not judge it.
 - The extracted transistors' -20 dBm tone gains sit under their own .ac gain, by 0.19 dB
   in high gain and 0.09 dB in low gain at tt, where the schematic read 0.03 and -0.01 dB.
   The records give each point against the .ac gain and against the -20 dBm point; the

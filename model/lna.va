@@ -281,7 +281,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
                         - cascode_current(v_dm0, i_s2, v_p2, v_n2, th2));
         // DML: DM's first-order response, the same node with the laws' slopes at the bias.
         // M1's Cgd carries DM's swing back to G; the fitted branches hold its first
-        // order, so only DM's departure from it, V(DM) - V(DML), drives c_gd1 here
+        // order, so only DM's departure from it, V(DM) - V(DML), drives c_gd1 here. Its
+        // current returns to VSS, as DM and DML only sense the core's current
         I(dml, VSS) <+ ddt(c_dm * V(dml, VSS));
         I(dml, VSS) <+ g_1 * V(vac, VSS) + g_d1 * (V(dml, VSS) - V(sac, VSS));
         I(dml, VSS) <+ g_c2 * V(dml, VSS);

@@ -201,17 +201,20 @@ def point_command(schematic, jobs, out):
                "-j", str(jobs), "--out", str(out)])
 
 
-def read_points(folder):
-    """Tone gains of the transistor runs: {(corner, mode, power): gain_db}."""
+def read_points(folders):
+    """Tone gains of the transistor runs in one or more run folders:
+    {(corner, mode, power): gain_db}; each point must be in exactly one of them."""
+    folders = [folders] if isinstance(folders, Path) else list(folders)
     points = {}
     for corner in POINT_CORNERS:
         for mode, level in MODES.items():
             for power in POINT_POWERS:
-                runs = sorted((folder / "spec" / "tone").glob(
+                runs = sorted(run for folder in folders for run in (folder / "spec" / "tone").glob(
                     f"{corner}_emf_{emf(power):.6g}_gain_{float(level)}*/tone_point.csv"))
                 if len(runs) != 1:
-                    raise MeasurementError(f"{folder}: {len(runs)} tone runs at {corner}, "
-                                           f"{mode} gain, {power:g} dBm; need one")
+                    raise MeasurementError(f"{', '.join(map(str, folders))}: {len(runs)} tone "
+                                           f"runs at {corner}, {mode} gain, {power:g} dBm; "
+                                           "need one")
                 with runs[0].open() as stream:
                     header, values = list(csv.reader(stream))
                 row = dict(zip(header, values))
@@ -280,8 +283,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--fits", help="a model bench run folder to take the fits from "
                                        "(default: run the model bench at the four corners)")
-    parser.add_argument("--points", help="a tone run folder to take the transistor points "
-                                         "from (default: run them)")
+    parser.add_argument("--points", help="tone run folders to take the transistor points "
+                                         "from, separated by commas (default: run them)")
     arguments = parser.parse_args()
     started = time.time()
     out = ROOT / OUT / "p1db"
@@ -304,19 +307,21 @@ def main():
         commands.append(" ".join(command))
     fits = ROOT / fits
     if arguments.points:
-        points_folder = Path(arguments.points)
-        commands.append(f"transistor points from {points_folder}, a run of: " + " ".join(
-            point_command(arguments.schematic, arguments.jobs, points_folder)))
+        points_folders = [Path(name) for name in arguments.points.split(",")]
+        commands.append(f"transistor points from {', '.join(map(str, points_folders))}, runs "
+                        "of: " + " ".join(point_command(arguments.schematic, arguments.jobs,
+                                                        points_folders[0]))
+                        + " (or a part of its corners and powers)")
     else:
-        points_folder = OUT / "p1db_points"
-        command = point_command(arguments.schematic, arguments.jobs, points_folder)
+        points_folders = [OUT / "p1db_points"]
+        command = point_command(arguments.schematic, arguments.jobs, points_folders[0])
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (out / "points.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasurementError(f"the tone runs exited {result.returncode}; see "
                                    f"{out / 'points.log'}")
         commands.append(" ".join(command))
-    points_folder = ROOT / points_folder
+    points_folders = [ROOT / folder for folder in points_folders]
 
     osdi = out / "lna.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/lna.va"), "-o", str(osdi)], check=True,
@@ -343,7 +348,7 @@ def main():
             curve_rows += [[corner, mode, f"{p:g}", f"{g:.4f}", f"{c:.4f}"]
                            for p, g, c in zip(POWERS, gains, change)]
 
-    points = read_points(points_folder)
+    points = read_points(points_folders)
     point_rows = []
     for corner in POINT_CORNERS:
         for mode in MODES:

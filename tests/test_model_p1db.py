@@ -78,3 +78,25 @@ def test_transistor_p1db_between_its_points():
     assert between == "-10 and -5"
     p1db, between = model_p1db.transistor_p1db([-20.0, -10.0, -5.0], [0.0, -0.2, -0.6])
     assert p1db is None and between.startswith("above -5")
+
+
+def test_points_from_two_run_folders(tmp_path):
+    # the points may come from two runs; a point in both is refused
+    first, second = tmp_path / "a", tmp_path / "b"
+    for corner in model_p1db.POINT_CORNERS:
+        for mode, level in model_p1db.MODES.items():
+            for power in model_p1db.POINT_POWERS:
+                root = second if corner == "ff_cold" else first
+                folder = (root / "spec" / "tone" /
+                          f"{corner}_emf_{model_p1db.emf(power):.6g}_gain_{float(level)}")
+                folder.mkdir(parents=True)
+                (folder / "tone_point.csv").write_text(f"pin_dbm,gain_db\n{power:g},6\n")
+    points = model_p1db.read_points([first, second])
+    assert len(points) == len(model_p1db.POINT_CORNERS) * 2 * len(model_p1db.POINT_POWERS)
+    with pytest.raises(MeasurementError):
+        model_p1db.read_points([first])
+    twin = first / "spec" / "tone" / f"ff_cold_emf_{model_p1db.emf(-20.0):.6g}_gain_1.0"
+    twin.mkdir(parents=True)
+    (twin / "tone_point.csv").write_text("pin_dbm,gain_db\n-20,18\n")
+    with pytest.raises(MeasurementError):
+        model_p1db.read_points([first, second])
