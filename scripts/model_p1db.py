@@ -201,9 +201,10 @@ def point_command(schematic, jobs, out):
                "-j", str(jobs), "--out", str(out)])
 
 
-def read_points(folders):
+def read_points(folders, missing=None):
     """Tone gains of the transistor runs in one or more run folders:
-    {(corner, mode, power): gain_db}; each point must be in exactly one of them."""
+    {(corner, mode, power): gain_db}; each point must be in exactly one of them. With a
+    list as missing, a point in none of them is put there instead of failing."""
     folders = [folders] if isinstance(folders, Path) else list(folders)
     points = {}
     for corner in POINT_CORNERS:
@@ -211,6 +212,9 @@ def read_points(folders):
             for power in POINT_POWERS:
                 runs = sorted(run for folder in folders for run in (folder / "spec" / "tone").glob(
                     f"{corner}_emf_{emf(power):.6g}_gain_{float(level)}*/tone_point.csv"))
+                if not runs and missing is not None:
+                    missing.append((corner, mode, power))
+                    continue
                 if len(runs) != 1:
                     raise MeasurementError(f"{', '.join(map(str, folders))}: {len(runs)} tone "
                                            f"runs at {corner}, {mode} gain, {power:g} dBm; "
@@ -258,8 +262,9 @@ def plot(sweeps, points, small_transistor, path):
             axis.plot(POWERS, gains - small, colours[corner] + "-", lw=1,
                       label=f"model {corner}")
             if points:
-                axis.plot(POINT_POWERS, [points[(corner, mode, p)] - small_transistor[corner][mode]
-                                         for p in POINT_POWERS],
+                present = [p for p in POINT_POWERS if (corner, mode, p) in points]
+                axis.plot(present, [points[(corner, mode, p)] - small_transistor[corner][mode]
+                                    for p in present],
                           colours[corner] + "o", fillstyle="none", ls="none",
                           label=f"transistors {corner}")
         axis.axhline(-1, color="0.5", lw=0.8, ls=":")
@@ -285,6 +290,9 @@ def main():
                                        "(default: run the model bench at the four corners)")
     parser.add_argument("--points", help="tone run folders to take the transistor points "
                                          "from, separated by commas (default: run them)")
+    parser.add_argument("--partial", action="store_true",
+                        help="write the records with the transistor points that have run, "
+                             "naming the ones that have not")
     arguments = parser.parse_args()
     started = time.time()
     out = ROOT / OUT / "p1db"
@@ -348,29 +356,37 @@ def main():
             curve_rows += [[corner, mode, f"{p:g}", f"{g:.4f}", f"{c:.4f}"]
                            for p, g, c in zip(POWERS, gains, change)]
 
-    points = read_points(points_folders)
+    not_run = [] if arguments.partial else None
+    points = read_points(points_folders, not_run)
     point_rows = []
     for corner in POINT_CORNERS:
         for mode in MODES:
             small, gains = sweeps[corner][mode]
             changes = []
-            for power in POINT_POWERS:
+            powers = [power for power in POINT_POWERS if (corner, mode, power) in points]
+            for power in powers:
                 model_change = change_at(POWERS, gains - small, power)
                 transistor_change = points[(corner, mode, power)] - transistor_small[corner][mode]
                 changes.append(transistor_change)
                 point_rows.append([corner, mode, f"{power:g}",
                                    f"{points[(corner, mode, power)]:.3f}",
                                    f"{transistor_change:.3f}",
-                                   f"{points[(corner, mode, power)] - points[(corner, mode, POINT_POWERS[0])]:.3f}",
+                                   f"{points[(corner, mode, power)] - points[(corner, mode, powers[0])]:.3f}",
                                    f"{model_change:.3f}",
                                    f"{model_change - transistor_change:+.3f}"])
-            p1db, between = transistor_p1db(POINT_POWERS, changes)
+            if len(powers) < 2 or powers[0] != POINT_POWERS[0]:
+                p1db, between = None, "too few points"
+            else:
+                p1db, between = transistor_p1db(powers, changes)
             row = next(r for r in rows if r[0] == corner and r[1] == mode)
             row += ["" if p1db is None else f"{p1db:.2f}", between]
 
     stamp = (f"made by scripts/model_p1db.py at commit {commit()}, "
              f"{time.strftime('%Y-%m-%d', time.gmtime())}")
     core = "schematic core" if arguments.schematic else "extracted core"
+    if not_run:
+        commands.append("transistor points not run: " + ", ".join(
+            f"{corner} {mode} {power:g} dBm" for corner, mode, power in not_run))
     comments = [stamp, f"runs: {'; '.join(commands)} ({core})",
                 f"model gain: V(RF_OUT)/V(RF_IN) of a 2.44 GHz tone, {POWERS[0]:g} to "
                 f"{POWERS[-1]:g} dBm in 1 dB steps, against the model's .ac gain of the mode"]

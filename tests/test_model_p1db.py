@@ -100,3 +100,15 @@ def test_points_from_two_run_folders(tmp_path):
     (twin / "tone_point.csv").write_text("pin_dbm,gain_db\n-20,18\n")
     with pytest.raises(MeasurementError):
         model_p1db.read_points([first, second])
+
+
+def test_missing_points_are_named_when_asked(tmp_path):
+    folder = (tmp_path / "spec" / "tone" / f"tt_emf_{model_p1db.emf(-20.0):.6g}_gain_1.0")
+    folder.mkdir(parents=True)
+    (folder / "tone_point.csv").write_text("pin_dbm,gain_db\n-20,18\n")
+    missing = []
+    points = model_p1db.read_points(tmp_path, missing)
+    assert points == {("tt", "high", -20.0): 18.0}
+    assert ("tt", "low", -20.0) in missing and ("tt", "high", -20.0) not in missing
+    with pytest.raises(MeasurementError):
+        model_p1db.read_points(tmp_path)
