@@ -275,15 +275,17 @@ compression), so use the transistor figures for linearity.
 .. image:: plots/compression.png
    :alt: gain against input power in high and low gain
 
-Gain at 2.44 GHz against the tone's available power in both gain modes at tt and ss_hot:
-the model with each corner's fit (``make model-p1db``) and transistor points
-(``records/tone.sp``), both on the schematic core, which has the gain step that the drawn
-core does not have yet. At tt the transistors' gain falls 1.07 dB at -10 dBm in high gain,
-and 0.59 dB at -10 dBm and 1.81 dB at -5 dBm in low gain (input P1dB about -8.3 dBm by
-interpolation between the points). The model holds its low-gain gain up to about +1 dBm
-and its high-gain gain to -8.2 dBm, which the transistors do not (``doc/design_notes.rst``,
-Model P1dB in low gain): use the transistor points for compression
-(``records/model_p1db_points.csv``).
+Gain change from the .ac gain at 2.44 GHz against the tone's available power in both gain
+modes at the four corners, the core extracted: the model with each corner's fit (``make
+model-p1db``) and transistor points (``records/tone.sp``). Up to -5 dBm the model reads
+within 0.36 dB of every transistor point run (``records/model_p1db_points.csv``; the
+ss_cold -5 dBm point in high gain and both ff_cold -5 dBm points had not run for this
+issue of the records). The transistors' own input P1dB, interpolated between their
+points, is -8.9 dBm at tt and -9.5 dBm at ss_hot in high gain; in low gain no point
+reaches -1 dB by -5 dBm (-0.53 dB at tt, -0.80 dB at ss_hot). The model's P1dB
+(``records/model_p1db.csv``) reads 1.1 to 1.6 dB higher in high gain, where its gain
+curve is flat near -1 dB, so the table gives both; use the transistor figures for
+compression.
 
 .. image:: plots/detector.png
    :alt: detector step at TEST against tone power
