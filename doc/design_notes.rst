@@ -768,7 +768,16 @@ voltage rising 0.49 dB. A hand run with M1's cubic replaced by an EKV-like law o
 Fix (commits ab4c505, f4f2d55; next note): M1 under the cascode as a DM node with laws
 of both devices, and M1's Cgd to DM. The records now follow the extracted core, as CI
 does (``make model-p1db``, ``P1DB_CORE`` empty), with transistor points at all four
-corners. What is left is on the input side (next note).
+corners. ``python3 scripts/model_p1db.py --fits build/m2_model2 --points
+build/records/p1db_points,build/records/p1db_points_ff,build/records/p1db_points_ff5``
+(records/model_p1db*.csv, doc/plots/compression.png): the model's gain change reads
+within 0.36 dB of every transistor point from -20 to -5 dBm in both modes at the four
+corners, and 0.07 to 0.22 dB above them already at -20 dBm, where the extracted
+transistors' tone gain sits under their .ac gain (next note). The transistors' own
+P1dB, interpolated between their points, is -8.9 dBm at tt and -9.5 dBm at ss_hot in high
+gain; in low gain no point reaches -1 dB by -5 dBm. The model's P1dB is 1.1 to 1.6 dB
+higher in high gain, where its curve is flat near -1 dB, and -2.2 to -3.7 dBm in low gain;
+the records give both. What is left is on the input side (next note).
 
 Model large signal: the DM node
 -------------------------------
