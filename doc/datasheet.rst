@@ -278,14 +278,12 @@ compression), so use the transistor figures for linearity.
 Gain change from the .ac gain at 2.44 GHz against the tone's available power in both gain
 modes at the four corners, the core extracted: the model with each corner's fit (``make
 model-p1db``) and transistor points (``records/tone.sp``). Up to -5 dBm the model reads
-within 0.36 dB of every transistor point run (``records/model_p1db_points.csv``; the
-ss_cold -5 dBm point in high gain and both ff_cold -5 dBm points had not run for this
-issue of the records). The transistors' own input P1dB, interpolated between their
-points, is -8.9 dBm at tt and -9.5 dBm at ss_hot in high gain; in low gain no point
-reaches -1 dB by -5 dBm (-0.53 dB at tt, -0.80 dB at ss_hot). The model's P1dB
-(``records/model_p1db.csv``) reads 1.1 to 1.6 dB higher in high gain, where its gain
-curve is flat near -1 dB, so the table gives both; use the transistor figures for
-compression.
+0.07 to 0.50 dB above every transistor point (``records/model_p1db_points.csv``). The
+transistors' own input P1dB, interpolated between their points, is -8.9, -9.5, -7.7 and
+-8.2 dBm in high gain at tt, ss_hot, ss_cold and ff_cold; in low gain no point reaches
+-1 dB by -5 dBm (-0.53 to -0.80 dB there). The model's P1dB (``records/model_p1db.csv``)
+reads 0.9 to 2.5 dB higher in high gain, where its gain curve is flat near -1 dB, so the
+table gives both; use the transistor figures for compression.
 
 .. image:: plots/detector.png
    :alt: detector step at TEST against tone power

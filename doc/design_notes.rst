@@ -770,14 +770,15 @@ of both devices, and M1's Cgd to DM. The records now follow the extracted core, 
 does (``make model-p1db``, ``P1DB_CORE`` empty), with transistor points at all four
 corners. ``python3 scripts/model_p1db.py --fits build/m2_model2 --points
 build/records/p1db_points,build/records/p1db_points_ff,build/records/p1db_points_ff5``
-(records/model_p1db*.csv, doc/plots/compression.png): the model's gain change reads
-within 0.36 dB of every transistor point from -20 to -5 dBm in both modes at the four
-corners, and 0.07 to 0.22 dB above them already at -20 dBm, where the extracted
-transistors' tone gain sits under their .ac gain (next note). The transistors' own
-P1dB, interpolated between their points, is -8.9 dBm at tt and -9.5 dBm at ss_hot in high
-gain; in low gain no point reaches -1 dB by -5 dBm. The model's P1dB is 1.1 to 1.6 dB
-higher in high gain, where its curve is flat near -1 dB, and -2.2 to -3.7 dBm in low gain;
-the records give both. What is left is on the input side (next note).
+(records/model_p1db*.csv, doc/plots/compression.png, commit 5ff8809): the model's gain
+change reads 0.07 to 0.50 dB above every transistor point from -20 to -5 dBm in both
+modes at the four corners; within 0.45 dB except ff_cold at -5 dBm in high gain (0.50 dB);
+at -20 dBm already 0.07 to 0.22 dB, where the extracted transistors' tone gain sits under
+their .ac gain (next note). The transistors' own P1dB, interpolated between their points,
+is -8.9, -9.5, -7.7 and -8.2 dBm in high gain at tt, ss_hot, ss_cold and ff_cold; in low
+gain no point reaches -1 dB by -5 dBm (-0.53 to -0.80 dB there). The model's P1dB is 0.9
+to 2.5 dB higher in high gain, where its curve is flat near -1 dB, and -1.3 to -3.7 dBm
+in low gain; the records give both. What is left is on the input side (next note).
 
 Model large signal: the DM node
 -------------------------------
