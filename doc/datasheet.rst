@@ -246,6 +246,9 @@ schematic) and a switch on RF_OUT, and was not taken.
 .. BEGIN GENERATED GAINSTEP
 .. END GENERATED GAINSTEP
 
+.. BEGIN GENERATED P1DB
+.. END GENERATED P1DB
+
 .. image:: plots/gainstep.png
    :alt: gain in both modes and the gain step against frequency at the four corners
 

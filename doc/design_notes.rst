@@ -844,3 +844,17 @@ Three failures on the way, at tt on the extracted core:
   The records give each point against the .ac gain and against the -20 dBm point; the
   transistors' P1dB is read against the .ac gain, as the compression bench reads it.
 
+
+Planted gain-step fault on the schematic alone
+----------------------------------------------
+
+The first clean-clone CI run with the gain step (commit 2519bae, 48.6 min) met every row
+of both configurations but failed its faults check: "gain_steer_inverted: no item of
+spec:gain_step went from pass to fail". Cause: the patch inverted the steering gate's
+drive in ``design/lna_core.sp`` only, while every bench simulates the drawn core's
+extraction, which the patch left as it was. Fix: the patch makes the same slip in the
+drawing's net table (``layout/lna_core.py``: MGLN and MGLP on GB), so the copy's layout
+still matches its schematic, and the fault's ``build`` draws the copy's GDS again. A
+patched copy at tt (``signoff sim signoff/lna.toml sparam --corner tt``) read a gain step
+of -3.25 dB (13.55 dB with GAIN high, 16.81 dB with GAIN low), and DRC and LVS of the
+patched core passed.

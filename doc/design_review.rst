@@ -10,7 +10,7 @@ D1 to D4 from the review of the plan for the corners, layout and model steps, E1
 from the review of the signed-off design (commit 36da568: its netlists, its GDS and the
 waveforms of a clean-clone CI run), and F1 to F5 from the review of the plan beyond the
 specification (power-down, gain step, RF feeds); F1, F2 and F4 are closed by the power-down
-step (EN), and F3 and F5 keep their gain-step parts open until that step is built. "Covered
+step (EN), and F3 and F5 by the gain step (GAIN). "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
@@ -342,5 +342,8 @@ with the RF feeds' rows, the resized reference and the T-switches) and of commit
      - Each path is judged at its greatest current over the corners and crossings, printed
        beside its ratio: S with the replica's 8/60 share, DM and D at the core's whole
        current; the steering feed joins with the gain step.
-     - Covered now: ``em_ratio`` with ``em_current_s_ma``, ``em_current_dm_ma`` and
-       ``em_current_d_ma``; the steering feed open with the gain step.
+     - Covered now: ``em_ratio`` with ``em_current_s_ma``, ``em_current_dm_ma``,
+       ``em_current_d_ma`` and, with the gain step, ``em_current_steer_ma``: the steering
+       feed (VDD to M2S) judged at 4.5 mA, three quarters of the 6.0 mA bound on M1's
+       path (``em_ratio_steer`` 0.579, the worst of all paths 0.874 on DM), and its
+       resistance as ``rf_steer_ohm`` (0.533 ohm), in the run of 2519bae.

@@ -339,6 +339,49 @@ def gainstep(folder, run):
     return lines
 
 
+# INPUT P1DB IN BOTH GAIN MODES
+# records/model_p1db.csv (scripts/model_p1db.py): the transistors' P1dB from their tone
+# points and the model's from its power sweep, side by side
+P1DB_RECORD = ROOT / "records" / "model_p1db.csv"
+
+
+def p1db(path=P1DB_RECORD):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found; run make model-p1db")
+    lines = path.read_text().splitlines()
+    made = [line[1:].strip() for line in lines if line.startswith("# made by")]
+    if len(made) != 1:
+        raise DatasheetError(f"{path}: no single '# made by' line")
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    found = {(row.get("corner"), row.get("mode")): row for row in rows}
+    table_rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for mode in ("high", "low"):
+            row = found.get((corner, mode))
+            if row is None:
+                raise DatasheetError(f"{path}: no {mode}-gain row at {corner}")
+            transistors = row.get("transistor_p1db_dbm", "").strip()
+            between = row.get("transistor_p1db_between", "").strip()
+            model_p1db = row.get("p1db_dbm", "").strip()
+            if not between:
+                raise DatasheetError(f"{path}: {corner} {mode} names no transistor points")
+            if transistors:
+                float(transistors)
+                cells.append(f"{transistors} (between {between})")
+            else:
+                cells.append(between)
+            cells.append(f"{float(model_p1db):.4g}" if model_p1db else "not reached")
+        table_rows.append(cells)
+    lines = [f"Input P1dB (dBm of available power) at 2.44 GHz, core extracted, from "
+             f"``records/model_p1db.csv`` ({made[0]}): the transistors' from their tone "
+             "points, interpolated between the two named; the model's from its power sweep.",
+             ""]
+    lines += table(["Corner", "GAIN = 1, transistors", "GAIN = 1, model",
+                    "GAIN = 0, transistors", "GAIN = 0, model"], table_rows)
+    return lines
+
+
 CALIBRATION = ROOT / "design" / "testmode_cal.json"
 CALIBRATION_DBM = -30
 
@@ -525,8 +568,8 @@ def model(runs, run):
 
 # WRITING
 
-SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "GAINSTEP", "MODEL", "CALIBRATION", "AREA",
-            "RECORDS"]
+SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "GAINSTEP", "P1DB", "MODEL", "CALIBRATION",
+            "AREA", "RECORDS"]
 
 def replace_section(text, name, lines):
     begin = f".. BEGIN GENERATED {name}"
@@ -557,6 +600,7 @@ def main():
             "SUPPLY": lambda: supply(values, arguments.run),
             "POWERDOWN": lambda: powerdown(powerdown_runs(arguments.signoff), arguments.run),
             "GAINSTEP": lambda: gainstep(arguments.signoff, arguments.run),
+            "P1DB": p1db,
             "MODEL": lambda: model(runs, arguments.run),
             "CALIBRATION": calibration,
             "AREA": area,

@@ -33,9 +33,10 @@ R_SOURCE = 50.0
 POWERS = np.arange(-40.0, 5.0, 1.0)    # available dBm
 SETTLE = 20e-9                         # the input network before the gain window
 WINDOW = (SETTLE, SETTLE + 100 / F0)
-# Transistor points: a few powers at every corner, both modes
+# Transistor points: a few powers at every corner, both modes. 0 dBm brackets the
+# low-gain P1dB, which the transistors do not reach by -5 dBm
 POINT_CORNERS = CORNERS
-POINT_POWERS = [-20.0, -10.0, -5.0]
+POINT_POWERS = [-20.0, -10.0, -5.0, 0.0]
 TABLE = ROOT / "records/model_p1db.csv"
 POINTS_TABLE = ROOT / "records/model_p1db_points.csv"
 PLOT = ROOT / "doc/plots/compression.png"

@@ -149,3 +149,37 @@ def test_gainstep_table_without_a_bench_fails(tmp_path):
         log.unlink()
     with pytest.raises(DatasheetError, match="no figures of gainstep at tt"):
         datasheet.gainstep(tmp_path, "run R")
+
+
+# INPUT P1DB
+
+P1DB_HEADER = ("corner,mode,model_gain_db,transistor_ac_gain_db,p1db_dbm,change_at_top_db,"
+               "transistor_p1db_dbm,transistor_p1db_between\n")
+
+
+def p1db_record(path, rows, made="# made by scripts/model_p1db.py at commit abc1234, 2026-12-25\n"):
+    path.write_text(made + "# runs: test\n" + P1DB_HEADER + "".join(rows))
+    return path
+
+
+def test_p1db_table_gives_both_modes_side_by_side(tmp_path):
+    rows = []
+    for corner in datasheet.CORNERS:
+        rows.append(f"{corner},high,18,18,-7.27,-8,-8.90,-10 and -5\n")
+        rows.append(f"{corner},low,6,6,-2.16,-4,-1.50,-5 and 0\n")
+    lines = datasheet.p1db(p1db_record(tmp_path / "p.csv", rows))
+    assert "made by scripts/model_p1db.py at commit abc1234" in lines[0]
+    tt = next(line for line in lines if line.startswith("tt "))
+    assert "-8.90 (between -10 and -5)" in tt and "-7.27" in tt
+    assert "-1.50 (between -5 and 0)" in tt and "-2.16" in tt
+
+
+def test_p1db_table_without_a_mode_fails(tmp_path):
+    rows = [f"{corner},high,18,18,-7.27,-8,-8.90,-10 and -5\n" for corner in datasheet.CORNERS]
+    with pytest.raises(DatasheetError, match="no low-gain row at tt"):
+        datasheet.p1db(p1db_record(tmp_path / "p.csv", rows))
+
+
+def test_p1db_record_without_its_maker_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no single '# made by' line"):
+        datasheet.p1db(p1db_record(tmp_path / "p.csv", [], made=""))
