@@ -16,7 +16,8 @@ and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
 both, with the eight-finger bias replica) and of commit 8e90042 (2026-12-25, SIGNOFF PASS for both,
 with the RF feeds' rows, the resized reference and the T-switches) and of commit e156074
-(2026-12-25, SIGNOFF PASS for both, with the power-down pin EN; its figures are in
+(2026-12-25, SIGNOFF PASS for both, with the power-down pin EN) and of commit 013c1b3
+(2026-12-25, SIGNOFF PASS for both, with the gain pin GAIN; its figures are in
 ``README.md``). Runs outside CI are named with their own commit.
 
 .. list-table::
@@ -318,10 +319,15 @@ with the RF feeds' rows, the resized reference and the T-switches) and of commit
      - serious
      - Tone bursts in short benches; the whole run keeps one EN cycle with the tone off
        and one GAIN edge with two bursts; every new run's ms a point in the CPU table.
-     - Power-down part covered now: the ``powerdown`` bench takes two 10.25 ns bursts
+     - Covered now. Power-down: the ``powerdown`` bench takes two 10.25 ns bursts
        and long steps while off; the whole run keeps the tone off in its off windows and
-       on only for one wake burst around a 25 ns gain window (README's CPU table, run of e156074). The
-       gain-step part stays open with that step.
+       on only for one wake burst around a 25 ns gain window (run of e156074). Gain step:
+       the ``gainstep`` bench times both edges from bursts at the edge + 0.1 us, + 0.2 us
+       and + 1 us with the tone off between them (11 927 points, 27 ms a point), and the
+       whole run keeps one GAIN edge with two bursts (39 409 points a run against 35 378);
+       README's CPU table from the clean-clone run of 2519bae. CI's 30 minutes are still
+       missed (48.6 and 53.4 minutes in the runs of 2519bae and 013c1b3), on the pending
+       list as ``cpu_budget``.
    * - F4
      - M3 of three fingers alone gives about 4 % sigma of the core current; bringing the
        reference to 2 % at M1's density needs K = 16 and 9 times the area, and more area
@@ -346,4 +352,4 @@ with the RF feeds' rows, the resized reference and the T-switches) and of commit
        ``em_current_d_ma`` and, with the gain step, ``em_current_steer_ma``: the steering
        feed (VDD to M2S) judged at 4.5 mA, three quarters of the 6.0 mA bound on M1's
        path (``em_ratio_steer`` 0.579, the worst of all paths 0.874 on DM), and its
-       resistance as ``rf_steer_ohm`` (0.533 ohm), in the run of 2519bae.
+       resistance as ``rf_steer_ohm`` (0.533 ohm), in the run of 013c1b3.
