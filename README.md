@@ -340,7 +340,7 @@ solve in sparam, noise and stability (under 1 CPU-min). Testmode, unchanged but 
 GAIN tied high, is the largest at 60.9 CPU-min (21 ms a point, 25 in the run of e156074):
 the same code moves by about a fifth between runs on this machine. At 221 CPU-min a
 2-core machine would need about 115 minutes, at the edge of CI's 120. The main job (`make
-typical`, clean clone of commit 013c1b3) took TYPICAL_TIME.
+typical`, clean clone of commit 013c1b3) took 13.4 minutes and 29.1 CPU-minutes, exit 0, every one of its 15 benches exiting 0 with its figures printed, while the P1dB record's tone runs shared the machine.
 
 ## Files
 
