@@ -778,7 +778,10 @@ their .ac gain (next note). The transistors' own P1dB, interpolated between thei
 is -8.9, -9.5, -7.7 and -8.2 dBm in high gain at tt, ss_hot, ss_cold and ff_cold; in low
 gain no point reaches -1 dB by -5 dBm (-0.53 to -0.80 dB there). The model's P1dB is 0.9
 to 2.5 dB higher in high gain, where its curve is flat near -1 dB, and -1.3 to -3.7 dBm
-in low gain; the records give both. What is left is on the input side (next note).
+in low gain; the records give both. What is left is on the input side (next note). With tone points at 0 dBm as
+well (``records/model_p1db.csv`` of commit 2c75412, fits from the sign-off run of
+013c1b3), the transistors' low-gain P1dB reads -3.75, -4.54, -4.48 and -3.73 dBm, and the
+model stays 0.23 to 0.77 dB above the points at 0 dBm.
 
 Model large signal: the DM node
 -------------------------------

@@ -210,7 +210,12 @@ the extracted core's gain in low gain reads about 1 dB over the schematic's (the
 gain change is complete by the first burst, 0.1 us after either edge, at every corner
 (the bench's bursts are 0.1 us apart, so it cannot resolve a faster change). Input P1dB from the P1DB record (`records/model_p1db.csv`,
 `make model-p1db`, transistor tone points with the extracted core against the model's
-power sweep at each corner's fit): P1DBTEXT. The low-gain compression row holds the
+power sweep at each corner's fit, commit 2c75412): the transistors' input P1dB, interpolated
+between their tone points, is -8.90, -9.48, -7.71 and -8.17 dBm in high gain and -3.75,
+-4.54, -4.48 and -3.73 dBm in low gain at tt, ss_hot, ss_cold and ff_cold; the model's
+reads 0.8 to 2.5 dB higher (-7.27 to -5.64 dBm and -3.73 to -1.34 dBm), since its gain
+stays 0.07 to 0.77 dB above the transistor points from -20 to 0 dBm. Low gain moves the
+P1dB up by 3.2 to 5.2 dB, not by the step: M1's own compression stays. The low-gain compression row holds the
 transistors' gain of a -10 dBm tone within 0.30 dB of their small-signal gain at every
 corner (the 40-finger cascode of the first cut missed it on the schematic at ss_cold,
 `doc/design_notes.rst`). The whole run keeps one GAIN edge with two bursts in its mode
