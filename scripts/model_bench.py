@@ -524,27 +524,40 @@ def fit_wake(folder, icore):
     return tau
 
 
+def port_admittance(folder, prefix):
+    """The core's 3 x 3 admittance at F0 from the runs that drive one port each
+    (PREFIX_g.txt, PREFIX_s.txt, PREFIX_d.txt)."""
+    voltages = np.zeros((3, 3), dtype=complex)
+    currents = np.zeros((3, 3), dtype=complex)
+    for column, port in enumerate(model_fit.PORTS):
+        phasors = model_fit.complex_at(folder / f"{prefix}_{port}.txt",
+                                       ["v(g)", "v(s)", "v(d)", "i(vg)", "i(vs)", "i(vd)"], F0)
+        voltages[:, column] = [phasors[f"v({p})"] for p in model_fit.PORTS]
+        # ngspice's source current flows into its + node; the port takes the opposite
+        currents[:, column] = [-phasors[f"i(v{p})"] for p in model_fit.PORTS]
+    return model_fit.admittance_matrix(voltages, currents)
+
+
+def port_noise(folder, prefix, admittance):
+    """The core's short-circuit noise currents at F0 from the output noise of each port
+    across R_TERMINATION (PREFIX_g.txt, PREFIX_s.txt, PREFIX_d.txt)."""
+    noise_voltage = []
+    for port in model_fit.PORTS:
+        name = f"{prefix}_{port}.txt"
+        table = rfmeas.read_wrdata(folder / name)
+        noise_voltage.append(float(abs(rfmeas.value_at(
+            table.scale, table.column("onoise_spectrum"), F0, name))))
+    return model_fit.short_circuit_noise(admittance, R_TERMINATION, noise_voltage)
+
+
 def fit_blocks(folder):
     values = model_fit.read_values(folder / "blocks.log",
                                    ["vg0", "vds0", "vd0", "vs0", "vdm0", "icore", "rsw", "rout"])
     values.update(model_fit.read_values(folder / "replica.log", ["irep"]))
     values.update(model_fit.read_values(folder / "follower.log", ["ifol"]))
-    voltages = np.zeros((3, 3), dtype=complex)
-    currents = np.zeros((3, 3), dtype=complex)
-    for column, port in enumerate(model_fit.PORTS):
-        phasors = model_fit.complex_at(folder / f"y_{port}.txt",
-                                       ["v(g)", "v(s)", "v(d)", "i(vg)", "i(vs)", "i(vd)"], F0)
-        voltages[:, column] = [phasors[f"v({p})"] for p in model_fit.PORTS]
-        # ngspice's source current flows into its + node; the port takes the opposite
-        currents[:, column] = [-phasors[f"i(v{p})"] for p in model_fit.PORTS]
-    admittance = model_fit.admittance_matrix(voltages, currents)
+    admittance = port_admittance(folder, "y")
     core, residual = model_fit.core_parameters(admittance, OMEGA)
-    noise_voltage = []
-    for port in model_fit.PORTS:
-        table = rfmeas.read_wrdata(folder / f"noise_{port}.txt")
-        noise_voltage.append(float(abs(rfmeas.value_at(
-            table.scale, table.column("onoise_spectrum"), F0, f"noise_{port}.txt"))))
-    noise = model_fit.short_circuit_noise(admittance, R_TERMINATION, noise_voltage)
+    noise = port_noise(folder, "noise", admittance)
 
     sweep = rfmeas.read_wrdata(folder / "sweep.txt", min_points=9)
     cubic = model_fit.cubic_coefficients(sweep.scale, sweep.column("i(vid)"),
@@ -590,21 +603,9 @@ def fit_low_gain(folder, core, icore):
     """The low-gain branches, shares and noise from low_gain_deck's run."""
     values = model_fit.read_values(folder / "low_gain.log",
                                    ["vds0_lo", "vd0_lo", "id_lo", "is_lo"])
-    voltages = np.zeros((3, 3), dtype=complex)
-    currents = np.zeros((3, 3), dtype=complex)
-    for column, port in enumerate(model_fit.PORTS):
-        phasors = model_fit.complex_at(folder / f"y_lo_{port}.txt",
-                                       ["v(g)", "v(s)", "v(d)", "i(vg)", "i(vs)", "i(vd)"], F0)
-        voltages[:, column] = [phasors[f"v({p})"] for p in model_fit.PORTS]
-        currents[:, column] = [-phasors[f"i(v{p})"] for p in model_fit.PORTS]
-    admittance = model_fit.admittance_matrix(voltages, currents)
+    admittance = port_admittance(folder, "y_lo")
     low, share = model_fit.steered_core_parameters(admittance, core, OMEGA)
-    noise_voltage = []
-    for port in model_fit.PORTS:
-        table = rfmeas.read_wrdata(folder / f"noise_lo_{port}.txt")
-        noise_voltage.append(float(abs(rfmeas.value_at(
-            table.scale, table.column("onoise_spectrum"), F0, f"noise_lo_{port}.txt"))))
-    noise = model_fit.short_circuit_noise(admittance, R_TERMINATION, noise_voltage)
+    noise = port_noise(folder, "noise_lo", admittance)
     a_dc = model_fit.dc_share(values["id_lo"], values["is_lo"])
     low.update({"a_sig": share, "a_dc": a_dc, "v_ds0_lo": values["vds0_lo"],
                 "v_d0_lo": values["vd0_lo"], "i_nd2_lo": noise[D], "i_ng2_lo": noise[G]})
