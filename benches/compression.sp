@@ -35,7 +35,10 @@ set wr_vecnames
 ac lin 1 2.44e9 2.44e9
 wrdata ac_lo.txt v(rf_in) v(rf_out)
 save v(rf_in) v(rf_out)
-* 20 ns for the input network and RG to settle, then 25 periods (10.25 ns) for the gain
+* 20 ns for the input network and RG to settle, then 25 periods (10.25 ns) for the gain.
+* Trapezoidal integration does not damp the tone as gear does (tests/test_tone_integration.py)
+* and needed 3858 points at tt against gear's 4986 at the same 10 ps limit
+option method=trap
 tran 5p 30.5n 0 10p
 wrdata comp_lo.txt v(rf_in) v(rf_out)
 .endc

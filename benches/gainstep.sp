@@ -77,9 +77,10 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(rf_out)
-* trtol=2 holds the step to about 44 points a period of the tone by truncation error
-* alone, as in the power-down bench; with the tone off the steps grow to 20 ns
-option trtol=2
+* Trapezoidal integration at trtol=7 holds the step to about 19 points a period of the
+* tone by truncation error alone, as in the power-down bench, without gear's damping of
+* the tone (tests/test_tone_integration.py); with the tone off the steps grow to 20 ns
+option method=trap trtol=7
 let t_end = t_stop * 1n
 tran 1n $&t_end 0 20n
 wrdata gs.txt v(rf_in) v(rf_out)

@@ -33,7 +33,10 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 set wr_singlescale
 set wr_vecnames
 save v(rf_out)
-* 20 ns for the input network and RG to settle, then 100 ns of whole periods
+* 20 ns for the input network and RG to settle, then 100 ns of whole periods. At the
+* 10 ps limit trapezoidal integration read IIP3 within 0.11 dB of gear at 5 ps (gear at
+* 10 ps: 0.26 dB) at tt; a 20 ps limit moved it by 1.4 dB (doc/design_notes.rst)
+option method=trap
 tran 5p 120n 0 10p
 wrdata iip3.txt v(rf_out)
 .endc

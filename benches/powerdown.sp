@@ -80,9 +80,11 @@ set wr_vecnames
 * The core current is read across the series loss resistor of Ls, from the top's own
 * nets, as the power and whole runs read it
 save i(vidd) v(xdut.xls.mid) v(rf_in) v(rf_out)
-* trtol=2 holds the step to about 44 points a period of the tone by truncation error
-* alone; with the tone off and the clock stopped the steps grow to 20 ns
-option trtol=2
+* Trapezoidal integration at trtol=7 holds the step to about 19 points a period of the
+* tone by truncation error alone, without gear's damping of the tone
+* (tests/test_tone_integration.py); with the tone off and the clock stopped the steps
+* grow to 20 ns
+option method=trap trtol=7
 let t_end = t_stop * 1n
 
 * FIRST PASS: no tone. The supply current and the core current's wake-up

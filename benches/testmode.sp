@@ -29,8 +29,8 @@ CL rf_out 0 150f
 * TESTER
 * Voltmeter of 1 MOhm and 2 pF behind the detector's follower. The follower slews TEST
 * up in about 0.1 us after SW_DET closes; the tone-off reading follows at 0.52 us. The
-* tone-on reading starts 8 filter time constants (40 ns) after the tone, and is also
-* the gain window (30 ns, 73 periods).
+* tone-on reading starts 50 ns after the tone, where dV is within about 3 % of its final
+* value at tt, and is also the gain window (25 periods, 10.25 ns).
 RTEST test 0 1meg
 CTEST test 0 2p
 
@@ -40,10 +40,12 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(rf_out) v(test)
-* trtol=2 holds the step to about 44 points a period of the tone by truncation error
-* alone, so the tone-off part runs with long steps
-option trtol=2
-tran 1n 0.625u 0 1n
+* Trapezoidal integration at trtol=7 holds the step to about 19 points a period of the
+* tone by truncation error alone, and the tone-off part runs with long steps. Gear at
+* trtol=2 (44 points a period) damped the tone's gain by 0.11 dB against trtol=1; the
+* trapezoidal rule does not damp (tests/test_tone_integration.py, doc/design_notes.rst)
+option method=trap trtol=7
+tran 1n 0.611u 0 1n
 wrdata tm.txt v(rf_in) v(rf_out) v(test)
 .endc
 .end

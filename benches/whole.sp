@@ -16,11 +16,13 @@ LNA whole circuit with its logic: normal mode, power-down, detector and bias rep
 .func next_q(t) {q(ceil((t - q0)/tc))}
 .func next_edge(t) {ceil((t + 4.75 - 0.5)/tc)}
 * The detector's follower slews TEST up in about 0.1 us after SW_DET closes; after the
-* tone starts, TEST settles with the detector's 5 ns filter
+* tone starts, TEST settles with the detector's filter: 40 ns brings dV to about 93 % of
+* its final value (testmode bench at tt), enough for the whole run's checks (dV over 20 mV,
+* the inferred gain within 3 dB); the testmode bench's rows wait 50 ns
 .param tset_off = 150
-.param tset_on = 50
-* Gain windows: 61 periods of 2.44 GHz
-.param tg = 25
+.param tset_on = 40
+* Gain windows: 25 periods of 2.44 GHz (10.25 ns), as the gain-step bursts
+.param tg = {25/2.44}
 
 * Normal mode: reset released at 20 ns, supply and V(TEST) reference, then the tone
 .param base_a = {q(1)}
@@ -33,11 +35,12 @@ LNA whole circuit with its logic: normal mode, power-down, detector and bias rep
 * 0.6 uA on its clock pin at 32 MHz (review F2). The supply current falls under 1 uA within
 * about 0.1 us of EN at tt; the off window starts 0.5 us after EN and averages 0.5 us with
 * the clock stopped and the tone off, at 1 ns steps. The clock restarts two edges before EN
-* rises, on the same edge grid; the burst for the gain is on at EN + 2 us, the wake-up
-* row's limit.
+* rises, on the same edge grid; the burst for the gain is on at EN + 1 us, half the
+* wake-up row's limit (the powerdown bench's wake figure was at most 0.58 us at the locked
+* corners in the sign-off run of 013c1b3).
 .param t_settle_off = 500
 .param t_off = 500
-.param t_wake = 2000
+.param t_wake = 1000
 .param n_pd = {next_edge(gain1_b + 1)}
 .param pd_fall = {e(n_pd) - 4.75}
 .param pd_stop = {(n_pd + 1)*tc}
@@ -119,6 +122,15 @@ REN en_drv en 1k
 * GAIN high for the specification's rows until the gain step, then low to the end
 VGAIN gain_drv 0 pwl(0 {vdd} {gl_fall*1n} {vdd} {(gl_fall + 1)*1n} 0)
 RGAIN gain_drv gain 1k
+* Each control pin's wire load on the chip, from the microcontroller's drivers: with the
+* 1 kOhm drivers alone the trapezoidal rule rang on RST_N's few fF and the run stopped on
+* a too small step at tt (doc/design_notes.rst, Trapezoidal integration of the tone benches)
+CPRST rst_n 0 0.5p
+CPCLK clk 0 0.5p
+CPTEN test_en 0 0.5p
+CPSEL sel 0 0.5p
+CPEN en 0 0.5p
+CPGAIN gain 0 0.5p
 
 * TONE
 * -30 dBm available (EMF amplitude 20 mV), on only around its windows; 1 ns envelope steps.
@@ -173,6 +185,7 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 .csparam exit_b = {exit_b}
 .csparam gain3_a = {gain3_a}
 .csparam gain3_b = {gain3_b}
+.csparam tg = {tg}
 .csparam tb = {tb}
 .csparam gl_fall = {gl_fall}
 .csparam lo1_a = {lo1_a}
@@ -194,11 +207,13 @@ set wr_vecnames
 * series loss resistor of Ls.
 save v(rf_in) v(rf_out) v(test) i(vidd) i(vtpin) v(xdut.xls.mid)
 save v(xdut.sw_det) v(xdut.sw_rep) v(xdut.det_en)
-* trtol=2 holds the step to about 44 points a period of the tone by truncation error
-* alone, so the tone-off parts run with steps up to the 1 ns limit. A 20 ns or 5 ns limit,
-* tried for the off windows' sake, stopped the run on a too small step at a falling clock
-* edge at ff_cold (doc/design_notes.rst, Whole run with longer steps)
-option trtol=2
+* Trapezoidal integration at trtol=7 holds the step to about 19 points a period of the
+* tone by truncation error alone, without gear's damping of the tone
+* (tests/test_tone_integration.py), so the tone-off parts run with steps up to the 1 ns
+* limit. A 20 ns or 5 ns limit, tried for the off windows' sake, stopped the run on a too
+* small step at a falling clock edge at ff_cold (doc/design_notes.rst, Whole run with
+* longer steps)
+option method=trap trtol=7
 let t_end = t_stop * 1n
 tran 1n $&t_end 0 1n
 let i_vdd = i(vidd)
@@ -210,6 +225,7 @@ let det_en = v(xdut.det_en)
 wrdata whole.txt v(rf_in) v(rf_out) v(test) i_vdd i_ls i_test sw_det sw_rep det_en
 echo "clock $&tc $&q0" > whole_windows.txt
 echo "base $&base_a $&base_b" >> whole_windows.txt
+echo "gain_window_length $&tg" >> whole_windows.txt
 echo "normal_tone $&gain1_a $&gain1_b" >> whole_windows.txt
 echo "pd_en_fall $&pd_fall" >> whole_windows.txt
 echo "pd_clock_stopped $&pd_stop $&pd_start" >> whole_windows.txt

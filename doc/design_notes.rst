@@ -861,3 +861,47 @@ still matches its schematic, and the fault's ``build`` draws the copy's GDS agai
 patched copy at tt (``signoff sim signoff/lna.toml sparam --corner tt``) read a gain step
 of -3.25 dB (13.55 dB with GAIN high, 16.81 dB with GAIN low), and DRC and LVS of the
 patched core passed.
+
+
+Trapezoidal integration of the tone benches
+-------------------------------------------
+
+The clean-clone CI runs of the gain-step work took 48.6 and 53.4 min against the 25 min
+the RF-protection work item holds CI to (review G3); testmode (17 runs) and whole (its
+ss_cold run 1782 s, started 13 min in) were 150 of the 252 CPU-min. Most of a tone
+bench's points are the tone's: gear at ``trtol=2`` takes about 44 points a period and still
+damps the tone. Hand runs of the CI run's testmode deck of commit 013c1b3 at tt, with only
+its option line changed:
+
+  =====================  ======  =========  =========
+  integration            points  gain (dB)  dV (mV)
+  =====================  ======  =========  =========
+  gear, trtol=1          13057   18.430     43.232
+  gear, trtol=2 (was)    10424   18.319     42.705
+  gear, trtol=4          8336    18.130     41.849
+  gear, trtol=7          6917    17.885     40.819
+  trapezoidal, trtol=7   4870    18.398     42.937
+  =====================  ======  =========  =========
+
+The trapezoidal rule does not damp a tone: at 19 points a period it reads nearer the
+converged figure than gear at 44. Fix: the testmode, gainstep, powerdown and whole decks
+run ``method=trap trtol=7``; compression and iip3 keep their 10 ps limit under the
+trapezoidal rule (compression 3858 points against gear's 4986 at tt; iip3 6.66 dBm against
+gear's 6.81 at 10 ps and 6.55 at 5 ps, where a 20 ps limit read 7.95). A known-answer test,
+``tests/test_tone_integration.py``, runs each tone bench's own option and tran lines on a
+series-resonant network like the input match and holds its gain within 0.01 dB of the
+exact figure (gear at ``trtol=2`` read 0.027 dB low there, and failed it).
+
+Two traps of the trapezoidal rule in the whole run, hand runs at tt: with the control
+pins driven through 1 kOhm alone it rang on RST_N's few fF and stopped on a too small
+step at 3.53 us; ngspice's damped variant (``xmu=0.45``) ran but read the gain 1.1 dB low.
+Each control pin now carries a 0.5 pF wire load, as on the chip; the run then met every
+check at tt with 17 553 points against 29 050 for gear on the same timeline.
+
+The whole run's own timeline was cut as well: its four gain windows are 25 periods (10.25
+ns) like the gain-step bursts, not 61; the detector's tone-on reading starts 40 ns after
+the tone, not 50 (dV at about 93 % of its final value; its checks are dV over 20 mV and
+the inferred gain within 3 dB, 0.28 dB at tt); the wake-up burst is at EN + 1 us, half
+the wake row's limit, not at its limit, so the clock runs 1 us less. The post now reads
+a gain window as its start and the bench's window length, since ngspice prints the ends
+to six digits. The testmode bench's tone-on reading is 25 periods as well.

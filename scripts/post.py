@@ -377,10 +377,15 @@ WHOLE_TIMELINE = {"clock": 2, "base": 2, "normal_tone": 2,
                   "wake_tone": 2,
                   "test_en_rise": 1, "det_off": 2, "det_on": 2, "sel_rise": 1, "rep": 2,
                   "test_en_fall": 1, "exit": 2, "exit_tone": 2,
+                  "gain_window_length": 1,
                   "gain_fall": 1, "low_bursts": 2, "low_burst_length": 1,
                   "tm_test_en_rise": 1, "tm_armed": 2, "tm_en_fall": 1, "tm_clock_stop": 1,
                   "tm_switches": 2, "tm_off": 2}
 DETECTOR_WARM_UP = 250e-9
+# A printed window end may differ from its start plus the window length by the print's
+# rounding: 6 digits of a time up to 10 us
+WINDOW_END_TOLERANCE = 0.02e-9
+GAIN_WINDOWS = ("normal_tone", "wake_tone", "det_on", "exit_tone")
 
 
 # From this temperature on, at process ff, the whole run's off current has the fast-hot budget
@@ -460,9 +465,19 @@ def measure_whole(arguments, folder):
         span = times[window] if isinstance(window, str) else window
         return rfmeas.window_mean(time, wave[column], *span, what=what)
 
+    # A gain window is its start and the bench's window length: ngspice prints its ends to
+    # six digits, which leaves a 25-period window a few ps off whole periods
+    gain_length = times["gain_window_length"]
+    for window in GAIN_WINDOWS:
+        start, stop = times[window]
+        if abs(stop - start - gain_length) > WINDOW_END_TOLERANCE:
+            raise MeasurementError(f"the {window} window spans {(stop - start) * 1e9:.6g} ns, "
+                                   f"not the gain window's {gain_length * 1e9:.6g} ns")
+
     def tone_gain(window):
+        start = times[window][0]
         return rfmeas.voltage_gain_db(time, wave["v(rf_in)"], wave["v(rf_out)"], arguments.f0,
-                                      *times[window])
+                                      start, start + gain_length)
 
     def forced(window):
         # the tester's force is the bench's: a pin not at it is a bench fault

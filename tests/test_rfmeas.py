@@ -395,7 +395,7 @@ GAIN_FALL = 5339.5
 LOW_BURSTS = (GAIN_FALL + 100, GAIN_FALL + 200)
 LOW_LENGTH = 25 / 2.44
 GAIN_STEP = {"gain_fall": (GAIN_FALL,), "low_bursts": LOW_BURSTS,
-             "low_burst_length": (LOW_LENGTH,)}
+             "low_burst_length": (LOW_LENGTH,), "gain_window_length": (25.0,)}
 LATE = {name: tuple(value + LATE_SHIFT for value in values) for name, values in
         {"tm_test_en_rise": (5339.5,), "tm_armed": (5680.25, 5714.5), "tm_en_fall": (5714.5,),
          "tm_clock_stop": (5750,), "tm_switches": (5719.5, 6717.5),
@@ -662,6 +662,8 @@ def test_whole_garbled_timeline_fails(tmp_path, capsys, damage, message):
     ({"gain_fall": (5330.0,)}, "the gain-step timeline"),
     # the second burst running into TEST_EN's second rise
     ({"tm_test_en_rise": (LOW_BURSTS[1] + 5,)}, "the gain-step timeline"),
+    # the exit's gain window 7 ns shorter than the bench's gain window
+    ({"exit_tone": (1562.25 + SHIFT, 1580.25 + SHIFT)}, "not the gain window's 25 ns"),
 ])
 def test_whole_power_down_timeline_out_of_order_fails(tmp_path, capsys, change, message):
     code, figures, error = run_post(write_whole(tmp_path, timeline={**WHOLE_TIMELINE, **change}),
