@@ -38,12 +38,15 @@ XDUT vdd 0 rf_in rf_out test test_en sel clk rst_n en gain lna
 set wr_singlescale
 set wr_vecnames
 save i(vidd)
-tran 10n 20u 0 20n
+* Steps up to 100 ns where nothing moves: the settling time is read between points, so
+* it is good to a step (1 % of the row's 10 us); at ss_cold it read 1.057 us against
+* 1.055 us at a 20 ns limit, with 666 points against 2203 for both runs
+tran 10n 20u 0 100n
 let i_vdd = i(vidd)
 wrdata startup_ramp.txt i_vdd
 alterparam held=1
 reset
-tran 10n 20u 0 20n
+tran 10n 20u 0 100n
 let i_vdd = i(vidd)
 wrdata startup_hold.txt i_vdd
 .endc

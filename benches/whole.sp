@@ -34,7 +34,7 @@ LNA whole circuit with its logic: normal mode, power-down, detector and bias rep
 * a microcontroller stops it in sleep: held in reset, each kit flip-flop still draws about
 * 0.6 uA on its clock pin at 32 MHz (review F2). The supply current falls under 1 uA within
 * about 0.1 us of EN at tt; the off window starts 0.5 us after EN and averages 0.5 us with
-* the clock stopped and the tone off, at 1 ns steps. The clock restarts two edges before EN
+* the clock stopped and the tone off, at 2 ns steps. The clock restarts two edges before EN
 * rises, on the same edge grid; the burst for the gain is on at EN + 1 us, half the
 * wake-up row's limit (the powerdown bench's wake figure was at most 0.58 us at the locked
 * corners in the sign-off run of 013c1b3).
@@ -209,13 +209,14 @@ save v(rf_in) v(rf_out) v(test) i(vidd) i(vtpin) v(xdut.xls.mid)
 save v(xdut.sw_det) v(xdut.sw_rep) v(xdut.det_en)
 * Trapezoidal integration at trtol=7 holds the step to about 19 points a period of the
 * tone by truncation error alone, without gear's damping of the tone
-* (tests/test_tone_integration.py), so the tone-off parts run with steps up to the 1 ns
-* limit. A 20 ns or 5 ns limit, tried for the off windows' sake, stopped the run on a too
-* small step at a falling clock edge at ff_cold (doc/design_notes.rst, Whole run with
-* longer steps)
+* (tests/test_tone_integration.py), so the tone-off parts run with steps up to the 2 ns
+* limit. Under gear a 20 ns or 5 ns limit, tried for the off windows' sake, stopped the
+* run on a too small step at a falling clock edge at ff_cold (doc/design_notes.rst, Whole
+* run with longer steps); the 2 ns limit under the trapezoidal rule ran at ss_hot,
+* ss_cold and ff_cold with the figures of the 1 ns limit, in 10 % fewer points
 option method=trap trtol=7
 let t_end = t_stop * 1n
-tran 1n $&t_end 0 1n
+tran 1n $&t_end 0 2n
 let i_vdd = i(vidd)
 let i_ls = v(xdut.xls.mid) / @r.xdut.xls.r1[resistance]
 let i_test = i(vtpin)

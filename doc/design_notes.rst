@@ -896,7 +896,11 @@ Two traps of the trapezoidal rule in the whole run, hand runs at tt: with the co
 pins driven through 1 kOhm alone it rang on RST_N's few fF and stopped on a too small
 step at 3.53 us; ngspice's damped variant (``xmu=0.45``) ran but read the gain 1.1 dB low.
 Each control pin now carries a 0.5 pF wire load, as on the chip; the run then met every
-check at tt with 17 553 points against 29 050 for gear on the same timeline.
+check at tt with 17 553 points against 29 050 for gear on the same timeline. A 2 ns step
+limit in place of 1 ns (under gear a 5 ns limit had stopped the run at ff_cold) met every
+check at ss_hot, ss_cold and ff_cold with 15 122, 15 314 and 16 114 points, and the
+figures of the 1 ns limit to within 0.001 dB of gain; ss_cold ran 10.8 min with seven other
+runs sharing the machine.
 
 The whole run's own timeline was cut as well: its four gain windows are 25 periods (10.25
 ns) like the gain-step bursts, not 61; the detector's tone-on reading starts 40 ns after
