@@ -631,7 +631,10 @@ VDRV d 0 sin({vd0:.6g} {DETECTOR_AMPLITUDE} {F0:g} {DETECTOR_TONE:g})
 set wr_singlescale
 set wr_vecnames
 save v(vdet)
-tran {period / 40:.4g} {end:.6g} 0 {period / 40:.4g}
+* The trapezoidal rule, steps up to an eighth of a period: k_det within 0.5 % and tau_det equal
+* to gear's at 40 points a period at tt, in 1896 points against 8797
+option method=trap
+tran {period / 40:.4g} {end:.6g} 0 {period / 8:.4g}
 wrdata detector.txt v(vdet)
 .endc
 .end
