@@ -105,6 +105,14 @@ TOPVIA2, TOPMETAL2 = (133, 0), (134, 0)
 PITCH = 1.2  # slot pitch; PMOS slots sit half a pitch over
 RAIL = (-2.2, -1.2)  # row-local tap rail
 TW = 0.3  # track and riser width
+# THE REPLICA'S OWN BRANCH: up to 0.8 mA in replica mode (eight of M1's 60 fingers at 6 mA), against
+# 2 mA/um of Metal2 to Metal4 and 0.4 mA a cut (tech LEF). Its tracks are 0.8 um of Metal4, and the
+# pins that carry it have 0.8 um straps, a 0.8 um Metal3 riser and 2 x 2 cuts of Via2 and of Via3:
+# 0.5 of the limits.
+WIDE = 0.8
+TRACK_W = {"RDM": WIDE, "RD": WIDE}
+WIDE_PINS = {"MR": "d", "MRC": "sd", "MRPDa": "d", "MRPDb": "d"}  # RDM: MR's drain, MRC's source; RD
+RISER_SHIFT = 0.25  # each wide riser off its slot's centre, 0.3 um clear of the P row's risers
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -161,28 +169,37 @@ def um(value):
 # CHANNEL
 class Channel:
     def __init__(self, y0):
-        self.y = {net: y0 + TW / 2 + 0.6 * i for i, net in enumerate(TRACKS)}
-        self.top = y0 + 0.6 * len(TRACKS)
+        self.y, self.w = {}, {}
+        for net in TRACKS:  # 0.3 um between tracks
+            self.w[net] = TRACK_W.get(net, TW)
+            self.y[net] = y0 + self.w[net] / 2
+            y0 += self.w[net] + 0.3
+        self.top = y0
         self.xs = {net: [] for net in TRACKS}
         self.lines = []
 
     def riser(self, net, x, y0, y1, level=3, width=TW):
         """A vertical from a pin (y0..y1) to its track, on Metal3 or Metal5."""
-        t = self.y[net]
-        y0, y1 = min(y0, y1, t - TW / 2), max(y0, y1, t + TW / 2)
+        t, tw = self.y[net], self.w[net]
+        y0, y1 = min(y0, y1, t - tw / 2), max(y0, y1, t + tw / 2)
         for other in self.lines:  # a check, not a router: verticals of two nets must not meet
             if other[0] == level and other[1] != net and x - width / 2 < other[3] + 0.25 and other[2] < x + width / 2 + 0.25 \
                     and y0 < other[5] and other[4] < y1:
                 raise SystemExit(f"{net} at x={x:g} meets {other[1]} on Metal{level}")
+        # a riser that overlaps one of its own net's at the track shares that one's cuts: two arrays
+        # side by side would merge into cuts of the wrong size
+        joined = any(other[0] == level and other[1] == net and x - width / 2 < other[3] and other[2] < x + width / 2
+                     and other[4] <= t <= other[5] for other in self.lines)
         self.lines.append((level, net, x - width / 2, x + width / 2, y0, y1))
         put(METAL[level], x - width / 2, y0, x + width / 2, y1)
-        vias(VIA[level if level == 3 else 4], x - width / 2, t - TW / 2, x + width / 2, t + TW / 2)
+        if not joined:
+            vias(VIA[level if level == 3 else 4], x - width / 2, t - tw / 2, x + width / 2, t + tw / 2)
         self.xs[net] += [x - width / 2, x + width / 2]
 
     def draw(self):
         for net, xs in self.xs.items():
             if xs:
-                put(METAL[4], min(xs) - 0.1, self.y[net] - TW / 2, max(xs) + 0.1, self.y[net] + TW / 2)
+                put(METAL[4], min(xs) - 0.1, self.y[net] - self.w[net] / 2, max(xs) + 0.1, self.y[net] + self.w[net] / 2)
 
 
 # ROWS
@@ -260,7 +277,8 @@ def mos(row, channel, name, finger=None):
         row.vias(VIA[1], left, h + 0.22, right, h + 0.52)
         return
     # STRAPS
-    straps = {"s": (bottom, bottom + 0.3), "d": (h - 0.3, h)}
+    wide = WIDE_PINS.get(name, "")
+    straps = {"s": (bottom, bottom + (WIDE if "s" in wide else 0.3)), "d": (h - (WIDE if "d" in wide else 0.3), h)}
     owner = {cx: "s" for cx in strips[0::2]}
     owner.update(zip(strips[1::2], drains or ["d"] * len(strips[1::2])))
     if drains:  # the second drain's strap between the other two
@@ -279,8 +297,11 @@ def mos(row, channel, name, finger=None):
         if term == "g":
             row.vias(VIA[1], sx - 0.15, y0, sx + 0.15, y1)
             row.put(METAL[2], sx - 0.25, y0, sx + 0.25, y1)
-        row.vias(VIA[2], sx - 0.15, y0, sx + 0.15, y1)
-        channel.riser(nets[term], sx, min(row.y(y0), row.y(y1)), max(row.y(y0), row.y(y1)))
+        width, rx = TW, sx
+        if term in WIDE_PINS.get(name, ""):  # wide, and off the slot's centre: 0.3 um from the P row's risers
+            width, rx = WIDE, sx + RISER_SHIFT
+        row.vias(VIA[2], rx - width / 2, y0, rx + width / 2, y1)
+        channel.riser(nets[term], rx, min(row.y(y0), row.y(y1)), max(row.y(y0), row.y(y1)), width=width)
     return cell
 
 

@@ -572,6 +572,9 @@ def path(nets, net, name, a, b, kit=TYPICAL, step_um=H_UM):
 # to the cascode's sources; D from the pin to M2A's and M2B's drains; STEER from the VDD pin to M2S's
 # drains, which carry 3/4 of the core current in low gain.
 EM_PATHS = (("S", "source"), ("DM", "dm"), ("D", "drain"), ("STEER", "steer"))
+# The replica's own branch, judged at its own current (REP) when one is given: S's feed to MR's
+# sources, RDM from MRC's sources to MR's drains, RD from the PMOS diode's drains to MRC's drains
+REPLICA_PATHS = (("s", "replica source"), ("rdm", "RDM"), ("rd", "RD"))
 
 def largest(devices, what):
     if not devices:
@@ -686,4 +689,66 @@ def feeds(layout, cell, currents, kit=TYPICAL, step_um=H_UM, log=None):
         figures[f"em_ratio_{key.lower()}"] = ratios[key]
     for key, _ in EM_PATHS:
         figures[f"em_current_{key.lower()}_ma"] = currents[key]
+    if "REP" in currents:
+        figures.update(replica(nets, devices, m1, s_net, s_pins, vdd_net, currents["REP"], kit, step_um, log, pin))
+    return figures
+
+
+def replica(nets, devices, m1, s_net, s_pins, vdd_net, current, kit, step_um, log, pin):
+    """em_ratio_replica: the worst of the replica branch's paths at its current (mA).
+
+    MR is the one transistor besides M1 with a terminal on S, RDM its other diffusion net; MRC the one
+    other transistor on RDM, RD its other net; the load is every transistor with its gate and one
+    terminal on RD and the other on VDD (the PMOS diode, drawn in parts)."""
+    diffusion = kit["diffusion_contact"]
+
+    def other(device, net, what):
+        nets_ = [n for key, (n, _) in device.diffusion.items() if key != net.cluster_id]
+        if len(nets_) != 1:
+            raise FeedError(f"{what} has {len(nets_)} diffusion nets besides its own, not one")
+        return nets_[0]
+
+    on_s = [d for d in devices if d is not m1 and d.on(s_net)]
+    if len(on_s) != 1:
+        raise FeedError(f"{len(on_s)} transistors besides M1 have a terminal on S, not one (the replica MR)")
+    mr = on_s[0]
+    rdm_net = other(mr, s_net, "MR")
+    on_rdm = [d for d in devices if d is not mr and d.on(rdm_net)]
+    if len(on_rdm) != 1:
+        raise FeedError(f"{len(on_rdm)} transistors besides MR have a terminal on MR's drain net, not one (MRC)")
+    mrc = on_rdm[0]
+    rd_net = other(mrc, rdm_net, "MRC")
+    load = [d for d in devices if d.on(rd_net) and d.on(vdd_net) and d.gate.cluster_id == rd_net.cluster_id]
+    if not load:
+        raise FeedError("no diode-connected transistor from MRC's drain net to VDD (the replica's load)")
+    load_drains = kdb.Region()
+    for device in load:
+        load_drains += device.contacts(rd_net)
+    load_drains.merge()
+    if log:
+        log(f"replica: MR gate {mr.gate_area:.2f} um2, {mr.contacts(s_net).count()} source and "
+            f"{mr.contacts(rdm_net).count()} drain contacts; MRC gate {mrc.gate_area:.2f} um2; load of "
+            f"{len(load)} parts, {load_drains.count()} drain contacts")
+    paths = {
+        "s": path(nets, s_net, "replica source", pin("S", s_pins),
+                  Terminal("MR source contacts", "Metal1", mr.contacts(s_net), diffusion), kit, step_um),
+        "rdm": path(nets, rdm_net, "RDM", Terminal("MRC source contacts", "Metal1", mrc.contacts(rdm_net), diffusion),
+                    Terminal("MR drain contacts", "Metal1", mr.contacts(rdm_net), diffusion), kit, step_um),
+        "rd": path(nets, rd_net, "RD", Terminal("load drain contacts", "Metal1", load_drains, diffusion),
+                   Terminal("MRC drain contacts", "Metal1", mrc.contacts(rd_net), diffusion), kit, step_um),
+    }
+    figures = {}
+    for key, _ in REPLICA_PATHS:
+        found = paths[key].density(current)
+        if not found:
+            raise FeedError(f"{paths[key].name}: no wire or cut to judge")
+        found.sort(key=lambda item: -item[0])
+        figures[f"em_ratio_rep_{key}"] = found[0][0]
+        if log:
+            log(f"{paths[key].name} ({paths[key].a.name} to {paths[key].b.name}): {paths[key].ohm:.3f} ohm")
+            log(f"em REP {paths[key].name} at {current:g} mA: worst {found[0][0]:.3f}, {found[0][2]}")
+            log(f"em REP {paths[key].name}, worst of each layer: "
+                + ", ".join(f"{item[2].split()[0]} {item[0]:.3f}" for item in found if item[0] >= 0.0005))
+    figures["em_ratio_replica"] = max(figures[f"em_ratio_rep_{key}"] for key, _ in REPLICA_PATHS)
+    figures["em_current_rep_ma"] = current
     return figures

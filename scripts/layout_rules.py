@@ -43,6 +43,9 @@ METAL_LAYERS = (8, 10, 30, 50, 67, 126, 134)
 # RF FEEDS: series resistance and current density by a resistor mesh (scripts/feed_resistance.py);
 # the greatest DC currents (mA) of M1's path and of the steering feed come in on the command line
 FEED_CURRENTS = tuple(key for key, _ in EM_PATHS)
+# the replica branch's current (mA), REP: optional; without it no em_ratio_replica is printed,
+# and a row that judges that figure fails for want of a value
+REPLICA_CURRENT = "REP"
 
 
 class LayoutError(Exception):
@@ -195,15 +198,17 @@ def measure(gds, cell_name, netlist=None, currents=None):
 
 
 def feed_currents(words):
-    """NAME=mA words: one positive current for each of S, DM, D and STEER, or None when none is given."""
+    """NAME=mA words: one positive current for each of S, DM, D and STEER, and REP at most once, or None
+    when none is given."""
     if not words:
         return None
     currents = {}
     for word in words:
         name, _, value = word.partition("=")
         name = name.strip().upper()
-        if name not in FEED_CURRENTS or name in currents:
-            raise LayoutError(f"--current {word}: give each of {', '.join(FEED_CURRENTS)} once, as NAME=mA")
+        if name not in FEED_CURRENTS + (REPLICA_CURRENT,) or name in currents:
+            raise LayoutError(f"--current {word}: give each of {', '.join(FEED_CURRENTS)} once, and "
+                              f"{REPLICA_CURRENT} at most once, as NAME=mA")
         try:
             currents[name] = float(value)
         except ValueError:
@@ -223,7 +228,8 @@ def main():
     parser.add_argument("--netlist", help="netlist whose .subckt gives the ports that must be labelled")
     parser.add_argument("--current", action="append", metavar="NAME=mA",
                         help="greatest DC current of M1's path S, DM or D, or of the steering feed STEER "
-                             "(all four): measures the RF feeds")
+                             "(all four): measures the RF feeds; REP, the replica branch's, adds "
+                             "em_ratio_replica")
     arguments = parser.parse_args()
     try:
         currents = feed_currents(arguments.current)

@@ -294,7 +294,8 @@ def test_pieces_joined_off_the_mesh_fail(tmp_path):
 
 # A SMALL CORE: M1 and the split cascode with their feeds, one cut of each level
 
-def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D", "VDD"), g_via2=True, decoy=True):
+def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D", "VDD"), g_via2=True, decoy=True,
+              replica=None):
     """M1 (gate 0.2 x 2 um) with its gate contacts on a poly head, sources left and drains right; the
     cascode above it on one diffusion, fingers left to right M2A (0.2 um), M2B (0.3 um), M2S (0.2 um)
     between strips DM, D, DM, VDD; the first DM strip on M1's drain strip, the second joined to it by
@@ -362,12 +363,69 @@ def mini_core(path, gate_contacts=1, strip_contacts=1, labels=("G", "S", "D", "V
         d.box(CONT, -1.08, 5.52, -0.92, 5.68)
         d.box(METAL[1], -2.6, 3.0, -2.3, 5.85)
         d.box(METAL[1], -2.6, 5.35, -0.7, 5.85)
+    if replica:
+        mini_replica(d, replica)
     places = {"G": (METAL[6], -2.5, 2.85), "S": (METAL[5], 0.5, -2.5), "D": (METAL[3], 5.4, 2.0),
               "VDD": (METAL[3], 9.4, 2.0)}
     for name in labels:
         layer, x, y = places[name]
         d.text(layer, name, x, y)
     return d.write(path)
+
+
+def mosfet(d, x, y, gate_net_box=None):
+    """A one-finger transistor: diffusion x..x+2 um, y..y+2 um, gate 0.2 um at x+0.9 with a contacted
+    head above; one contact at each strip (x+0.3 and x+1.5); the head's Metal1 box returned."""
+    d.box(ACTIV, x, y, x + 2, y + 2)
+    d.box(POLY, x + 0.9, y - 0.2, x + 1.1, y + 2.8)
+    d.box(POLY, x + 0.8, y + 2.4, x + 1.2, y + 2.8)
+    d.box(CONT, x + 0.92, y + 2.52, x + 1.08, y + 2.68)
+    for cx in (x + 0.3, x + 1.5):
+        d.box(CONT, cx, y + 0.3, cx + 0.16, y + 0.46)
+    return (x + 0.7, y + 2.35, x + 1.3, y + 2.85)
+
+
+def mini_replica(d, kind):
+    """The replica's branch right of the cascode: MR (x 12..14, y 0..2) with its source on S by a 0.5 um
+    Metal1 strip under everything to S's stack, and its drain up a 0.26 um Metal1 strip to MRC's source (x 12..14,
+    y 4..6); MRC's drain over Metal2 (0.4 um, one Via1 at each end) to the diode-connected load's drain
+    (x 16..18, y 4..6), whose source joins VDD's strip by Metal1. "two": a second transistor on S."""
+    # MR: source contact at x 12.3, drain at 13.5
+    d.box(METAL[1], *mosfet(d, 12, 0))
+    d.box(METAL[1], 0.35, -3.0, 12.55, -2.6)
+    d.box(METAL[1], 12.05, -3.0, 12.55, 0.6)
+    # RDM: MR's drain strip on to MRC's source contact at x 13.5
+    d.box(METAL[1], 13.45, 0.15, 13.71, 4.6)
+    # MRC: source at x 12.3 would face MR's drain, so its source is the right strip: mirrored
+    d.box(ACTIV, 12, 4, 14, 6)
+    d.box(POLY, 12.9, 3.8, 13.1, 6.8)
+    d.box(POLY, 12.8, 6.4, 13.2, 6.8)
+    d.box(CONT, 12.92, 6.52, 13.08, 6.68)
+    d.box(METAL[1], 12.7, 6.35, 13.3, 6.85)
+    d.box(CONT, 13.5, 4.3, 13.66, 4.46)  # source (RDM)
+    d.box(CONT, 12.3, 5.3, 12.46, 5.46)  # drain (RD)
+    # RD: MRC's drain strip, Metal2 over to the load's drain strip, one Via1 at each end
+    d.box(METAL[1], 12.2, 5.2, 12.56, 5.85)
+    d.box(METAL[2], 12.2, 5.4, 16.56, 5.8)
+    d.cut(1, 12.38, 5.6)
+    d.cut(1, 16.38, 5.6)
+    # the load: drain contact at x 16.3 (RD), source at 17.5 (VDD), gate on its drain
+    d.box(ACTIV, 16, 4, 18, 6)
+    d.box(POLY, 16.9, 3.8, 17.1, 6.8)
+    d.box(POLY, 16.8, 6.4, 17.2, 6.8)
+    d.box(CONT, 16.92, 6.52, 17.08, 6.68)
+    d.box(CONT, 16.3, 5.3, 16.46, 5.46)
+    d.box(CONT, 17.5, 4.3, 17.66, 4.46)
+    d.box(METAL[1], 16.2, 5.2, 16.56, 6.85)
+    d.box(METAL[1], 16.2, 6.35, 17.3, 6.85)
+    # VDD: the load's source strip up and over to VDD's strip
+    d.box(METAL[1], 17.45, 4.15, 17.71, 7.6)
+    d.box(METAL[1], 9.15, 5.85, 9.61, 7.6)
+    d.box(METAL[1], 9.15, 7.2, 17.71, 7.6)
+    if kind == "two":  # another transistor with its source strip on S's Metal1
+        d.box(METAL[1], 20.2, -3.0, 20.46, 0.6)
+        d.box(METAL[1], 12.05, -3.0, 20.46, -2.6)
+        d.box(METAL[1], *mosfet(d, 20, 0))
 
 
 def mini_feeds(tmp_path, kit=fr.TYPICAL, currents=None, **options):
@@ -438,6 +496,32 @@ def test_core_current_density(tmp_path):
             figures["em_current_steer_ma"]) == (0.8, 0.46, 0.2, 0.3)
     assert any(line.startswith("em STEER at 0.3 mA: worst 0.750") for line in lines)
     assert any(line.startswith("em DM at 0.46 mA: worst") and "Metal1 cross-section y = " in line for line in lines)
+
+
+def test_replica_current_density(tmp_path):
+    # REP = 0.2 mA: S to MR's source through one cut of each level (0.5) and a 0.5 um strip (0.4); RDM
+    # along a 0.26 um Metal1 strip (0.769); RD along the load's 0.36 um drain strip (0.556), through one
+    # Via1 at each end (0.5) and 0.4 um of Metal2 (0.25)
+    figures, lines = mini_feeds(tmp_path, currents=dict(ONE_MA, REP=0.2), replica="one")
+    assert figures["em_ratio_rep_s"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["em_ratio_rep_rdm"] == pytest.approx(0.2 / 0.26, rel=1e-3)
+    assert figures["em_ratio_rep_rd"] == pytest.approx(0.2 / 0.36, rel=1e-3)
+    assert figures["em_ratio_replica"] == figures["em_ratio_rep_rdm"]
+    assert figures["em_current_rep_ma"] == 0.2
+    assert any(line.startswith("em REP RDM at 0.2 mA: worst 0.769") and "Metal1 cross-section y = " in line
+               for line in lines)
+    assert any(line.startswith("em REP RD, worst of each layer: Metal1 0.556, Via1 0.500, Metal2 0.250")
+               for line in lines)
+    # the replica's current is judged on its own: M1's paths read the same with it or without it
+    without, _ = mini_feeds(tmp_path, replica="one")
+    assert not any("rep" in name for name in without)
+    assert {name: figures[name] for name in without} == without
+
+
+@pytest.mark.parametrize("replica, message", [(None, "0 transistors besides M1"), ("two", "2 transistors besides M1")])
+def test_replica_not_found_fails(tmp_path, replica, message):
+    with pytest.raises(fr.FeedError, match=message):
+        mini_feeds(tmp_path, currents=dict(ONE_MA, REP=0.2), replica=replica)
 
 
 def test_core_script_prints_feeds(tmp_path):

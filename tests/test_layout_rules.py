@@ -317,6 +317,50 @@ def test_feed_currents_read():
     assert layout_rules.FEED_CURRENTS == ("S", "DM", "D", "STEER")
 
 
+def test_replica_current_read():
+    words = ["S=6.8", "DM=6", "D=6", "STEER=4.5", "rep=0.8"]
+    assert layout_rules.feed_currents(words) == {"S": 6.8, "DM": 6.0, "D": 6.0, "STEER": 4.5, "REP": 0.8}
+    assert layout_rules.REPLICA_CURRENT == "REP"
+
+
+@pytest.mark.parametrize("words", [
+    ["REP=0.8"],
+    ["S=6.8", "DM=6", "D=6", "STEER=4.5", "REP=0"],
+    ["S=6.8", "DM=6", "D=6", "STEER=4.5", "REP=-0.8"],
+    ["S=6.8", "DM=6", "D=6", "STEER=4.5", "REP=0.8", "REP=0.9"],
+])
+def test_replica_current_bad(words):
+    with pytest.raises(LayoutError):
+        layout_rules.feed_currents(words)
+
+
+def test_replica_figure_known_answer(tmp_path):
+    # The mini core of tests/test_feed_resistance.py with its replica branch: the worst of the branch
+    # at 0.2 mA is RDM's 0.26 um Metal1 strip, 0.2/0.26 of Metal1's 1 mA/um
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_feed_resistance import mini_core
+
+    gds = mini_core(tmp_path / "core.gds", replica="one")
+    figures = layout_rules.measure(gds, "top", currents={"S": 1, "DM": 1, "D": 1, "STEER": 1, "REP": 0.2})
+    assert figures["em_ratio_replica"] == pytest.approx(0.2 / 0.26, rel=1e-3)
+    result = run_script(str(gds), "top", "--current", "S=1", "--current", "DM=1", "--current", "D=1",
+                        "--current", "STEER=1", "--current", "REP=0.2")
+    assert result.returncode == 0, result.stderr
+    assert "em_ratio_replica = 0.769" in result.stdout.splitlines()
+    # without REP no replica figure: a row that judges it fails for want of a value
+    result = run_script(str(gds), "top", "--current", "S=1", "--current", "DM=1", "--current", "D=1",
+                        "--current", "STEER=1")
+    assert result.returncode == 0, result.stderr
+    assert "em_ratio_replica" not in result.stdout
+    # a core with no replica branch: no figure at all
+    plain = mini_core(tmp_path / "plain.gds")
+    result = run_script(str(plain), "top", "--current", "S=1", "--current", "DM=1", "--current", "D=1",
+                        "--current", "STEER=1", "--current", "REP=0.2")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "replica" in result.stderr
+
+
 @pytest.mark.parametrize("words", [
     ["S=6.8", "DM=6", "D=6"],
     ["S=6.8", "DM=6", "D=6", "STEER=0"],
