@@ -496,11 +496,8 @@ doubles; the feed's 0.641 ohm costs 0.045 dB of NF at tt (``doc/datasheet.rst``,
 the worst in-band S11 at tt from -20.2 to -18.1 dB; Lg went from 9.5 to 9.3 nH (-19.2 dB
 at tt, -15.6 dB at ss_hot; sparam at the four corners with 9.5, 9.3 and 9.2 nH).
 
-Not fixed: the replica's own branch (RDM and RD, 0.3 um Metal4 tracks with single cuts at
-their risers) carries the replica's eight fingers, up to about 0.8 mA in replica mode at
-ff_cold, against 0.6 mA for the track and 0.4 mA a cut in the tech LEF. The replica runs
-only while a tester reads it, so the branch carries no current in service; the em_ratio
-row judges M1's path only.
+The replica's own branch (RDM and RD) was left over the current limits here; it is fixed
+since (Replica branch over the current limit, below).
 
 Test pin leaking at fast and hot
 --------------------------------
@@ -861,3 +858,62 @@ still matches its schematic, and the fault's ``build`` draws the copy's GDS agai
 patched copy at tt (``signoff sim signoff/lna.toml sparam --corner tt``) read a gain step
 of -3.25 dB (13.55 dB with GAIN high, 16.81 dB with GAIN low), and DRC and LVS of the
 patched core passed.
+
+
+Replica branch over the current limit
+-------------------------------------
+
+The replica's own branch, RDM (MR's drain to MRC's source) and RD (MRC's drain to the PMOS
+diode MRPD), ran on 0.3 um Metal4 tracks with one cut of Via2 and of Via3 at each riser,
+and carries eight of M1's 60 fingers' current in replica mode: 0.8 mA at M1's 6.0 mA bound,
+against 0.6 mA for the track and 0.4 mA a cut in the tech LEF (review G1). Nothing judged
+it: em_ratio covers M1's path and the steering feed. The rule script now measures the
+branch as three more paths of the resistor mesh (S's pin to MR's sources, RDM, RD) at the
+current typed in as REP, and prints em_ratio_replica, a row of ``signoff/lna_core.toml``.
+On the GDS before the fix it read 2.000 (the single Via2 and Via3 cuts at 0.8 mA; Metal3
+and Metal4 1.333, MR's and MRC's 0.3 um Metal2 straps 0.98).
+
+Fix: RDM and RD are 0.8 um Metal4 tracks (the channel's tracks keep 0.3 um between them,
+so the cell is 1.0 um taller); the pins that carry the branch (MR's drain, MRC's source
+and drain, both halves of MRPD's drain) have 0.8 um straps, 0.8 um Metal3 risers and 2 x 2
+cuts of Via2 and of Via3. ``python3 scripts/layout_rules.py ... --current REP=0.8``:
+em_ratio_replica 0.572 (MR's drain strip's Metal1), RDM's and RD's cuts 0.506, tracks and
+risers 0.500; every rf_*_ohm and em_ratio as before (``signoff sim signoff/lna_core.toml
+core rules --corner tt``, build/h_core). The replica's error at tt on the extracted core,
+no mismatch, is -2.80 % with either GDS (hand run of the replica bench's deck); the
+replica_mismatch samples move (-5.14 to -0.87 % against -4.26 to +3.18 %) because the
+extraction numbers the devices anew and each seed lands on other devices.
+
+Two failures on the way:
+
+- "CG at x=82.335 meets RDM on Metal3": a 0.8 um riser centred on its slot came within
+  0.05 um of the P row's riser in the next half slot. The wide risers sit 0.25 um right of
+  their slot's centre.
+- DRC V3.a (Via3 width) at RD's track: MRC's wide drain riser overlapped the P row's
+  narrow riser on RD, and their two arrays of Via3 merged into cuts 0.3 um wide. A riser
+  that overlaps one of its own net's at the track now shares that one's cuts.
+
+Detector reference's settling in the whole run
+----------------------------------------------
+
+The review's whole run at ss, 1.32 V, -40 C (res and cap wcs) read the detector current
++9.9 % of its final value in the clock period before DET_EN + 250 ns, against the run's
+10 % check, and +4.6 % at tt (review G4); the kick's charge, C VDD, was the suspect. It is
+not the reference. A hand deck of the extracted core with its bias and DET_EN stepped
+(supply current less D's, the period before DET_EN + 250 ns against 500 to 700 ns after)
+read the reference itself -0.04 % at that crossing, -0.29 % at tt, -2.08 % at ss_cold,
+-0.74 % at ss_hot and -0.07 % at ff_cold: the kick does not overshoot. The whole run's
+check reads the macro's supply current less the core's, so it holds the control logic's
+too, and the logic's 3-bit wait counter counts down through DET_EN's warm-up and then
+stops. A hand deck of ``lna_ctrl`` alone with TEST_EN raised (clock at 32 MHz, the
+bench's quiet points) read its supply current in the period before DET_EN + 250 ns
++3.35 uA over its settled value at that crossing (10.69 against 7.35 uA) and +3.20 uA at
+tt: +10.3 % of the reference's 32.4 uA and +5.1 % of its 63.1 uA, the review's figures
+within half a percent. A kick that does not grow with the supply would not move this.
+
+Not fixed: ``design/lna_det.sp`` is unchanged. The figure is set by the logic's current
+in the check's window; a fix reads the detector apart from the logic (the logic on a
+supply source of its own in the whole bench) or keeps the logic's activity the same
+through the warm-up. The crossing joins the crossings' whole runs with the check's figure
+as a row of its own (``whole_detref``).
+
