@@ -907,9 +907,11 @@ check reads the macro's supply current less the core's, so it holds the control 
 too, and the logic's 3-bit wait counter counts down through DET_EN's warm-up and then
 stops. A hand deck of ``lna_ctrl`` alone with TEST_EN raised (clock at 32 MHz, the
 bench's quiet points) read its supply current in the period before DET_EN + 250 ns
-+3.35 uA over its settled value at that crossing (10.69 against 7.35 uA) and +3.20 uA at
-tt: +10.3 % of the reference's 32.4 uA and +5.1 % of its 63.1 uA, the review's figures
-within half a percent. A kick that does not grow with the supply would not move this.
++3.35 uA over its settled value at that crossing (10.69 against 7.35 uA), +3.20 uA at tt
+and +2.63 uA at ss_cold: +10.3 % of the reference's 32.4 uA and +5.1 % of its 63.1 uA,
+the review's figures within half a percent, and +8.5 % of 30.9 uA at ss_cold, where the
+reference's own -2.1 % leaves about +6.4 %. A kick that does not grow with the supply
+would not move the logic's part.
 
 Not fixed: ``design/lna_det.sp`` is unchanged. The figure is set by the logic's current
 in the check's window; a fix reads the detector apart from the logic (the logic on a
