@@ -917,5 +917,6 @@ Not fixed: ``design/lna_det.sp`` is unchanged. The figure is set by the logic's 
 in the check's window; a fix reads the detector apart from the logic (the logic on a
 supply source of its own in the whole bench) or keeps the logic's activity the same
 through the warm-up. The crossing joins the crossings' whole runs with the check's figure
-as a row of its own (``whole_detref``).
+as a row of its own (``whole_detref``): ``make crossings`` at commit e0d5db3
+(``doc/crossings.rst``) read +9.95 % there, mode_faults 0, and +2.09 % at ff_hot_lv.
 
