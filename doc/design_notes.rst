@@ -906,7 +906,7 @@ the inferred gain within 3 dB, 0.28 dB at tt); the wake-up burst is at EN + 1 us
 the wake row's limit, not at its limit, so the clock runs 1 us less. The post now reads
 a gain window as its start and the bench's window length, since ngspice prints the ends
 to six digits. The testmode bench's tone-on reading is 25 periods as well.
-=======
+
 Replica branch over the current limit
 -------------------------------------
 
