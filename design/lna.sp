@@ -2,8 +2,19 @@
 .include lna_core.sp
 .include lna_bias.sp
 .include lna_mux.sp
+.include lna_esd.sp
 
 .subckt lna VDD VSS RF_IN RF_OUT TEST TEST_EN SEL CLK RST_N EN GAIN
+
+* INPUT PROTECTION
+* XESD1, primary: the kit's 2 kV pair at the pad, ahead of CB, so the pin's pulse is
+* clamped to a rail before it reaches the DC block.
+XESD1 RF_IN VDD VSS lna_esd
+* XESD2, secondary at G: during an HBM pulse G's only DC path is RG into IB's 2 pF, so CB
+* and Ct would put most of the pin's voltage across M1's gate, and the primary drops
+* about 11 V in its own series resistance at 1.33 A (review H3). Its capacitance counts
+* in Ct, so Cext is smaller by about as much.
+XESD2 G VDD VSS lna_esd
 
 * INPUT MATCH
 * CB: 4 pF MIM DC block; its 16 ohm of reactance is taken up by Lg
