@@ -6,7 +6,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     inout VDD, VSS, RF_IN, RF_OUT, TEST;
     input DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
     electrical VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, EN, GAIN;
-    electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, dml, tap, vrc, xb;
+    electrical n1, nb, lgm, g, s, lsm, ldm, vac, sac, dm, dml, tap, vrc, xb, e1, e2;
 
     // DEFAULTS
     // The typical fit, written in from the model bench's model_parameters.txt at tt
@@ -15,7 +15,18 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     // laws; the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
-    parameter real c_pin = 30e-15;         // RF_IN pin wiring
+    parameter real c_pin = 30e-15;         // RF_IN: the pad and its wiring
+
+    // INPUT PROTECTION
+    // Each of the kit's 2 kV pairs (lna_esd) as its capacitance in series with its loss at
+    // 2.44 GHz, from a block run of lna_esd at the bias it sees; both diodes return to AC
+    // ground. Capacitance and loss only: the pairs' clamping is not modelled, and the
+    // maximum RF input comes from the transistor records. Defaults: the tt block run
+    // (model bench, commit 5aa0dcc's placement)
+    parameter real c_esd1 = 54.67e-15 from [0:inf);   // primary at RF_IN, PAD at 0 V
+    parameter real r_esd1 = 3.382 from (0:inf);       // Q 353 at 2.44 GHz
+    parameter real c_esd2 = 51.85e-15 from [0:inf);   // secondary at G, PAD at G's bias
+    parameter real r_esd2 = 3.439 from (0:inf);       // Q 366
     parameter real c_b = 4.064e-12;          // CB, DC block
     parameter real r_b = 0.055 from (0:inf);     // CB series loss
     parameter real c_n1 = 20e-15;          // wiring between CB and Lg
@@ -172,6 +183,10 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
 
         // INPUT NETWORK
         I(RF_IN, VSS) <+ ddt(c_pin * V(RF_IN, VSS));
+        I(RF_IN, e1) <+ V(RF_IN, e1) / r_esd1 + white_noise(kt4 / r_esd1, "esd1");
+        I(e1, VSS) <+ ddt(c_esd1 * V(e1, VSS));
+        I(g, e2) <+ V(g, e2) / r_esd2 + white_noise(kt4 / r_esd2, "esd2");
+        I(e2, VSS) <+ ddt(c_esd2 * V(e2, VSS));
         I(RF_IN, nb) <+ V(RF_IN, nb) / r_b + white_noise(kt4 / r_b, "cb");
         I(nb, n1) <+ ddt(c_b * V(nb, n1));
         I(n1, VSS) <+ ddt(c_n1 * V(n1, VSS));

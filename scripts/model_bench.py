@@ -51,7 +51,10 @@ WAKE_STOP = 3e-6
 WAKE_FINAL = (2.5e-6, 3e-6)
 WAKE_MATCH = 0.01      # the restarted core against the operating point's current
 EQUATION_TOLERANCE = 0.02  # dB between the compiled model and model_fit.linear_gain
-DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic", "sg13_lv_nmos")
+DEVICE_MODELS = ("ind_q10", "cap_cmim", "rsil", "rhigh", "rppd", "cparasitic", "sg13_lv_nmos",
+                 "lna_esd")
+# The kit's ESD pairs of the top, by the node their PAD is on
+ESD_PADS = {"RF_IN": "1", "G": "2"}
 # A failed operating point falls back to a transient one, which can leave a reference
 # in its zero-current state: that is a failed run here
 ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*source stepping failed"
@@ -456,6 +459,63 @@ def fit_large_signal(folder, values):
     return law
 
 
+def esd_instances(top):
+    """The top's lna_esd instances by their PAD node; one at RF_IN and one at G."""
+    found = {}
+    for line in top:
+        fields = line.split()
+        if len(fields) > 4 and fields[0].upper().startswith("X") and fields[-1].lower() == "lna_esd":
+            pad = fields[1].upper()
+            if pad in found:
+                raise BenchError(f"two lna_esd instances at {pad}")
+            found[pad] = line
+    if sorted(found) != sorted(ESD_PADS):
+        raise BenchError(f"lna_esd at {', '.join(sorted(found)) or 'no node'}; the model has "
+                         f"a pair at {' and '.join(ESD_PADS)}")
+    return found
+
+
+def esd_deck(head, top, vg0):
+    """Each ESD pair alone at the bias it sees in the amplifier: the primary's PAD at
+    0 V (RF_IN behind CB, DC-returned by the source), the secondary's at G's bias."""
+    lines = []
+    for pad, index in ESD_PADS.items():
+        bias = 0.0 if pad == "RF_IN" else vg0
+        lines += [renamed(esd_instances(top)[pad], f"XE{index}", {pad: f"pe{index}", "VDD": "vdd"}),
+                  f"VPE{index} pe{index} 0 dc {bias:.6g} ac 1"]
+    columns = " ".join(f"i(vpe{index})" for index in ESD_PADS.values())
+    return f"""model blocks: the ESD pairs at their bias
+{head}
+VDD vdd 0 {{vdd}}
+{chr(10).join(lines)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 {F0:g} {F0:g}
+wrdata esd.txt {columns}
+.endc
+.end
+"""
+
+
+def fit_esd(folder):
+    """Each pair as a capacitance in series with a resistance at F0."""
+    columns = [f"i(vpe{index})" for index in ESD_PADS.values()]
+    phasors = model_fit.complex_at(folder / "esd.txt", columns, F0)
+    parameters = {}
+    for pad, index in ESD_PADS.items():
+        # driven with 1 V: the pair's admittance is minus the source current
+        admittance = -phasors[f"i(vpe{index})"]
+        if admittance == 0 or not (1 / admittance).imag < 0:
+            raise FitError(f"the ESD pair at {pad} is not capacitive ({admittance:.4g} S)")
+        resistance, capacitance = model_fit.series_element(1 / admittance, OMEGA)
+        parameters[f"r_esd{index}"], parameters[f"c_esd{index}"] = resistance, capacitance
+        note(f"ESD pair at {pad}: {capacitance * 1e15:.2f} fF in series with {resistance:.3f} ohm "
+             f"(Q {1 / (OMEGA * capacitance * resistance):.0f})")
+    return parameters
+
+
 # What drives TEST into the tester's force: the figure's name, the deck's title, the
 # core's DET_EN and REP_EN, and the mux's SW_DET and SW_REP
 PIN_SOURCES = {
@@ -822,6 +882,8 @@ def main():
     run_ngspice(folder, "dm.sp", dm_deck(
         head, top, netlist_subckt(environment["SIGNOFF_NETLIST"], "lna_core")))
     core, noise, passives, bias, cubic, knee, n_gm, values = fit_blocks(folder)
+    run_ngspice(folder, "esd.sp", esd_deck(head, top, values["vg0"]))
+    passives.update(fit_esd(folder))
     large = fit_large_signal(folder, values)
     low = fit_low_gain(folder, core, values["icore"])
     tau_wake = fit_wake(folder, values["icore"])

@@ -568,7 +568,13 @@ def linear_gain(parameters, frequency, load=150e-15, source=50.0, control=1.0):
     def jw(capacitance):
         return 1j * omega * capacitance
 
+    def series_rc(resistance, capacitance):
+        return jw(capacitance) / (1 + jw(capacitance) * resistance)
+
     branch(rf_in, None, 1 / source + jw(p["c_pin"]))
+    # the kit's ESD pairs: the primary at RF_IN, the secondary at G
+    branch(rf_in, None, series_rc(p["r_esd1"], p["c_esd1"]))
+    branch(g, None, series_rc(p["r_esd2"], p["c_esd2"]))
     branch(rf_in, nb, 1 / p["r_b"])
     branch(nb, n1, jw(p["c_b"]))
     branch(n1, None, jw(p["c_n1"]))
@@ -616,6 +622,8 @@ def model_parameters(core, noise, passives, bias, detector, large, knee, wake, l
     parameters["c_out"] = core["c_out"] + passives["c_out_extra"]
     parameters.update({
         "c_pin": passives["c_pin"], "c_b": passives["c_b"], "r_b": passives["r_b"],
+        "c_esd1": passives["c_esd1"], "r_esd1": passives["r_esd1"],
+        "c_esd2": passives["c_esd2"], "r_esd2": passives["r_esd2"],
         "c_n1": passives["c_n1"], "l_g": passives["l_g"], "r_lg": passives["r_lg"],
         "l_s": passives["l_s"], "r_ls": passives["r_ls"],
         "l_d": passives["l_d"], "r_ld": passives["r_ld"], "r_dq": passives["r_dq"],

@@ -485,7 +485,8 @@ def test_local_terms_come_back():
 def test_model_parameters_carry_the_large_signal_fit():
     passives = {"c_out_extra": 30e-15, "c_pin": 30e-15, "c_b": 4e-12, "r_b": 0.05,
                 "c_n1": 20e-15, "l_g": 9.5e-9, "r_lg": 14.6, "l_s": 0.45e-9, "r_ls": 0.69,
-                "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0}
+                "l_d": 9e-9, "r_ld": 13.8, "r_dq": 99.0, "c_esd1": 55e-15, "r_esd1": 3.4,
+                "c_esd2": 52e-15, "r_esd2": 3.5}
     bias = {"i_core": 3.2e-3, "v_ds0": 1.16, "v_d0": 1.16, "i_rep": 54e-6, "r_sw": 1e3, "i_fol": 33e-6}
     detector = {"k_det": 6.9, "v_off": 0.70, "r_out": 120e3, "tau_det": 14e-9}
     parameters = model_fit.model_parameters(CORE, [1e-24, 2e-22, 4e-22], passives, bias,
@@ -500,6 +501,7 @@ def test_model_parameters_carry_the_large_signal_fit():
     assert parameters["v_knee"] == 0.12 and parameters["n_knee"] == 1.1
     assert parameters["tau_wake"] == 0.2e-6
     assert parameters["n_gm"] == 0.66
+    assert parameters["c_esd1"] == 55e-15 and parameters["r_esd2"] == 3.5
     assert "a_sig" not in parameters
     low = dict(LOW, a_sig=SHARE, a_dc=0.25, v_ds0_lo=1.19, v_d0_lo=1.19, i_nd2_lo=1.5e-22,
                i_ng2_lo=1e-24)
@@ -527,7 +529,7 @@ def test_model_parameters_carry_the_large_signal_fit():
 
 # MODEL EQUATIONS
 
-MATCHED = {"c_pin": 0.0, "c_b": 1e-6, "r_b": 1e-6, "c_n1": 0.0, "l_g": 9.0e-9, "r_lg": 1e-6,
+MATCHED = {"c_pin": 0.0, "c_esd1": 0.0, "r_esd1": 1.0, "c_esd2": 0.0, "r_esd2": 1.0, "c_b": 1e-6, "r_b": 1e-6, "c_n1": 0.0, "l_g": 9.0e-9, "r_lg": 1e-6,
            "l_s": 0.5e-9, "r_ls": 1e-6, "l_d": 1e-3, "r_ld": 1e6, "r_dq": 100.0,
            "gm": 40e-3, "c_m": 0.0, "gmb": 0.0, "c_mb": 0.0, "g_gs": 0.0, "c_t": 400e-15,
            "g_gd": 0.0, "c_gd": 0.0, "g_g": 0.0, "c_g": 0.0, "g_s": 0.0, "c_s": 0.0,
@@ -546,6 +548,21 @@ def test_linear_gain_of_a_matched_stage():
     assert abs(halved) == pytest.approx(expected / 2, rel=1e-4, abs=0)
 
 
+def test_linear_gain_sees_the_esd_pairs_as_series_rc():
+    # a pair at RF_IN alone: the pin's voltage is the divider of 50 ohm and the series RC
+    omega = 2 * math.pi * 2.44e9
+    parameters = dict(MATCHED, c_esd1=55e-15, r_esd1=3.4)
+    _, pin = model_fit.linear_gain(parameters, 2.44e9, load=0.0)
+    _, bare = model_fit.linear_gain(MATCHED, 2.44e9, load=0.0)
+    z_in = 50.0 * bare / (1 - bare)
+    z_esd = 3.4 + 1 / (1j * omega * 55e-15)
+    shunt = 1 / (1 / z_in + 1 / z_esd)
+    assert pin == pytest.approx(shunt / (50.0 + shunt), rel=1e-7)
+    # the same pair at G lowers the input resonance: G's capacitance grows by about 55 fF
+    _, at_g = model_fit.linear_gain(dict(MATCHED, c_esd2=55e-15, r_esd2=3.4), 2.44e9, load=0.0)
+    assert abs(at_g - bare) > 0.01
+
+
 def test_linear_gain_of_a_matched_stage_in_low_gain():
     # a quarter of gm reaches the load and nothing else changes: the gain falls by
     # 20 log 4 and the input match stays
@@ -561,7 +578,8 @@ def test_linear_gain_of_a_matched_stage_in_low_gain():
 def test_compiled_model_follows_its_equations(tmp_path):
     # OpenVAF once dropped a second ddt() of a node within one statement; every
     # term of the compiled model is checked here against linear_gain
-    parameters = dict(CORE, c_pin=30e-15, c_b=4e-12, r_b=0.05, c_n1=20e-15, l_g=9.5e-9,
+    parameters = dict(CORE, c_pin=30e-15, c_esd1=55e-15, r_esd1=3.4, c_esd2=52e-15, r_esd2=3.5,
+                      c_b=4e-12, r_b=0.05, c_n1=20e-15, l_g=9.5e-9,
                       r_lg=14.6, l_s=0.45e-9, r_ls=0.69, l_d=9e-9, r_ld=13.8, r_dq=99.0,
                       i_core=3.2e-3, v_ds0=1.16, v_d0=1.16, **LOW, a_sig=SHARE, a_dc=0.25,
                       v_ds0_lo=1.19, v_d0_lo=1.19)
