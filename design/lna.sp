@@ -21,9 +21,12 @@ XESD2 G VDD VSS lna_esd
 XCB RF_IN N1 cap_cmim w=52u l=52u
 * Lg: 1/(w0^2 Ct) - Ls less CB's share, at Q = 10. Set against the extracted core, whose
 * finger-by-finger devices and wiring add about 15 % to Ct: 11 nH left the input
-* resonance low and S11 at -10.7 dB at tt. The G feed's via arrays and strap add about
-* 12 fF at G; 9.3 nH puts the band's worst S11 back at -19.2 dB at tt (-18.1 with 9.5).
-XLG N1 G ind_q10 l=9.3n
+* resonance low and S11 at -10.7 dB at tt. The pin's capacitance ahead of CB (the pad and
+* XESD1, about 135 fF) turns the 50 ohm source into Rs/(1 + jw C_pin Rs), which Lg takes up
+* as Rs^2 C_pin more inductance; G's pair is in Ct and Cext is smaller by as much. 9.7 nH
+* puts the high-gain S11 minimum at 2.446 GHz and the band's worst at -20.0 dB at tt
+* (9.55 nH: minimum at 2.464 GHz, -18.6 dB).
+XLG N1 G ind_q10 l=9.7n
 * Ls: Re Zin = gm Ls / Ct = 50 ohm less the series loss of Lg and Ls
 XLS S VSS ind_q10 l=0.45n
 
@@ -52,7 +55,12 @@ XCDEC1 VDD VSS cap_cmim w=50u l=50u
 XCDEC2 VDD VSS cap_cmim w=50u l=50u
 
 * WIRE LOADS
-XCPIN RF_IN VSS cparasitic c=30f
+* RF_IN: the kit's bondpad PCell (80 um octagon on the top metals) with its metal ring, 45
+* to 50 fF by magic's ihp-sg13g2 extraction figures (TopMetal2 3.2 aF/um2 and 31 aF/um of
+* edge; the bare octagon alone is about 25 fF), the ring's 50 fF taken as the match's
+* conservative side, and 30 fF of wiring to CB and XESD1. The kit's bondpad SPICE model
+* is empty, so the pad is carried here.
+XCPIN RF_IN VSS cparasitic c=80f
 XCPN1 N1 VSS cparasitic c=20f
 XCPO RF_OUT VSS cparasitic c=30f
 XCPT TEST VSS cparasitic c=50f

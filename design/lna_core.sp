@@ -4,7 +4,7 @@
 
 * INPUT PAIR
 * M1: 60 fingers x 3 um at L = 0.13 um, 17.6 uA/um (Vgs 0.58 V, gm 34 mS at tt).
-* With Cext and M1's Miller Cgd, Ct comes to about 410 fF at the input resonance, so
+* With Cext, G's ESD pair and M1's Miller Cgd, Ct comes to about 410 fF at the input resonance, so
 * Q_in = 1/(2 R_s w0 Ct) is about 1.6, inside the band where the sizing table's total F
 * is within 0.05 dB of its least. 60 fingers keep R_g = R_sh W/(12 n^2 L) at 0.2 ohm
 * with gates contacted at both ends.
@@ -30,8 +30,11 @@ XM1 DM G S VSS sg13_lv_nmos w=180u l=0.13u ng=60
 XM2A D CG DM VSS sg13_lv_nmos w=45u l=0.13u ng=15
 XM2B D GH DM VSS sg13_lv_nmos w=135u l=0.13u ng=45
 XM2S VDD GL DM VSS sg13_lv_nmos w=135u l=0.13u ng=45
-* Cext: 9.5 um x 9.5 um MIM, 135 fF, part of Ct for the noise match
-XCEXT G S cap_cmim w=9.5u l=9.5u
+* Cext: 7.4 um x 7.4 um MIM, 82 fF, part of Ct for the noise match. The secondary ESD pair
+* at G (lna.sp, XESD2) adds about 52 fF to Ct at G's bias (24 fF to VDD, 28 fF to VSS), so
+* Cext is 135 fF less that; the pair's node is G to VSS where Cext's is G to S, so Ls's
+* share of Re Zin falls slightly, and Lg centres the band.
+XCEXT G S cap_cmim w=7.4u l=7.4u
 
 * CASCODE GATE
 * The gate is tied to VDD through 200 ohm and held by 1 pF, which damps the

@@ -45,7 +45,7 @@ RES = {"RG": ("rhigh", 0.5, 3.4, 2), "RCG": ("rsil", 1, 28, 2), "RB": ("rhigh", 
 UNIT = ("rhigh", 0.5, 3)
 UNITS = [f"ROUT{i}" for i in range(1, 7)] + ["RREF"] + [f"ROUT{i}" for i in range(7, 13)]
 # name: side um
-CAP = {"CEXT": 9.5, "CCG": 26, "CB3": 36, "CGH": 22.5, "CGL": 22.5, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6, "CK3": 13}
+CAP = {"CEXT": 7.4, "CCG": 26, "CB3": 36, "CGH": 22.5, "CGL": 22.5, "CTT": 6.5, "CTB": 6.3, "CSQ": 5, "CF": 5.8, "CK1": 10, "CK2": 6, "CK3": 13}
 
 # WIRING (drain, gate, source; bulk is the row's well or substrate)
 NETS = {
@@ -436,7 +436,13 @@ def build(path):
     # Each added fF on G (to S, VSS, and twice over to DM by Miller) moves the input match by about
     # 0.25 % of Ct, so the feeds keep away from S, DM and the tap rail where they run along M1.
     channel = Channel(10.3)
-    pcell("cmim", db.DTrans(db.DVector(0.6, -3.3)), w=um(CAP["CEXT"]), l=um(CAP["CEXT"]))
+    # Cext keeps its top plate's right and lower edges at any size, where the TopMetal1 strap from G
+    # lands (a nearer corner breaks TM1.a), and S keeps the Metal5 plate of a 9.5 um cap, on which
+    # the Via4 array under the whole island lands.
+    cext = layout.create_cell("cmim", "SG13_dev", {"w": um(CAP["CEXT"]), "l": um(CAP["CEXT"])})
+    plate = cext.dbbox_per_layer(layout.layer(*TOPMETAL1))
+    top.insert(db.DCellInstArray(cext.cell_index(), db.DTrans(db.DVector(snap(9.76 - plate.right), snap(-2.96 - plate.bottom)))))
+    put(METAL[5], 0.0, -3.9, 10.7, 6.8)
     # M1: gate bars contacted at both ends, joined at both sides
     xm1 = 13.5
     m1 = pcell("nmos", db.DTrans(db.DVector(xm1, 0)), w=um(MOS["M1"][1]), l=um(MOS["M1"][2]), ng=MOS["M1"][3])
