@@ -20,7 +20,10 @@ CORE_NOMINAL = "design/core_nominal.json"
 CORE_OUT = "build/calibrate_core"
 CORE_SOURCES = ["benches/power.sp", "design/lna.sp", "design/ind_q10.sp", "design/lna_core.sp",
                 "design/lna_det.sp", "design/lna_bias.sp", "design/lna_mux.sp",
-                "layout/lna_core.py"]
+                "design/lna_esd.sp", "layout/lna_core.py"]
+# The test mode's pair rests on the typical pin ratio and detector step: the whole macro's
+# netlist, its drawn core and the logic that switches the detector onto TEST (review H4).
+TESTMODE_SOURCES = ["benches/testmode.sp", *CORE_SOURCES[1:], "rtl/lna_ctrl.sv"]
 
 
 class CalibrationError(Exception):
@@ -141,7 +144,8 @@ def testmode_calibration():
     """design/testmode_cal.json from the testmode bench's typical run, with its post line."""
     return calibrate("testmode", OUT, CALIBRATION, "--write-cal",
                      "make calibrate: scripts/calibrate.py testmode ran the testmode bench's post "
-                     f"line from {CONFIG} with --write-cal", lambda config: [])
+                     f"line from {CONFIG} with --write-cal",
+                     lambda config: ["--sources", *TESTMODE_SOURCES])
 
 
 def main(argv=None):

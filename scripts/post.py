@@ -144,15 +144,25 @@ def measure_testmode(arguments, folder):
         if not delta_v > 0:
             raise MeasurementError(f"detector step dV = {delta_v:g} V is not positive")
         path = project_path(arguments.write_cal)
-        if not (arguments.generated_by and arguments.run):
-            raise MeasurementError("--write-cal needs --generated-by and --run")
-        rfmeas.write_calibration(path, gain, delta_v, arguments.generated_by, arguments.run)
+        if not (arguments.generated_by and arguments.run and arguments.sources):
+            raise MeasurementError("--write-cal needs --generated-by, --run and --sources")
+        rfmeas.write_calibration(path, gain, delta_v, arguments.generated_by, arguments.run,
+                                 arguments.sources, PROJECT_ROOT)
         note(f"wrote {path}")
     else:
-        gain_tt, delta_v_tt = rfmeas.read_calibration(project_path(arguments.cal))
-        inferred = rfmeas.inferred_gain_db(gain_tt, delta_v, delta_v_tt, arguments.temp_correct)
-        figure("gain_error_db", abs(inferred - gain))
-        figure("gain_inferred_db", inferred)
+        path = project_path(arguments.cal)
+        gain_tt, delta_v_tt = rfmeas.read_calibration(path)
+        try:
+            rfmeas.check_calibration_sources(path, PROJECT_ROOT)
+        except MeasurementError as error:
+            # The pair holds the typical pin ratio of the files it names; once one has
+            # changed the inference is left unprinted, and the rows that judge it fail for
+            # want of a value. The run's own figures below do not rest on it.
+            note(f"post.py testmode: error: {error} (make calibrate); gain_error_db not printed")
+        else:
+            inferred = rfmeas.inferred_gain_db(gain_tt, delta_v, delta_v_tt, arguments.temp_correct)
+            figure("gain_error_db", abs(inferred - gain))
+            figure("gain_inferred_db", inferred)
     figure("gain_db", gain)
     figure("vtest_off_v", v_off, decimals=6)
     figure("vtest_on_v", v_on, decimals=6)
@@ -700,6 +710,9 @@ def parse(argv):
     testmode.add_argument("--temp-correct", type=float, metavar="CELSIUS",
                           help="scale the detector step by T/300.15 K")
     calibration_file(testmode, "--cal", "--write-cal", "calibration")
+    testmode.add_argument("--sources", nargs="+", metavar="FILE",
+                          help="with --write-cal: the files the run depends on, relative to the "
+                               "project root; the calibration is stale once one changes")
 
 
     startup = command("startup", "supply settling after a ramp and after a held-off start")

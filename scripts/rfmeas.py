@@ -320,14 +320,38 @@ def read_calibration(path):
     return gain, step
 
 
-def write_calibration(path, gain_tt_db, delta_v_tt, generated_by, run):
+def write_calibration(path, gain_tt_db, delta_v_tt, generated_by, run, sources, root):
     if not delta_v_tt > 0:
         raise MeasurementError(f"calibration step dV_tt = {delta_v_tt:g} V is not positive")
     if not (generated_by.strip() and run.strip()):
         raise MeasurementError("a calibration must say what made it and from which run")
+    if not sources:
+        raise MeasurementError("a calibration must name the files it comes from")
     content = {"generated_by": generated_by, "run": run,
-               "gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}")}
+               "gain_tt_db": round(gain_tt_db, 4), "delta_v_tt": float(f"{delta_v_tt:.6g}"),
+               "sources": {name: file_digest(Path(root) / name) for name in sources}}
     Path(path).write_text(json.dumps(content, indent=2) + "\n")
+
+
+def check_calibration_sources(path, root):
+    """Fails unless the calibration names its files and none has changed since it was made:
+    a retuned input moves the pin ratio that the pair holds (review H4)."""
+    path = Path(path)
+    try:
+        sources = dict(json.loads(path.read_text())["sources"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: names no source files ({error!r})") from None
+    check_sources(path, sources, root)
+
+
+def check_sources(path, sources, root):
+    if not sources:
+        raise MeasurementError(f"{path}: names no source files")
+    changed = [name for name, digest in sorted(sources.items())
+               if file_digest(Path(root) / name) != digest]
+    if changed:
+        raise MeasurementError(f"{path} is stale: {', '.join(changed)} changed since it was "
+                               "made; remake it from the typical run")
 
 
 # NOMINAL CORE CURRENT
@@ -376,11 +400,7 @@ def read_core_nominal(path, root):
         raise MeasurementError(f"{path}: the nominal does not say what made it")
     if not sources:
         raise MeasurementError(f"{path}: the nominal names no source files")
-    changed = [name for name, digest in sorted(sources.items())
-               if file_digest(Path(root) / name) != digest]
-    if changed:
-        raise MeasurementError(f"{path} is stale: {', '.join(changed)} changed since it was "
-                               "made; remake it from the typical run")
+    check_sources(path, sources, root)
     return core_ma, operating_point
 
 

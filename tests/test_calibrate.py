@@ -58,3 +58,14 @@ def test_core_netlist_follows_the_layout_key():
     override = config()
     override["cell"] = [{"name": "lna_core", "layout": "layout/lna_core.gds"}]
     assert calibrate.core_netlist(override) == "lna_core extracted from layout/lna_core.gds"
+
+
+def test_calibrations_name_files_that_exist():
+    # both calibrations rest on the whole macro's netlist, the ESD pair included; a name that
+    # is not a file would make every reading fail
+    root = Path(calibrate.__file__).resolve().parents[1]
+    for sources in (calibrate.CORE_SOURCES, calibrate.TESTMODE_SOURCES):
+        assert "design/lna_esd.sp" in sources and "layout/lna_core.py" in sources
+        assert all((root / name).is_file() for name in sources)
+    assert "benches/testmode.sp" in calibrate.TESTMODE_SOURCES
+    assert "benches/power.sp" not in calibrate.TESTMODE_SOURCES

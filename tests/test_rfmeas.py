@@ -1,5 +1,6 @@
 # The meas_* case files are ngspice 45 output: run "ngspice -b meas_cases.sp" and
 # "ngspice -b meas_cubic.sp" in tests/cases (the decks say what each circuit is).
+import hashlib
 import json
 import math
 import shutil
@@ -319,10 +320,25 @@ TESTMODE_WINDOWS = ["--off", "200e-9", "280e-9", "--on", "370e-9", "400e-9",
                     "--tone", "300e-9", "350e-9", "--emf-amplitude", "0.016"]
 
 
+def write_source(folder, text="XLG N1 G ind_q10 l=9.7n\n"):
+    """A file the calibration rests on, named by its absolute path."""
+    source = folder / "lna.sp"
+    source.write_text(text)
+    return source
+
+
+def write_calibration_file(folder, sources):
+    calibration = folder / "cal.json"
+    content = {"gain_tt_db": 18.0, "delta_v_tt": 0.05}
+    if sources is not None:
+        content["sources"] = {str(path): rfmeas.file_digest(path) for path in sources}
+    calibration.write_text(json.dumps(content))
+    return calibration
+
+
 def test_testmode_gain_inference(tmp_path, capsys):
     write_testmode(tmp_path, gain=10.0, step=0.1)
-    calibration = tmp_path / "cal.json"
-    calibration.write_text(json.dumps({"gain_tt_db": 18.0, "delta_v_tt": 0.05}))
+    calibration = write_calibration_file(tmp_path, [write_source(tmp_path)])
     code, figures, _ = run_post(["testmode", "--dir", str(tmp_path), "--cal", str(calibration)]
                                 + TESTMODE_WINDOWS, capsys)
     assert code == 0
@@ -334,10 +350,43 @@ def test_testmode_gain_inference(tmp_path, capsys):
     assert figures["pin_ratio_db"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_testmode_calibration_without_digests_prints_no_error(tmp_path, capsys):
+    # a pair that names no files can't be known to fit the design: the run's own figures
+    # stand, the inference is left out, and the testmode rows fail for want of a value
+    write_testmode(tmp_path, gain=10.0, step=0.1)
+    calibration = write_calibration_file(tmp_path, None)
+    code, figures, error = run_post(["testmode", "--dir", str(tmp_path), "--cal", str(calibration)]
+                                    + TESTMODE_WINDOWS, capsys)
+    assert code == 0
+    assert "gain_error_db" not in figures and "gain_inferred_db" not in figures
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert "names no source files" in error and "gain_error_db not printed" in error
+
+
+def test_testmode_calibration_goes_stale_when_a_source_changes(tmp_path, capsys):
+    write_testmode(tmp_path, gain=10.0, step=0.1)
+    source = write_source(tmp_path)
+    calibration = write_calibration_file(tmp_path, [source])
+    write_source(tmp_path, "XLG N1 G ind_q10 l=9.3n\n")
+    code, figures, error = run_post(["testmode", "--dir", str(tmp_path), "--cal", str(calibration)]
+                                    + TESTMODE_WINDOWS, capsys)
+    assert code == 0 and "gain_error_db" not in figures
+    assert figures["delta_v"] == pytest.approx(0.1, abs=1e-6)
+    assert "is stale" in error and str(source) in error
+    # and a source that is gone is no pass either
+    source.unlink()
+    code, figures, error = run_post(["testmode", "--dir", str(tmp_path), "--cal", str(calibration)]
+                                    + TESTMODE_WINDOWS, capsys)
+    assert code == 0 and "gain_error_db" not in figures
+    assert "source file not found" in error
+
+
 def test_testmode_writes_calibration(tmp_path, capsys):
     write_testmode(tmp_path, gain=10.0, step=0.05)
     calibration = tmp_path / "cal.json"
-    provenance = ["--generated-by", "make calibrate", "--run", "tt, schematic, commit 0000000"]
+    source = write_source(tmp_path)
+    provenance = ["--generated-by", "make calibrate", "--run", "tt, schematic, commit 0000000",
+                  "--sources", str(source)]
     code, figures, _ = run_post(["testmode", "--dir", str(tmp_path), "--write-cal",
                                  str(calibration)] + TESTMODE_WINDOWS + provenance, capsys)
     assert code == 0 and "gain_error_db" not in figures
@@ -346,6 +395,21 @@ def test_testmode_writes_calibration(tmp_path, capsys):
     content = json.loads(calibration.read_text())
     assert content["generated_by"] == "make calibrate"
     assert content["run"] == "tt, schematic, commit 0000000"
+    assert content["sources"] == {str(source): hashlib.sha256(source.read_bytes()).hexdigest()}
+    rfmeas.check_calibration_sources(calibration, tmp_path)
+    write_source(tmp_path, "changed\n")
+    with pytest.raises(MeasurementError, match="is stale"):
+        rfmeas.check_calibration_sources(calibration, tmp_path)
+
+
+def test_testmode_calibration_without_sources_is_not_written(tmp_path, capsys):
+    write_testmode(tmp_path, gain=10.0, step=0.05)
+    calibration = tmp_path / "cal.json"
+    code, _, error = run_post(["testmode", "--dir", str(tmp_path), "--write-cal", str(calibration),
+                               "--generated-by", "make calibrate", "--run", "tt"]
+                              + TESTMODE_WINDOWS, capsys)
+    assert code != 0 and "--sources" in error
+    assert not calibration.exists()
 
 
 def test_testmode_calibration_without_provenance_fails(tmp_path, capsys):
@@ -359,8 +423,7 @@ def test_testmode_calibration_without_provenance_fails(tmp_path, capsys):
 
 def test_testmode_swapped_windows_fail(tmp_path, capsys):
     write_testmode(tmp_path)
-    calibration = tmp_path / "cal.json"
-    calibration.write_text(json.dumps({"gain_tt_db": 18.0, "delta_v_tt": 0.05}))
+    calibration = write_calibration_file(tmp_path, [write_source(tmp_path)])
     windows = TESTMODE_WINDOWS.copy()
     windows[1:3], windows[4:6] = windows[4:6], windows[1:3]
     code, figures, error = run_post(["testmode", "--dir", str(tmp_path), "--cal",
