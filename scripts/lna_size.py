@@ -53,10 +53,28 @@ class Inputs:
     miller_factor: float = 2.0  # cascode holds the M1 drain gain near -1
     tank_capacitance: float = 250e-15  # 150 fF load, 50 fF tap, drain and wiring
     vth_mismatch: float = 3.9e-9  # V m, the kit's sg13g2_lv_nmos_delvto_mm
+    # The pin ahead of CB: a shunt capacitance (pad, wiring, the primary ESD pair) and, for
+    # each diode of the pair, its capacitance and series resistance as (C_d, r_s). It is an
+    # admittance across the source, not a series loss and not part of Ct.
+    pin_capacitance: float = 0.0
+    pin_diodes: tuple = ()
+    # The secondary pair at G: its capacitance is part of Ct, so Cext is smaller by as much.
+    gate_protection_capacitance: float = 0.0
     q_in_values: tuple = field(default_factory=lambda: tuple(np.round(np.arange(0.5, 5.0001, 0.01), 2)))
     density_points: int = 200
     flat_tolerance_db: float = 0.05
 
+
+# The macro's input as drawn: RF_IN's pad with its ring and wiring (80 fF, design/lna.sp)
+# and the primary pair at RF_IN, its VDD diode 1.2 V reversed (21.7 fF, 8.27 ohm) and its
+# VSS diode at 0 V (33.0 fF, 5.71 ohm), by the kit's models (design/lna_esd.sp); the
+# secondary pair at G's bias, 24 and 28 fF.
+PIN_DIODES = ((21.7e-15, 8.27), (33.0e-15, 5.71))
+MACRO = Inputs(
+    pin_capacitance=80e-15 + sum(c_d for c_d, _ in PIN_DIODES),
+    pin_diodes=PIN_DIODES,
+    gate_protection_capacitance=52e-15,
+)
 
 TABLE_COLUMNS = {
     "current_density_a_per_m": "density",
@@ -137,19 +155,40 @@ def tank_noise(r_p, rs, gain):
     return 4 * r_p / (rs * gain**2)
 
 
-def inductors(omega, ct, cb, gm, rs, fixed_loss, lg_q, ls_q):
-    total = 1 / (omega**2 * ct) + 1 / (omega**2 * cb)
+def pin_admittance(omega, capacitance, diodes):
+    """Y_pin = jwC_pin + sum((wC_d)^2 r_s): each diode's series r_s at Q = 1/(wC_d r_s) >> 1
+    is a shunt conductance, and C_pin holds the diodes' capacitance with the pad's."""
+    return 1j * omega * capacitance + sum((omega * c_d) ** 2 * r_s for c_d, r_s in diodes)
+
+
+def pin_source(rs, y_pin):
+    """The source as the input network sees it past the pin, Rs/(1 + Rs Y_pin): its real
+    part sets the match, its reactance -w C_pin Rs^2 is taken up by Lg."""
+    return 1 / (1 / rs + y_pin)
+
+
+def inductors(omega, ct, cb, gm, rs, fixed_loss, lg_q, ls_q, x_source=0.0):
+    """Ls and Lg for Re Zin = rs and Im Zin = -x_source: the conjugate of a source of
+    rs + j x_source."""
+    total = 1 / (omega**2 * ct) + 1 / (omega**2 * cb) - x_source / omega
     ls = (rs - fixed_loss - omega * total / lg_q) / (gm / ct + omega / ls_q - omega / lg_q)
     return ls, total - ls
 
 
-def total_noise_factor(rs, losses, z_source, y_opt, f_minimum, r_n, z_gate, bias_resistance, tank_resistance, gain):
+def total_noise_factor(rs, losses, z_source, y_opt, f_minimum, r_n, z_gate, bias_resistance, tank_resistance, gain,
+                       pin_loss=0.0):
+    """F against a source of real part rs, the source as seen past the pin. The pin's loss
+    G_pin Rs (Rs before the pin) is a first stage of F_1 = 1 + G_pin Rs and available gain
+    1/F_1, so F = F_1 + (F_2 - 1) F_1."""
     scale = z_source.real / rs
     terms = {name: resistance / rs for name, resistance in losses.items()}
     terms["M1"] = (f_minimum - 1) * scale
     terms["mismatch"] = r_n / (1 / z_source).real * abs(1 / z_source - y_opt) ** 2 * scale
     terms["RG"] = abs(z_gate) ** 2 / (bias_resistance * rs)
     terms["tank"] = tank_noise(tank_resistance, rs, gain)
+    if pin_loss:
+        terms = {name: value * (1 + pin_loss) for name, value in terms.items()}
+        terms["pin"] = pin_loss
     return 1 + sum(terms.values()), terms
 
 
@@ -249,8 +288,9 @@ def design_point(q_in, row, noise, inputs):
     ct = 1 / (2 * rs * omega * q_in)
 
     # Cgd times the Miller factor is lumped into Ct. Like Cext it is lossless at
-    # the gate, so it leaves F_min alone and moves Y_opt as Cext does.
-    cext = ct - cgs - inputs.miller_factor * cgd
+    # the gate, so it leaves F_min alone and moves Y_opt as Cext does; so does the
+    # secondary ESD pair at G.
+    cext = ct - cgs - inputs.miller_factor * cgd - inputs.gate_protection_capacitance
     if cext < 0:
         return None
 
@@ -264,9 +304,14 @@ def design_point(q_in, row, noise, inputs):
     fingers = ratio * mirror_fingers
     r_g = gate_resistance(width, fingers, inputs.gate_sheet_resistance, inputs.gate_length)
 
+    # The pin: the input network sees the source through Y_pin, Rs/(1 + Rs Y_pin), and
+    # matches its conjugate.
+    y_pin = pin_admittance(omega, inputs.pin_capacitance, inputs.pin_diodes)
+    z_pin = pin_source(rs, y_pin)
     r_cb = inputs.mim_resistance + inputs.wire_resistance
     ls, lg = inductors(
-        omega, ct, inputs.block_capacitance, gm, rs, r_cb + r_g, inputs.gate_inductor_q, inputs.source_inductor_q
+        omega, ct, inputs.block_capacitance, gm, z_pin.real, r_cb + r_g, inputs.gate_inductor_q,
+        inputs.source_inductor_q, z_pin.imag,
     )
     if ls <= 0 or lg <= 0:
         return None
@@ -277,9 +322,9 @@ def design_point(q_in, row, noise, inputs):
         "R_g": r_g,
     }
 
-    x_source = omega * lg - 1 / (omega * inputs.block_capacitance)
-    z_source = rs + sum(losses.values()) + 1j * x_source
-    z_gate = rs + losses["CB"] + losses["Lg"] + 1j * x_source
+    x_source = z_pin.imag + omega * lg - 1 / (omega * inputs.block_capacitance)
+    z_source = z_pin.real + sum(losses.values()) + 1j * x_source
+    z_gate = z_pin.real + losses["CB"] + losses["Lg"] + 1j * x_source
     optimum = z_opt(omega, cgs, ct, ls, noise)
     minimum = f_min(omega, gm / cgs, noise)
     r_min = 1 + inputs.miller_factor * cgd / cgs
@@ -290,7 +335,8 @@ def design_point(q_in, row, noise, inputs):
     gain = 2 * q_in * gm * r_p
 
     factor, terms = total_noise_factor(
-        rs, losses, z_source, 1 / optimum, minimum, noise_resistance(gm, noise), z_gate, inputs.bias_resistance, r_p, gain
+        z_pin.real, losses, z_source, 1 / optimum, minimum, noise_resistance(gm, noise), z_gate,
+        inputs.bias_resistance, r_p, gain, pin_loss=y_pin.real * rs,
     )
     amplitude = a_iip3(row.g1, row.g3)
     return DesignPoint(
@@ -364,7 +410,7 @@ def report(choice, noise, inputs):
         f"Ct = 1/(2 Rs w0 Q_in) = {point.ct * 1e15:.0f} fF",
         f"W1 = I_D/J = {point.width * 1e6:.1f} um",
         f"Cgs = C'gs W1 = {point.cgs * 1e15:.1f} fF, Cgd = C'gd W1 = {point.cgd * 1e15:.1f} fF, r = Ct/Cgs = {point.ratio:.2f}",
-        f"Cext = Ct - Cgs - {inputs.miller_factor:g} Cgd = {point.cext * 1e15:.0f} fF",
+        f"Cext = Ct - Cgs - {inputs.miller_factor:g} Cgd - C_esd,G = {point.cext * 1e15:.0f} fF",
         f"gm = g1 W1 = {point.gm * 1e3:.1f} mS, wT = gm/Cgs = 2 pi {point.gm / point.cgs / 2 / math.pi / 1e9:.1f} GHz"
         f" (fT with Cgd {row.ft / 1e9:.1f} GHz)",
         f"n = N m3 = {point.fingers} fingers of {finger_width * 1e6:.2f} um (near {inputs.finger_width * 1e6:g} um),"
@@ -373,10 +419,15 @@ def report(choice, noise, inputs):
         f"N = I_D/I_M3 = {point.mirror_ratio}, M3 = {point.mirror_fingers} fingers of {finger_width * 1e6:.2f} um"
         f" = {point.mirror_fingers * finger_width * 1e6:.2f} um, I_M3 = {inputs.core_current / point.mirror_ratio * 1e6:.0f} uA,"
         f" sigma(I_D)/I_D = {current_mismatch(point, inputs) * 100:.1f} %",
+        f"pin ahead of CB: C_pin = {inputs.pin_capacitance * 1e15:.0f} fF,"
+        f" G_pin = sum (w C_d)^2 r_s = {pin_admittance(omega, 0, inputs.pin_diodes).real * 1e6:.2f} uS,"
+        f" Rs/(1 + Rs Y_pin) = {pin_source(rs, pin_admittance(omega, inputs.pin_capacitance, inputs.pin_diodes)).real:.2f}"
+        f"{pin_source(rs, pin_admittance(omega, inputs.pin_capacitance, inputs.pin_diodes)).imag:+.2f}j ohm;"
+        f" ESD pair at G in Ct: {inputs.gate_protection_capacitance * 1e15:.0f} fF",
         f"CB = {inputs.block_capacitance * 1e12:g} pF MIM, R_CB = {point.losses['CB'] * 1e3:.0f} mohm,"
         f" Lg share 1/(w0^2 CB) = {1 / (omega**2 * inputs.block_capacitance) * 1e9:.2f} nH",
-        f"Ls = (Rs - R_loss) Ct/gm = {point.ls * 1e9:.3f} nH, R_loss = R_CB + R_g + R_Lg + R_Ls = {r_loss:.2f} ohm",
-        f"Lg = 1/(w0^2 Ct) - Ls + 1/(w0^2 CB) = {point.lg * 1e9:.2f} nH, R_Lg = w0 Lg/Q = {point.losses['Lg']:.2f} ohm",
+        f"Ls = (Rs - R_loss) Ct/gm = {point.ls * 1e9:.3f} nH (Rs past the pin), R_loss = R_CB + R_g + R_Lg + R_Ls = {r_loss:.2f} ohm",
+        f"Lg = 1/(w0^2 Ct) - Ls + 1/(w0^2 CB) - X_pin/w0 = {point.lg * 1e9:.2f} nH, R_Lg = w0 Lg/Q = {point.losses['Lg']:.2f} ohm",
         f"RG = {inputs.bias_resistance / 1e3:g} kohm rhigh",
         f"R_p = Av/(2 Q_in gm) = {point.tank_resistance:.0f} ohm for Av = {20 * math.log10(point.gain):.1f} dB;"
         f" Ld = 1/(w0^2 C_tank) = {point.load_inductance * 1e9:.2f} nH with C_tank = {inputs.tank_capacitance * 1e15:.0f} fF,"
@@ -409,10 +460,10 @@ def main():
     arguments = parser.parse_args()
     try:
         table = read_device_table(arguments.table)
-        choice = choose(table, DESIGN_NOISE)
+        choice = choose(table, DESIGN_NOISE, MACRO)
     except SizingError as error:
         sys.exit(f"lna_size: {error}")
-    print(report(choice, DESIGN_NOISE, Inputs()))
+    print(report(choice, DESIGN_NOISE, MACRO))
 
 
 if __name__ == "__main__":

@@ -307,3 +307,77 @@ def test_sweep_without_kit_fails(monkeypatch, tmp_path):
     with pytest.raises(device_sweep.SweepError, match="no ngspice set-up"):
         device_sweep.kit_folder()
 
+
+
+# THE PIN AHEAD OF CB (review H5)
+
+PIN_ROW = 40  # of the kit table resampled at 60 points, about 16 uA/um
+LOSSLESS = replace(Inputs(), gate_inductor_q=1e12, source_inductor_q=1e12)
+
+
+def pin_pair(inputs, added=100e-15, q_in=1.6):
+    row = lna_size.resample(kit_table(), 60)[PIN_ROW]
+    before = lna_size.design_point(q_in, row, DESIGN_NOISE, inputs)
+    after = lna_size.design_point(q_in, row, DESIGN_NOISE,
+                                  replace(inputs, pin_capacitance=inputs.pin_capacitance + added))
+    return before, after
+
+
+@pytest.mark.parametrize("inputs", [Inputs(), lna_size.MACRO, LOSSLESS])
+def test_pin_capacitance_raises_lg_by_rs_squared_c(inputs):
+    # Rs/(1 + jw C Rs) leaves a reactance of -w C Rs^2, which Lg takes up: 0.25 nH per 100 fF
+    before, after = pin_pair(inputs)
+    assert after.lg - before.lg == pytest.approx(0.25e-9, abs=0.03e-9)
+    assert after.cext == approx(before.cext)  # not part of Ct
+
+
+@pytest.mark.parametrize("inputs", [Inputs(), lna_size.MACRO])
+def test_pin_capacitance_costs_under_a_thousandth_of_f(inputs):
+    # the pin's own share, with lossless inductors: the source seen past it is still a
+    # noiseless transform of 50 ohm
+    before, after = pin_pair(replace(inputs, gate_inductor_q=1e12, source_inductor_q=1e12))
+    assert 0 <= after.noise_factor - before.noise_factor < 0.001
+
+
+def test_pin_capacitance_is_no_series_loss():
+    # at Q = 10 the added 0.25 nH brings its own series loss into F, and only that scale:
+    # counting 100 fF as series loss or as Ct would move F or Lg by far more
+    before, after = pin_pair(Inputs())
+    added_loss = OMEGA * (after.lg - before.lg) / 10 / 50
+    assert after.noise_factor - before.noise_factor == pytest.approx(added_loss, rel=0.6)
+    assert after.losses["CB"] == approx(before.losses["CB"])
+
+
+def test_pin_diodes_are_a_shunt_conductance():
+    c_d, r_s = 30e-15, 8.0
+    y_pin = lna_size.pin_admittance(OMEGA, c_d, [(c_d, r_s)])
+    assert y_pin.real == approx((OMEGA * c_d) ** 2 * r_s)
+    assert y_pin.imag == approx(OMEGA * c_d)
+    z_pin = lna_size.pin_source(50.0, y_pin)
+    exact = 1 / (1 / 50.0 + 1 / (r_s + 1 / (1j * OMEGA * c_d)))
+    assert abs(z_pin - exact) < 1e-3 * abs(exact)
+    # its loss is a first stage ahead of the match, F_1 = 1 + G_pin Rs, not r_s/Rs in series
+    row = lna_size.resample(kit_table(), 60)[PIN_ROW]
+    point = lna_size.design_point(1.6, row, DESIGN_NOISE, replace(Inputs(), pin_capacitance=c_d,
+                                                                 pin_diodes=((c_d, r_s),)))
+    assert point.terms["pin"] == approx(y_pin.real * 50.0)
+    assert point.terms["pin"] < 1e-3 < r_s / 50.0
+
+
+def test_gate_pair_counts_in_ct():
+    row = lna_size.resample(kit_table(), 60)[PIN_ROW]
+    bare = lna_size.design_point(1.6, row, DESIGN_NOISE, Inputs())
+    guarded = lna_size.design_point(1.6, row, DESIGN_NOISE, replace(Inputs(), gate_protection_capacitance=52e-15))
+    assert guarded.ct == approx(bare.ct)
+    assert guarded.cext == approx(bare.cext - 52e-15)
+    assert guarded.lg == approx(bare.lg) and guarded.ls == approx(bare.ls)
+
+
+def test_total_f_with_a_lossy_pin():
+    # F = F_1 + (F_2 - 1) F_1 for a first stage of F_1 = 1 + G_pin Rs
+    without, terms = noise_factor_with_tank(100.0)
+    factor, pin_terms = lna_size.total_noise_factor(
+        50.0, {"Lg": 10.0}, 60 + 120j, 1 / (30 + 110j), 1.1, 30.0, 58 + 120j, 20e3, 100.0, 10.0, pin_loss=0.01
+    )
+    assert factor == approx(1.01 + (without - 1) * 1.01)
+    assert pin_terms["pin"] == approx(0.01)
