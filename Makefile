@@ -108,6 +108,20 @@ P1DB_CORE ?=
 model-p1db: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/model_p1db.py --jobs $(RECORDS_JOBS) $(P1DB_CORE)
 
+# RF INPUT PROTECTION RECORDS: the maximum RF input of each state (high gain, low gain,
+# power-down) at the four locked corners on the schematic core, the 2 kV HBM pulses with
+# and without the secondary pair at tt, and the pairs' capacitance and loss as the model
+# bench fits them at the four corners (records/esd_*.csv)
+.PHONY: esd-records
+ESD_FITS ?= build/records/esd_fits
+
+esd-records: build/lna_ctrl.sp build/gds/lna_core.gds
+	$(PYTHON) scripts/esd_records.py maxin --jobs $(RECORDS_JOBS)
+	$(PYTHON) scripts/esd_records.py hbm
+	signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j $(RECORDS_JOBS) \
+	  --out $(ESD_FITS) > build/records/esd_fits.log 2>&1
+	$(PYTHON) scripts/esd_records.py pairs --fits $(ESD_FITS)
+
 # RECORDS AND DATASHEET
 # Transistor records outside CI (frequency sweep at the four corners, tone-level points
 # at typical) and the model's, then the datasheet's plots. The datasheet's tables need a
@@ -116,7 +130,7 @@ RECORDS_JOBS ?= 2
 SIGNOFF_DIR ?= build/signoff/lna
 
 .PHONY: records datasheet
-records: build/lna_ctrl.sp build/gds/lna_core.gds model-records model-p1db
+records: build/lna_ctrl.sp build/gds/lna_core.gds model-records model-p1db esd-records
 	$(PYTHON) scripts/records.py sweep --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels tone --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels twotone --jobs $(RECORDS_JOBS)

@@ -296,6 +296,18 @@ ff_cold  -8.17 (between -10 and -5)  -5.64            -3.73 (between -5 and 0)  
 Gain in both modes and the step against frequency at the four locked corners (the
 ``sparam`` bench in the sign-off run named above).
 
+RF input protection
+-------------------
+
+RF_IN reaches a bond pad. The macro carries the kit's 2 kV diode pair twice: the primary at
+the pin ahead of CB, and a secondary at G, which holds M1's gate during a pulse while G's
+only DC path is RG. The pairs clamp to VDD and VSS; the chip's supply clamp between them
+is the chip's own, not the macro's. Records outside CI (``make esd-records``).
+
+.. BEGIN GENERATED PROTECTION
+
+.. END GENERATED PROTECTION
+
 Typical curves
 --------------
 

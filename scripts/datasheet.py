@@ -382,6 +382,106 @@ def p1db(path=P1DB_RECORD):
     return lines
 
 
+# RF INPUT PROTECTION
+# records/esd_pairs.csv, esd_maxin.csv and esd_hbm.csv (scripts/esd_records.py)
+PAIRS_RECORD = ROOT / "records" / "esd_pairs.csv"
+MAXIN_RECORD = ROOT / "records" / "esd_maxin.csv"
+HBM_RECORD = ROOT / "records" / "esd_hbm.csv"
+STATE_NAMES = {"high": "GAIN = 1", "low": "GAIN = 0", "off": "power-down (EN = 0)"}
+LIMIT_NAMES = {"vgs": "M1's V_GS", "vgd": "M1's V_GD", "rectified": "1 uA rectified"}
+
+
+def read_record(path, what):
+    """A record's '# made by' line, its other comment lines and its rows."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found; run {what}")
+    lines = path.read_text().splitlines()
+    made = [line[1:].strip() for line in lines if line.startswith("# made by")]
+    if len(made) != 1:
+        raise DatasheetError(f"{path}: no single '# made by' line")
+    notes = [line[1:].strip() for line in lines if line.startswith("#") and not line.startswith("# made by")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return made[0], notes, rows
+
+
+def note_of(notes, prefix, path):
+    found = [line for line in notes if line.startswith(prefix)]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: no single '# {prefix}' line")
+    return found[0][len(prefix):].strip()
+
+
+def protection(pairs_path=PAIRS_RECORD, maxin_path=MAXIN_RECORD, hbm_path=HBM_RECORD):
+    lines = []
+    made, notes, rows = read_record(pairs_path, "scripts/esd_records.py pairs")
+    found = {row.get("corner"): row for row in rows}
+    table_rows = []
+    for corner in CORNERS:
+        row = found.get(corner)
+        if row is None:
+            raise DatasheetError(f"{pairs_path}: no row at {corner}")
+        table_rows.append([corner] + [f"{float(row[key]):.4g}" for key in (
+            "c_primary_ff", "r_primary_ohm", "q_primary", "c_secondary_ff", "r_secondary_ohm",
+            "q_secondary", "c_pin_ff")])
+    lines += [f"The kit's 2 kV pair (``diodevdd_2kv`` and ``diodevss_2kv`` as ``lna_esd``) at RF_IN "
+              "ahead of CB (primary) and at G (secondary), each as a capacitance in series with "
+              "its loss at 2.44 GHz from an .ac run of ``lna_esd`` at the bias it sees (PAD at "
+              f"0 V, and at G's bias), from ``records/esd_pairs.csv`` ({made}, from the "
+              f"{note_of(notes, 'from the', pairs_path)}). RF_IN's wire load C_pin is the kit's "
+              "bondpad PCell with its ring (45 to 50 fF by magic's ihp-sg13g2 extraction "
+              "figures; the kit's bondpad SPICE model is empty) and 30 fF of wiring, as "
+              "``design/lna.sp`` carries it.", ""]
+    lines += table(["Corner", "primary C (fF)", "primary r (ohm)", "primary Q",
+                    "secondary C (fF)", "secondary r (ohm)", "secondary Q", "C_pin (fF)"],
+                   table_rows)
+
+    made, notes, rows = read_record(maxin_path, "scripts/esd_records.py maxin")
+    found = {(row.get("corner"), row.get("state")): row for row in rows}
+    table_rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for state in STATE_NAMES:
+            row = found.get((corner, state))
+            if row is None:
+                raise DatasheetError(f"{maxin_path}: no {state} row at {corner}")
+            level = row.get("max_input_dbm", "").strip()
+            if level:
+                cells.append(f"{float(level):+.1f} ({LIMIT_NAMES[row['limited_by']]})")
+            else:
+                cells.append(row["limited_by"])
+        table_rows.append(cells)
+    lines += ["", f"Maximum RF input (dBm of available power at 2.44 GHz, schematic core), from "
+              f"``records/esd_maxin.csv`` ({made}): the lowest level at which M1's peak "
+              "|V_GS| or |V_GD| reaches 1.65 V (the kit's process specification states the "
+              "thin-oxide NMOS for V_GS up to 1.65 V, SG13G2_os_process_spec.pdf rev. 1.2, 2.1, "
+              "and the kit characterises its LV cells at 1.65 V at most, "
+              "sg13g2_stdcell_fast_1p65V_m40C.lib) or either pair's rectified DC current "
+              "reaches 1 uA, with what sets it. Steps of 2 dB, each read over its last 8 "
+              "periods; levels interpolated between steps.", ""]
+    lines += table(["Corner"] + [STATE_NAMES[state] for state in STATE_NAMES], table_rows)
+
+    made, notes, rows = read_record(hbm_path, "scripts/esd_records.py hbm")
+    table_rows = []
+    for row in rows:
+        table_rows.append([row["variant"], f"{row['polarity']}2 kV to {row['reference']}"]
+                          + [f"{float(row[key]):+.2f}" for key in ("pin_v", "cb_v", "gs_v",
+                                                                    "gd_v", "gb_v")])
+    lines += ["", f"HBM estimate, 2 kV, RF_IN against each supply, with and without the "
+              f"secondary pair, from ``records/esd_hbm.csv`` ({made}): "
+              f"{note_of(notes, 'pulse:', hbm_path)}. Signed peak voltages (V) at RF_IN, "
+              "across CB and across M1's gate oxide.", ""]
+    lines += table(["Secondary", "Pulse", "RF_IN", "CB", "G-S", "G-DM", "G-body"], table_rows)
+    lines += ["", f"Criteria {note_of(notes, 'criteria', hbm_path)}.", "",
+              f"What it rests on: {note_of(notes, 'rests on:', hbm_path)}. It does not show "
+              "snapback, high injection, CDM or the tester's parasitics, and it is no "
+              "qualification: the 2 kV rating is the kit's, for its pair. The macro holds no "
+              "supply clamp; the chip supplies it (the record assumes the RC-triggered clamp of "
+              "the kit's ``sg13g2_IOPadVdd``)."]
+    return lines
+
+
 CALIBRATION = ROOT / "design" / "testmode_cal.json"
 CALIBRATION_DBM = -30
 
@@ -568,8 +668,8 @@ def model(runs, run):
 
 # WRITING
 
-SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "GAINSTEP", "P1DB", "MODEL", "CALIBRATION",
-            "AREA", "RECORDS"]
+SECTIONS = ["CHARACTERISTICS", "SUPPLY", "POWERDOWN", "GAINSTEP", "P1DB", "PROTECTION", "MODEL",
+            "CALIBRATION", "AREA", "RECORDS"]
 
 def replace_section(text, name, lines):
     begin = f".. BEGIN GENERATED {name}"
@@ -601,6 +701,7 @@ def main():
             "POWERDOWN": lambda: powerdown(powerdown_runs(arguments.signoff), arguments.run),
             "GAINSTEP": lambda: gainstep(arguments.signoff, arguments.run),
             "P1DB": p1db,
+            "PROTECTION": protection,
             "MODEL": lambda: model(runs, arguments.run),
             "CALIBRATION": calibration,
             "AREA": area,

@@ -559,6 +559,54 @@ def hbm(arguments):
         print(", ".join(f"{key}={value}" for key, value in row.items()))
 
 
+# THE PAIRS AT 2.44 GHZ
+PAIRS_TABLE = ROOT / "records/esd_pairs.csv"
+PAIR_PARAMETERS = ("c_esd1", "r_esd1", "c_esd2", "r_esd2", "c_pin")
+
+
+def read_parameters(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing: the model bench did not fit this corner")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: '{line}' is not 'name = number'") from None
+    missing = [name for name in PAIR_PARAMETERS if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def pairs(arguments):
+    """The pairs' capacitance and loss, and the pin's capacitance, as the model bench
+    fitted them at each corner (its block run of lna_esd at the bias each pair sees)."""
+    folder = ROOT / arguments.fits
+    rows = []
+    for corner in CORNERS:
+        values = read_parameters(folder / "spec" / "model" / corner / "model_parameters.txt")
+        omega = 2 * math.pi * 2.44e9
+        rows.append({"corner": corner,
+                     "c_primary_ff": values["c_esd1"] * 1e15, "r_primary_ohm": values["r_esd1"],
+                     "q_primary": 1 / (omega * values["c_esd1"] * values["r_esd1"]),
+                     "c_secondary_ff": values["c_esd2"] * 1e15, "r_secondary_ohm": values["r_esd2"],
+                     "q_secondary": 1 / (omega * values["c_esd2"] * values["r_esd2"]),
+                     "c_pin_ff": values["c_pin"] * 1e15})
+    stamp = (f"made by scripts/esd_records.py pairs at commit {commit()}, "
+             f"{time.strftime('%Y-%m-%d', time.gmtime())}")
+    write_csv(PAIRS_TABLE, rows, [
+        stamp, f"from the model bench's fits in {arguments.fits} (signoff sim signoff/lna.toml "
+        "model --corner tt,ss_hot,ss_cold,ff_cold, core extracted)",
+        "each pair as a capacitance in series with a resistance at 2.44 GHz, from an .ac run of "
+        "lna_esd with its PAD at 0 V (primary, RF_IN) or at G's bias (secondary), both diodes "
+        "to AC ground; c_pin_ff: RF_IN's wire load in design/lna.sp (pad and wiring)"])
+    for row in rows:
+        print(", ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                        for key, value in row.items()))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
@@ -572,8 +620,11 @@ def main():
     bench.add_argument("--jobs", type=int, default=2)
     record = commands.add_parser("hbm", help="the HBM record at tt")
     record.add_argument("--folder", help="a signoff run folder to read instead of running")
+    fitted = commands.add_parser("pairs", help="the pairs' capacitance and loss at the corners")
+    fitted.add_argument("--fits", required=True, help="a model bench run folder (four corners)")
     arguments = parser.parse_args()
-    actions = {"maxin-post": maxin_post, "maxin": maxin, "hbm-bench": hbm_bench, "hbm": hbm}
+    actions = {"maxin-post": maxin_post, "maxin": maxin, "hbm-bench": hbm_bench, "hbm": hbm,
+               "pairs": pairs}
     try:
         actions[arguments.command](arguments)
     except MeasurementError as error:

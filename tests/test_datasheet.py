@@ -183,3 +183,42 @@ def test_p1db_table_without_a_mode_fails(tmp_path):
 def test_p1db_record_without_its_maker_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no single '# made by' line"):
         datasheet.p1db(p1db_record(tmp_path / "p.csv", [], made=""))
+
+
+# RF INPUT PROTECTION
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def protection_lines(**paths):
+    files = {"pairs_path": CASES / "esd_pairs.csv", "maxin_path": CASES / "esd_maxin.csv",
+             "hbm_path": CASES / "esd_hbm.csv"}
+    files.update(paths)
+    return datasheet.protection(**files)
+
+
+def test_protection_tables_from_the_records():
+    text = "\n".join(protection_lines())
+    # the pairs at tt, with the run named
+    assert "tt       54.67" in text and "365.6" in text and "commit abc1234" in text
+    # the maximum input of each state with what sets it, and a state that reaches none
+    assert "+1.2 (M1's V_GS)" in text and "-4.6 (1 uA rectified)" in text
+    assert "none by 10 dBm" in text
+    # the HBM peaks, signed, and what the record rests on
+    assert "+2 kV to VSS" in text and "+9.10" in text and "-7.00" in text
+    assert "level-1 series resistance" in text and "BVMIM >= 15 V" in text
+
+
+def test_protection_without_a_record_or_a_row_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        protection_lines(pairs_path=tmp_path / "none.csv")
+    broken = tmp_path / "maxin.csv"
+    broken.write_text("\n".join(line for line in (CASES / "esd_maxin.csv").read_text().splitlines()
+                                if not line.startswith("ff_cold,off")) + "\n")
+    with pytest.raises(DatasheetError, match="off row at ff_cold"):
+        protection_lines(maxin_path=broken)
+    unnamed = tmp_path / "hbm.csv"
+    unnamed.write_text("\n".join(line for line in (CASES / "esd_hbm.csv").read_text().splitlines()
+                                 if not line.startswith("# made by")) + "\n")
+    with pytest.raises(DatasheetError, match="made by"):
+        protection_lines(hbm_path=unnamed)
