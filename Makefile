@@ -113,14 +113,11 @@ model-p1db: build/lna_ctrl.sp build/gds/lna_core.gds
 # and without the secondary pair at tt, and the pairs' capacitance and loss as the model
 # bench fits them at the four corners (records/esd_*.csv)
 .PHONY: esd-records
-ESD_FITS ?= build/records/esd_fits
 
 esd-records: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/esd_records.py maxin --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/esd_records.py hbm
-	signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j $(RECORDS_JOBS) \
-	  --out $(ESD_FITS) > build/records/esd_fits.log 2>&1
-	$(PYTHON) scripts/esd_records.py pairs --fits $(ESD_FITS)
+	$(PYTHON) scripts/esd_records.py pairs --jobs $(RECORDS_JOBS)
 
 # RECORDS AND DATASHEET
 # Transistor records outside CI (frequency sweep at the four corners, tone-level points

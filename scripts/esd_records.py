@@ -251,6 +251,20 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty else "")
 
 
+def run_commit(folder):
+    """The commit a run folder's design was taken from, kept beside it at its start."""
+    path = Path(str(folder) + ".commit")
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing: the run's commit is not known")
+    return path.read_text().strip()
+
+
+def start_run(folder):
+    path = Path(str(folder) + ".commit")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(commit() + "\n")
+
+
 def maxin_commands(jobs):
     """One signoff run with EN high in both gain modes, one in power-down."""
     base = ["signoff", "sim", CONFIG, "maxin", "--corner", ",".join(CORNERS), "--schematic",
@@ -277,8 +291,9 @@ def maxin(arguments):
     else:
         folders = []
         for command in commands:
-            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             out = ROOT / command[-1]
+            start_run(out)
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             (ROOT / OUT / f"{out.name}.log").write_text(result.stdout + result.stderr)
             if result.returncode != 0:
                 raise MeasurementError(f"signoff sim exited {result.returncode}; see "
@@ -320,7 +335,10 @@ def maxin(arguments):
                                           f"{100 * settles[name]:.2f}") for name in levels}})
             for row in rows:
                 points.append({"corner": corner, "state": state, **row})
-    stamp = (f"made by scripts/esd_records.py maxin at commit {commit()}, "
+    commits = sorted({run_commit(folder) for folder in folders})
+    if len(commits) != 1:
+        raise MeasurementError(f"the runs rest on different commits: {', '.join(commits)}")
+    stamp = (f"made by scripts/esd_records.py maxin from runs at commit {commits[0]}, "
              f"{time.strftime('%Y-%m-%d', time.gmtime())}")
     comments = [
         stamp, f"runs: {ran} (schematic core, records/maxin.sp)",
@@ -511,6 +529,7 @@ def hbm(arguments):
     command = ["signoff", "sim", CONFIG, "hbm", "--corner", "tt", "--schematic", "--samples", "0",
                "-j", "1", "--out", str(out)]
     if not arguments.folder:
+        start_run(ROOT / out)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (ROOT / OUT).mkdir(parents=True, exist_ok=True)
         (ROOT / OUT / "hbm.log").write_text(result.stdout + result.stderr)
@@ -529,7 +548,7 @@ def hbm(arguments):
     if len(rows) != len(HBM_CASES):
         raise MeasurementError(f"{peaks[0]}: {len(rows)} pulses, expected {len(HBM_CASES)}")
     rise, decay = pulse_times()
-    stamp = (f"made by scripts/esd_records.py hbm at commit {commit()}, "
+    stamp = (f"made by scripts/esd_records.py hbm from runs at commit {run_commit(folder)}, "
              f"{time.strftime('%Y-%m-%d', time.gmtime())}")
     comments = [
         stamp, f"runs: {ran} (schematic core, tt)",
@@ -583,7 +602,20 @@ def read_parameters(path):
 def pairs(arguments):
     """The pairs' capacitance and loss, and the pin's capacitance, as the model bench
     fitted them at each corner (its block run of lna_esd at the bias each pair sees)."""
-    folder = ROOT / arguments.fits
+    command = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", ",".join(CORNERS),
+               "-j", str(arguments.jobs), "--out", str(OUT / "esd_fits")]
+    if arguments.fits:
+        folder = ROOT / arguments.fits
+        ran = f"the model bench's fits in {arguments.fits}"
+    else:
+        folder = ROOT / OUT / "esd_fits"
+        start_run(folder)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (ROOT / OUT / "esd_fits.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasurementError(f"the model bench exited {result.returncode}; see "
+                                   f"{OUT / 'esd_fits.log'}")
+        ran = f"the model bench's fits ({' '.join(command)})"
     rows = []
     for corner in CORNERS:
         values = read_parameters(folder / "spec" / "model" / corner / "model_parameters.txt")
@@ -594,11 +626,10 @@ def pairs(arguments):
                      "c_secondary_ff": values["c_esd2"] * 1e15, "r_secondary_ohm": values["r_esd2"],
                      "q_secondary": 1 / (omega * values["c_esd2"] * values["r_esd2"]),
                      "c_pin_ff": values["c_pin"] * 1e15})
-    stamp = (f"made by scripts/esd_records.py pairs at commit {commit()}, "
+    stamp = (f"made by scripts/esd_records.py pairs from runs at commit {run_commit(folder)}, "
              f"{time.strftime('%Y-%m-%d', time.gmtime())}")
     write_csv(PAIRS_TABLE, rows, [
-        stamp, f"from the model bench's fits in {arguments.fits} (signoff sim signoff/lna.toml "
-        "model --corner tt,ss_hot,ss_cold,ff_cold, core extracted)",
+        stamp, f"from {ran}, core extracted",
         "each pair as a capacitance in series with a resistance at 2.44 GHz, from an .ac run of "
         "lna_esd with its PAD at 0 V (primary, RF_IN) or at G's bias (secondary), both diodes "
         "to AC ground; c_pin_ff: RF_IN's wire load in design/lna.sp (pad and wiring)"])
@@ -621,7 +652,9 @@ def main():
     record = commands.add_parser("hbm", help="the HBM record at tt")
     record.add_argument("--folder", help="a signoff run folder to read instead of running")
     fitted = commands.add_parser("pairs", help="the pairs' capacitance and loss at the corners")
-    fitted.add_argument("--fits", required=True, help="a model bench run folder (four corners)")
+    fitted.add_argument("--fits", help="a model bench run folder of the four corners to read "
+                                       "(default: run the model bench)")
+    fitted.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     actions = {"maxin-post": maxin_post, "maxin": maxin, "hbm-bench": hbm_bench, "hbm": hbm,
                "pairs": pairs}
