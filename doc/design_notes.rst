@@ -861,3 +861,22 @@ still matches its schematic, and the fault's ``build`` draws the copy's GDS agai
 patched copy at tt (``signoff sim signoff/lna.toml sparam --corner tt``) read a gain step
 of -3.25 dB (13.55 dB with GAIN high, 16.81 dB with GAIN low), and DRC and LVS of the
 patched core passed.
+
+
+RF input protection records
+---------------------------
+
+- The first records configuration for the maximum-input and HBM runs included the kit's
+  ``sg13g2_esd.lib`` and ``diodes.lib`` beside the IO library's netlist; ngspice warned
+  of each ESD and antenna subcircuit defined twice and kept the first. Cause: the kit's
+  diode corner library (``cornerDIO.lib``, in every run's header) already brings both.
+  Fix: ``records/lna_records.toml`` includes the IO netlist alone, for the HBM record's
+  supply clamp.
+- The maximum-input post first required every step's read window to settle (M1's peaks
+  within 2 % between the window's two halves) and failed in power-down at tt: 4.8 % at
+  0 dBm, where the secondary pair at G forward-biases on the tone's peaks and its
+  rectified current, 0.16 mA, moves G's DC through RG into CB + Ct with a 50-80 ns time
+  constant against a step of 5.7 ns. Cause: the check judged steps above the level that
+  sets the record, where G's DC drifts by design of the staircase. Fix: the steps about
+  the maximum input must settle (0.2 % there in that run); the settling about each other
+  criterion's level is recorded beside it.

@@ -15,7 +15,9 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     // laws; the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
-    parameter real c_pin = 30e-15;         // RF_IN: the pad and its wiring
+    // RF_IN's wire load: the kit's bondpad PCell with its ring (45 to 50 fF by magic's
+    // extraction figures) and 30 fF of wiring to CB and XESD1, as design/lna.sp's XCPIN
+    parameter real c_pin = 80e-15;
 
     // INPUT PROTECTION
     // Each of the kit's 2 kV pairs (lna_esd) as its capacitance in series with its loss at

@@ -451,10 +451,12 @@ BHBM {ground} rf_in i = {sign}{HBM_PEAK / norm:.6g} * (1 - exp(-time / {HBM_RISE
 XDUT vdd vss rf_in rf_out test test_en sel clk rst_n en gain lna
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_in) v(vdd) v(vss) v(xdut.n1) v(xdut.g) v(xdut.s) v(xdut.xcore.dm)
-tran 50p {HBM_STOP:g} 0 1n
+* steps of 0.2 ns at most: 20 or more over the pulse's rise
+tran 50p {HBM_STOP:g} 0 0.2n
 wrdata hbm.txt v(rf_in) v(vdd) v(vss) v(xdut.n1) v(xdut.g) v(xdut.s) v(xdut.xcore.dm)
 .endc
 .end
