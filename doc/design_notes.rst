@@ -861,3 +861,53 @@ still matches its schematic, and the fault's ``build`` draws the copy's GDS agai
 patched copy at tt (``signoff sim signoff/lna.toml sparam --corner tt``) read a gain step
 of -3.25 dB (13.55 dB with GAIN high, 16.81 dB with GAIN low), and DRC and LVS of the
 patched core passed.
+
+
+RF input protection: Cext's drawing after the retune
+----------------------------------------------------
+
+With the kit's 2 kV pair at G, Cext shrank from 9.5 um to 7.4 um (135 to 82 fF). The first
+drawing kept the PCell's origin and failed DRC (``signoff run signoff/lna_core.toml --only
+drc,lvs,pex``) twice. M5.c1 (116 markers): the Via4 array under the whole island lands on
+Cext's Metal5 bottom plate, S, and the smaller plate left its left columns without Metal5.
+Fix: S keeps the Metal5 plate of the 9.5 um cap. TM1.a (2 markers): G's TopMetal1 strap
+lands on the top plate's lower edge; with the smaller plate its right corner came 1.59 um
+from the strap's end, under the 1.64 um width. Fix: the cap is placed by its top plate's
+right and lower edges, read from the PCell, so the strap meets the plate as it did at any
+size. DRC, LVS and extraction then passed, and the lna_core rows were met (``signoff sim
+signoff/lna_core.toml core rules --corner tt``, build/h_core).
+
+RF input protection: the match after the pair and the pad
+---------------------------------------------------------
+
+With both pairs placed and nothing retuned (Lg 9.3 nH, Cext 135 fF, 30 fF at RF_IN), the
+band's worst S11 at tt read -14.8 dB, its minimum at 2.374 GHz (build/h_sp0). Cause: G's
+pair adds about 52 fF to Ct, and the pin's 135 fF (pad with its ring and wiring, 80 fF,
+and the primary pair) turns the source into Rs/(1 + jw C_pin Rs). Fix: Cext 82 fF, and Lg
+raised by about Rs^2 C_pin; 9.55 nH left the minimum at 2.464 GHz (-18.6 dB), 9.7 nH puts
+it at 2.446 GHz and the band's worst at -20.0 dB (hand runs, ``signoff sim signoff/lna.toml
+sparam noise``, extracted core). CB stays at 4 pF: the pin's shunt capacitance cannot lift
+Re Zin from about 42 ohm to 50 ohm (that would need about 0.5 pF), and the match had sat
+there before the pair as well.
+
+RF input protection: the sizing script's pin and Lg's loss
+----------------------------------------------------------
+
+Review H5 asks that +100 fF at the pin raise Lg by 0.25 +- 0.03 nH and F by under 0.001.
+With the pin as an admittance ahead of CB, Lg rises by 0.255 nH, and F by 0.0003 with
+lossless inductors; with the script's Q = 10 inductors F rises by 0.012, of which 0.008 is
+the added 0.25 nH's own series loss and most of the rest the same loss against the lower
+source resistance past the pin. The tests hold the 0.001 bound for the pin's own share
+(lossless inductors) and the Q = 10 rise at the scale of the added inductance's loss.
+
+RF input protection: what the esd bench catches
+-----------------------------------------------
+
+Hand runs of the esd bench on copies of the design (``signoff sim signoff/lna.toml esd``):
+with neither pair in the top, RF_IN's only DC path at +-1 mA is the simulator's gmin and
+``esd_clamp_v`` reads 1.0e9 V at tt (the row fails, as it should). With the pair at G wired
+as (VDD, G, VSS), its VDD diode forward biased by the 0.62 V from G to VDD, ``gate_shift_mv``
+reads 2.0 mV at tt and 6.3 mV at ss_hot; wired as (G, VSS, VDD), 3.4 mV at tt. G's only DC
+path is RG (about 11 kOhm), and a diode of area 35 passes about 0.2 uA at 0.6 V at tt, so
+the 5 mV row catches such a slip at the hot corner but not at tt. The pair as drawn reads
+under 0.002 mV at all four corners.
