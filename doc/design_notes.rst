@@ -886,9 +886,9 @@ pair adds about 52 fF to Ct, and the pin's 135 fF (pad with its ring and wiring,
 and the primary pair) turns the source into Rs/(1 + jw C_pin Rs). Fix: Cext 82 fF, and Lg
 raised by about Rs^2 C_pin; 9.55 nH left the minimum at 2.464 GHz (-18.6 dB), 9.7 nH puts
 it at 2.446 GHz and the band's worst at -20.0 dB (hand runs, ``signoff sim signoff/lna.toml
-sparam noise``, extracted core). CB stays at 4 pF: the pin's shunt capacitance cannot lift
-Re Zin from about 42 ohm to 50 ohm (that would need about 0.5 pF), and the match had sat
-there before the pair as well.
+sparam noise``, extracted core). CB stays at 4 pF. Re Zin sits at about 42 ohm at tt (Zin 42.6 + 1.3j ohm at
+2.44 GHz); the pin's 135 fF cannot step it up to 50 ohm as an L section, which would need
+about 0.56 pF.
 
 RF input protection: the sizing script's pin and Lg's loss
 ----------------------------------------------------------
