@@ -930,3 +930,20 @@ RF input protection records
   sets the record, where G's DC drifts by design of the staircase. Fix: the steps about
   the maximum input must settle (0.2 % there in that run); the settling about each other
   criterion's level is recorded beside it.
+
+HBM record: the supply clamp stalls the transient
+-------------------------------------------------
+
+The HBM command bench (``signoff sim records/lna_records.toml hbm --corner tt
+--schematic``, the top with the kit's ``sg13g2_IOPadVdd`` between VDD and VSS, ``sub!``
+tied to VSS, +2 kV into RF_IN against VSS) stopped at 0.19 ns: "timestep too small",
+trouble at ``vvss#branch``; RF_IN had reached 2.8 V, VDD 1.0 V and G 2.0 V at 0.1 A.
+Hand runs of the same deck: with the clamp's instance taken out it runs (to 1 ns); at a
+tenth of the pulse it stops later, at 0.49 ns, at a node of the clamp's RC resistor string
+(``xclamp.xrcres.conn_21_22``); gear with maxord 2 and looser reltol/abstol/vntol, trap,
+and rshunt 1e9 each stop at 0.19 to 0.20 ns, and reltol 1e-2 crawls past it at steps too
+short to finish 1 ns in 200 s. Cause, not yet found: it lies in the IO cell's clamp (its
+rppd string on r3_cmc, or its HV devices) as VDD rises from zero; without the clamp the
+deck runs to 1 ns. Open: the HBM record (records/esd_hbm.csv) has not run, and the datasheet
+says so; the next step is the clamp alone under the same pulse (a 1.33 A current into its
+VDD with VSS grounded), then its RC resistor string alone under the same rise.

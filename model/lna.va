@@ -24,7 +24,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     // 2.44 GHz, from a block run of lna_esd at the bias it sees; both diodes return to AC
     // ground. Capacitance and loss only: the pairs' clamping is not modelled, and the
     // maximum RF input comes from the transistor records. Defaults: the tt block run
-    // (model bench, commit 5aa0dcc's placement)
+    // (model bench at commit ef0c81a, records/esd_pairs.csv)
     parameter real c_esd1 = 54.67e-15 from [0:inf);   // primary at RF_IN, PAD at 0 V
     parameter real r_esd1 = 3.382 from (0:inf);       // Q 353 at 2.44 GHz
     parameter real c_esd2 = 51.85e-15 from [0:inf);   // secondary at G, PAD at G's bias

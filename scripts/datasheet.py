@@ -462,6 +462,12 @@ def protection(pairs_path=PAIRS_RECORD, maxin_path=MAXIN_RECORD, hbm_path=HBM_RE
               "periods; levels interpolated between steps.", ""]
     lines += table(["Corner"] + [STATE_NAMES[state] for state in STATE_NAMES], table_rows)
 
+    if not hbm_path.is_file():
+        lines += ["", "HBM estimate: not recorded. The 2 kV pulse into the whole top with the "
+                  "IO library's supply clamp stops with 'timestep too small' about 0.2 ns into "
+                  "the pulse; without the clamp the same deck runs to 1 ns (doc/design_notes.rst, 'HBM record: the supply clamp stalls the "
+                  "transient'). The macro holds no supply clamp; the chip supplies it."]
+        return lines
     made, notes, rows = read_record(hbm_path, "scripts/esd_records.py hbm")
     table_rows = []
     for row in rows:

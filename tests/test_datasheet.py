@@ -209,6 +209,12 @@ def test_protection_tables_from_the_records():
     assert "level-1 series resistance" in text and "BVMIM >= 15 V" in text
 
 
+def test_protection_without_the_hbm_record_says_so(tmp_path):
+    text = "\n".join(protection_lines(hbm_path=tmp_path / "none.csv"))
+    assert "HBM estimate: not recorded" in text and "timestep too small" in text
+    assert "+1.2 (M1's V_GS)" in text
+
+
 def test_protection_without_a_record_or_a_row_fails(tmp_path):
     with pytest.raises(DatasheetError):
         protection_lines(pairs_path=tmp_path / "none.csv")
