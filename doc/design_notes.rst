@@ -944,6 +944,7 @@ tenth of the pulse it stops later, at 0.49 ns, at a node of the clamp's RC resis
 and rshunt 1e9 each stop at 0.19 to 0.20 ns, and reltol 1e-2 crawls past it at steps too
 short to finish 1 ns in 200 s. Cause, not yet found: it lies in the IO cell's clamp (its
 rppd string on r3_cmc, or its HV devices) as VDD rises from zero; without the clamp the
-deck runs to 1 ns. Open: the HBM record (records/esd_hbm.csv) has not run, and the datasheet
-says so; the next step is the clamp alone under the same pulse (a 1.33 A current into its
-VDD with VSS grounded), then its RC resistor string alone under the same rise.
+deck runs to 1 ns. The clamp alone, with 7.5 pF across it (the macro's decoupling) and the
+same 1.33 A pulse into its VDD, VSS grounded, did not reach 5 ns in 150 s. Open: the HBM
+record (records/esd_hbm.csv) has not run, and the datasheet says so; the next step is the
+clamp's RC resistor string and its inverter each alone under the same rise.
