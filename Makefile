@@ -108,6 +108,17 @@ P1DB_CORE ?=
 model-p1db: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/model_p1db.py --jobs $(RECORDS_JOBS) $(P1DB_CORE)
 
+# RF INPUT PROTECTION RECORDS: the maximum RF input of each state (high gain, low gain,
+# power-down) at the four locked corners on the schematic core, the 2 kV HBM pulses with
+# and without the secondary pair at tt, and the pairs' capacitance and loss as the model
+# bench fits them at the four corners (records/esd_*.csv)
+.PHONY: esd-records
+
+esd-records: build/lna_ctrl.sp build/gds/lna_core.gds
+	$(PYTHON) scripts/esd_records.py maxin --jobs $(RECORDS_JOBS)
+	$(PYTHON) scripts/esd_records.py hbm
+	$(PYTHON) scripts/esd_records.py pairs --jobs $(RECORDS_JOBS)
+
 # RECORDS AND DATASHEET
 # Transistor records outside CI (frequency sweep at the four corners, tone-level points
 # at typical) and the model's, then the datasheet's plots. The datasheet's tables need a
@@ -116,7 +127,7 @@ RECORDS_JOBS ?= 2
 SIGNOFF_DIR ?= build/signoff/lna
 
 .PHONY: records datasheet
-records: build/lna_ctrl.sp build/gds/lna_core.gds model-records model-p1db
+records: build/lna_ctrl.sp build/gds/lna_core.gds model-records model-p1db esd-records
 	$(PYTHON) scripts/records.py sweep --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels tone --jobs $(RECORDS_JOBS)
 	$(PYTHON) scripts/records.py levels twotone --jobs $(RECORDS_JOBS)
