@@ -911,3 +911,16 @@ reads 2.0 mV at tt and 6.3 mV at ss_hot; wired as (G, VSS, VDD), 3.4 mV at tt. G
 path is RG (about 11 kOhm), and a diode of area 35 passes about 0.2 uA at 0.6 V at tt, so
 the 5 mV row catches such a slip at the hot corner but not at tt. The pair as drawn reads
 under 0.002 mV at all four corners.
+
+RF input protection: the model bench after the pair
+---------------------------------------------------
+
+With the pair in the top, the model bench stopped at its first deck ("unknown subckt ...
+lna_esd"): it takes the top's text from design/lna.sp and the blocks from the cells its
+bench lists. Fix: lna_esd among the model bench's cells. It then ran (``signoff sim
+signoff/lna.toml model --corner tt``, build/h_model_tt): gain_error_db 0.34 dB (row at most
+0.5) and gain_lo_error_db 0.84 dB, which misses model_gain_lo (at most 0.5); the same
+bench before the pair read 0.0004 and 0.0014 dB. Cause: the behavioural model carries no
+pin admittance and no pair at G, so its input match differs from the protected top's
+(model S11 -15.3 dB against the transistors' -20.0 dB). Open: the model's input needs the
+pin's capacitance and the pair's loss ahead of CB, and G's pair in Ct, then a refit.
