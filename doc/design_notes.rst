@@ -1053,3 +1053,16 @@ deck runs to 1 ns. The clamp alone, with 7.5 pF across it (the macro's decouplin
 same 1.33 A pulse into its VDD, VSS grounded, did not reach 5 ns in 150 s. Open: the HBM
 record (records/esd_hbm.csv) has not run, and the datasheet says so; the next step is the
 clamp's RC resistor string and its inverter each alone under the same rise.
+
+RF input protection: the model bench after the pair
+---------------------------------------------------
+
+With the pair in the top, the model bench stopped at its first deck ("unknown subckt ...
+lna_esd"): it takes the top's text from design/lna.sp and the blocks from the cells its
+bench lists. Fix: lna_esd among the model bench's cells. It then ran (``signoff sim
+signoff/lna.toml model --corner tt``, build/h_model_tt): gain_error_db 0.34 dB (row at most
+0.5) and gain_lo_error_db 0.84 dB, which misses model_gain_lo (at most 0.5); the same
+bench before the pair read 0.0004 and 0.0014 dB. Cause: the behavioural model carries no
+pin admittance and no pair at G, so its input match differs from the protected top's
+(model S11 -15.3 dB against the transistors' -20.0 dB). Open: the model's input needs the
+pin's capacitance and the pair's loss ahead of CB, and G's pair in Ct, then a refit.
