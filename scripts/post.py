@@ -559,7 +559,15 @@ def measure_whole(arguments, folder):
     check("det_delta", corrected > 20e-3,
           f"dV T/300.15 K = {corrected * 1e3:.3g} mV (dV = {delta_v * 1e3:.3g} mV), limit > 20 mV")
     figure("det_gain_db", tone_gain("det_on"))
-    if delta_v > 0:
+    try:
+        rfmeas.check_calibration_sources(project_path(arguments.cal), PROJECT_ROOT)
+        stale = None
+    except MeasurementError as error:
+        stale = str(error)
+    if stale is not None:
+        # as in the testmode post (review H4): a pair made for other files infers nothing
+        check("det_gain", False, f"no inferred gain: {stale} (make calibrate)")
+    elif delta_v > 0:
         inferred = rfmeas.inferred_gain_db(gain_tt, delta_v, delta_v_tt, temperature)
         figure("det_gain_inferred_db", inferred)
         figure("det_gain_error_db", abs(inferred - gain))

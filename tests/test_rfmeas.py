@@ -585,8 +585,10 @@ def write_whole(folder, plant=None, temperature=27, step=0.05, delta_v_tt=0.05, 
     lines = [" ".join([name] + [f"{value:g}" for value in values])
              for name, values in (timeline or WHOLE_TIMELINE).items()]
     (folder / "whole_windows.txt").write_text("\n".join(lines) + "\n")
+    source = write_source(folder)
     calibration = folder / "cal.json"
-    calibration.write_text(json.dumps({"gain_tt_db": 20.0, "delta_v_tt": delta_v_tt}))
+    calibration.write_text(json.dumps({"gain_tt_db": 20.0, "delta_v_tt": delta_v_tt,
+                                       "sources": {str(source): rfmeas.file_digest(source)}}))
     return ["whole", "--dir", str(folder), "--cal", str(calibration), "--n-rep", "60",
             "--rep-draw", str(REP_DRAW), "--temp", str(temperature), "--vdd", "1.2",
             "--process", process]
@@ -893,3 +895,14 @@ def test_startup_command_fails_on_missing_run(tmp_path, capsys):
                                "--final", "16e-6", "20e-6"], capsys)
     assert code != 0
     assert "startup_hold.txt" in error
+
+
+def test_whole_stale_calibration_is_a_mode_fault(tmp_path, capsys):
+    # the detector's inferred gain rests on the calibration's files (review H4): one changed
+    # since the pair was made leaves det_gain failed, counted in mode_faults
+    argv = write_whole(tmp_path)
+    (tmp_path / "lna.sp").write_text("changed\n")
+    code, figures, error = run_post(argv, capsys)
+    assert code == 0
+    assert figures["mode_faults"] == 1
+    assert "det_gain_inferred_db" not in figures
