@@ -19,6 +19,15 @@ REN en_drv en 1k
 * GAIN high: the specification's rows are in high gain
 VGAIN gain_drv 0 {vdd}
 RGAIN gain_drv gain 1k
+* Each control pin's wire load on the chip, as in the whole run: with the 1 kOhm drivers
+* alone the trapezoidal rule can ring on a pin's few fF and stop the run on a too small
+* step (doc/design_notes.rst, Trapezoidal integration of the tone benches)
+CPRST rst_n 0 0.5p
+CPCLK clk 0 0.5p
+CPTEN test_en 0 0.5p
+CPSEL sel 0 0.5p
+CPEN en 0 0.5p
+CPGAIN gain 0 0.5p
 
 * TONE
 * -30 dBm available: EMF amplitude 20 mV, on from 0.55 us
