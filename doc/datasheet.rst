@@ -19,17 +19,17 @@ Block diagram
 
 ::
 
-   RF_IN --| CB |-- Lg --+------------ G  +---------------- lna_core ----------------+
-   (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
-                         |                | (split by GAIN: steering in low gain)      |       |
-                         +----------------| Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
-                                          | M1 replica (1:60) for the test pin         |       +-- VDD
-                S -- Ls Q=10 -- VSS       | lna_det: MIM tap > squaring pair > RC      |
-                                          +----^ IB_CORE -------^ DET_EN ----- VDET ---+
-                                               |                |               |
-   CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-    EN > (reset) (2-flop synchronisers,            lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
-                 break-before-make)                 off while EN = 0) < EN
+   RF_IN --+--| CB |-- Lg --+--+--- G  +---------------- lna_core ----------------+
+   (50 ohm)|    MIM   Q=10  |  |       | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
+    pad, lna_esd            |  lna_esd | (split by GAIN: steering in low gain)      |       |
+    (2 kV pair to           | (second) | Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
+     VDD and VSS)           RG (rhigh) | M1 replica (1:60) for the test pin         |       +-- VDD
+                            +----------| lna_det: MIM tap > squaring pair > RC      |
+                S -- Ls Q=10 -- VSS    +----^ IB_CORE -------^ DET_EN ----- VDET ---+
+                                            |                |               |
+   CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP         v
+    EN > (reset) (2-flop synchronisers,         lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
+                 break-before-make)              off while EN = 0) < EN
 
 The drawn core (``lna_core``: M1, the split cascode and its gate drivers, Cext, the M3
 mirror, the bias replica and the detector) is a hard layout. The inductors Lg, Ls and Ld are lumped Q = 10 models in every
@@ -41,8 +41,11 @@ Pins
 =========  ==============  ==================================================================
 Pin        Domain          Function
 =========  ==============  ==================================================================
-VDD, VSS   supply          1.08 to 1.32 V
-RF_IN      RF input        50 ohm source, DC-blocked on chip by CB
+VDD, VSS   supply          1.08 to 1.32 V; the chip's pad ring supplies the supply clamp
+                           between them (the macro has none)
+RF_IN      RF input        50 ohm source, DC-blocked on chip by CB; protected by the macro:
+                           the kit's 2 kV pair to VDD and VSS at the pin and a second at G
+                           (see RF input protection)
 RF_OUT     RF output       tank node, DC at VDD; AC-couple the next stage (150 fF assumed)
 TEST       analog test     high impedance in normal mode; detector voltage (SEL = 0) or
                            replica current into a forced 0.30 V (SEL = 1) in test mode
@@ -56,6 +59,9 @@ EN         digital, 0/VDD  1: on. 0: power-down (bias reference, core, detector 
 GAIN       digital, 0/VDD  1: high gain (the specification's figures). 0: low gain, about
                            12 dB less, same match; asynchronous, needs no clock
 =========  ==============  ==================================================================
+
+Only RF_IN is protected inside the macro. RF_OUT, TEST and the digital pins are meant for
+on-chip nets; where one reaches a pad, the chip's pad ring protects it.
 
 Operating conditions
 --------------------

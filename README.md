@@ -36,25 +36,25 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 ## Block diagram
 
 ```
- RF_IN --| CB |-- Lg --+------------ G  +---------------- lna_core ----------------+
- (50 ohm)  MIM   Q=10  |  RG (rhigh)    | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
-                       |                | (split by GAIN: steering in low gain)      |       |
-                       +----------------| Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
-                                        | M1 replica (1:60) for the test pin         |       +-- VDD
-              S -- Ls Q=10 -- VSS       | lna_det: MIM tap > squaring pair > RC      |
-                                        +----^ IB_CORE -------^ DET_EN ----- VDET ---+
-                                             |                |               |
- CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP            v
-  EN > (reset) (2-flop synchronisers,            lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
-               break-before-make)                 off while EN = 0) < EN
+ RF_IN --+--| CB |-- Lg --+--+--- G  +---------------- lna_core ----------------+
+ (50 ohm)|    MIM   Q=10  |  |       | M1 input, cascode 15+45 to D, 45 to VDD    |-- D --+-- RF_OUT
+  pad, lna_esd            |  lna_esd | (split by GAIN: steering in low gain)      |       |
+  (2 kV pair to           | (second) | Cext G-S (cmim), M3 mirror diode (1:20)    |       |  Ld || Rdq
+   VDD and VSS)           RG (rhigh) | M1 replica (1:60) for the test pin         |       +-- VDD
+                          +----------| lna_det: MIM tap > squaring pair > RC      |
+              S -- Ls Q=10 -- VSS    +----^ IB_CORE -------^ DET_EN ----- VDET ---+
+                                          |                |               |
+ CLK RST_N TEST_EN SEL > lna_ctrl > DET_EN, REP_EN, SW_DET, SW_REP         v
+  EN > (reset) (2-flop synchronisers,         lna_bias (constant gm,   lna_mux (2 T-switches) -- TEST
+               break-before-make)              off while EN = 0) < EN
 ```
 
 ## Pins
 
 | Pin | Domain | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| RF_IN | RF input | 50 ohm source, DC-blocked on chip by CB |
+| VDD, VSS | supply | 1.08 to 1.32 V; the chip's pad ring supplies the supply clamp between them |
+| RF_IN | RF input | 50 ohm source, DC-blocked on chip by CB; protected in the macro by the kit's 2 kV pair at the pin and a second at G (`design/lna_esd.sp`); the other pins are for on-chip nets, and the pad ring protects any that reaches a pad |
 | RF_OUT | RF output | load node, DC at VDD; the next stage AC-couples (benches load it with 150 fF) |
 | TEST | analog test | high impedance in normal mode; detector voltage (SEL = 0) or replica current into a forced 0.30 V (SEL = 1) in test mode |
 | TEST_EN | digital, 0/VDD | test mode; asynchronous to CLK |
