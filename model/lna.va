@@ -12,7 +12,10 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     // The typical fit, written in from the model bench's model_parameters.txt at tt
     // (signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 1, 1.2 V,
     // 27 C, lna_core extracted, commit f4f2d55), both gain modes and the large-signal
-    // laws; the bench passes every value again from the corner it judges.
+    // laws; Lg, its loss, Ct in both modes, the detector's k_det and the wake-up time
+    // constant written in again from the tt fit of the clean-clone sign-off run of 4a2fd48
+    // (the protected input: Lg 9.7 nH, Cext 82 fF), where they moved by more than 0.5 %;
+    // the bench passes every value again from the corner it judges.
 
     // INPUT NETWORK
     // RF_IN's wire load: the kit's bondpad PCell with its ring (45 to 50 fF by magic's
@@ -32,8 +35,8 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_b = 4.064e-12;          // CB, DC block
     parameter real r_b = 0.055 from (0:inf);     // CB series loss
     parameter real c_n1 = 20e-15;          // wiring between CB and Lg
-    parameter real l_g = 9.3e-9 from (0:inf);    // Lg
-    parameter real r_lg = 14.26 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
+    parameter real l_g = 9.7e-9 from (0:inf);    // Lg
+    parameter real r_lg = 14.87 from (0:inf);    // Lg loss, Q = 10 at 2.44 GHz
     parameter real l_s = 450e-12 from (0:inf);   // Ls
     parameter real r_ls = 0.6899 from (0:inf);    // Ls loss
 
@@ -79,7 +82,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_gd1 = 93.88e-15 from [0:inf);    // G to DM: M1's Cgd and wiring
     parameter real v_knee = 0.1192 from (0:inf);     // cascode knee: M2, then M1, leave saturation
     parameter real n_knee = 1.043 from [1:inf);      // sharpness of the knee
-    parameter real c_t = 374.7e-15;          // Ct = Cgs + Cext + Miller Cgd
+    parameter real c_t = 321.2e-15;          // Ct = Cgs + Cext + Miller Cgd
     parameter real g_gs = 240.8e-6;         // input loss across Ct
     parameter real c_gd = 10.39e-15;          // G to D through the cascode
     parameter real g_gd = -5.491e-6;
@@ -107,7 +110,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real c_m_lo = -86.53e-15;       // D-side transconductance's phase
     parameter real gmb_lo = 0.001456;         // D-side body transconductance
     parameter real c_mb_lo = 14e-15;
-    parameter real c_t_lo = 375.1e-15;
+    parameter real c_t_lo = 321.6e-15;
     parameter real g_gs_lo = 243.3e-6;
     parameter real c_gd_lo = 3.237e-15;        // G to D through M2A alone
     parameter real g_gd_lo = -9.933e-6;
@@ -127,7 +130,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real i_ng2_lo = 3.352e-24 from [0:inf);
 
     // POWER-DOWN: THE CORE'S BIAS AGAINST EN
-    parameter real tau_wake = 174.5e-9 from (0:inf);    // 63 % of I_core after EN rises
+    parameter real tau_wake = 172.9e-9 from (0:inf);    // 63 % of I_core after EN rises
     parameter real n_gm = 0.6706 from (0:inf);   // gm grows as I_core^n_gm about the bias
 
     // TANK
@@ -140,7 +143,7 @@ module lna_model(VDD, VSS, RF_IN, RF_OUT, TEST, DET_EN, REP_EN, SW_DET, SW_REP, 
     parameter real i_ng2 = 3.339e-24 from [0:inf);   // gate, RG and mirror, G to VSS
 
     // TEST MODE
-    parameter real k_det = 6.868;            // VDET step against A_out^2 (1/V)
+    parameter real k_det = 6.815;            // VDET step against A_out^2 (1/V)
     parameter real v_off = 0.701;           // VDET with no tone
     parameter real r_out = 120.4e3 from (0:inf);     // detector output filter
     parameter real c_f = 120.8e-15 from (0:inf);     // from the step's time constant
