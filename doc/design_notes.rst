@@ -886,8 +886,12 @@ run ``method=trap trtol=7``; compression and iip3 keep their 10 ps limit under t
 trapezoidal rule (compression 3858 points against gear's 4986 at tt; iip3 6.66 dBm against
 gear's 6.81 at 10 ps and 6.55 at 5 ps, where a 20 ps limit read 7.95). A known-answer test,
 ``tests/test_tone_integration.py``, runs each tone bench's own option and tran lines on a
-series-resonant network like the input match and holds its gain within 0.01 dB of the
-exact figure (gear at ``trtol=2`` read 0.027 dB low there, and failed it).
+series-resonant network like the input match and holds its gain within 0.002 dB of the
+exact figure (gear at ``trtol=2`` read 0.027 dB low there). A looser ``trtol=14`` read that
+network 0.0024 dB low but the testmode deck's gain 0.21 dB under ``trtol=7`` (hand run at tt
+on the merged design of 4a2fd48): the amplifier is far more sensitive than the network, so
+the test's bound is 0.002 dB, which trtol=7 (0.0008 dB) and the 10 ps limit (0.0019 dB)
+meet and trtol=14 fails.
 
 Two traps of the trapezoidal rule in the whole run, hand runs at tt: with the control
 pins driven through 1 kOhm alone it rang on RST_N's few fF and stopped on a too small

@@ -4,10 +4,11 @@
 # Gear integration damps such a tone (doc/design_notes.rst, Gear damping of the transient
 # gain). On this network gear at trtol=2, the benches' former setting, reads 0.027 dB low
 # and gear at a 10 ps limit 0.031 dB low; trapezoidal integration at trtol=7 reads within
-# 0.001 dB at about half the points. The LNA's own transient gain moves about four times as
-# much (design notes, Trapezoidal integration of the tone benches), so the benches' settings
-# must hold this network's gain within 0.01 dB. Phase is not bounded: every figure the
-# benches read is an amplitude or a ratio of amplitudes at one frequency.
+# 0.001 dB at about half the points. The LNA's own transient gain moves far more than this
+# network's: at trtol=14 this network read 0.0024 dB low and the testmode deck's gain 0.21 dB
+# under trtol=7 (design notes, Trapezoidal integration of the tone benches), so the benches'
+# settings must hold this network's gain within 0.002 dB. Phase is not bounded: every figure
+# the benches read is an amplitude or a ratio of amplitudes at one frequency.
 import math
 import re
 import subprocess
@@ -26,7 +27,7 @@ CASE = ROOT / "tests" / "cases" / "tone_rlc.sp"
 F0 = 2.44e9
 STOP = 8e-9
 WINDOW = 10 / F0
-GAIN_TOLERANCE_DB = 0.01
+GAIN_TOLERANCE_DB = 0.002
 
 # The benches that read a tone's amplitude from a transient
 TONE_BENCHES = ["testmode", "whole", "gainstep", "powerdown", "iip3", "compression"]
