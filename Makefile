@@ -57,13 +57,21 @@ crossings: build/lna_ctrl.sp build/gds/lna_core.gds
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # TESTS: unit tests, then the whole sign-off run of both configurations
-test: pytest signoff
+# The three run side by side once the files they share are built (about a minute less on a
+# clean clone); any that fails fails the target
+.PHONY: signoff-core signoff-top
+test: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
+	$(MAKE) --no-print-directory -j3 pytest signoff-core signoff-top
 
 pytest: build/lna_ctrl.sp build/lna.osdi
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
+signoff: signoff-core signoff-top
+
+signoff-core: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
 	signoff run signoff/lna_core.toml
+
+signoff-top: build/lna_ctrl.sp build/gds/lna_core.gds build/lna.osdi
 	signoff run signoff/lna.toml
 
 clean:
