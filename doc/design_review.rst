@@ -10,15 +10,19 @@ D1 to D4 from the review of the plan for the corners, layout and model steps, E1
 from the review of the signed-off design (commit 36da568: its netlists, its GDS and the
 waveforms of a clean-clone CI run), and F1 to F5 from the review of the plan beyond the
 specification (power-down, gain step, RF feeds); F1, F2 and F4 are closed by the power-down
-step (EN), and F3 and F5 by the gain step (GAIN). "Covered
+step (EN), and F3 and F5 by the gain step (GAIN). G1 to G4 are from the review of the RF-feed
+repairs and H1 to H5 from the review of the plan for RF input protection; the RF input
+protection step closes G1, G2, H1, H2, H4 and H5, and leaves G3 (by seconds), G4 and the
+HBM record of H3 open. "Covered
 now" means the test or run exists in this repository and runs in CI; every row, bench
 and fault named so ran in the clean-clone CI runs of commits 2e51802 and df5c547 (2026-12-24, SIGNOFF
 PASS for both configurations, the same figures) and of commit efa4f2f (2026-12-25, SIGNOFF PASS for
 both, with the eight-finger bias replica) and of commit 8e90042 (2026-12-25, SIGNOFF PASS for both,
 with the RF feeds' rows, the resized reference and the T-switches) and of commit e156074
 (2026-12-25, SIGNOFF PASS for both, with the power-down pin EN) and of commit 013c1b3
-(2026-12-25, SIGNOFF PASS for both, with the gain pin GAIN; its figures are in
-``README.md``). Runs outside CI are named with their own commit.
+(2026-12-25, SIGNOFF PASS for both, with the gain pin GAIN) and of commits 4a2fd48 and
+ef9b96a (2026-12-25, SIGNOFF PASS for both, with the RF input protection; the figures of
+ef9b96a are in ``README.md``). Runs outside CI are named with their own commit.
 
 .. list-table::
    :header-rows: 1
@@ -353,3 +357,109 @@ with the RF feeds' rows, the resized reference and the T-switches) and of commit
        feed (VDD to M2S) judged at 4.5 mA, three quarters of the 6.0 mA bound on M1's
        path (``em_ratio_steer`` 0.579, the worst of all paths 0.874 on DM), and its
        resistance as ``rf_steer_ohm`` (0.533 ohm), in the run of 013c1b3.
+   * - G1
+     - The replica's own branch (RDM and RD: 0.3 um Metal4 tracks, single cuts at their
+       risers) carries up to about 0.8 mA in replica mode at ff_cold against the tech LEF's
+       0.6 mA a track and 0.4 mA a cut.
+     - moderate
+     - Tracks of 0.8 um, 0.8 um straps and risers with 2 x 2 cuts of Via2 and Via3; the
+       rule script judges the branch at 0.8 mA (8/60 of the 6.0 mA bound on M1's path).
+     - Covered now: ``em_ratio_replica`` in ``signoff/lna_core.toml``, 0.572 (2.000 on
+       the GDS before the fix), with known-answer tests in ``tests/test_layout_rules.py``
+       and ``tests/test_feed_resistance.py``.
+   * - G2
+     - The current-density rows' DC currents (6.8 mA on S, 6.0 on DM and D) were typed in
+       from the crossings of 6743959; the power-down and gain-step changes could move them.
+     - minor
+     - Rechecked against a new crossings record, cited beside ``--current``.
+     - Covered now: ``make crossings`` at e0d5db3 (129 values, none missed,
+       ``doc/crossings.rst``): the greatest supply current is 5.21 mA at ff, 1.32 V, 105 C,
+       within the 6.0 mA bound; STEER's 4.5 mA covers three quarters of it (3.9 mA). No
+       bound moved.
+   * - G3
+     - The same code took 25.5 min and 127.2 CPU-min on one machine against 20.6 and 105.9
+       on another; the power-down, gain-step and esd benches add more.
+     - moderate
+     - CI held to 25 minutes on the developer's machine: the tone benches under the
+       trapezoidal rule (about 19 points a period where gear took 44 and still damped the
+       tone), the whole run's gain windows of 25 periods, its wake-up burst at EN + 1 us
+       and a 2 ns step limit, the startup bench's 100 ns limit where nothing moves, the
+       model's detector run under the trapezoidal rule, and the tests and both sign-off
+       runs side by side. Every new run's ms a point is in the README's CPU table.
+     - Partly covered: ``tests/test_tone_integration.py`` bounds each tone bench's
+       integration on a known network; the clean-clone CI runs of 4a2fd48 (25.4 min,
+       119.4 CPU-min) and of ef9b96a (25.1 min, 120.8 CPU-min; benches 120 CPU-min against
+       252; README, Run time). The 25 minutes are missed by 6 s and 22 s: open, with
+       ``cpu_budget`` on the pending list.
+   * - G4
+     - The whole run at ss, 1.32 V, -40 C reads the detector reference at +9.9 % of its
+       final current 250 ns after DET_EN against the 10 % check (+4.6 % at tt).
+     - minor
+     - Traced to its cause: the check reads the supply current less the core's, which holds
+       the control logic, whose wait counter counts through exactly that window. The
+       reference alone (hand decks, core and bias with DET_EN stepped) reads -0.04 % there,
+       -0.29 % at tt and -2.08 % at ss_cold; the logic alone adds +3.35 uA (+10.3 %),
+       +3.20 uA (+5.1 %) and +2.63 uA (+8.5 %). A kick that does not grow with the supply
+       would not change the figure.
+     - Open: the crossing joins the crossings' whole runs (``whole_detref``, +9.95 % in
+       the record of e0d5db3, met by 0.05 %); a check that separates the logic's current
+       from the reference's is not built. On the pending list as ``detref_margin``.
+   * - H1
+     - The draft's row, the pair's rectified DC at +3 dBm, is pA to tens of nA under 8.9 mA
+       of RF current, and CB's recharge flows at about 1 uA for 50 to 80 ns; the kit's two
+       subcircuits both take (VDD, PAD, VSS), and in another order the substrate diode
+       becomes the pin's VSS diode while S11, NF and power still pass.
+     - serious
+     - Rows at DC, the port order checked against the kit's ``sg13g2_esd.lib``
+       (``design/lna_esd.sp``), rectification in the records.
+     - Covered now: ``esd_clamp`` (at most 0.940 V at ss_cold and ff_cold against 1.2 V;
+       the pair left out of a local copy of the top read 1e9 V) and ``gate_shift`` (at
+       most 0.0013 mV) at the four corners. A pair at G wired in another order reads 2.0 mV
+       at tt and 6.3 mV at ss_hot (hand runs), so the 5 mV row catches that slip at the hot
+       corner only (``doc/design_notes.rst``).
+   * - H2
+     - Strong tones overstress M1 before the pair conducts; in power-down G swings about
+       twice the source EMF and V_GD passes 1.65 V between -8 and -1 dBm.
+     - serious
+     - Records against available power in high gain, low gain and power-down at the four
+       locked corners: the pairs' 1 uA onset and M1's peak V_GS and V_GD on the schematic
+       core; the datasheet's maximum RF input is the lowest.
+     - Covered now (records outside CI): ``records/esd_maxin.csv`` (``make esd-records``,
+       runs at 6ddbfb3, the retuned input): -0.9 to -0.5 dBm in high gain, -1.0 to +0.9 dBm
+       in low gain, -6.3 to -2.9 dBm in power-down (GAIN low there), in the datasheet's
+       RF input protection section. With EN = 1 the secondary at G conducts about where
+       V_GS reaches 1.65 V; in power-down the rectified current comes first except at
+       ff_cold, where V_GD reaches 1.65 V at -3.3 dBm.
+   * - H3
+     - During an HBM pulse G's only DC path is RG into a 2 pF node, so CB and Ct put 0.75
+       to 0.9 of the pin's voltage across M1's gate; the primary drops about 11 V in its
+       series resistance at 1.33 A.
+     - serious
+     - A secondary 2 kV pair at G from the start (``XESD2``), its capacitance counted in
+       Ct (Cext 135 to 82 fF); the HBM record compares with and without it.
+     - Partly covered: the secondary and ``gate_shift``. Open: the HBM record's command
+       bench (``records/lna_records.toml``, ``hbm``) stops with "timestep too small" about
+       0.2 ns into the pulse inside the kit's ``sg13g2_IOPadVdd`` clamp (without the clamp
+       the deck runs); no HBM figure is recorded, the datasheet says so, and
+       ``hbm_record`` is on the pending list.
+   * - H4
+     - The retune moves the typical pin ratio baked into the test mode's calibration pair,
+       and ``design/testmode_cal.json`` named no files, so every test-mode point would
+       shift silently.
+     - moderate
+     - ``make calibrate`` after the retune; the calibration names the digests of its
+       files, and the testmode post prints no ``gain_error_db`` once one has changed.
+     - Covered now: the calibration of 84e249a names the design files, the drawing, the
+       logic's RTL and the testmode deck; unit tests of the missing-digest, changed-file
+       and missing-file cases (``tests/test_rfmeas.py``); the whole run's inferred-gain
+       check fails as a mode fault on a stale pair.
+   * - H5
+     - The sizing script models the source as 50 ohm plus series losses: the pair's 6 to
+       8 ohm as series loss adds 0.12 to 0.16 to F, and the pin's capacitance in Ct lowers
+       Lg by 1.4 to 1.8 nH.
+     - moderate
+     - The pin as an admittance ahead of CB, jwC_pin + sum((wC_d)^2 r_s); G's pair in Ct.
+     - Covered now: ``tests/test_lna_size.py``: +100 fF at the pin raises Lg by 0.255 nH
+       (0.25 +- 0.03) and F by 0.0003 with lossless inductors (under 0.001); with the
+       script's Q = 10 inductors F rises by about 0.012, the added 0.25 nH's own loss,
+       which a further test checks against that loss.

@@ -68,159 +68,169 @@ Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside i
 
 Worst figures over the locked corners tt, ss_hot, ss_cold and ff_cold unless a row names
 fewer; the test-mode row is at 27 C and 1.08, 1.2 and 1.32 V. Noise comes from `.noise`.
-The table is `spec/table.md` of the whole sign-off run of commit 013c1b3 (`bash .ci/run`
-in a clean clone, 2026-12-25), copied as signoff wrote it. In every run lna_core is its
-C-only extraction from the drawn layout; lna_bias, lna_mux and the logic are simulated
-from their netlists, which is why signoff's status column reads "met on the schematic".
-The model rows are the Verilog-A model's, fitted at each corner; the logic and flow rows
-come from the RTL, the kit-cell netlist and the routed block. The same run gave
-SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row at 16.99 dB
-worst, at ss_cold, the layout-rule rows and the RF-feed rows below, with its layout fault
-caught) and SIGNOFF PASS for `signoff/lna.toml`, with its five planted faults caught
-(bias start-up leg, bias feed width, break-before-make, the start-up leg left armed
-while powered down, and the steering fingers' gate drive inverted). Against the run of
-commit e156074 this step adds the gain pin GAIN: the split cascode, drawn, its rows in
-both modes at every corner (step, low-gain S11, NF, stability and compression, the time a
-change takes), the model in low gain and its row, one GAIN edge with two bursts in the
-whole run, and the fault. The wider cascode (60 fingers on, against 40) and its 45 fingers
-off at M1's drain move the high-gain figures: gain 16.99 to 19.41 dB (was 17.21 to
-19.79), S11 -18.3 dB worst (was -15.6), NF 2.70 dB worst (was 2.67), and M1's higher
-drain voltage under the wider cascode draws 2 % more core current, 4.37 mW at tt (was
-4.29) and 4.56 mW worst over the mismatch samples (was 4.36, against the 4.8 mW budget).
-The IIP3 row reads 0.25 dBm worst, at ss_hot (was 4.23 dBm; the limit is -15 dBm); the
-calibration pair and the core current's nominal were remade (`make calibrate`) from the
-typical runs of commit b0e9bb4. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The table is `spec/table.md` of the whole sign-off run of commit ef9b96a (`bash .ci/run`
+in a clean clone with an empty HOME, 2026-12-25), copied as signoff wrote it. In every run
+lna_core is its C-only extraction from the drawn layout; lna_bias, lna_mux, lna_esd and the
+logic are simulated from their netlists, which is why signoff's status column reads "met on
+the schematic". The model rows are the Verilog-A model's, fitted at each corner; the logic
+and flow rows come from the RTL, the kit-cell netlist and the routed block. The same run
+gave SIGNOFF PASS for `signoff/lna_core.toml` (DRC, LVS, the core's gain row, the
+layout-rule rows and the RF-feed rows below, with its layout fault caught) and SIGNOFF
+PASS for `signoff/lna.toml`, with its five planted faults caught (bias start-up leg, bias
+feed width, break-before-make, the start-up leg left armed while powered down, and the
+steering fingers' gate drive inverted).
+
+Against the run of commit 013c1b3 this step adds RF input protection: the kit's 2 kV
+diode pair (`design/lna_esd.sp`) at RF_IN ahead of CB and a second at G, the bond pad's
+capacitance at RF_IN (80 fF with its ring and wiring), Lg 9.3 to 9.7 nH and Cext 135 to
+82 fF (drawn), and the rows `esd_clamp` (the pin at most 0.94 V beyond a rail at +-1 mA)
+and `gate_shift` (G's bias moved at most 0.0013 mV by the secondary). High gain is now
+17.32 to 19.65 dB (was 16.99 to 19.41), S11 -17.8 dB worst (was -18.3), NF 2.74 dB worst
+(was 2.70); IIP3 0.98 dBm worst, at ss_hot (was 0.25). The tone benches now integrate by
+the trapezoidal rule, which does not damp the tone as gear did: the whole run's gain at
+tt reads 18.70 dB against 18.98 dB from `.ac` (18.32 against 18.60 before), and the
+test-mode figures rest on a calibration pair remade for it (`make calibrate` at 84e249a).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 16.994 | dB | ss_cold | 16.994 | 19.41 | met on the schematic |
-| Voltage gain at 2.44 GHz at typical | at least 12 | 18.599 | dB | tt | 18.599 | 18.599 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 19.41 | dB | ss_hot | 19.41 | 19.41 | met on the schematic |
-| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 16.994 | dB | ss_cold | 16.994 | 16.994 | met on the schematic |
-| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.059 | dB | ff_cold | 17.059 | 17.059 | met on the schematic |
-| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.7023 | dB | ss_hot | 1.5846 | 2.7023 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -18.335 | dB | ss_hot | -21.105 | -18.335 | met on the schematic |
-| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | 0.2531 | dBm | ss_hot | 0.2531 | 6.805 | met on the schematic |
-| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.5423 | dB | ff_cold temp=27 vdd=1.08 | 0 | 0.5423 | met on the schematic |
-| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.3124 | dB | tt sample 5 | 0.0085 | 0.3124 | met on the schematic |
+| Voltage gain at 2.44 GHz, output over input pin, 150 fF load, extracted core | at least 12 | 17.321 | dB | ss_cold | 17.321 | 19.652 | met on the schematic |
+| Voltage gain at 2.44 GHz at typical | at least 12 | 18.979 | dB | tt | 18.979 | 18.979 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow hot corner | at least 12 | 19.652 | dB | ss_hot | 19.652 | 19.652 | met on the schematic |
+| Voltage gain at 2.44 GHz, slow cold corner | at least 12 | 17.321 | dB | ss_cold | 17.321 | 17.321 | met on the schematic |
+| Voltage gain at 2.44 GHz, fast cold corner | at least 12 | 17.59 | dB | ff_cold | 17.59 | 17.59 | met on the schematic |
+| Noise figure at 2.44 GHz from .noise, 50 ohm source, extracted core | at most 4.5 | 2.7367 | dB | ss_hot | 1.6101 | 2.7367 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz, extracted core | at most -8 | -17.776 | dB | ss_hot | -21.304 | -17.776 | met on the schematic |
+| IIP3 from two -35 dBm tones at 2.43 and 2.45 GHz | at least -15 | 0.9812 | dBm | ss_hot | 0.9812 | 8.8726 | met on the schematic |
+| Test mode: gain inferred from the detector at a -30 dBm tone, against simulated gain | at most 1.5 | 0.6311 | dB | ff_cold temp=27 vdd=1.08 | 0 | 0.6311 | met on the schematic |
+| Test-mode gain error over fixed-seed mismatch samples at typical | at most 1.5 | 0.4344 | dB | tt sample 5 | 0.0666 | 0.4344 | met on the schematic |
 | Normal-mode supply power, from a transient | at most 5.3 | 4.3702 | mW | tt | 4.3702 | 4.3702 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.5618 | mW | tt sample 1 | 4.2042 | 4.5618 | met on the schematic |
-| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.0553 | us | ss_cold | 0.9775 | 1.0553 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical | at most 5.3 | 4.4803 | mW | tt sample 1 | 4.1566 | 4.4803 | met on the schematic |
+| Bias start-up: supply ramp to supply current settled within 2 percent | at most 10 | 1.036 | us | ss_cold | 0.9868 | 1.036 | met on the schematic |
 | Supply current after start-up: the reference left its zero-current state | at least 1 | 2.5783 | mA | ss_cold | 2.5783 | 5.0651 | met on the schematic |
-| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.5649 |  | ss_hot | 1.5649 | 1.6464 | met on the schematic |
-| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.323 | dB | tt | 18.323 | 18.323 | met on the schematic |
-| Whole circuit with its logic, transient: gain at every corner | at least 12 | 16.675 | dB | ss_cold | 16.675 | 19.079 | met on the schematic |
+| Least Edwards-Sinsky mu of the amplifier two-port from 0.1 to 10 GHz | at least 1 | 1.5735 |  | ss_hot | 1.5735 | 1.6464 | met on the schematic |
+| Whole circuit with its logic, transient: gain of a -30 dBm tone at 2.44 GHz | at least 12 | 18.701 | dB | tt | 18.701 | 18.701 | met on the schematic |
+| Whole circuit with its logic, transient: gain at every corner | at least 12 | 17.018 | dB | ss_cold | 17.018 | 19.327 | met on the schematic |
 | Whole circuit: mode checks that failed (reset, normal, detector, bias replica) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.001 | dB | ff_cold | 0.0004 | 0.001 | met on the schematic |
+| Behavioural model against transistors: gain at 2.44 GHz | at most 0.5 | 0.0016 | dB | ss_hot | 0.0005 | 0.0016 | met on the schematic |
 | Self-checking bench of the test-mode logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routed logic: worst setup slack at slow and fast corners | at least 0 | 23.656 | ns | tt | 23.656 | 23.656 | met |
 | Routed logic: worst hold slack at slow and fast corners | at least 0 | 0.1158 | ns | tt | 0.1158 | 0.1158 | met |
 | Routed logic: detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stretch: noise figure at typical | at most 3 | 2.0704 | dB | tt | 2.0704 | 2.0704 | met on the schematic (stretch) |
-| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -18.335 | dB | ss_hot | -21.105 | -18.335 | met on the schematic (stretch) |
-| Core current, read across Ls's series loss, over fixed-seed mismatch samples at typical against the typical run without mismatch; the plan's row (target +-7 %, review E3 and F4) | at least -10, at most 10 | 4.6432 | % | tt sample 1 | -4.2827 | 4.6432 | met on the schematic |
-| Normal-mode supply power over fixed-seed mismatch samples at typical, within the plan's +3 sigma budget of 4.8 mW (review R8) | at most 4.8 | 4.5618 | mW | tt sample 1 | 4.2042 | 4.5618 | met on the schematic |
-| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | -4.264 | % | tt sample 6 | -4.264 | 3.1822 | met on the schematic |
-| Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -18.17 | dB | ss_hot | -21.269 | -18.17 | met on the schematic |
-| Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 16.993 | dB | ss_cold | 16.993 | 19.409 | met on the schematic |
-| Behavioural model in low gain (GAIN at VSS) against the transistors' low-gain .ac gain at 2.44 GHz, parameters from the block runs of the corner with GAIN high and low | at most 0.5 | 0.0014 | dB | tt | 0.0001 | 0.0014 | met on the schematic |
-| Supply current with EN = 0 and the clock stopped, averaged over 2 us of a transient | at most 1 | 0.3957 | uA | ss_hot | 0.0007 | 0.3957 | met on the schematic |
-| Wake-up after 5.5 us off: EN rising to the core current within 2 % of final, where a -30 dBm burst holds the gain within 0.5 dB of the final burst's | at most 2 | 0.5781 | us | ss_cold | 0.2749 | 0.5781 | met on the schematic |
+| Stretch: noise figure at typical | at most 3 | 2.1014 | dB | tt | 2.1014 | 2.1014 | met on the schematic (stretch) |
+| Stretch: worst S11 from 2.40 to 2.48 GHz at every corner | at most -10 | -17.776 | dB | ss_hot | -21.304 | -17.776 | met on the schematic (stretch) |
+| Core current, read across Ls's series loss, over fixed-seed mismatch samples at typical against the typical run without mismatch; the plan's row (target +-7 %, review E3 and F4) | at least -10, at most 10 | -5.5063 | % | tt sample 5 | -5.5063 | 2.5427 | met on the schematic |
+| Normal-mode supply power over fixed-seed mismatch samples at typical, within the plan's +3 sigma budget of 4.8 mW (review R8) | at most 4.8 | 4.4803 | mW | tt sample 1 | 4.1566 | 4.4803 | met on the schematic |
+| RF_IN beyond the nearer rail with +1 mA and -1 mA forced into it, macro powered, EN = 1, GAIN = 1, at DC: the kit's 2 kV pair at the pin conducts before CB and M1 see the pulse (the worse of V(RF_IN) - VDD and VSS - V(RF_IN)) | at most 1.2 | 0.93969 | V | ss_cold | 0.76557 | 0.93969 | met on the schematic |
+| \|V(G) - V(IB_CORE)\| at DC, powered, no forced current: the secondary pair at G leaks into RG, and one wired the wrong way would move M1's bias off its mirror | at most 5 | 0.0012803 | mV | ff_cold | 0.00011639 | 0.0012803 | met on the schematic |
+| Bias replica current into the tester's 0.30 V against I_M1/60 over fixed-seed mismatch samples at typical; the limit is the plan's replica accuracy | at least -10, at most 10 | -6.3998 | % | tt sample 8 | -6.3998 | -0.040757 | met on the schematic |
+| Behavioural model: worst S11 from 2.40 to 2.48 GHz, parameters from the block runs of the corner | at most -8 | -17.612 | dB | ss_hot | -21.412 | -17.612 | met on the schematic |
+| Behavioural model: voltage gain at 2.44 GHz, parameters from the block runs of the corner | at least 12 | 17.32 | dB | ss_cold | 17.32 | 19.651 | met on the schematic |
+| Behavioural model in low gain (GAIN at VSS) against the transistors' low-gain .ac gain at 2.44 GHz, parameters from the block runs of the corner with GAIN high and low | at most 0.5 | 0.0009 | dB | ss_cold | 0 | 0.0009 | met on the schematic |
+| Supply current with EN = 0 and the clock stopped, averaged over 2 us of a transient | at most 1 | 0.3978 | uA | ss_hot | 0.0007 | 0.3978 | met on the schematic |
+| Wake-up after 5.5 us off: EN rising to the core current within 2 % of final, where a -30 dBm burst holds the gain within 0.5 dB of the final burst's | at most 2 | 0.5821 | us | ss_cold | 0.2822 | 0.5821 | met on the schematic |
 | Gain step, GAIN falling and rising: the time after the worse edge from which every -30 dBm burst's gain is within 0.5 dB of the burst's 1 us after the edge (bursts at + 0.1 and + 0.2 us; one still out at + 0.2 us reads as 1 us) | at most 0.2 | 0.1 | us | tt | 0.1 | 0.1 | met on the schematic |
-| High-gain minus low-gain voltage gain at 2.44 GHz (.ac) | at least 10, at most 14 | 11.46 | dB | ss_hot | 11.46 | 12.003 | met on the schematic |
-| Worst S11 from 2.40 to 2.48 GHz in low gain | at most -8 | -15.757 | dB | ff_cold | -18.17 | -15.757 | met on the schematic |
-| Noise figure at 2.44 GHz in low gain, from .noise | at most 10 | 7.7066 | dB | ss_hot | 5.3508 | 7.7066 | met on the schematic |
-| Least Edwards-Sinsky mu from 0.1 to 10 GHz in low gain, as the specification's stability row asks of high gain | at least 1 | 1.5696 |  | ss_hot | 1.5696 | 1.6453 | met on the schematic |
-| Low gain: small-signal gain at 2.44 GHz less the gain of a -10 dBm tone (an input P1dB of at least -10 dBm) | at most 1 | 0.3021 | dB | ff_cold | -0.0511 | 0.3021 | met on the schematic |
+| High-gain minus low-gain voltage gain at 2.44 GHz (.ac) | at least 10, at most 14 | 11.207 | dB | ss_hot | 11.207 | 11.82 | met on the schematic |
+| Worst S11 from 2.40 to 2.48 GHz in low gain | at most -8 | -14.987 | dB | ss_hot | -16.828 | -14.987 | met on the schematic |
+| Noise figure at 2.44 GHz in low gain, from .noise | at most 10 | 7.5536 | dB | ss_hot | 5.1932 | 7.5536 | met on the schematic |
+| Least Edwards-Sinsky mu from 0.1 to 10 GHz in low gain, as the specification's stability row asks of high gain | at least 1 | 1.5717 |  | ss_hot | 1.5717 | 1.6453 | met on the schematic |
+| Low gain: small-signal gain at 2.44 GHz less the gain of a -10 dBm tone (an input P1dB of at least -10 dBm) | at most 1 | 0.2777 | dB | ff_cold | -0.1312 | 0.2777 | met on the schematic |
 
 The RF-feed rows of `signoff/lna_core.toml` in the same run (the rule script's resistor
 mesh on the GDS with the kit's typical extraction figures; the current density at 6.8 mA
 on S, 6.0 mA on M1 to the cascode and D, which bound the greatest supply current over the
-corners and crossings, and 4.5 mA, three quarters of that, on the steering feed from VDD
-to M2S, which carries it in low gain; worst 0.874 on DM, 0.579 on the steering feed):
+corners and the crossings of e0d5db3 (5.21 mA at ff, 1.32 V, 105 C), 4.5 mA, three
+quarters of that, on the steering feed from VDD to M2S, which carries it in low gain, and
+0.8 mA, 8/60 of the 6.0 mA, on the replica's own branch in replica mode; worst 0.874 on
+DM, 0.572 on the replica branch):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Drawn series resistance from the G pin (TopMetal1) to M1's gate contacts, typical kit figures | at most 1 | 0.641 | ohm | tt | 0.641 | 0.641 | met |
 | Drawn series resistance from the S pin (Cext's bottom plate) to M1's source contacts, typical kit figures | at most 0.5 | 0.262 | ohm | tt | 0.262 | 0.262 | met |
 | Drawn series resistance from the D pin (Metal3) to M2A's and M2B's drain contacts, typical kit figures | at most 1 | 0.469 | ohm | tt | 0.469 | 0.469 | met |
-| Drawn series resistance from CCG's top plate to M2A's gate contacts, typical kit figures | at most 10 | 4.526 | ohm | tt | 4.526 | 4.526 | met |
-| Drawn series resistance from CGH's top plate to M2B's gate contacts (GH), typical kit figures | at most 10 | 3.145 | ohm | tt | 3.145 | 3.145 | met |
-| Drawn series resistance from CGL's top plate to M2S's gate contacts (GL), typical kit figures | at most 10 | 5.173 | ohm | tt | 5.173 | 5.173 | met |
+| Drawn series resistance from CCG's top plate to M2A's gate contacts, typical kit figures | at most 10 | 4.531 | ohm | tt | 4.531 | 4.531 | met |
+| Drawn series resistance from CGH's top plate to M2B's gate contacts (GH), typical kit figures | at most 10 | 3.151 | ohm | tt | 3.151 | 3.151 | met |
+| Drawn series resistance from CGL's top plate to M2S's gate contacts (GL), typical kit figures | at most 10 | 5.179 | ohm | tt | 5.179 | 5.179 | met |
 | Drawn series resistance from the VDD pin (TopMetal2) to M2S's drain contacts, the steering feed, typical kit figures | at most 1 | 0.533 | ohm | tt | 0.533 | 0.533 | met |
 | Worst DC current density of M1's path (S, M1 to the cascode, D) and the steering feed (VDD to M2S) over the tech LEF's limit: wire cross-sections and cuts | at most 1 | 0.874 |  | tt | 0.874 | 0.874 | met |
+| Worst DC current density of the replica's own branch in replica mode (S to MR's sources, RDM from MRC to MR, RD from the PMOS diode to MRC) over the tech LEF's limit: wire cross-sections and cuts | at most 1 | 0.572 |  | tt | 0.572 | 0.572 | met |
 
-The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.8109 and
-`gain_fall_db` = 1.6055 in the same run. The whole-circuit transient gain at tt (18.323 dB)
-reads lower than the small-signal gain (18.599 dB) because Gear integration damps the
-tone (`doc/design_notes.rst`). The two-tone products at tt followed the 3:1 slope from
--35 to -25 dBm a tone in the records of commit 8e90042, before the gain step (datasheet;
-`make records` was not run again for this step), so the tt IIP3 was a figure of the
-circuit and not of the simulator's floor; the IIP3 row is set by ss_hot.
+The goals that hold every corner within 3 dB of typical gave `gain_rise_db` = 0.674 and
+`gain_fall_db` = 1.6575 in the same run. The whole-circuit transient gain at tt (18.701 dB)
+reads 0.28 dB under the small-signal gain (18.979 dB), the tone's own compression and the
+integration's error together (`doc/design_notes.rst`, Trapezoidal integration of the tone
+benches). The two-tone products at tt followed the 3:1 slope from -35 to -25 dBm a tone in
+the records of commit 8e90042, before the gain step and the protection (datasheet; `make
+records` was not run again for these steps), so the tt IIP3 was a figure of the circuit
+and not of the simulator's floor; the IIP3 row is set by ss_hot.
 
 ### Power-down
 
 EN = 0 clamps the bias reference at zero current, pulls M1's gate to VSS and holds the
 logic in reset; EN = 1 restarts the reference from that state with an EN-edge kick. The
-`powerdown` bench in the same sign-off run (013c1b3), EN low for 5.5 us with the supply
+`powerdown` bench in the same sign-off run (ef9b96a), EN low for 5.5 us with the supply
 up, then high:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Off current, clock stopped (uA; row at most 1) | 0.0742 | 0.396 | 0.0007 | 0.0265 |
-| Off current, 32 MHz clock running into the held logic (uA; stated, not gated) | 7.94 | 6.33 | 5.56 | 12.27 |
-| Wake-up, EN rising to gain within 0.5 dB (us; row at most 2) | 0.342 | 0.402 | 0.578 | 0.275 |
+| Off current, clock stopped (uA; row at most 1) | 0.0742 | 0.398 | 0.0007 | 0.0265 |
+| Off current, 32 MHz clock running into the held logic (uA; stated, not gated) | 8.31 | 6.54 | 5.61 | 13.54 |
+| Wake-up, EN rising to gain within 0.5 dB (us; row at most 2) | 0.360 | 0.405 | 0.582 | 0.282 |
 
-At the crossings (`make crossings` at commit e54d488, before the gain step,
-`doc/crossings.rst`) the off current was 0.0006 to 0.397 uA at the slow corners and ff at
--40 C, and 4.03 and 4.47 uA at ff, 105 C and 1.08 and 1.32 V, against the plan's 10 uA
-budget there; the wake-up 0.199 to 0.570 us. The whole run's power-down cycle in normal
-mode (clock stopped while off, tone off) read 0.013 to 0.407 uA while off and the gain
-within 0.004 dB of the first window's 2 us after EN rose; EN falling in test mode, with
-SW_REP closed and the tester's force on, opened both switches and left 0.046 to 0.437 uA
-(same run, all four corners, every mode check met). The wake-up curve is in the datasheet
-(`doc/plots/wakeup.png`).
+The clock-running figures read 2 to 10 % over those of 013c1b3 (7.94, 6.33, 5.56 and
+12.27 uA): the bench now integrates by the trapezoidal rule and its control pins carry
+0.5 pF each, and this figure, an average over clock edges, moved with them; it gates
+nothing. At the crossings (`make crossings` at commit e0d5db3, after the gain step and
+before the protection, `doc/crossings.rst`) the off current was 0.0007 to 0.401 uA at the
+slow corners and ff at -40 C, and 4.17 and 4.64 uA at ff, 105 C and 1.08 and 1.32 V,
+against the plan's 10 uA budget there; the wake-up 0.198 to 0.578 us. The whole run's
+power-down cycle in normal mode (clock stopped while off, tone off) read 0.013 to 0.409 uA
+while off and the gain within 0.008 dB of the first window's 1 us after EN rose; EN falling
+in test mode, with SW_REP closed and the tester's force on, opened both switches and left
+0.046 to 0.439 uA (same run, all four corners, every mode check met). The wake-up curve is
+in the datasheet (`doc/plots/wakeup.png`).
 
 ### Gain step
 
 GAIN = 0 steers 45 of the 60 cascode fingers that are on to VDD, so a quarter of M1's
 signal current reaches the load; M1's bias and the input match stay. The benches of the
-same sign-off run (013c1b3) in both modes, core extracted (`sparam`, `noise`, `stability`,
+same sign-off run (ef9b96a) in both modes, core extracted (`sparam`, `noise`, `stability`,
 `compression` and `gainstep`):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Gain at 2.44 GHz, GAIN = 1 (dB) | 18.6 | 19.41 | 16.99 | 17.06 |
-| Gain at 2.44 GHz, GAIN = 0 (dB) | 6.825 | 7.95 | 5.409 | 5.056 |
-| Gain step (dB) | 11.77 | 11.46 | 11.58 | 12 |
-| S11, worst in band, GAIN = 1 (dB) | -21.1 | -18.34 | -18.38 | -20.49 |
-| S11, worst in band, GAIN = 0 (dB) | -16.45 | -15.81 | -18.17 | -15.76 |
-| NF, GAIN = 1 (dB) | 2.07 | 2.702 | 1.815 | 1.585 |
-| NF, GAIN = 0 (dB) | 6.448 | 7.707 | 6.259 | 5.351 |
-| Least mu, GAIN = 1 | 1.646 | 1.565 | 1.637 | 1.607 |
-| Least mu, GAIN = 0 | 1.645 | 1.57 | 1.637 | 1.606 |
-| Compression at -10 dBm, GAIN = 0 (dB) | 0.1442 | 0.0738 | -0.0511 | 0.3021 |
+| Gain at 2.44 GHz, GAIN = 1 (dB) | 18.98 | 19.65 | 17.32 | 17.59 |
+| Gain at 2.44 GHz, GAIN = 0 (dB) | 7.442 | 8.445 | 5.872 | 5.771 |
+| Gain step (dB) | 11.54 | 11.21 | 11.45 | 11.82 |
+| S11, worst in band, GAIN = 1 (dB) | -20.02 | -17.78 | -18.19 | -21.3 |
+| S11, worst in band, GAIN = 0 (dB) | -15.97 | -14.99 | -16.83 | -16.25 |
+| NF, GAIN = 1 (dB) | 2.101 | 2.737 | 1.831 | 1.61 |
+| NF, GAIN = 0 (dB) | 6.291 | 7.554 | 6.079 | 5.193 |
+| Least mu, GAIN = 1 | 1.646 | 1.573 | 1.637 | 1.607 |
+| Least mu, GAIN = 0 | 1.645 | 1.572 | 1.637 | 1.606 |
+| Compression at -10 dBm, GAIN = 0 (dB) | 0.0813 | -0.0129 | -0.1312 | 0.2777 |
 | Gain-mode change, worse edge (us) | 0.1 | 0.1 | 0.1 | 0.1 |
 
-The step is 11.46 to 12.00 dB at 2.44 GHz, under the 12.04 dB of the fingers' ratio:
-the extracted core's gain in low gain reads about 1 dB over the schematic's (the step was
-12.05 to 12.38 dB on the schematic), and the step falls 0.26 to 0.48 dB from 2.40 to
-2.48 GHz, 11.22 to 12.13 dB over the band and the corners (`doc/plots/gainstep.png`). A
-gain change is complete by the first burst, 0.1 us after either edge, at every corner
-(the bench's bursts are 0.1 us apart, so it cannot resolve a faster change). Input P1dB from the P1DB record (`records/model_p1db.csv`,
+The step is 11.21 to 11.82 dB at 2.44 GHz, under the 12.04 dB of the fingers' ratio: the
+extracted core's gain in low gain reads about 1 dB over the schematic's, and the step
+falls across the band (`doc/plots/gainstep.png`, from the same run). A gain change is
+complete by the first burst, 0.1 us after either edge, at every corner (the bench's bursts
+are 0.1 us apart, so it cannot resolve a faster change). Input P1dB from the P1DB record (`records/model_p1db.csv`,
 `make model-p1db`, transistor tone points with the extracted core against the model's
-power sweep at each corner's fit, commit 2c75412): the transistors' input P1dB, interpolated
+power sweep at each corner's fit, commit 2c75412, before the RF input protection and not
+run again since): the transistors' input P1dB, interpolated
 between their tone points, is -8.90, -9.48, -7.71 and -8.17 dBm in high gain and -3.75,
 -4.54, -4.48 and -3.73 dBm in low gain at tt, ss_hot, ss_cold and ff_cold; the model's
 reads 0.8 to 2.5 dB higher (-7.27 to -5.64 dBm and -3.73 to -1.34 dBm), since its gain
 stays 0.07 to 0.77 dB above the transistor points from -20 to 0 dBm. Low gain moves the
 P1dB up by 3.2 to 5.2 dB, not by the step: M1's own compression stays. The low-gain compression row holds the
-transistors' gain of a -10 dBm tone within 0.30 dB of their small-signal gain at every
+transistors' gain of a -10 dBm tone within 0.28 dB of their small-signal gain at every
 corner (the 40-finger cascode of the first cut missed it on the schematic at ss_cold,
 `doc/design_notes.rst`). The whole run keeps one GAIN edge with two bursts in its mode
-checks (low gain 11.31 to 11.92 dB under high 0.2 us after the edge over the four
-corners, the two bursts within 0.002 dB).
+checks (low gain 11.03 to 11.70 dB under high 0.2 us after the edge over the four
+corners, the two bursts within 0.006 dB).
 
 ## Model, logic bench and flow
 
@@ -267,8 +277,8 @@ unless `TYPICAL_JOBS` says otherwise, and exits non-zero when any run fails:
 
 Tests: the unit tests of the sizing, the measurement code, the layout rules, the logic,
 the model's fits and the flow's report reader, then the sign-off runs of
-`signoff/lna_core.toml` and `signoff/lna.toml` (about 50 minutes on 8 cores in the runs of
-2519bae and 013c1b3):
+`signoff/lna_core.toml` and `signoff/lna.toml`, side by side (about 25 minutes on 8 cores in
+the run of ef9b96a):
 
     make test
 
@@ -297,55 +307,56 @@ and prints its slack and the router's count.
 
 ## Run time
 
-From the run folders of the clean-clone sign-off run of commit 2519bae (`python3
-scripts/cpu_table.py build/signoff/lna`), the same design and benches as 013c1b3 with
-nothing else on the machine: wall time of each run, one thread each, up to eight at once
-on this 8-core machine, and for ngspice decks the time points it took. A command bench
-(model, logic, flow) runs its tools one after another on one core. For the `.ac` and
-`.noise` benches the points are frequency points. That run's planted gain-step fault
-patched the schematic alone and was not caught (`doc/design_notes.rst`, Planted gain-step
-fault on the schematic alone); its runs cost what the repaired fault's do.
+From the run folders of the clean-clone sign-off run of commit ef9b96a (`python3
+scripts/cpu_table.py build/signoff/lna`), with nothing else on the machine: wall time of
+each run, one thread each, up to eight at once on this 8-core machine, and for ngspice
+decks the time points it took. A command bench (model, logic, flow) runs its tools one
+after another on one core. For the `.ac`, `.noise` and `.op` benches (esd) the points are
+frequency or operating points.
 
 | bench | runs | s a run (mean, max) | time points a run | ms a time point | CPU-min |
 |---|---|---|---|---|---|
-| compression | 4 | 156, 300 | 5152 | 30 | 10.4 |
-| gainstep | 4 | 319, 522 | 11927 | 27 | 21.3 |
-| iip3 | 4 | 234, 395 | 12081 | 19 | 15.6 |
-| noise | 4 | 16, 31 | 4 | 4.1e+03 | 1.1 |
-| power | 9 | 29, 31 | 1002 | 29 | 4.3 |
-| powerdown | 4 | 136, 228 | 4538 | 30 | 9.1 |
-| replica | 8 | 2, 2 | 199 | 8.8 | 0.2 |
-| sparam | 4 | 10, 18 | 162 | 62 | 0.7 |
-| stability | 4 | 15, 29 | 324 | 46 | 1.0 |
-| startup | 4 | 38, 60 | 2186 | 17 | 2.5 |
-| testmode | 17 | 215, 224 | 10465 | 21 | 60.9 |
-| whole | 4 | 1041, 1695 | 39409 | 26 | 69.4 |
-| flow | 1 | 44, 44 | command |  | 0.7 |
-| logic | 1 | 3, 3 | command |  | 0.1 |
-| model | 4 | 67, 75 | command |  | 4.5 |
-| fault bias_feed_width (model) | 4 | 65, 72 | command |  | 4.3 |
-| fault bias_no_startup (startup) | 4 | 38, 56 | 2104 | 18 | 2.5 |
-| fault gain_steer_inverted (sparam) | 4 | 9, 16 | 162 | 54 | 0.6 |
-| fault logic_no_break_before_make (logic) | 1 | 4, 4 | command |  | 0.1 |
-| fault powerdown_leg_armed (powerdown) | 4 | 125, 205 | 4512 | 28 | 8.3 |
-| all | 93 | | | | 217 |
+| compression | 4 | 132, 237 | 4575 | 29 | 8.8 |
+| esd | 4 | 12, 22 | 3 | 3.9e+03 | 0.8 |
+| gainstep | 4 | 141, 241 | 5483 | 26 | 9.4 |
+| iip3 | 4 | 232, 394 | 12012 | 19 | 15.5 |
+| noise | 4 | 26, 44 | 4 | 6.6e+03 | 1.8 |
+| power | 9 | 29, 31 | 1002 | 29 | 4.4 |
+| powerdown | 4 | 112, 189 | 4300 | 26 | 7.5 |
+| replica | 8 | 2, 2 | 199 | 9.4 | 0.2 |
+| sparam | 4 | 17, 27 | 162 | 1e+02 | 1.1 |
+| stability | 4 | 15, 28 | 324 | 46 | 1.0 |
+| startup | 4 | 19, 30 | 645 | 30 | 1.3 |
+| testmode | 17 | 97, 101 | 4605 | 21 | 27.4 |
+| whole | 4 | 396, 673 | 15542 | 25 | 26.4 |
+| flow | 1 | 43, 43 | command |  | 0.7 |
+| logic | 1 | 4, 4 | command |  | 0.1 |
+| model | 4 | 36, 44 | command |  | 2.4 |
+| fault bias_feed_width (model) | 4 | 33, 40 | command |  | 2.2 |
+| fault bias_no_startup (startup) | 4 | 16, 22 | 563 | 28 | 1.0 |
+| fault gain_steer_inverted (sparam) | 4 | 8, 16 | 162 | 52 | 0.6 |
+| fault logic_no_break_before_make (logic) | 1 | 3, 3 | command |  | 0.1 |
+| fault powerdown_leg_armed (powerdown) | 4 | 107, 176 | 4292 | 25 | 7.2 |
+| all | 97 | | | | 120 |
 
-The whole CI run (`bash .ci/run`: package install, pytest and both `signoff run`s) of
-commit 2519bae took 48.6 minutes of wall time and 220.9 CPU-minutes (`/usr/bin/time -v`,
-user and system time) on 8 cores with nothing else running; that of 013c1b3, the run of
-the tables above, took 53.4 minutes and 209.7 CPU-minutes while two one-core jobs of the
-P1dB record shared the machine. Both targets, 30 minutes and 120 CPU-minutes, are missed,
-and `cpu_budget` stays in `signoff/pending`. Against the run of e156074 (44.6 minutes,
-192.2 CPU-minutes) the gain step adds the gainstep bench (21.3 CPU-min: 11 927 points a
-run, seven bursts of 25 periods), the compression bench (10.4: 5152 points, one -10 dBm
-tone over 30 ns), the whole run's GAIN edge and two bursts (39 409 points a run against
-35 378; whole 69.4 CPU-min, its ss_cold run 1695 s, the last to end), the model bench's
-low-gain and device block runs (model and its fault 8.8 CPU-min, 6.5 before) and a low-gain
-solve in sparam, noise and stability (under 1 CPU-min). Testmode, unchanged but for
-GAIN tied high, is the largest at 60.9 CPU-min (21 ms a point, 25 in the run of e156074):
-the same code moves by about a fifth between runs on this machine. At 221 CPU-min a
-2-core machine would need about 115 minutes, at the edge of CI's 120. The main job (`make
-typical`, clean clone of commit 013c1b3) took 13.4 minutes and 29.1 CPU-minutes, exit 0, every one of its 15 benches exiting 0 with its figures printed, while the P1dB record's tone runs shared the machine.
+The whole CI run (`bash .ci/run`: package install, then pytest and both `signoff run`s
+side by side) of commit ef9b96a took 25.1 minutes of wall time and 120.8 CPU-minutes
+(`/usr/bin/time -v`, user and system time) on 8 cores with nothing else running; that of
+4a2fd48, the same design and benches with pytest and the two sign-off runs one after
+another, took 25.4 minutes and 119.4 CPU-minutes. Against the runs of 013c1b3 and
+2519bae (53.4 and 48.6 minutes, 209.7 and 220.9 CPU-minutes) the benches fell from 252 to
+120 CPU-min: the tone benches integrate by the trapezoidal rule at about 19 points a period
+where gear took 44 (testmode 75.5 to 28.9 CPU-min, gainstep 24.3 to 8.8), the whole run
+holds 15 542 points a run against 39 409 (74.2 to 24.8 CPU-min; 25-period gain windows, the
+wake-up burst at EN + 1 us, a 2 ns step limit), the startup bench steps up to 100 ns where
+nothing moves, and the model bench's detector run is trapezoidal too (model 5.2 to 2.2).
+The esd bench adds 0.7 CPU-min. The whole run at ss_cold (643 s, started 6.5 min into the
+sign-off run) ends the spec check at 17.8 min, and the fault check adds 7.3 min, its
+powerdown fault's four runs two at a time. The RF input protection's target of 25
+minutes on this machine is missed by 6 s in the run of ef9b96a and by 22 s in that of
+4a2fd48; C3's 30 minutes are met and its 120 CPU-minutes missed by 0.8 in the later run
+(`cpu_budget` in `signoff/pending`). At 121 CPU-min a 2-core machine would need about 60
+minutes, inside CI's 120.
 
 ## Files
 
