@@ -1068,5 +1068,8 @@ signoff/lna.toml model --corner tt``, build/h_model_tt): gain_error_db 0.34 dB (
 0.5) and gain_lo_error_db 0.84 dB, which misses model_gain_lo (at most 0.5); the same
 bench before the pair read 0.0004 and 0.0014 dB. Cause: the behavioural model carries no
 pin admittance and no pair at G, so its input match differs from the protected top's
-(model S11 -15.3 dB against the transistors' -20.0 dB). Open: the model's input needs the
-pin's capacitance and the pair's loss ahead of CB, and G's pair in Ct, then a refit.
+(model S11 -15.3 dB against the transistors' -20.0 dB). Fix: the model takes each pair as
+a capacitance in series with its loss from an .ac block run of lna_esd at the bias it
+sees, and the pad's 80 fF as C_pin (RF input protection records, above); in the clean-clone
+CI run of ef9b96a model_gain_lo reads at most 0.0009 dB and the model's gain at most 0.0016
+dB from the transistors'.

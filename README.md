@@ -30,8 +30,9 @@ kit's stock OpenROAD flow. The datasheet is [doc/datasheet.rst](doc/datasheet.rs
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The drawn core is 223.8 um x 77.5 um (`lna_core.area_um2` = 17333); the inductors Lg,
-Ls and Ld, the DC block, the bias reference, the mux and the logic lie outside it.
+The drawn core is 223.8 um x 78.5 um (`lna_core.area_um2` = 17557); the inductors Lg,
+Ls and Ld, the DC block, the ESD pairs, the bias reference, the mux and the logic lie
+outside it.
 
 ## Block diagram
 
@@ -350,7 +351,7 @@ where gear took 44 (testmode 75.5 to 28.9 CPU-min, gainstep 24.3 to 8.8), the wh
 holds 15 542 points a run against 39 409 (74.2 to 24.8 CPU-min; 25-period gain windows, the
 wake-up burst at EN + 1 us, a 2 ns step limit), the startup bench steps up to 100 ns where
 nothing moves, and the model bench's detector run is trapezoidal too (model 5.2 to 2.2).
-The esd bench adds 0.7 CPU-min. The whole run at ss_cold (643 s, started 6.5 min into the
+The esd bench adds 0.8 CPU-min. The whole run at ss_cold (643 s, started 6.5 min into the
 sign-off run) ends the spec check at 17.8 min, and the fault check adds 7.3 min, its
 powerdown fault's four runs two at a time. The RF input protection's target of 25
 minutes on this machine is missed by 6 s in the run of ef9b96a and by 22 s in that of
@@ -362,13 +363,13 @@ minutes, inside CI's 120.
 
 | Path | Content |
 |---|---|
-| `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `ind_q10.sp`, and the top `lna.sp`; the generated `testmode_cal.json` and `core_nominal.json` (`make calibrate`) |
+| `design/` | one block a file: `lna_core.sp` (with `lna_det.sp`), `lna_bias.sp`, `lna_mux.sp`, `lna_esd.sp` (the kit's 2 kV pair, placed twice), `ind_q10.sp`, and the top `lna.sp`; the generated `testmode_cal.json` and `core_nominal.json` (`make calibrate`) |
 | `rtl/lna_ctrl.sv` | control logic; `scripts/synth_ctrl.sh` makes `build/lna_ctrl.sp` |
 | `benches/` | one ngspice deck a bench, named as the figures of `signoff/lna.limits.toml`; `normal.sp` is a block bench of the crossings, `replica.sp` one of the crossings and of the sign-off row `replica_mismatch`; `logic.sp`, `logic_cosim.sv` and `logic_reset.sv` serve the logic bench |
 | `model/lna.va` | behavioural model (Verilog-A); `scripts/model_bench.py` fits it and compares it, `scripts/model_fit.py` holds the fits |
 | `flow/` | the control logic through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, `run.sh` and its Tcl hooks |
 | `crossings/` | `lna_crossings.toml`, the configuration of the crossings outside CI |
-| `records/` | `lna_records.toml` and decks of the records outside CI (frequency sweep, tone levels); the generated P1dB records `model_p1db.csv` and `model_p1db_points.csv` (`make model-p1db`) |
+| `records/` | `lna_records.toml` and decks of the records outside CI (frequency sweep, tone levels, the maximum RF input `maxin.sp`); the RF input protection's records `esd_pairs.csv`, `esd_maxin.csv` and `esd_maxin_points.csv` (`make esd-records`, `scripts/esd_records.py`); the generated P1dB records `model_p1db.csv` and `model_p1db_points.csv` (`make model-p1db`) |
 | `scripts/` | sizing (`lna_size.py`, `device_sweep.py`), measurement (`rfmeas.py`, `post.py`), the layout rules (`layout_rules.py`, with `feed_resistance.py` for the RF feeds' resistance and current density), the typical table, `calibrate.py`, `crossings.py`, the model's bench and records (`model_p1db.py`: input P1dB in both gain modes), the logic bench (`logic_bench.py`, `logic_check.py`), the flow's report reader, records and datasheet (`records.py`, `datasheet.py`, `datasheet_plots.py`) |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml`, and `pending` |
 | `tests/` | pytest files, `cases/` (inputs the project wrote), `faults/` (planted faults) |
