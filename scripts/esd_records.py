@@ -586,19 +586,7 @@ PAIR_PARAMETERS = ("c_esd1", "r_esd1", "c_esd2", "r_esd2", "c_pin")
 
 
 def read_parameters(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path} missing: the model bench did not fit this corner")
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: '{line}' is not 'name = number'") from None
-    missing = [name for name in PAIR_PARAMETERS if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    return values
+    return rfmeas.read_model_parameters(path, PAIR_PARAMETERS)
 
 
 def pairs(arguments):

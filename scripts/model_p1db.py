@@ -101,19 +101,7 @@ def corner_conditions():
 
 
 def read_parameters(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path} missing: the model bench did not fit this corner")
-    parameters = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            parameters[name.strip()] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: '{line}' is not 'name = number'") from None
-    for name in ("gm", "a_sig", "a_dc", "c_t_lo"):
-        if name not in parameters:
-            raise MeasurementError(f"{path}: no {name}")
-    return parameters
+    return rfmeas.read_model_parameters(path, ("gm", "a_sig", "a_dc", "c_t_lo"))
 
 
 def sweep_deck(osdi, parameters, vdd, temperature):

@@ -527,3 +527,22 @@ def settling_time(time, values, start, final_window, band=0.02, floor=0.0):
         return 0.0, final, True
     last = np.nonzero(outside)[0][-1]
     return time[last + 1] - start, final, True
+
+
+def read_model_parameters(path, required):
+    """The model bench's model_parameters.txt ('name = number' a line) as a dict; fails
+    when the file is missing, a line is unreadable or a required name is absent."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} missing: the model bench did not fit this corner")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: '{line}' is not 'name = number'") from None
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return values
