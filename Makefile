@@ -1,6 +1,6 @@
 # caddis-lna build, typical-corner run and tests
 PYTHON ?= python3
-BENCHES := sparam noise stability iip3 compression power startup powerdown gainstep testmode whole replica model logic flow
+BENCHES := sparam noise stability iip3 compression power startup powerdown gainstep esd testmode whole replica model logic flow
 TYPICAL := vdd=1.2
 
 .PHONY: all sizing typical calibrate calibrate-core crossings test pytest signoff clean
