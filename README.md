@@ -276,6 +276,9 @@ unless `TYPICAL_JOBS` says otherwise, and exits non-zero when any run fails:
     make typical
     make typical TYPICAL_JOBS=2
 
+On a clean clone of commit 23060b0 with an empty HOME, `make typical` ran its 16 benches
+in 4.9 minutes of wall time (16 CPU-minutes), each exiting 0 with its figures printed.
+
 Tests: the unit tests of the sizing, the measurement code, the layout rules, the logic,
 the model's fits and the flow's report reader, then the sign-off runs of
 `signoff/lna_core.toml` and `signoff/lna.toml`, side by side (about 25 minutes on 8 cores in
