@@ -130,23 +130,8 @@ def step_figures(time, nodes, diodes, windows):
 def crossing_dbm(powers, values, limit, log=False):
     """The power where values first reach limit, interpolated linearly between the two
     steps that straddle it (in log10 of the values with log=True); None if no step does."""
-    powers = np.asarray(powers, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if powers.shape != values.shape or powers.ndim != 1 or len(powers) < 2:
-        raise MeasurementError("powers and values must be two lists of one length")
-    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(values))):
-        raise MeasurementError("the sweep holds NaN or inf")
-    if np.any(np.diff(powers) <= 0):
-        raise MeasurementError("the powers do not rise")
-    if values[0] >= limit:
-        raise MeasurementError(f"{values[0]:.4g} already reaches {limit:g} at {powers[0]:g} dBm: "
-                               "the sweep starts too high")
-    scale = (lambda v: math.log10(max(v, CURRENT_FLOOR))) if log else (lambda v: v)
-    for k in range(1, len(powers)):
-        if values[k] >= limit:
-            low, high, target = scale(values[k - 1]), scale(values[k]), scale(limit)
-            return float(powers[k - 1] + (powers[k] - powers[k - 1]) * (target - low) / (high - low))
-    return None
+    scale = (lambda v: math.log10(max(v, CURRENT_FLOOR))) if log else None
+    return rfmeas.sweep_crossing(powers, values, limit, "values", scale)
 
 
 CRITERIA = (("vgs", "vgs_peak_v", LIMIT_V, False), ("vgd", "vgd_peak_v", LIMIT_V, False),

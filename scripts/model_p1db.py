@@ -52,22 +52,8 @@ def emf(power_dbm):
 def p1db_dbm(powers, change_db):
     """The input power where the gain change from small signal first falls to -1 dB,
     by linear interpolation between the sweep's points; None if it never does."""
-    powers = np.asarray(powers, dtype=float)
-    change = np.asarray(change_db, dtype=float)
-    if powers.shape != change.shape or powers.ndim != 1 or len(powers) < 2:
-        raise MeasurementError("powers and gain changes must be two lists of one length")
-    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(change))):
-        raise MeasurementError("the power sweep holds NaN or inf")
-    if np.any(np.diff(powers) <= 0):
-        raise MeasurementError("the powers do not rise")
-    if change[0] <= -1:
-        raise MeasurementError(f"the gain is already {change[0]:+.2f} dB off at "
-                               f"{powers[0]:g} dBm: the sweep starts too high")
-    for k in range(1, len(powers)):
-        if change[k] <= -1:
-            return float(powers[k - 1] + (powers[k] - powers[k - 1])
-                         * (-1 - change[k - 1]) / (change[k] - change[k - 1]))
-    return None
+    return rfmeas.sweep_crossing(powers, -np.asarray(change_db, dtype=float), 1.0,
+                                 "gain compressions (dB)")
 
 
 def transistor_p1db(powers, change_db):

@@ -546,3 +546,26 @@ def read_model_parameters(path, required):
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
     return values
+
+
+def sweep_crossing(powers, values, limit, what, scale=None):
+    """The power where a sweep's values first reach limit, interpolated linearly between
+    the two steps that straddle it (in scale(value) when scale is given); None if no step
+    does. A sweep whose first step already reaches it starts too high, and fails."""
+    powers = np.asarray(powers, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if powers.shape != values.shape or powers.ndim != 1 or len(powers) < 2:
+        raise MeasurementError(f"powers and {what} must be two lists of one length")
+    if not (np.all(np.isfinite(powers)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"the sweep of {what} holds NaN or inf")
+    if np.any(np.diff(powers) <= 0):
+        raise MeasurementError("the powers do not rise")
+    if values[0] >= limit:
+        raise MeasurementError(f"{what} {values[0]:.4g} already reaches {limit:g} at "
+                               f"{powers[0]:g} dBm: the sweep starts too high")
+    scale = scale or (lambda value: value)
+    for k in range(1, len(powers)):
+        if values[k] >= limit:
+            low, high, target = scale(values[k - 1]), scale(values[k]), scale(limit)
+            return float(powers[k - 1] + (powers[k] - powers[k - 1]) * (target - low) / (high - low))
+    return None
