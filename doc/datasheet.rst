@@ -10,9 +10,10 @@ simultaneous noise and input matching, and biased by a constant-gm reference. A 
 lets a production tester check the gain with one CW tone and a DC meter: a MOS squaring
 detector or a replica of the bias current is switched to one pin. A small synchronous
 block sequences the test mode; normal mode needs no clock. A power-down pin EN turns the
-whole macro off to well under 1 uA with the clock stopped, and wakes it within about
-0.6 us. A gain pin GAIN gives a low-gain mode about 12 dB down for strong signals, with
-the same input match and bias.
+whole macro off (about 0.4 uA at most with the clock stopped at the locked corners and
+their resistor and MIM crossings, up to 4.6 uA at ff and 105 C), and wakes it within
+about 0.6 us. A gain pin GAIN gives a low-gain mode about 12 dB down for strong signals,
+with the same input match and bias.
 
 Block diagram
 -------------
@@ -185,7 +186,9 @@ with the clock stopped.
 
 The off current is taken from a transient with the clock stopped, as the microcontroller
 stops it in sleep. With the 32 MHz clock running into the held logic, each kit flip-flop
-still draws current on its clock pin, and the macro takes 6 to 12 uA more; that figure is
+still draws current on its clock pin, and the macro then draws 5.6 to 13.5 uA at the
+locked corners (table below). The figure grows at fast and hot, where the clock-stopped
+current alone is 4.2 to 4.6 uA; no run has read it there with the clock running. It is
 stated and not guaranteed against a limit. The wake-up time is from EN rising, after
 5.5 us off with the supply up, to the core current (read across Ls's series loss) within
 2 % of its final value; the ``powerdown`` bench then runs again with a -30 dBm burst from
@@ -412,8 +415,10 @@ Procedure at one site:
    source of 50 ohm to RF_IN with its output off, and the voltmeter to TEST.
 2. Raise TEST_EN with SEL low. The detector is powered at once and SW_DET closes 8 clock
    cycles (250 ns) after the synchronised edge. Wait 0.5 us in all, then read V_off
-   (average over at least 30 ns; the detector's output filter has a 5 ns time constant).
-3. Turn the tone on at -30 dBm available power. Wait 40 ns (eight filter time constants)
+   (average over at least 30 ns; the detector's output at TEST settles with a time
+   constant of about 14 ns with the tester's 2 pF, the model's R_out C_f fitted at
+   typical).
+3. Turn the tone on at -30 dBm available power. Wait 40 ns (about three time constants)
    and read V_on over at least 25 ns.
 4. Compute dV and G_inf. At a die temperature T other than 27 C, multiply dV by
    T / 300.15 K first: the detector's slope goes as 1/T by design.

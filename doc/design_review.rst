@@ -162,9 +162,10 @@ ef9b96a are in ``README.md``). Runs outside CI are named with their own commit.
        for TEST to settle through R_out and the tester's 2 pF.
      - serious
      - A PMOS follower (body at its source) now drives the mux from the detector's RC,
-       so TEST settles with the 5 ns filter; the tone is on for 75 ns in a testmode run
-       instead of 250 ns. The whole run's windows follow, the power run is shorter, and
-       the main job runs its benches side by side.
+       so TEST settles with that RC (about 14 ns fitted) and not with R_out into the
+       tester's 2 pF; the tone is on for 75 ns in a testmode run instead of 250 ns. The
+       whole run's windows follow, the power run is shorter, and the main job runs its
+       benches side by side.
      - Covered now: the CPU table in ``README.md`` from the CI run of commit 3fd498a:
        testmode 66 CPU-min (was 148), the whole CI 127.4 CPU-min and 25.4 min on
        8 cores. The 30-minute wall time is met; 120 CPU-min is not (``cpu_budget``;
@@ -463,3 +464,9 @@ ef9b96a are in ``README.md``). Runs outside CI are named with their own commit.
        (0.25 +- 0.03) and F by 0.0003 with lossless inductors (under 0.001); with the
        script's Q = 10 inductors F rises by about 0.012, the added 0.25 nH's own loss,
        which a further test checks against that loss.
+   * - J1
+     - Datasheet: off current "well under 1 uA" holds at locked corners only (4.6 uA at
+       ff, 105 C); detector "5 ns" omits the follower's gate (about 14 ns fitted).
+     - minor
+     - Both statements give the runs' figures.
+     - Text only.

@@ -8,12 +8,14 @@ gate-source MIM capacitor Cext. A constant-gm reference biases it. For productio
 MOS squaring detector and a bias replica can be routed to one pin, so that a tester can
 check the gain with one CW tone and a DC meter. A small synchronous block sequences the
 test mode. A power-down pin EN turns the whole macro off (the reference, the core, the
-detector and the replica; the logic held in reset) and wakes it within about 0.6 us; the
-off current with the clock stopped and the wake-up time are rows of the sign-off at every
-corner. A gain pin GAIN selects low gain for strong signals: the cascode is split, and in
-low gain three quarters of M1's signal current is steered to VDD, a step of about 12 dB
-with M1's bias and the input match unchanged; the step, the low-gain match, noise,
-stability and compression, and the time a gain change takes are rows at every corner.
+detector and the replica; the logic held in reset) and wakes it within about 0.6 us. With
+the clock stopped the off current is about 0.4 uA at most at the locked corners and their
+resistor and MIM crossings, and up to 4.6 uA at ff and 105 C; that off current and the
+wake-up time are rows of the sign-off at every locked corner. A gain pin GAIN selects low
+gain for strong signals: the cascode is split, and in low gain three quarters of M1's
+signal current is steered to VDD, a step of about 12 dB with M1's bias and the input match
+unchanged; the step, the low-gain match, noise, stability and compression, and the time a
+gain change takes are rows at every corner.
 
 The core (M1, the split cascode and its gate drivers, Cext, the M3 mirror, the bias
 replica and the detector) is drawn by
@@ -186,12 +188,13 @@ The clock-running figures read 2 to 10 % over those of 013c1b3 (7.94, 6.33, 5.56
 nothing. At the crossings (`make crossings` at commit e0d5db3, after the gain step and
 before the protection, `doc/crossings.rst`) the off current was 0.0007 to 0.401 uA at the
 slow corners and ff at -40 C, and 4.17 and 4.64 uA at ff, 105 C and 1.08 and 1.32 V,
-against the plan's 10 uA budget there; the wake-up 0.198 to 0.578 us. The whole run's
-power-down cycle in normal mode (clock stopped while off, tone off) read 0.013 to 0.409 uA
-while off and the gain within 0.008 dB of the first window's 1 us after EN rose; EN falling
-in test mode, with SW_REP closed and the tester's force on, opened both switches and left
-0.046 to 0.439 uA (same run, all four corners, every mode check met). The wake-up curve is
-in the datasheet (`doc/plots/wakeup.png`).
+against the plan's 10 uA budget there; the wake-up 0.198 to 0.578 us. The clock-running
+figure grows at fast and hot, as it holds that current too; no run has read it there. The
+whole run's power-down cycle in normal mode (clock stopped while off, tone off) read 0.013
+to 0.409 uA while off and the gain within 0.008 dB of the first window's 1 us after EN
+rose; EN falling in test mode, with SW_REP closed and the tester's force on, opened both
+switches and left 0.046 to 0.439 uA (same run, all four corners, every mode check met).
+The wake-up curve is in the datasheet (`doc/plots/wakeup.png`).
 
 ### Gain step
 
