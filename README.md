@@ -363,7 +363,10 @@ powerdown fault's four runs two at a time. The RF input protection's target of 2
 minutes on this machine is missed by 6 s in the run of ef9b96a and by 22 s in that of
 4a2fd48; C3's 30 minutes are met and its 120 CPU-minutes missed by 0.8 in the later run
 (`cpu_budget` in `signoff/pending`). At 121 CPU-min a 2-core machine would need about 60
-minutes, inside CI's 120.
+minutes, inside CI's 120. The clean-clone CI run of d84af87, which changed documents alone,
+took 44.1 minutes, SIGNOFF PASS for both configurations: its benches took the same time
+points a run at about twice the time a point (46 ms against 21 for the testmode deck,
+231 CPU-min of lna's benches against 120).
 
 ## Files
 
