@@ -11,9 +11,9 @@ lets a production tester check the gain with one CW tone and a DC meter: a MOS s
 detector or a replica of the bias current is switched to one pin. A small synchronous
 block sequences the test mode; normal mode needs no clock. A power-down pin EN turns the
 whole macro off (about 0.4 uA at most with the clock stopped at the locked corners and
-their resistor and MIM crossings, up to 4.6 uA at ff and 105 C), and wakes it within
-about 0.6 us. A gain pin GAIN gives a low-gain mode about 12 dB down for strong signals,
-with the same input match and bias.
+their resistor and MIM crossings, up to 4.6 uA at ff and 105 C; runs under Power-down),
+and wakes it within about 0.6 us. A gain pin GAIN gives a low-gain mode about 12 dB down
+for strong signals, with the same input match and bias.
 
 Block diagram
 -------------

@@ -466,7 +466,7 @@ ef9b96a are in ``README.md``). Runs outside CI are named with their own commit.
        which a further test checks against that loss.
    * - J1
      - Datasheet: off current "well under 1 uA" holds at locked corners only (4.6 uA at
-       ff, 105 C); detector "5 ns" omits the follower's gate (about 14 ns fitted).
+       ff, 105 C); detector "5 ns" omits the follower's gate.
      - minor
-     - Both statements give the runs' figures.
-     - Text only.
+     - Narrowed to the runs' figures.
+     - Runs of ef9b96a, e0d5db3; model/lna.va's fit (14 ns).

@@ -8,14 +8,13 @@ gate-source MIM capacitor Cext. A constant-gm reference biases it. For productio
 MOS squaring detector and a bias replica can be routed to one pin, so that a tester can
 check the gain with one CW tone and a DC meter. A small synchronous block sequences the
 test mode. A power-down pin EN turns the whole macro off (the reference, the core, the
-detector and the replica; the logic held in reset) and wakes it within about 0.6 us. With
-the clock stopped the off current is about 0.4 uA at most at the locked corners and their
-resistor and MIM crossings, and up to 4.6 uA at ff and 105 C; that off current and the
-wake-up time are rows of the sign-off at every locked corner. A gain pin GAIN selects low
-gain for strong signals: the cascode is split, and in low gain three quarters of M1's
-signal current is steered to VDD, a step of about 12 dB with M1's bias and the input match
-unchanged; the step, the low-gain match, noise, stability and compression, and the time a
-gain change takes are rows at every corner.
+detector and the replica; the logic held in reset) and wakes it within about 0.6 us; the
+off current with the clock stopped and the wake-up time are rows of the sign-off at every
+locked corner, and the off current at fast and hot is stated under Power-down. A gain pin
+GAIN selects low gain for strong signals: the cascode is split, and in low gain three
+quarters of M1's signal current is steered to VDD, a step of about 12 dB with M1's bias and
+the input match unchanged; the step, the low-gain match, noise, stability and compression,
+and the time a gain change takes are rows at every corner.
 
 The core (M1, the split cascode and its gate drivers, Cext, the M3 mirror, the bias
 replica and the detector) is drawn by
@@ -364,7 +363,8 @@ minutes on this machine is missed by 6 s in the run of ef9b96a and by 22 s in th
 4a2fd48; C3's 30 minutes are met and its 120 CPU-minutes missed by 0.8 in the later run
 (`cpu_budget` in `signoff/pending`). At 121 CPU-min a 2-core machine would need about 60
 minutes, inside CI's 120. The clean-clone CI run of d84af87, which changed documents alone,
-took 44.1 minutes, SIGNOFF PASS for both configurations: its benches took the same time
+took 44.1 minutes, SIGNOFF PASS for both configurations (in a folder with no ../shared
+beside it, so signoff compared no lock): its benches took the same time
 points a run at about twice the time a point (46 ms against 21 for the testmode deck,
 231 CPU-min of lna's benches against 120).
 
